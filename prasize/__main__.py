@@ -1,0 +1,5 @@
+import sys
+
+from prasize.cli import main
+
+sys.exit(main())

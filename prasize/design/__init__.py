@@ -1,0 +1,1 @@
+"""The design description and what is derived from it."""

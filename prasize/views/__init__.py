@@ -1,0 +1,1 @@
+"""Views written from the description: SPICE netlists now; schematics and benches later."""
