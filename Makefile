@@ -10,7 +10,7 @@ KIT ?= sky130
 # Runs of ngspice at once; CI sets it to the cores it has.
 JOBS ?= $(shell nproc)
 
-.PHONY: run test views layout check-guard-ring pytest signoff pending lock clean
+.PHONY: run test views layout pass-check check-guard-ring pytest signoff pending lock clean
 
 $(VENV)/stamp: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -21,8 +21,13 @@ $(VENV)/stamp: pyproject.toml
 views: $(VENV)/stamp
 	$(PY) -m prasize views --kit $(KIT)
 
-# layout: filled in with the layout code (Magic device generator, klayout.db placement).
+# layout: Magic draws the device with the kit's generator; klayout.db places, rings, wires and labels it.
 layout: views
+	$(PY) -m prasize layout --kit $(KIT)
+
+# The pass device alone at the dropout point, every corner (docs/pass_device.md).
+pass-check: $(VENV)/stamp
+	$(PY) -m prasize pass-check --kit $(KIT) --jobs $(JOBS)
 
 check-guard-ring: $(VENV)/stamp
 	$(PY) -m prasize.layout.guard_ring_check --kit $(KIT) build/gds/$(KIT)/ldo_pass.gds
@@ -38,7 +43,7 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # The main job on the default description.
-run: views layout
+run: views layout pass-check
 
 # The tests, every layout and netlist built from source, and sign-off.
 test: pytest signoff pending

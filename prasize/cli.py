@@ -20,6 +20,18 @@ def _views(args: argparse.Namespace) -> None:
         print(f"prasize views: wrote {path}")
 
 
+def _layout(args: argparse.Namespace) -> None:
+    from prasize.layout.ldo_pass import main_cli
+
+    main_cli(args)
+
+
+def _pass_check(args: argparse.Namespace) -> None:
+    from prasize.design.pass_check import main_cli
+
+    main_cli(args)
+
+
 def build_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(prog="prasize", description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
@@ -29,6 +41,19 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--design", default="designs/ldo.toml")
     p.add_argument("--out", default=".", help="project root to write netlist/KIT/ under")
     p.set_defaults(func=_views)
+
+    p = sub.add_parser("layout", help="place, ring, wire and label the pass device into build/gds/KIT/")
+    p.add_argument("--kit", required=True)
+    p.add_argument("--design", default="designs/ldo.toml")
+    p.add_argument("--build", default="build", help="build folder")
+    p.set_defaults(func=_layout)
+
+    p = sub.add_parser("pass-check", help="ngspice check of the pass device at the dropout point, every corner")
+    p.add_argument("--kit", required=True)
+    p.add_argument("--design", default="designs/ldo.toml")
+    p.add_argument("--build", default="build", help="build folder")
+    p.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: nproc)")
+    p.set_defaults(func=_pass_check)
     return parser
 
 

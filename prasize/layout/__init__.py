@@ -1,0 +1,1 @@
+"""Layout: klayout.db placement, rings, wiring and the project's layout checks."""
