@@ -1,0 +1,53 @@
+# prasize
+
+prasize sizes an internally compensated LDO with variable Miller series resistance, after the letter
+"LDO compensation with variable Miller series resistance" (J. Hinojo, C. Luján-Martínez, A. Torralba), and
+draws the LDO it sizes: sky130 first, SG13G2 later. The regulator feeds an always-on wake-up receiver, so
+output noise and quiescent current are first-class figures.
+
+From one design description (designs/ldo.toml) and a kit file (prasize/kits/KIT.toml) it writes SPICE
+netlists (Jinja2), layouts (Magic device generators placed and wired with klayout.db) and checks them in
+batch ngspice.
+
+Built so far: the pass device (ldo_pass) through netlist, layout, DRC, LVS and extraction. Every other item
+is listed in signoff/pending.
+
+## The two commands
+
+On a fresh machine, from the project's root:
+
+- `make run`: the main job on the default description. Installs prasize and its Python packages into .venv,
+  writes the netlists, draws the layout into build/gds/, and checks the pass device at the dropout point in
+  ngspice at every corner of the specification.
+- `make test`: the tests. Installs as above, runs pytest, builds every netlist and layout from source, runs
+  `signoff run signoff/ldo_sky130.toml`, and prints signoff/pending.
+
+`.ci/run` installs the Debian packages the tests use and runs `make test`.
+
+## Sign-off
+
+`signoff` is a tool this project needs: the machine's tested sign-off command. It judges DRC, LVS,
+extraction, the specification's rows over corners, and the planted faults. Only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means every failing item is on signoff/pending, the list of unmet and unbuilt items.
+
+The specification is signoff/ldo_sky130.limits.toml and signoff/ldo_sg13g2.limits.toml, copied unchanged
+from the project's lock with `make lock` (developers only).
+
+## Tools used from the machine
+
+- ngspice: every simulation (batch, one thread a run).
+- Magic: the kit's device generators, and signoff's extraction.
+- netgen: signoff's LVS.
+- KLayout: the `klayout` Python module (klayout.db) places, rings, wires and reads layouts; signoff's DRC deck.
+- xschem: schematics, once the views grow to them.
+- Process kit sky130A under PDK_ROOT (/opt/pdk).
+
+## Layout of the repository
+
+- prasize/: the package (cli.py, kits/, design/, views/, layout/).
+- designs/ldo.toml: the design description.
+- netlist/KIT/: generated netlists (committed, marked generated).
+- layout/KIT/: Magic Tcl that draws devices with the kit's generators.
+- signoff/: sign-off configurations, the locked limits, pending.
+- tests/: test_*.py; cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (patches).
+- docs/: review table, pass-device sizing, CI budget.
