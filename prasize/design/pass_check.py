@@ -36,7 +36,6 @@ VOUT_FRACTION = 0.99
 # One corner's run takes about 4 s here (model load); the time-out leaves room for a loaded 2-core CI.
 RUN_TIMEOUT_S = 300
 # Lines that ngspice reads before the deck; the kit's combined library is written for this mode.
-SPICEINIT = {"sky130": ["set ngbehavior=hsa"]}
 # Names the deck prints between 'results begin' and 'results end', each exactly once.
 RESULT_NAMES = ("drain_v", "gate_v", "vin_limit_v", "i_finger_at_limit_a", "i_finger_at_vin_max_a", "sweep_points")
 # The deck's meas prints 7 significant digits; the sweep must agree with it within this ratio.
@@ -359,6 +358,8 @@ def run_deck(ngspice: str, folder: Path, timeout_s: float = RUN_TIMEOUT_S) -> tu
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout_s)
     except subprocess.TimeoutExpired:
         raise PrasizeError(f"{log}: ngspice did not finish within {timeout_s:g} s") from None
+    except OSError as exc:
+        raise PrasizeError(f"{log}: cannot run {ngspice}: {exc}") from None
     if proc.returncode != 0:
         raise PrasizeError(f"{log}: ngspice exited with status {proc.returncode}")
     if not sweep.is_file():
@@ -388,8 +389,9 @@ def main_cli(args: argparse.Namespace) -> None:
         if c.process not in kit["model_sections"]:
             raise PrasizeError(f"{kit['_path']}: key 'model_sections.{c.process}' missing "
                                f"(corner {c.name} of {limits_path})")
-    if kit["name"] not in SPICEINIT:
-        raise PrasizeError(f"{kit['_path']}: no ngspice start-up lines for kit '{kit['name']}' in prasize/design/pass_check.py")
+    spiceinit = kit.get("spiceinit")
+    if not isinstance(spiceinit, list) or not spiceinit:
+        raise PrasizeError(f"{kit['_path']}: missing key 'spiceinit' (ngspice start-up lines)")
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise PrasizeError("ngspice not found on PATH")
@@ -422,7 +424,7 @@ def main_cli(args: argparse.Namespace) -> None:
         }
         folder = out_dir / c.name
         write_whole(folder / "pass_dropout.sp", render("pass_dropout.sp.j2", context))
-        write_whole(folder / ".spiceinit", "\n".join(SPICEINIT[kit["name"]]) + "\n")
+        write_whole(folder / ".spiceinit", "\n".join(spiceinit) + "\n")
         folders.append(folder)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
