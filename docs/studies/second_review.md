@@ -4,6 +4,10 @@ A second review of the plan, by reading only, raised cases. Two of them are run 
 ngspice studies on sky130 with the kit's models. Scratch-study decks: ideal sources, ideal R and C,
 never part of the block. The pass device is the drawn one, `ldo_pass` (pfet_g5v0d10v5, 40 fingers of
 W 6 um, L 0.5 um).
+- These figures were made on 2026-12-24 with ldo_pass at 40 fingers (W 240 um), the netlist of commit
+  16390a9. `prasize pass-check` has since set 42 fingers (W 252 um); the decks include the netlist as it
+  now stands. A rerun of case3_z1_tt.sp at 42 fingers (2026-12-24) gave gm_pass 95.9 uS (95.7 uS at 40)
+  and z1_pz_over_bench 2.007 (2.01 at 40); the conclusions stand.
 
 - Simulator: ngspice-45, batch, `set num_threads=1`, one run per deck; each run takes 4 to 6 s on
   this machine.
