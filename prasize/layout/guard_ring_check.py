@@ -60,6 +60,8 @@ GAP_SEARCH_START_UM = 0.025
 
 @dataclass
 class RingResult:
+    """One kind of ring: its summary line, failure lines and counts."""
+
     kind: str
     net: str
     summary: str = ""
@@ -76,6 +78,8 @@ class RingResult:
 
 @dataclass
 class GuardRingReport:
+    """Both rings of one cell; lines() is what the CLI prints."""
+
     gds: str
     cell: str
     rings: list[RingResult]
@@ -314,12 +318,12 @@ def _check_loop(shapes: _Shapes, ring_poly: kdb.Polygon, hole: kdb.Polygon, nets
         parts.append(f"{metal} open")
         gaps = _gaps(on_ring, device, max_d, dbu)
         if on_ring.is_empty():
-            where = "no " + metal + " over the tap loop"
+            where = "is absent"
         elif gaps:
-            where = "gap at " + ", ".join(_box_um(b, dbu) for b in gaps[:3])
+            where = "has a gap at " + ", ".join(_box_um(b, dbu) for b in gaps[:3])
         else:
-            where = f"{metal} over the tap loop forms no loop"
-        result.failures.append(f"guard ring open: {head}: {metal} over the ring: {where}")
+            where = "forms no loop"
+        result.failures.append(f"guard ring open: {head}: {metal} over the tap loop {where}")
 
     mcons = shapes.region("mcon").inside(over["li1"] & over["met1"])
     result.mcon_total = mcons.count()
