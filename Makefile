@@ -52,7 +52,7 @@ pending:
 run: views layout pass-check
 
 # The tests, every layout and netlist built from source, and sign-off; each stage's wall time printed.
-STAGES := $(VENV)/stamp pytest build-views layout signoff-run
+STAGES := $(VENV)/stamp pytest build-views layout pass-check signoff-run
 test:
 	@set -e; for s in $(STAGES); do \
 	    t0=$$(date +%s.%N); $(MAKE) --no-print-directory $$s; t1=$$(date +%s.%N); \

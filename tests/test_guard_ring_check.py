@@ -194,7 +194,7 @@ def test_two_n_loops_failing_reports_the_fewest_failures(tmp_path, fewer):
 
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(PrasizeError, match=r"nothere\.gds: no such GDS file"):
+    with pytest.raises(PrasizeError, match=r"nothere\.gds: GDS file not found"):
         check_guard_rings(tmp_path / "nothere.gds", "sky130")
 
 
@@ -207,7 +207,7 @@ def test_garbled_gds_fails(tmp_path):
 
 def test_missing_cell_fails(tmp_path):
     gds = draw(tmp_path / "other.gds", [n_ring(), p_ring()], cell="other_top")
-    with pytest.raises(PrasizeError, match=r"other\.gds: no cell 'ldo_pass'; top cells there: other_top"):
+    with pytest.raises(PrasizeError, match=r"other\.gds: no cell 'ldo_pass'; cells there: other_top"):
         check_guard_rings(gds, "sky130")
 
 

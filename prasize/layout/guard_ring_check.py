@@ -33,6 +33,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from prasize.errors import PrasizeError
+from prasize.layout.gds import kit_layers, read_cell
 from prasize.kits import load_kit
 
 # Kit [layers] keys the check reads; a missing one is an error naming the kit file and key.
@@ -155,34 +156,9 @@ def _inner_point(poly: kdb.Polygon) -> kdb.Point:
 
 
 def _layers(kit: dict) -> dict[str, tuple[int, int]]:
-    table = kit.get("layers")
-    path = kit.get("_path", "kit file")
-    if not isinstance(table, dict):
-        raise PrasizeError(f"{path}: missing table 'layers'")
-    for key in REQUIRED_LAYERS:
-        if key not in table:
-            raise PrasizeError(f"{path}: missing key 'layers.{key}'")
-    out = {}
-    for key, value in table.items():
-        if not (isinstance(value, list) and len(value) == 2 and all(isinstance(v, int) for v in value)):
-            raise PrasizeError(f"{path}: key 'layers.{key}' is {value!r}, expected [layer, datatype]")
-        out[key] = (value[0], value[1])
-    return out
-
-
-def _read_layout(gds_path: Path, cell_name: str) -> tuple[kdb.Layout, kdb.Cell]:
-    if not gds_path.is_file():
-        raise PrasizeError(f"{gds_path}: no such GDS file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as exc:
-        raise PrasizeError(f"{gds_path}: not a readable GDS: {exc}") from exc
-    cell = layout.cell(cell_name)
-    if cell is None:
-        there = sorted(c.name for c in layout.top_cells())
-        raise PrasizeError(f"{gds_path}: no cell '{cell_name}'; top cells there: {', '.join(there) or 'none'}")
-    return layout, cell
+    """Every layer of the kit's table (label and pin datatypes included), the required ones present."""
+    kit_layers(kit, REQUIRED_LAYERS)
+    return kit_layers(kit, list(kit["layers"]))
 
 
 class _Shapes:
@@ -413,7 +389,7 @@ def check_guard_rings(gds_path: str | Path, kit: str | dict, cell: str = "ldo_pa
     kit_data = load_kit(kit) if isinstance(kit, str) else kit
     layers = _layers(kit_data)
     gds_path = Path(gds_path)
-    layout, top = _read_layout(gds_path, cell)
+    layout, top = read_cell(gds_path, cell)
     shapes = _Shapes(layout, top, layers)
     device = shapes.region("diff") - shapes.region("tap")
     if device.is_empty():

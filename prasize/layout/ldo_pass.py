@@ -32,6 +32,7 @@ from prasize.design.description import load_description, pass_device
 from prasize.design.pass_check import dropout_row, read_limits
 from prasize.errors import PrasizeError
 from prasize.kits import expand, load_kit
+from prasize.layout.gds import kit_layers, read_cell
 
 ROOT = Path(__file__).resolve().parents[2]
 TOP_CELL = "ldo_pass"
@@ -92,17 +93,7 @@ MA_PER_UM = 1.0
 def _kit_tables(kit: dict) -> tuple[dict[str, tuple[int, int]], dict[str, str]]:
     """The kit's [layers] and [layout] tables, every key this code uses present and well formed."""
     path = kit.get("_path", f"kit '{kit.get('name')}'")
-    layers = kit.get("layers")
-    if not isinstance(layers, dict):
-        raise PrasizeError(f"{path}: missing table 'layers'")
-    out = {}
-    for key in LAYER_KEYS:
-        value = layers.get(key)
-        if value is None:
-            raise PrasizeError(f"{path}: missing key 'layers.{key}'")
-        if not (isinstance(value, list) and len(value) == 2 and all(isinstance(v, int) for v in value)):
-            raise PrasizeError(f"{path}: key 'layers.{key}' is {value!r}, expected [layer, datatype]")
-        out[key] = (value[0], value[1])
+    out = kit_layers(kit, LAYER_KEYS)
     table = kit.get("layout")
     if not isinstance(table, dict):
         raise PrasizeError(f"{path}: missing table 'layout'")
@@ -194,17 +185,7 @@ class Device:
 def read_device(gds: Path, layers: dict[str, tuple[int, int]], cell_name: str = DEVICE_CELL) -> Device:
     """Read the device GDS; find its rows, contact columns and gate-contact rows from diff and met1."""
     gds = Path(gds)
-    if not gds.is_file():
-        raise PrasizeError(f"{gds}: device GDS not found (Magic's stage writes it)")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as exc:
-        raise PrasizeError(f"{gds}: not a readable GDS: {exc}") from exc
-    cell = layout.cell(cell_name)
-    if cell is None:
-        there = ", ".join(sorted(c.name for c in layout.each_cell())) or "none"
-        raise PrasizeError(f"{gds}: no cell '{cell_name}'; cells there: {there}")
+    layout, cell = read_cell(gds, cell_name, what="device GDS")
 
     def region(key: str) -> kdb.Region:
         index = layout.find_layer(*layers[key])

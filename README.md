@@ -20,7 +20,8 @@ On a fresh machine, from the project's root:
   writes the netlists, draws the layout into build/gds/, and checks the pass device at the dropout point in
   ngspice at every corner of the specification.
 - `make test`: the tests. Installs as above, runs pytest, builds every netlist and layout from source, runs
-  `signoff run signoff/ldo_sky130.toml`, and prints signoff/pending.
+  the pass-device check, runs `signoff run signoff/ldo_sky130.toml`, and prints signoff/pending. Each
+  stage prints its wall time.
 
 `.ci/run` installs the Debian packages the tests use and runs `make test`.
 
