@@ -82,8 +82,8 @@ PTAP_TO_NWELL = 0.60    # n-well edge to the p-tap; keeps the HV n-tap 1.6 um fr
 HVI_ENC = 0.20          # thick-oxide marker beyond the p-tap ring's implant
 PIN_LEN = 1.00          # pin shape at a wire's end, along the wire
 
-# Current on met1, met2 and met3: at most 1 mA per um of width. The figure for sky130 met1 and met2 (0.36 um
-# thick) with margin; met3 (0.845 um thick) is held to it as well.
+# Current on met1, met2 and met3: at most 1 mA per um of width, a bound chosen here for the 0.36 um thick met1
+# and met2; met3 (0.845 um thick) is held to it as well. The GDS check of the 2 mA path is still to come.
 MA_PER_UM = 1.0
 
 
