@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from prasize.cli import main
+from prasize import limits as lim
 from prasize.design import pass_check as pc
 from prasize.errors import PrasizeError
 
@@ -30,7 +31,7 @@ def _captured(path: Path) -> str:
 
 
 def _corner(name="sf_hot", process="sf", temp=125.0):
-    return pc.Corner(name=name, process=process, temp=temp)
+    return lim.Corner(name=name, process=process, temp=temp)
 
 
 def _result(name, dropout_mv, least=42, half_mv=400.0):
@@ -178,18 +179,18 @@ def test_interpolation_between_points():
 # ---- the limits file ----------------------------------------------------------------------------
 
 def test_limits_file_gives_row_corners_and_top_of_vin():
-    limits = pc.read_limits(LIMITS)
-    row = pc.dropout_row(limits, LIMITS)
+    limits = lim.read_limits(LIMITS)
+    row = lim.dropout_row(limits, LIMITS)
     assert (row.limit_mv, row.iload_a) == (200.0, pytest.approx(2e-3))
-    assert [c.name for c in pc.corners(limits, LIMITS)] == ["tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold"]
-    assert pc.vin_max(limits, LIMITS) == 3.6
+    assert [c.name for c in lim.corners(limits, LIMITS)] == ["tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold"]
+    assert lim.vin_max(limits, LIMITS) == 3.6
 
 
 def test_limits_file_without_a_dropout_row_fails_naming_file_and_key(tmp_path):
     path = tmp_path / "ldo_sky130.limits.toml"
     path.write_text(LIMITS.read_text().replace('name = "dropout"', 'name = "dropout_gone"'))
     with pytest.raises(PrasizeError, match=r"ldo_sky130\.limits\.toml: key 'spec\.dropout'"):
-        pc.dropout_row(pc.read_limits(path), path)
+        lim.dropout_row(lim.read_limits(path), path)
 
 
 @pytest.mark.parametrize("old, new, key", [
@@ -204,31 +205,31 @@ def test_garbled_dropout_row_fails_naming_the_key(tmp_path, old, new, key):
     assert old in text
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(PrasizeError, match=r"ldo_sky130\.limits\.toml: key '" + key.replace(".", r"\.") + "'"):
-        pc.dropout_row(pc.read_limits(path), path)
+        lim.dropout_row(lim.read_limits(path), path)
 
 
 def test_garbled_limits_file_fails(tmp_path):
     path = tmp_path / "ldo_sky130.limits.toml"
     path.write_text("[[spec]\nname = ")
     with pytest.raises(PrasizeError, match=r"ldo_sky130\.limits\.toml: not readable TOML"):
-        pc.read_limits(path)
+        lim.read_limits(path)
     with pytest.raises(PrasizeError, match="limits file not found"):
-        pc.read_limits(tmp_path / "none.toml")
+        lim.read_limits(tmp_path / "none.toml")
 
 
 def test_corner_without_temp_fails(tmp_path):
     path = tmp_path / "ldo_sky130.limits.toml"
     path.write_text(LIMITS.read_text().replace("temp = 125\n", "", 1))
     with pytest.raises(PrasizeError, match=r"key 'corner\[1\]\.temp'"):
-        pc.corners(pc.read_limits(path), path)
+        lim.corners(lim.read_limits(path), path)
 
 
 def test_spice_suffixes():
-    assert pc.parse_si("2m", "x") == pytest.approx(2e-3)
-    assert pc.parse_si("100u", "x") == pytest.approx(1e-4)
-    assert pc.parse_si("0", "x") == 0.0
+    assert lim.parse_si("2m", "x") == pytest.approx(2e-3)
+    assert lim.parse_si("100u", "x") == pytest.approx(1e-4)
+    assert lim.parse_si("0", "x") == 0.0
     with pytest.raises(PrasizeError, match="not a number"):
-        pc.parse_si("2 mA", "x")
+        lim.parse_si("2 mA", "x")
 
 
 # ---- the command, with a stand-in ngspice -------------------------------------------------------

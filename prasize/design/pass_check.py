@@ -18,7 +18,6 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,6 +25,7 @@ from pathlib import Path
 from prasize.design.description import kit_section, load_description, pass_device
 from prasize.errors import PrasizeError
 from prasize.kits import expand, load_kit
+from prasize.limits import Corner, corners, dropout_row, read_limits, vin_max
 from prasize.views.render import render, write_whole
 
 # VIN step of the sweep, V: 1 mV puts the dropout limit point on the grid and keeps the
@@ -35,29 +35,12 @@ SWEEP_STEP_V = 0.001
 VOUT_FRACTION = 0.99
 # One corner's run takes about 4 s here (model load); the time-out leaves room for a loaded 2-core CI.
 RUN_TIMEOUT_S = 300
-# Lines that ngspice reads before the deck; the kit's combined library is written for this mode.
 # Names the deck prints between 'results begin' and 'results end', each exactly once.
 RESULT_NAMES = ("drain_v", "gate_v", "vin_limit_v", "i_finger_at_limit_a", "i_finger_at_vin_max_a", "sweep_points")
 # The deck's meas prints 7 significant digits; the sweep must agree with it within this ratio.
 MEAS_AGREEMENT = 1e-5
 
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6}
-_SI_RE = re.compile(r"^([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk]?)$")
 _RESULT_RE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
-
-
-@dataclass
-class DropoutRow:
-    """The specification's dropout row: its limit and load current."""
-    limit_mv: float
-    iload_a: float
-
-
-@dataclass
-class Corner:
-    name: str
-    process: str
-    temp: float
 
 
 @dataclass
@@ -69,80 +52,6 @@ class CornerResult:
     dropout_half_mv: float
     least_fingers: int
     log: Path
-
-
-# ---- the limits file ------------------------------------------------------------------------
-
-def parse_si(text: str, where: str) -> float:
-    """'2m' -> 0.002; a value that is not a number with an optional SPICE suffix is an error."""
-    m = _SI_RE.match(str(text).strip().lower())
-    if not m:
-        raise PrasizeError(f"{where} is {text!r}, not a number with a SPICE suffix (f p n u m k meg)")
-    return float(m.group(1)) * _SI[m.group(2)]
-
-
-def read_limits(path: Path) -> dict:
-    """The locked limits file as a dict; a missing or garbled file is an error naming it."""
-    if not path.is_file():
-        raise PrasizeError(f"{path}: limits file not found")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exc:
-        raise PrasizeError(f"{path}: not readable TOML: {exc}") from exc
-
-
-def dropout_row(limits: dict, path: Path) -> DropoutRow:
-    """The row named 'dropout': max in mV, at one iload."""
-    rows = [r for r in limits.get("spec", []) if isinstance(r, dict) and r.get("name") == "dropout"]
-    if len(rows) != 1:
-        raise PrasizeError(f"{path}: key 'spec.dropout': expected one [[spec]] row named 'dropout', found {len(rows)}")
-    row = rows[0]
-    limit = row.get("max")
-    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or limit <= 0:
-        raise PrasizeError(f"{path}: key 'spec.dropout.max' is {limit!r}, expected a positive number")
-    if row.get("unit") != "mV":
-        raise PrasizeError(f"{path}: key 'spec.dropout.unit' is {row.get('unit')!r}, expected 'mV'")
-    iload = row.get("at", {}).get("iload") if isinstance(row.get("at"), dict) else None
-    if not isinstance(iload, list) or len(iload) != 1:
-        raise PrasizeError(f"{path}: key 'spec.dropout.at.iload' is {iload!r}, expected one load current")
-    iload_a = parse_si(iload[0], f"{path}: key 'spec.dropout.at.iload'")
-    if iload_a <= 0:
-        raise PrasizeError(f"{path}: key 'spec.dropout.at.iload' is {iload[0]!r}, expected a positive current")
-    return DropoutRow(limit_mv=float(limit), iload_a=iload_a)
-
-
-def corners(limits: dict, path: Path) -> list[Corner]:
-    """Every [[corner]] of the limits file, in its order."""
-    table = limits.get("corner")
-    if not isinstance(table, list) or not table:
-        raise PrasizeError(f"{path}: key 'corner': no [[corner]] tables")
-    out = []
-    for i, c in enumerate(table):
-        for key, kind in (("name", str), ("process", str), ("temp", (int, float))):
-            value = c.get(key) if isinstance(c, dict) else None
-            if isinstance(value, bool) or not isinstance(value, kind):
-                raise PrasizeError(f"{path}: key 'corner[{i}].{key}' is {value!r}")
-        out.append(Corner(name=c["name"], process=c["process"], temp=float(c["temp"])))
-    names = [c.name for c in out]
-    if len(set(names)) != len(names):
-        raise PrasizeError(f"{path}: key 'corner.name': names repeat ({', '.join(names)})")
-    return out
-
-
-def vin_max(limits: dict, path: Path) -> float:
-    """The top of VIN: the greatest 'at.vdd' of any row (the dropout row's 'VIN = 3.6 V')."""
-    values = []
-    for row in limits.get("spec", []):
-        at = row.get("at") if isinstance(row, dict) else None
-        vdd = at.get("vdd") if isinstance(at, dict) else None
-        if vdd is None:
-            continue
-        if not isinstance(vdd, list) or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in vdd):
-            raise PrasizeError(f"{path}: key 'spec.{row.get('name')}.at.vdd' is {vdd!r}, expected a list of volts")
-        values.extend(float(v) for v in vdd)
-    if not values:
-        raise PrasizeError(f"{path}: key 'spec.*.at.vdd': no row gives a VIN, so the top of VIN is unknown")
-    return max(values)
 
 
 # ---- the deck's output ----------------------------------------------------------------------

@@ -29,9 +29,9 @@ from pathlib import Path
 import klayout.db as kdb
 
 from prasize.design.description import load_description, pass_device
-from prasize.design.pass_check import dropout_row, read_limits
 from prasize.errors import PrasizeError
 from prasize.kits import expand, load_kit
+from prasize.limits import dropout_row, read_limits
 from prasize.layout.gds import kit_layers, read_cell
 
 ROOT = Path(__file__).resolve().parents[2]
