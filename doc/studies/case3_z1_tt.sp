@@ -1,7 +1,7 @@
 Case 3 study: zero of the pass stage with its Miller branch, sky130 tt 27 C, 0 A load
 * From the second review of the plan, case 3. Run from the repository root:
-*   ngspice -b docs/studies/case3_z1_tt.sp
+*   ngspice -b doc/studies/case3_z1_tt.sp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include docs/studies/case3_z1_stage.inc
+.include doc/studies/case3_z1_stage.inc
 .end

@@ -4,7 +4,7 @@ Case 3 study: ngspice pz on a circuit with a known answer (no kit models)
 * Known answer: the zeros of v(VOUT)/v(GATE) are the roots of
 *   s^2*Cx*R_C*C_C + s*(C_C + Cx - gm*R_C*C_C) - gm = 0.
 * Run from the repository root:
-*   ngspice -b docs/studies/case3_pz_known_answer.sp
+*   ngspice -b doc/studies/case3_pz_known_answer.sp
 
 VG gate 0 dc 0 ac 1
 * The PMOS drain current falls as GATE rises: gm*v(GATE) flows out of VOUT.

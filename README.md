@@ -51,4 +51,4 @@ from the project's lock with `make lock` (developers only).
 - layout/KIT/: Magic Tcl that draws devices with the kit's generators.
 - signoff/: sign-off configurations, the locked limits, pending.
 - tests/: test_*.py; cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (patches).
-- docs/: review table, pass-device sizing, CI budget.
+- doc/: review table, pass-device sizing, CI budget, second-review studies.

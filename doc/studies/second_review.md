@@ -15,7 +15,7 @@ W 6 um, L 0.5 um).
 - Every command is run from the repository root; the output goes to the terminal, and no file is
   written.
 
-Decks (docs/studies/):
+Decks (doc/studies/):
 
 | deck | holds |
 |---|---|
@@ -47,9 +47,9 @@ Stand-in, per copy:
 - The DC operating point at VIN 3.6 V shows where each copy settles.
 
 Commands:
-- `ngspice -b docs/studies/case1_startup_tt.sp` (tt, 27 C)
-- `ngspice -b docs/studies/case1_startup_ff_cold.sp` (ff, -40 C)
-- `ngspice -b docs/studies/case1_startup_sf_hot.sp` (sf, 125 C). This run was added because the
+- `ngspice -b doc/studies/case1_startup_tt.sp` (tt, 27 C)
+- `ngspice -b doc/studies/case1_startup_ff_cold.sp` (ff, -40 C)
+- `ngspice -b doc/studies/case1_startup_sf_hot.sp` (sf, 125 C). This run was added because the
   peak follows the PMOS |Vth|, and ff -40 C gave the lowest peak of the three.
 
 Results, VOUT peak over 0 to 30 us and V(GATE) at 30 us:
@@ -150,9 +150,9 @@ What each run prints:
   left half-plane; positive means the right half-plane.
 
 Commands:
-- `ngspice -b docs/studies/case3_z1_tt.sp` (tt, 27 C)
-- `ngspice -b docs/studies/case3_z1_ss_hot.sp` (ss, 125 C)
-- `ngspice -b docs/studies/case3_pz_known_answer.sp` (no kit models). It checks ngspice's pz on the
+- `ngspice -b doc/studies/case3_z1_tt.sp` (tt, 27 C)
+- `ngspice -b doc/studies/case3_z1_ss_hot.sp` (ss, 125 C)
+- `ngspice -b doc/studies/case3_pz_known_answer.sp` (no kit models). It checks ngspice's pz on the
   small-signal equivalent: gm 95.7234 uS, Cx 72.03 fF from the tt run, R_C 20 kOhm. The zeros are
   the roots of s^2 Cx R_C C_C + s (C_C + Cx - gm R_C C_C) - gm = 0. pz gives -8.01026 MHz and
   +105.06 MHz, and the closed form gives -8.01026 MHz and +105.06 MHz.

@@ -12,11 +12,11 @@ its row stays in signoff/pending until then.
 | R2. The table grid cannot hold M_P2's operating point | Tables with VDS 0, 5, 10, 25 mV and a VSB axis; a lookup of M_P2's conductance at VDS 0 against a direct ngspice operating point. | Not built yet: gm/ID tables (pending `unbuilt:gmid-tables`). |
 | R3. The UGF formula ignores z1 | UGF as the numerical root of abs(H(jw)) = 1; a hand-checked case with z1 below A0 p1. | Not built yet: sizing (pending `unbuilt:sizing`). |
 | R4. Predictions have no VIN axis | Predictions keyed by corner, VIN and load; post-script tests (a missing key fails; a VIN not predicted fails). | Not built yet: sizing and the loop bench (pending `unbuilt:sizing`, `ldo_sky130:spec:ugf_ratio*`). |
-| R5. pass_w_half could not fail dropout | `make pass-check` (`prasize pass-check --kit sky130`): ngspice at the dropout point at the five corners of the specification; it fails unless the description's finger count is the least that meets the dropout row at the weakest corner. docs/pass_device.md records the predicted dropout at W and at W/2 before any layout. The fault itself: signoff's [[fault]] pass_w_half. | Pass W: built, run in `make run`; tests in tests/test_pass_check.py. Fault: not built yet (pending `unbuilt:fault:pass_w_half`). |
+| R5. pass_w_half could not fail dropout | `make pass-check` (`prasize pass-check --kit sky130`): ngspice at the dropout point at the five corners of the specification; it fails unless the description's finger count is the least that meets the dropout row at the weakest corner. doc/pass_device.md records the predicted dropout at W and at W/2 before any layout. The fault itself: signoff's [[fault]] pass_w_half. | Pass W: built, run in `make run`; tests in tests/test_pass_check.py. Fault: not built yet (pending `unbuilt:fault:pass_w_half`). |
 | R6. Faults planted in the description were refused or undone by the sizer | sizes.json, a committed generated view that both faults patch; build `make views layout`. | Not built yet: sizing writes sizes.json (pending `unbuilt:sizing`, `unbuilt:fault:pass_w_half`, `unbuilt:fault:cc_quarter`). |
 | R7. cc_quarter may not fail pm_0ua | The sizer's PM prediction at 0 A with C_C/4 at every corner, recorded before layout; the [[fault]] cc_quarter. | Not built yet: sizing and the fault (pending `unbuilt:fault:cc_quarter`). |
 | R8. Wildcard pending rows hid schematic regressions | signoff's lock and pending checks in every `signoff run` of `make test`; `NAME:spec:ROW*` narrowed to `NAME:spec:ROW` when ROW/schematic first passes. | Lock check: runs in CI now. Narrowing: no /schematic row exists yet (benches not built). |
-| R9. CI budget measured on the wrong machine size | docs/ci-budget.md from `taskset -c 0,1 make test` with JOBS=2. | Measured for what is built (docs/ci-budget.md); tables and both kits not built yet. |
+| R9. CI budget measured on the wrong machine size | doc/ci-budget.md from `taskset -c 0,1 make test` with JOBS=2. | Measured for what is built (doc/ci-budget.md); tables and both kits not built yet. |
 | R10. Start-up with an ideal 2 mA sink | The start-up bench's 2 mA load as a 900 Ohm resistor (sky130), 600 Ohm (SG13G2). | Not built yet: start-up bench (pending `ldo_sky130:spec:startup*`). |
 | Noted: replica loop cannot be cut after extraction | Its own schematic-level phase-margin bench; step and start-up after extraction. | Not built yet (issue on benches). |
 | Noted: start-up overshoot against the 100 us settle row | The start-up bench at every corner. | Not built yet (pending `ldo_sky130:spec:startup*`). |
@@ -24,7 +24,7 @@ its row stays in signoff/pending until then.
 
 ## Second review of the plan
 
-Cases found by reading the plan; each run as a short sky130 study (docs/studies/second_review.md, with
+Cases found by reading the plan; each run as a short sky130 study (doc/studies/second_review.md, with
 the commands that made every figure).
 
 | case | what the study showed | rule for the part that builds it | state |
