@@ -1,0 +1,323 @@
+Design review table
+===================
+
+This table lists every finding of the design review of the architecture, of the second review of the
+plan and of the review of the error-amplifier change. For each finding you find the case that fails, its
+severity, the fix or the reason for none, and the test or run that covers it with its present result. The
+fixes themselves are written into the architecture. The figures in the failing cases are the review's own,
+unless a row names another run.
+
+Severity
+--------
+
+The review of the error-amplifier change gave findings S5 to S9 their severity. The other findings are
+graded here by the same rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Level
+     - Meaning
+   * - major
+     - A signed-off row could pass while the block fails in use, a required planted fault could go
+       uncaught, or the plan as written cannot meet a row at some corner, VIN or load.
+   * - minor
+     - A budget, margin or check is off, but a row would catch it later and the fix stays inside the plan.
+   * - note
+     - No fault was shown. The hazard is kept in view where the named bench runs.
+
+Present results
+---------------
+
+The present results come from reading prasize/, tests/, signoff/pending, the pass-device note, the
+second-review studies and the CI budget note, and from one run of ``make test JOBS=2`` in a fresh clone of
+commit 7832a14. The rows below call it the table's run. In it pytest passes 124 tests, ``make pass-check``
+passes, and ``signoff run signoff/ldo_sky130.toml`` ends SIGNOFF OPEN with every open item on the pending
+list. One row also names a study deck run again for this table.
+
+"Not built yet" names the row in signoff/pending that holds the cover until it is built. Rows are named for
+sky130. Each ``ldo_sky130:spec:`` row has an ``ldo_sg13g2:spec:`` twin. The planted faults that sky130
+lists as ``unbuilt:fault:NAME`` stand as ``ldo_sg13g2:faults:NAME`` for SG13G2.
+
+Design review of the architecture
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 29 7 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and present result
+   * - R1. M_P2 cannot turn on at VIN 2.0 V
+     - At VIN 2.0 V and 2 mA, R_C beside GATE puts M_P2 at 0.87 to 0.97 V, under its abs(Vth) of 0.95
+       to 1.3 V. R_VAR is then 38 kOhm (tt, well on source) to 4.3 GOhm (ff -40 C, well on VIN) against
+       0.42 kOhm at VIN 3.6 V, so z1_ratio and pm_2ma fail at 2.0 V.
+     - major
+     - The branch runs VOUT, R_C2, R_C1 with M_P2, NCC, C_C, GATE, so M_P2 sits at VOUT in its own
+       n-well tied to its VOUT-side terminal. The sizer checks R_VAR at VIN 2.0 V, 2 mA, ff_cold with
+       VCTRL at A2's floor (the architecture, sections The block and Sizing).
+     - A sizer test of the R_VAR budget with one case just past it, and the loop bench's z1 at VIN 2.0
+       and 3.6 V. Not built yet (pending ``unbuilt:sizing``, ``ldo_sky130:spec:z1_ratio*``,
+       ``ldo_sky130:spec:pm_2ma*``).
+   * - R2. The table grid cannot hold M_P2's operating point
+     - M_P2 carries no DC current, so its VDS is 0, while the grid started at 50 mV and a lookup off
+       the grid is an error. Sizing stops at every load. Read at 50 mV, R is 1.2 (ss 125 C) to 2.3
+       (ff -40 C) times too high, and a VSB of 0 alone misses the EA pair's source.
+     - major
+     - VDS points of 0, 5, 10 and 25 mV in the grid with the conductance read at VDS 0, and a VSB axis
+       from 0 to 1.8 V (the architecture, section gm/ID tables).
+     - A table lookup of M_P2 at VDS 0 against a direct ngspice operating point. Not built yet
+       (pending ``unbuilt:gmid-tables``).
+   * - R3. The UGF formula ignores z1
+     - With z1 = A0 p1 and 1/a = k A0 p1 the true crossover is sqrt(k) A0 p1. The ratio is then 0.58 at
+       k = 3 and 0.32 at k = 10, under the ugf_ratio row's 0.6667, and k grows with load.
+     - major
+     - The UGF is the numerical root of abs(H(jw)) = 1, and the PM comes from the angle of H there (the
+       architecture, section Sizing).
+     - A hand-checked case with z1 below A0 p1, and the ugf_ratio row. Not built yet (pending
+       ``unbuilt:sizing``, ``ldo_sky130:spec:ugf_ratio*``).
+   * - R4. Predictions have no VIN axis
+     - ugf_ratio and z1_ratio run at VIN 2.0 and 3.6 V, where the pass device moves from VSD 0.2 V to
+       1.8 V and R_VAR changes by up to 90 times. One prediction per load and corner cannot match both.
+     - major
+     - Predictions are keyed by corner, VIN and load, with R and C at the corner's res and cap. The loop
+       post script reads SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_ILOAD and fails on a missing key (the
+       architecture, section Benches).
+     - Post-script tests in which a missing key fails and a VIN not predicted fails. Not built yet
+       (pending ``unbuilt:sizing``, ``ldo_sky130:spec:ugf_ratio*``, ``ldo_sky130:spec:z1_ratio*``).
+   * - R5. pass_w_half could not fail dropout
+     - A pass device kept in saturation at 200 mV is about 1,700 to 2,000 um wide. Its dropout is 20 to
+       60 mV, and 33 to 112 mV at W/2, so the planted fault that the specification requires is never
+       caught.
+     - major
+     - The pass W is the least that meets the dropout row with the EA's real gate floor at the weakest
+       corner, and the sizer predicts dropout at W and at W/2. Regulation rows are measured from
+       VOUT + 0.5 V, at least 2.0 V, as the locked limits files state. The limits are unchanged.
+     - Built in part. ``make pass-check`` runs ngspice at the dropout point at the five corners and
+       fails unless the description's finger count is the least that meets the 200 mV row. Its tests are
+       in tests/test_pass_check.py. In the table's run it passes with 42 fingers, 198.4 mV at sf_hot
+       and 245.7 to 365.4 mV at 21 fingers, the figures the pass-device note recorded before layout.
+       The gate floor is the assumed 0.30 V of designs/ldo.toml, since no EA exists (pending
+       ``unbuilt:sizing``). The fault itself is not built yet (pending ``unbuilt:fault:pass_w_half``).
+   * - R6. Faults planted in the description were refused or undone by the sizer
+     - Halving W in designs/ldo.toml re-runs sizing, which stops on its own budget, and a crash is no
+       catch. Cutting C_C there either builds nothing new or lets the sizer re-pick R_C1 and undo it.
+     - major
+     - netlist/KIT/sizes.json is a committed, generated view that both faults patch. Their build is
+       ``make views layout``, with no sizing and no tables (the architecture, section Sign-off).
+     - Both ``[[fault]]`` entries in every signoff run. Not built yet, and no sizes.json exists (pending
+       ``unbuilt:sizing``, ``unbuilt:fault:pass_w_half``, ``unbuilt:fault:cc_quarter``).
+   * - R7. cc_quarter may not fail pm_0ua
+     - Quartering C_C multiplies UGF and z1 by 4 and leaves a alone. With z1 = UGF and UGF a = 1 the PM
+       falls from 90 to 53 degrees and the fault is not caught. With z1 = 2 UGF it falls from 73 to
+       41 degrees and is caught.
+     - major
+     - The sizer predicts PM at 0 A with C_C/4 at every corner, recorded before layout. A predicted miss
+       stays listed, and z1 is not moved to make the fault catchable.
+     - The ``[[fault]]`` cc_quarter and the recorded prediction. Not built yet (pending
+       ``unbuilt:sizing``, ``unbuilt:fault:cc_quarter``).
+   * - R8. Wildcard pending rows hid schematic regressions
+     - ``ldo_sky130:spec:pm_0ua*`` covers pm_0ua/schematic as well. Once the schematic met 45 degrees, a
+       later drop to 30 degrees stayed OPEN and CI passed.
+     - minor
+     - When ROW/schematic first passes, its pending row is narrowed to ``NAME:spec:ROW`` without the
+       star. The lock allows narrowing.
+     - signoff's lock and pending checks on every CI run. Built. The lock check runs in the signoff-run
+       stage of ``make test`` and passes 3 of 3 items in the table's run. Narrowing has nothing to act
+       on yet. No bench exists, so no ROW/schematic has passed and every spec row keeps its star
+       (pending ``ldo_sky130:spec:ROW*`` for every row).
+   * - R9. CI budget measured on the wrong machine size
+     - The review's machine has 8 cores and CI may have 2. About 330 sky130 ngspice starts a run at 3.8
+       to 4.6 s each make 23 CPU-minutes of model loading alone, 12 minutes wall on 2 cores, and tables
+       keyed to the description would be rebuilt in every fault copy.
+     - minor
+     - The budget is measured as ``taskset -c 0,1 make test`` with the pool at 2 and counts tables, both
+       kits and every fault's rebuild. Tables depend on the kit only and sweep every L in one run.
+     - The CI budget note from such a run. Not built yet (pending ``unbuilt:gmid-tables``).
+   * - R10. Start-up with an ideal 2 mA sink
+     - At t = 0 with VIN at 0 V an ideal sink pulls 2 mA out of VOUT, whose only DC path is the divider
+       of about 360 kOhm. The operating point starts near -720 V, and the run fails or means nothing.
+     - major
+     - The start-up bench's 2 mA load is a resistor of VOUT / 2 mA, 900 Ohm on sky130 and 600 Ohm on
+       SG13G2. The locked rows startup and startup_late_bias say so in both limits files.
+     - The start-up bench at 2 mA at every corner. Not built yet (pending ``ldo_sky130:spec:startup*``).
+
+Noted, not shown as faults
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 29 7 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and present result
+   * - Replica loop after extraction
+     - The loop of A1 and M_P1 cannot be cut in the extracted netlist, so its phase margin cannot be
+       measured there.
+     - note
+     - None, as no fault was shown. Its phase margin is the project's own schematic-level bench, and the
+       step and start-up benches show its ringing after extraction.
+     - The schematic-level bench is not built yet, and no pending row names it on its own. The step
+       bench after extraction is not built yet (pending ``ldo_sky130:spec:replica_settle*``,
+       ``unbuilt:bench:step``).
+   * - Start-up overshoot against the settle row
+     - Only the divider discharges VOUT, with a time constant of about 36 us, so a large start-up
+       overshoot could miss the 100 us settle row.
+     - note
+     - None, as no fault was shown. The startup row measures the settle time, and the stretch row
+       startup_overshoot prints the overshoot.
+     - The start-up bench at every corner. Not built yet (pending ``ldo_sky130:spec:startup*``).
+   * - Negative thermal noise in signoff
+     - A fully-on nfet_g5v0d10v5 gives negative thermal noise in the .noise analysis that signoff runs.
+     - note
+     - None, as no fault was shown.
+     - The noise bench at every corner. Not built yet (pending ``ldo_sky130:spec:noise*``).
+
+Second review of the plan
+-------------------------
+
+The second-review studies ran cases 1 and 3 on sky130 with the pass device at 40 fingers. Case 2 could not
+run, because the replica loop is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 29 7 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and present result
+   * - S1. VIN up before IBIAS over-volts the load
+     - With no load, VIN ramps to 3.6 V in 10 us while IBIAS and VREF are still 0, and C_C ties GATE to
+       VOUT. The second-review studies, case 1, found VOUT peaking at 2.62 to 2.84 V, and at VIN with
+       10 MOhm from GATE to VSS. The planned start-up bench had ideal, early sources and would not show it.
+     - major
+     - A pfet_g5v0d10v5 holds GATE at VIN while the bias mirror carries no current, which gave a 64 mV
+       peak in the same study. The locked row startup_late_bias holds the peak of VOUT to VOUT + 10% with
+       IBIAS and VREF arriving 20 us after the ramp.
+     - The startup_late bench at every corner, VIN 2.0 and 3.6 V, 0 and 2 mA. Not built yet (pending
+       ``ldo_sky130:spec:startup_late_bias*``).
+   * - S2. An oscillating replica loop passes every row after extraction
+     - Layout capacitance makes A1 and M_P1 oscillate. M_P2 carries no DC current, so VOUT shows only a
+       small tone that the 2% start-up window and every linearised bench miss. The studies did
+       not simulate it.
+     - major
+     - The locked row replica_settle. The step bench prints the largest peak-to-peak swing of VREF_GATE
+       and VCTRL over the last 10 us of a 200 us run, at most 5 mV.
+     - The step bench after extraction at every corner, VIN 2.0 and 3.6 V. Not built yet (pending
+       ``ldo_sky130:spec:replica_settle*``, ``unbuilt:bench:step``).
+   * - S3. The z1 bench measured R_C C_C, not the loop's zero
+     - The zero of the pass stage with its Miller branch is 1/(C_C (R_C - (1 + C_gd/C_C)/gm_pass)). At
+       0 A with R_C 20 kOhm it is 2.0 (tt) to 2.75 (ss 125 C) times 1/(R_C C_C), and with 5 kOhm it lies
+       in the right half-plane. The planned bench read 1/(R_C C_C) by construction, so z1_ratio passed
+       with a wrong or unstable zero.
+     - major
+     - The sizer predicts z1 with the 1/gm_pass and C_gd terms and holds R_C above that bound. The loop
+       bench measures the signed zero from the complex GATE-to-VOUT response, and a right-half-plane zero
+       fails (the architecture, section Benches).
+     - The z1 measurement on a pass stage with a known answer of either sign, and z1_ratio at every load.
+       Not built yet (pending ``unbuilt:sizing``, ``ldo_sky130:spec:z1_ratio*``). The study deck
+       doc/studies/case3_pz_known_answer.sp checks ngspice's pz alone. Run again for this table, it
+       prints zeros at -8.01026 MHz and +105.06 MHz, equal to the closed form.
+   * - S4. A five-transistor EA cannot reach the pass device's gate floor
+     - At VIN 2.0 V, 2 mA and sf 125 C the 42-finger pass device needs its gate at 0.30 V, and an
+       NMOS-pair five-transistor OTA with VREF near 1.4 V bottoms out near 0.55 V. At VIN 3.6 V and 5 uA
+       the gate must rise to 2.73 to 2.97 V, above the 1.9 V top of a PMOS-pair five-transistor OTA.
+     - major
+     - The EA's output range is a sizer budget, checked against the gate range at every corner and VIN.
+       A PMOS-input folded cascode with VREF near 0.5 to 0.6 V fits (the architecture, section Error
+       amplifier). VREF then multiplies the divider's and pair's noise by 3, so the divider current is
+       chosen with noise in view. Finding S7 drops the capacitor across R1 that this fix also named.
+     - A sizer test just past the EA range budget, the dropout and dc benches at every corner at VIN 2.0
+       and 3.6 V, and the noise bench at 1 mA. Not built yet (pending ``unbuilt:sizing``,
+       ``ldo_sky130:spec:dropout*``, ``ldo_sky130:spec:vout*``, ``ldo_sky130:spec:noise*``).
+
+First landing of the pass device
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 29 7 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and present result
+   * - The pass device had 1.6 mV of dropout margin
+     - The least W that meets the row gave 42 fingers with 198.4 mV predicted at sf_hot against 200 mV,
+       before extraction and with an assumed 0.30 V gate floor. A floor above about 0.31 V, or a few ohms
+       of metal outside the budget, fails the row.
+     - minor
+     - The least count with at most 190 mV predicted at the weakest corner, with the EA's real floor and
+       the 10 mV metal share. W/2 must still fail there (the architecture, section Sizing).
+     - The sizer's pass-device budget with a case just past it, and the dropout row after extraction.
+       Not built yet (pending ``unbuilt:sizing``, ``ldo_sky130:spec:dropout*``). ``make pass-check``
+       still holds the count to the 200 mV row and refuses any count above the least that meets it. In
+       the table's run it passes with 42 fingers at 198.4 mV (sf_hot), 8.4 mV over the fix's 190 mV.
+
+Review of the error-amplifier change
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 29 7 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and present result
+   * - S5. The letter's UGF misses ugf_ratio at VIN 2.0 V, 2 mA
+     - The ohmic pass device gives gm_pass R_OUT of 0.31 (sf 125 C) to 0.85 (ff -40 C), while the
+       letter's p1 assumes it much larger than 1. A nodal solution of the same network crosses at 131 to
+       256 kHz against the letter's 577 to 582 kHz, ratios of 2.28 to 4.41 against the row's 1.5.
+     - major
+     - Predictions come from the nodal equations of the small-signal network, with the letter's p1, z1
+       and a printed beside them (the architecture, section Sizing).
+     - A prediction test at gm_pass R_OUT = 0.3 against a second simulation of the same network, and
+       ugf_ratio at VIN 2.0 V, 2 mA at every corner. Not built yet (pending ``unbuilt:sizing``,
+       ``ldo_sky130:spec:ugf_ratio*``).
+   * - S6. The EA noise budget left out the folding sinks
+     - A 0.30 V floor holds the fold node near 0.15 V, so the 8 uA sinks run near gm/ID 16 and their
+       flicker noise exceeds the pair's. The EA is then 26.5 uVrms input-referred, 87.9 uVrms at VOUT
+       with VREF 0.6 V and 104.6 uVrms with VREF 0.5 V (sf 125 C, res high), where the plan counted 13
+       to 24 uVrms.
+     - major
+     - Thermal and flicker noise densities in the tables. The sizer predicts the output noise from every
+       device at every corner and stops when the budget misses. VREF and the floor are chosen with the
+       sinks' noise in view.
+     - The noise prediction against the noise bench at one point, and the noise row at every corner.
+       Not built yet (pending ``unbuilt:gmid-tables``, ``unbuilt:sizing``, ``ldo_sky130:spec:noise*``).
+   * - S7. A capacitor across R1 saves little noise and breaks ugf_ratio
+     - 10 pF across 240 kOhm cuts the divider's share only from 34.4 to 27.8 uVrms. Above 199 kHz it
+       lifts the feedback factor towards 1, which moves the measured UGF 2.4 to 3 times and puts
+       ugf_ratio near 0.35 to 0.42.
+     - major, if taken
+     - Dropped from the ways out. Any frequency-dependent feedback needs its term in the loop model.
+     - None needed while no such capacitor is drawn. No divider view exists yet (pending
+       ``unbuilt:schematics``), so none is drawn.
+   * - S8. The Iq budget missed its own margin
+     - The EA needs 16 uA, not 15, and the divider draws 5.7 uA at 125 C with res high. The sum of 16,
+       15, 5.7 and 5 uA leaves 8.3 uA against a margin of 10 uA.
+     - minor
+     - EA 16 uA, A1 with A2 and the replica at most 13 uA, divider 5.7 uA, bias 5 uA and margin 10 uA.
+       Iq is checked at every corner with res at its corner.
+     - A sizer test just past the Iq budget, and the iq row at every corner. Not built yet (pending
+       ``unbuilt:sizing``, ``ldo_sky130:spec:iq*``).
+   * - S9. EA input headroom checked at the wrong corner and VIN
+     - A PMOS tail at 4 uA with its gate at 0.6 V needs a VSG of 1.261 V at ff -40 C (well on VIN), more
+       than at fs -40 C. The dropout bench reaches VIN 1.982 V, where 0.12 V is left for the tail.
+     - minor
+     - The headroom budget at VIN 1.98 V at every corner, with ff -40 C named as the worst corner for a
+       PMOS tail.
+     - A sizer test just past it, and the dropout row at ff_cold. Not built yet (pending
+       ``unbuilt:sizing``, ``ldo_sky130:spec:dropout*``).
