@@ -1,4 +1,4 @@
-"""prasize's command line: one subcommand per stage of the data path."""
+"""prasize command line"""
 
 from __future__ import annotations
 
@@ -32,6 +32,26 @@ def _pass_check(args: argparse.Namespace) -> None:
     main_cli(args)
 
 
+def _tables(args: argparse.Namespace) -> None:
+    from prasize.gmid.sweep import build_tables
+    from prasize.kits import load_kit
+    from prasize.spice import default_jobs
+
+    build_tables(load_kit(args.kit), Path(args.build), args.jobs or default_jobs())
+
+
+def _table_check(args: argparse.Namespace) -> None:
+    from prasize.gmid.check import main_cli
+
+    main_cli(args)
+
+
+def _plot_tables(args: argparse.Namespace) -> None:
+    from prasize.gmid.plot import main_cli
+
+    main_cli(args)
+
+
 def build_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(prog="prasize", description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
@@ -54,6 +74,24 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--build", default="build", help="build folder")
     p.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: nproc)")
     p.set_defaults(func=_pass_check)
+
+    p = sub.add_parser("tables", help="gm/ID tables from ngspice sweeps into build/gmid/KIT/")
+    p.add_argument("--kit", required=True)
+    p.add_argument("--build", default="build", help="build folder")
+    p.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: nproc)")
+    p.set_defaults(func=_tables)
+
+    p = sub.add_parser("table-check", help="hold the gm/ID tables to direct ngspice operating points")
+    p.add_argument("--kit", required=True)
+    p.add_argument("--build", default="build", help="build folder")
+    p.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: nproc)")
+    p.set_defaults(func=_table_check)
+
+    p = sub.add_parser("plot-tables", help="gm/ID plots of each device as PNG")
+    p.add_argument("--kit", required=True)
+    p.add_argument("--build", default="build", help="build folder")
+    p.add_argument("--out", default="doc/gmid", help="folder for the PNG files")
+    p.set_defaults(func=_plot_tables)
     return parser
 
 

@@ -36,3 +36,18 @@ def test_unset_variable_in_kit_path_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(PrasizeError, match="PDK_ROOT"):
         expand("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice")
+
+
+def test_sg13g2_loads_with_its_devices():
+    kit = load_kit("sg13g2")
+    assert kit["devices"]["hv_nmos"] == "sg13_hv_nmos"
+    assert kit["devices"]["hv_pmos"] == "sg13_hv_pmos"
+    assert "sg13g2" in available()
+
+
+def test_missing_minimum_length_names_its_key(tmp_path):
+    body = open(load_kit("sky130")["_path"]).read()
+    assert body.count("hv_pmos = 0.5\n") == 1
+    (tmp_path / "sky130.toml").write_text(body.replace("hv_pmos = 0.5\n", ""))
+    with pytest.raises(PrasizeError, match=r"sky130\.toml: missing key 'l_min_um\.hv_pmos'"):
+        load_kit("sky130", kit_dir=tmp_path)

@@ -1,7 +1,4 @@
-"""designs/ldo.toml: the one design description for both kits.
-
-Every key is checked on load; a missing or garbled key stops with the file and key named.
-"""
+"""Design description"""
 
 from __future__ import annotations
 
@@ -83,8 +80,8 @@ def pass_device(desc: dict, kit: dict) -> dict:
     role = p["role"]
     if role not in kit["devices"]:
         raise PrasizeError(f"{desc['_path']}: key 'pass.role' is '{role}', not a device role of kit "
-                           f"'{kit['name']}' ({', '.join(sorted(r for r in kit['devices'] if r != 'limits'))})")
-    l_min = kit["devices"]["limits"]["hv_l_min_um"]
+                           f"'{kit['name']}' ({', '.join(sorted(kit['devices']))})")
+    l_min = kit["l_min_um"][role]
     if p["l_um"] < l_min:
         raise PrasizeError(f"{desc['_path']}: key 'pass.l_um' is {p['l_um']}, under the kit's minimum {l_min} um")
     fingers = k["pass_fingers"]

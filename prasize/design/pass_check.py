@@ -1,12 +1,4 @@
-"""`prasize pass-check`: the pass device alone at the dropout row's point, one ngspice run per corner.
-
-Per corner, one finger of the pass device with the drain held at 0.99 * VOUT + metal drop, the gate at
-the EA's assumed floor, source and n-well swept together as VIN. From the printed output:
-- the finger's current at the dropout limit point (VIN = 0.99 * VOUT + limit);
-- the predicted dropout at the description's finger count N and at N/2 (the planted fault pass_w_half);
-- the least finger count that meets the limit.
-The description must claim that least count; otherwise the command fails after printing the table.
-"""
+"""Pass device at the dropout point"""
 
 from __future__ import annotations
 
@@ -15,7 +7,6 @@ import csv
 import io
 import math
 import os
-import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -23,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from prasize.design.description import kit_section, load_description, pass_device
+from prasize import spice
 from prasize.errors import PrasizeError
 from prasize.kits import expand, load_kit
 from prasize.limits import Corner, corners, dropout_row, read_limits, vin_max
@@ -40,7 +32,6 @@ RESULT_NAMES = ("drain_v", "gate_v", "vin_limit_v", "i_finger_at_limit_a", "i_fi
 # The deck's meas prints 7 significant digits; the sweep must agree with it within this ratio.
 MEAS_AGREEMENT = 1e-5
 
-_RESULT_RE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 
 
 @dataclass
@@ -57,37 +48,7 @@ class CornerResult:
 # ---- the deck's output ----------------------------------------------------------------------
 
 def parse_results(text: str, log: Path) -> dict[str, float]:
-    """The 'name = number' lines between 'results begin' and 'results end', each name once.
-
-    Lines outside the block are ngspice's own; inside it every line must parse.
-    """
-    lines = text.splitlines()
-    try:
-        start = lines.index("results begin")
-        end = lines.index("results end", start)
-    except ValueError:
-        raise PrasizeError(f"{log}: no 'results begin' ... 'results end' block; the run did not finish") from None
-    values: dict[str, float] = {}
-    for line in lines[start + 1:end]:
-        m = _RESULT_RE.match(line.strip())
-        if not m:
-            raise PrasizeError(f"{log}: unparsed line in results: {line!r}")
-        name, raw = m.groups()
-        try:
-            value = float(raw)
-        except ValueError:
-            raise PrasizeError(f"{log}: unparsed line in results: {line!r}") from None
-        if not math.isfinite(value):
-            raise PrasizeError(f"{log}: '{name}' is {raw}, not a finite number")
-        if name not in RESULT_NAMES:
-            raise PrasizeError(f"{log}: unexpected name '{name}' in results")
-        if name in values:
-            raise PrasizeError(f"{log}: '{name}' printed twice in results")
-        values[name] = value
-    missing = [n for n in RESULT_NAMES if n not in values]
-    if missing:
-        raise PrasizeError(f"{log}: missing line(s) in results: {', '.join(missing)}")
-    return values
+    return spice.parse_results(text, log, RESULT_NAMES)
 
 
 def parse_sweep(text: str, path: Path) -> tuple[list[float], list[float]]:

@@ -1,7 +1,4 @@
-"""Kit files: one TOML per process kit, holding device names and the model library.
-
-A kit not in this folder is an error that names the kits that are.
-"""
+"""Kit files"""
 
 from __future__ import annotations
 
@@ -17,7 +14,7 @@ KIT_DIR = Path(__file__).resolve().parent
 REQUIRED = {
     "": ["name", "signoff_kit", "pdk", "model_lib", "model_sections", "limits"],
     "devices": ["hv_pmos", "hv_nmos"],
-    "devices.limits": ["hv_l_min_um"],
+    "l_min_um": ["hv_pmos", "hv_nmos"],
 }
 
 

@@ -1,0 +1,133 @@
+"""Batch ngspice runs"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+from prasize.errors import PrasizeError
+from prasize.kits import expand
+
+_RESULT_RE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+
+
+@dataclass
+class Run:
+    """One deck in its own folder."""
+    name: str
+    folder: Path
+    deck: str
+
+
+def find_ngspice() -> str:
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise PrasizeError("ngspice not found on PATH")
+    return ngspice
+
+
+def spiceinit_text(kit: dict) -> str:
+    """The kit's start-up lines with its paths expanded."""
+    lines = kit.get("spiceinit")
+    if not isinstance(lines, list) or not lines or not all(isinstance(line, str) for line in lines):
+        raise PrasizeError(f"{kit['_path']}: missing key 'spiceinit' (ngspice start-up lines)")
+    return "\n".join(expand(line) for line in lines) + "\n"
+
+
+def model_library(kit: dict) -> str:
+    path = expand(kit["model_lib"])
+    if not Path(path).is_file():
+        raise PrasizeError(f"{kit['_path']}: key 'model_lib' is '{path}', no such file")
+    return path
+
+
+def run_ngspice(ngspice: str, run: Run) -> Path:
+    """Run the deck in batch in its folder; a failed start or exit status is an error naming the log."""
+    log = run.folder / "ngspice.log"
+    log.unlink(missing_ok=True)
+    try:
+        with open(log, "w") as handle:
+            proc = subprocess.run([ngspice, "-b", run.deck], cwd=run.folder, stdout=handle,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    except OSError as exc:
+        raise PrasizeError(f"{log}: cannot run {ngspice}: {exc}") from None
+    if proc.returncode != 0:
+        raise PrasizeError(f"{log}: ngspice exited with status {proc.returncode}")
+    return log
+
+
+def run_pool(ngspice: str, runs: list[Run], jobs: int, after: Callable[[Run, Path], object],
+             progress: Callable[[str], None] = print, label: str = "prasize") -> list[object]:
+    """Run every deck, at most jobs at once; after(run, log) reads each finished run.
+
+    Every run goes to the end, so all failures are reported together, each naming its log.
+    """
+    if jobs < 1:
+        raise PrasizeError(f"--jobs is {jobs}, expected at least 1")
+    start = time.monotonic()
+    results: dict[str, object] = {}
+    errors: list[str] = []
+
+    def one(run: Run) -> object:
+        return after(run, run_ngspice(ngspice, run))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(one, run): run for run in runs}
+        for done, future in enumerate(as_completed(futures), start=1):
+            run = futures[future]
+            try:
+                results[run.name] = future.result()
+                state = "done"
+            except PrasizeError as exc:
+                errors.append(str(exc))
+                state = "failed"
+            progress(f"{label}: {run.name} {state} ({done} of {len(runs)}, {time.monotonic() - start:.1f} s)")
+    if errors:
+        raise PrasizeError("; ".join(errors))
+    return [results[run.name] for run in runs]
+
+
+def default_jobs() -> int:
+    return os.cpu_count() or 1
+
+
+def parse_results(text: str, log: Path, names: tuple[str, ...]) -> dict[str, float]:
+    """The 'name = number' lines between 'results begin' and 'results end', each name once.
+
+    Lines outside the block are ngspice's own; inside it every line must parse.
+    """
+    lines = text.splitlines()
+    try:
+        start = lines.index("results begin")
+        end = lines.index("results end", start)
+    except ValueError:
+        raise PrasizeError(f"{log}: no 'results begin' ... 'results end' block; the run did not finish") from None
+    values: dict[str, float] = {}
+    for line in lines[start + 1:end]:
+        match = _RESULT_RE.match(line.strip())
+        if not match:
+            raise PrasizeError(f"{log}: unparsed line in results: {line!r}")
+        name, raw = match.groups()
+        try:
+            value = float(raw)
+        except ValueError:
+            raise PrasizeError(f"{log}: unparsed line in results: {line!r}") from None
+        if not math.isfinite(value):
+            raise PrasizeError(f"{log}: '{name}' is {raw}, not a finite number")
+        if name not in names:
+            raise PrasizeError(f"{log}: unexpected name '{name}' in results")
+        if name in values:
+            raise PrasizeError(f"{log}: '{name}' printed twice in results")
+        values[name] = value
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise PrasizeError(f"{log}: missing line(s) in results: {', '.join(missing)}")
+    return values
