@@ -9,14 +9,40 @@ export PYTHONPATH := $(CURDIR)
 KIT ?= sky130
 # Runs of ngspice at once; CI sets it to the cores it has.
 JOBS ?= $(shell nproc)
+KITS := sky130 sg13g2
 
-.PHONY: run test views build-views layout pass-check check-guard-ring pytest signoff-run pending lock clean
+.PHONY: run test views build-views layout pass-check check-guard-ring pytest signoff-run pending lock clean \
+	tables tables-all table-check table-check-all plot-tables gmid-fixture
 
 $(VENV)/stamp: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q '.[test]'
 	touch $@
+
+# gm/ID tables of a kit. They read the kit file, its limits file's corners and the sweep code only,
+# never the description, so a fault copy never rebuilds them.
+build/gmid/%/manifest.json: prasize/kits/%.toml signoff/ldo_%.limits.toml prasize/gmid/sweep.py \
+		prasize/gmid/templates/sweep.sp.j2 prasize/spice.py | $(VENV)/stamp
+	$(PY) -m prasize tables --kit $* --jobs $(JOBS)
+
+tables: build/gmid/$(KIT)/manifest.json
+
+tables-all: $(foreach kit,$(KITS),build/gmid/$(kit)/manifest.json)
+
+# The tables against direct ngspice runs at two points, and lengths in one run against one alone.
+table-check: tables
+	$(PY) -m prasize table-check --kit $(KIT) --jobs $(JOBS)
+
+table-check-all: tables-all
+	@for kit in $(KITS); do $(MAKE) --no-print-directory table-check KIT=$$kit || exit 1; done
+
+# Developers only: the committed plots and the unit tests' table, from built tables.
+plot-tables: tables
+	$(PY) -m prasize plot-tables --kit $(KIT)
+
+gmid-fixture: build/gmid/sky130/manifest.json
+	$(PY) -m prasize.gmid.fixture
 
 # The committed views (netlist/KIT/), written from the description.
 views: $(VENV)/stamp
@@ -31,7 +57,7 @@ build-views: $(VENV)/stamp
 layout: $(VENV)/stamp
 	$(PY) -m prasize layout --kit $(KIT)
 
-# The pass device alone at the dropout point, every corner (docs/pass_device.md).
+# The pass device alone at the dropout point, every corner (doc/pass_device.md).
 pass-check: $(VENV)/stamp
 	$(PY) -m prasize pass-check --kit $(KIT) --jobs $(JOBS)
 
@@ -49,10 +75,10 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # The main job on the default description.
-run: views layout pass-check
+run: tables views layout pass-check
 
 # The tests, every layout and netlist built from source, and sign-off; each stage's wall time printed.
-STAGES := $(VENV)/stamp pytest build-views layout pass-check signoff-run
+STAGES := $(VENV)/stamp pytest tables-all table-check-all build-views layout pass-check signoff-run
 test:
 	@set -e; for s in $(STAGES); do \
 	    t0=$$(date +%s.%N); $(MAKE) --no-print-directory $$s; t1=$$(date +%s.%N); \

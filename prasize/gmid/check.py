@@ -1,0 +1,254 @@
+"""gm/ID table check against direct ngspice runs"""
+
+from __future__ import annotations
+
+import argparse
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from prasize import spice
+from prasize.errors import PrasizeError
+from prasize.gmid import sweep
+from prasize.gmid.table import DeviceTable, load_tables
+from prasize.kits import load_kit
+from prasize.views.render import render, write_whole
+
+# A device in saturation, off the VGS grid so that the check covers interpolation.
+SATURATION = {"role": "hv_nmos", "l_um": 1.0, "vgs_v": 1.105, "vds_v": 1.0, "vsb_v": 0.3}
+# M_P2 as it sits in the compensation branch: no drain current, well on its source.
+OHMIC = {"role": "hv_pmos", "l_um": 0.5, "vgs_v": 1.805, "vds_v": 0.0, "vsb_v": 0.0}
+# Central-difference steps: small against the bias, large against the printed digits.
+VGS_STEP_V = 0.005
+VDS_STEP_V = 0.01
+VSB_STEP_V = 0.02
+OHMIC_STEP_V = 0.001
+# AC frequency for the capacitances, Hz: far below the devices' fT.
+FREQUENCY_HZ = 1e6
+# Table against direct run, as a ratio.
+TOLERANCE = 0.02
+# Lengths swept together against one length alone, as the greatest relative difference.
+# The tables store single precision (about 6e-8); Newton's iterates settle far closer than this bound.
+SAME_RUN_BOUND = 1e-4
+
+RESULT_NAMES = (
+    "sat_i_a", "sat_vth_raw_v", "sat_vdsat_raw_v",
+    "sat_vg_low_v", "sat_vg_high_v", "sat_i_vg_low_a", "sat_i_vg_high_a",
+    "sat_vd_low_v", "sat_vd_high_v", "sat_i_vd_low_a", "sat_i_vd_high_a",
+    "sat_vb_low_v", "sat_vb_high_v", "sat_i_vb_low_a", "sat_i_vb_high_a",
+    "sat_ig_gate_drive_imag_a", "sat_ig_drain_drive_imag_a",
+    "ohmic_vd_low_v", "ohmic_vd_high_v", "ohmic_i_low_a", "ohmic_i_high_a", "step_points",
+)
+
+
+@dataclass
+class Row:
+    """One figure, from the table and from the direct run."""
+    figure: str
+    unit: str
+    table: float
+    direct: float
+
+    @property
+    def ratio(self) -> float:
+        return self.table / self.direct if self.direct != 0 else math.inf
+
+    @property
+    def passed(self) -> bool:
+        return within(self.table, self.direct, TOLERANCE)
+
+
+def within(table: float, direct: float, tolerance: float) -> bool:
+    """True where table/direct lies within 1 +- tolerance.
+
+    Every figure is a magnitude, so a value that is not positive fails, even where both agree.
+    """
+    if not (math.isfinite(table) and math.isfinite(direct)) or table <= 0 or direct <= 0:
+        return False
+    return abs(table / direct - 1.0) <= tolerance
+
+
+def _slope(low_v: float, high_v: float, low_a: float, high_a: float, what: str, log: Path) -> float:
+    if not high_v > low_v:
+        raise PrasizeError(f"{log}: the {what} step runs {low_v:g} to {high_v:g} V, not upwards")
+    return (high_a - low_a) / (high_v - low_v)
+
+
+def direct_figures(values: dict[str, float], polarity: int, log: Path) -> dict[str, float]:
+    """Terminal figures of the direct run, in the table's units and senses.
+
+    The drain source takes the drain current in at its + node, so the device's current is -polarity * i.
+    The slope of i against any terminal then gives the conductance with a minus sign for either polarity.
+    """
+    if int(values["step_points"]) != 12:
+        raise PrasizeError(f"{log}: the four steps hold {values['step_points']:g} points, expected 3 each")
+    omega = 2 * math.pi * FREQUENCY_HZ
+    return {
+        "id": -polarity * values["sat_i_a"],
+        "gm": -_slope(values["sat_vg_low_v"], values["sat_vg_high_v"], values["sat_i_vg_low_a"],
+                      values["sat_i_vg_high_a"], "gate", log),
+        "gds": -_slope(values["sat_vd_low_v"], values["sat_vd_high_v"], values["sat_i_vd_low_a"],
+                       values["sat_i_vd_high_a"], "drain", log),
+        "gmb": -_slope(values["sat_vb_low_v"], values["sat_vb_high_v"], values["sat_i_vb_low_a"],
+                       values["sat_i_vb_high_a"], "bulk", log),
+        # The gate source takes the gate's AC current in at its + node.
+        "cgg": -values["sat_ig_gate_drive_imag_a"] / omega,
+        "cgd": values["sat_ig_drain_drive_imag_a"] / omega,
+        "vth": abs(values["sat_vth_raw_v"]),
+        "vdsat": abs(values["sat_vdsat_raw_v"]),
+        "conductance": -_slope(values["ohmic_vd_low_v"], values["ohmic_vd_high_v"], values["ohmic_i_low_a"],
+                               values["ohmic_i_high_a"], "M_P2 drain", log),
+    }
+
+
+UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgd": "F", "vth": "V", "vdsat": "V",
+         "conductance": "S"}
+PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgd")
+
+
+def table_figures(saturated: DeviceTable, ohmic: DeviceTable) -> dict[str, float]:
+    """The same figures from the tables, for one finger."""
+    point = {k: SATURATION[k] for k in ("l_um", "vgs_v", "vds_v", "vsb_v")}
+    out = {}
+    for name in ("id", "gm", "gds", "gmb", "cgg", "cgd", "vth", "vdsat"):
+        scale = saturated.finger_w_um if name in PER_WIDTH else 1.0
+        out[name] = saturated.value(name, **point) * scale
+    out["conductance"] = ohmic.conductance_at_zero_vds(l_um=OHMIC["l_um"], vgs_v=OHMIC["vgs_v"],
+                                                       vsb_v=OHMIC["vsb_v"]) * ohmic.finger_w_um
+    return out
+
+
+def compare(table: dict[str, float], direct: dict[str, float]) -> list[Row]:
+    return [Row(name, UNITS[name], table[name], direct[name]) for name in UNITS]
+
+
+def same_run_difference(table: DeviceTable, separate: dict[str, np.ndarray]) -> tuple[float, str]:
+    """Greatest relative difference between the table's sweep and a separate one-length run, and where.
+
+    Points under a millionth of the sweep's largest magnitude are left out: there both are rounding.
+    """
+    axes = table.axes
+    index = (int(np.flatnonzero(np.isclose(axes["l_um"], SATURATION["l_um"]))[0]),
+             int(np.flatnonzero(np.isclose(axes["vsb_v"], SATURATION["vsb_v"]))[0]),
+             int(np.flatnonzero(np.isclose(axes["vds_v"], SATURATION["vds_v"]))[0]))
+    worst, where = 0.0, "none"
+    for name in sweep.QUANTITIES:
+        stored = table.data[name][index].astype(np.float64)
+        alone = separate[name][0, 0, 0, :]
+        if stored.shape != alone.shape:
+            raise PrasizeError(f"{table.path}: {name} has {stored.shape[0]} VGS points, the separate run "
+                               f"{alone.shape[0]}")
+        scale = max(float(np.max(np.abs(stored))), float(np.max(np.abs(alone))))
+        keep = np.maximum(np.abs(stored), np.abs(alone)) > 1e-6 * scale
+        if not np.any(keep):
+            continue
+        relative = np.abs(stored[keep] - alone[keep]) / np.maximum(np.abs(stored[keep]), np.abs(alone[keep]))
+        k = int(np.argmax(relative))
+        if relative[k] > worst:
+            worst = float(relative[k])
+            where = f"{name} at VGS {table.axes['vgs_v'][keep][k]:g} V"
+    return worst, where
+
+
+# ---- the runs -----------------------------------------------------------------------------------
+
+def _bias(dev: sweep.Device, point: dict, suffix: str, inner: str | None) -> dict:
+    sign = dev.polarity
+    out = {"model": dev.model, "w": f"{dev.finger_w_um:g}{suffix}", "l": f"{point['l_um']:g}{suffix}",
+           "vg": f"{sign * point['vgs_v']:.9g}", "vd": f"{sign * point['vds_v']:.9g}",
+           "vb": f"{-sign * point['vsb_v']:.9g}"}
+    if inner is not None:
+        out["inner"] = inner
+    for key, centre, step in (("vg", sign * point["vgs_v"], VGS_STEP_V), ("vd", sign * point["vds_v"], VDS_STEP_V),
+                              ("vb", -sign * point["vsb_v"], VSB_STEP_V)):
+        out[f"{key}_low"] = f"{centre - step:.9g}"
+        out[f"{key}_high"] = f"{centre + step:.9g}"
+        out[f"{key}_step"] = f"{step:.9g}"
+    return out
+
+
+def check_deck(kit: dict, corner: sweep.Corner) -> str:
+    settings = sweep.kit_settings(kit)
+    params = sweep.parameters(kit)
+    saturated = sweep.device(kit, SATURATION["role"])
+    ohmic = sweep.device(kit, OHMIC["role"])
+    suffix = settings["size_suffix"]
+    ohmic_bias = _bias(ohmic, OHMIC, suffix, None)
+    ohmic_bias.update(vd_low=f"{-OHMIC_STEP_V:.9g}", vd_high=f"{OHMIC_STEP_V:.9g}", vd_step=f"{OHMIC_STEP_V:.9g}")
+    context = {
+        "kit_name": kit["name"], "corner": {"name": corner.name, "temp": f"{corner.temp:g}"},
+        "model_lib": spice.model_library(kit), "section": kit["model_sections"][corner.process],
+        "fingers_key": settings["fingers_key"], "frequency": f"{FREQUENCY_HZ:g}",
+        "vth_name": params["vth"], "vdsat_name": params["vdsat"],
+        "sat": _bias(saturated, SATURATION, suffix, saturated.inner.format(instance="xsat")),
+        "ohmic": ohmic_bias,
+    }
+    return render("op_check.sp.j2", context, sweep.TEMPLATE_DIR)
+
+
+def table_text(kit_name: str, corner: str, rows: list[Row], same_run: tuple[float, str]) -> str:
+    head = ["figure", "unit", "table", "direct", "ratio", "within"]
+    lines = [[r.figure, r.unit, f"{r.table:.6g}", f"{r.direct:.6g}", f"{r.ratio:.4f}", "yes" if r.passed else "NO"]
+             for r in rows]
+    widths = [max(len(x) for x in col) for col in zip(head, *lines)]
+    text = [f"prasize table-check: {kit_name}, corner {corner}",
+            f"saturation: {SATURATION['role']} L {SATURATION['l_um']:g} um, VGS {SATURATION['vgs_v']:g} V, "
+            f"VDS {SATURATION['vds_v']:g} V, VSB {SATURATION['vsb_v']:g} V; conductance: {OHMIC['role']} "
+            f"L {OHMIC['l_um']:g} um, VGS {OHMIC['vgs_v']:g} V, VDS 0, VSB {OHMIC['vsb_v']:g} V; one finger each"]
+    text += ["  ".join(x.ljust(w) for x, w in zip(line, widths)).rstrip() for line in [head, *lines]]
+    text.append(f"lengths in one run against {SATURATION['l_um']:g} um alone: greatest relative difference "
+                f"{same_run[0]:.3g} ({same_run[1]}), bound {SAME_RUN_BOUND:g}")
+    return "\n".join(text) + "\n"
+
+
+def verdict(rows: list[Row], same_run: tuple[float, str], kit_name: str) -> None:
+    missed = [f"{r.figure} ratio {r.ratio:.4f}" for r in rows if not r.passed]
+    if missed:
+        raise PrasizeError(f"gm/ID tables of {kit_name} miss the direct run by more than "
+                           f"{TOLERANCE * 100:g}%: {', '.join(missed)}")
+    if not same_run[0] <= SAME_RUN_BOUND:
+        raise PrasizeError(f"gm/ID tables of {kit_name}: sweeping every length in one run differs from a "
+                           f"one-length run by {same_run[0]:.3g} ({same_run[1]}), over the bound {SAME_RUN_BOUND:g}")
+
+
+def main_cli(args: argparse.Namespace) -> None:
+    kit = load_kit(args.kit)
+    tables = load_tables(kit, Path(args.build))
+    corner = sweep.kit_corners(kit)[0]
+    saturated = sweep.device(kit, SATURATION["role"])
+    folder = Path(args.build) / "gmid" / kit["name"] / "check"
+    init = spice.spiceinit_text(kit)
+
+    # Run the direct points and one length alone
+    runs = [spice.Run(name="direct", folder=folder / "direct", deck="op_check.sp"),
+            spice.Run(name="one length", folder=folder / "one_length", deck="sweep.sp")]
+    write_whole(runs[0].folder / "op_check.sp", check_deck(kit, corner))
+    one = dict(l_um=(SATURATION["l_um"],), vsb_v=(SATURATION["vsb_v"],), vds_v=(SATURATION["vds_v"],))
+    write_whole(runs[1].folder / "sweep.sp", sweep.sweep_deck(kit, saturated, corner, **one))
+    for run in runs:
+        write_whole(run.folder / ".spiceinit", init)
+        (run.folder / "table.txt").unlink(missing_ok=True)
+
+    params = sweep.parameters(kit)
+    cap_sign = sweep.kit_settings(kit)["intrinsic_cap_sign"]
+
+    def read(run: spice.Run, log: Path):
+        if run.name == "direct":
+            return spice.parse_results(log.read_text(errors="replace"), log, RESULT_NAMES)
+        output = run.folder / "table.txt"
+        if not output.is_file():
+            raise PrasizeError(f"{log}: the run wrote no {output.name}")
+        raw = sweep.parse_sweeps(output.read_text(), output, sweep.vectors(saturated, params, 1), saturated, 1,
+                                 vsb_v=one["vsb_v"], vds_v=one["vds_v"])
+        return sweep.quantities(raw, saturated, cap_sign)
+
+    jobs = args.jobs or spice.default_jobs()
+    values, separate = spice.run_pool(spice.find_ngspice(), runs, jobs, read, label="prasize table-check")
+    direct = direct_figures(values, saturated.polarity, runs[0].folder / "ngspice.log")
+    rows = compare(table_figures(tables.get(SATURATION["role"], corner.name), tables.get(OHMIC["role"], corner.name)),
+                   direct)
+    same_run = same_run_difference(tables.get(SATURATION["role"], corner.name), separate)
+    print(table_text(kit["name"], corner.name, rows, same_run), end="")
+    verdict(rows, same_run, kit["name"])

@@ -1,0 +1,134 @@
+"""gm/ID table check against direct runs"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from prasize import spice
+from prasize.errors import PrasizeError
+from prasize.gmid import check
+from prasize.gmid.sweep import QUANTITIES
+from prasize.gmid.table import load_corner
+
+FIXTURE = Path(__file__).resolve().parent / "fixtures" / "gmid_sky130_tt.npz"
+LOG = Path("check/direct/ngspice.log")
+OMEGA = 2 * math.pi * 1e6
+# The figures that the values below give for either polarity, worked by hand.
+EXPECTED = dict(id=1e-4, gm=2e-4, gds=2e-5, gmb=5e-5, cgg=3e-15, cgd=1e-15, vth=0.9, vdsat=0.15,
+                conductance=5e-4)
+
+
+def _values(polarity: int) -> dict[str, float]:
+    """A direct run's results for a device of either polarity at VGS 1.105, VDS 1.0, VSB 0.3 V."""
+    s = polarity
+    return {
+        # The drain source takes the device's current in at its + node with the opposite sign.
+        "sat_i_a": -s * 1e-4, "sat_vth_raw_v": s * 0.9, "sat_vdsat_raw_v": s * 0.15,
+        # Gate up 10 mV: current up 2 uA for NMOS, down 2 uA for PMOS (gm 2e-4 S).
+        "sat_vg_low_v": s * 1.105 - 0.005, "sat_vg_high_v": s * 1.105 + 0.005,
+        "sat_i_vg_low_a": -s * (1e-4 - s * 1e-6), "sat_i_vg_high_a": -s * (1e-4 + s * 1e-6),
+        # Drain up 100 mV: 2 uA (gds 2e-5 S).
+        "sat_vd_low_v": s * 1.0 - 0.05, "sat_vd_high_v": s * 1.0 + 0.05,
+        "sat_i_vd_low_a": -s * (1e-4 - s * 1e-6), "sat_i_vd_high_a": -s * (1e-4 + s * 1e-6),
+        # Bulk up 40 mV: 2 uA (gmb 5e-5 S).
+        "sat_vb_low_v": -s * 0.3 - 0.02, "sat_vb_high_v": -s * 0.3 + 0.02,
+        "sat_i_vb_low_a": -s * (1e-4 - s * 1e-6), "sat_i_vb_high_a": -s * (1e-4 + s * 1e-6),
+        # Gate drive: current out of the + node (cgg 3 fF). Drain drive: current into it (cgd 1 fF).
+        "sat_ig_gate_drive_imag_a": -OMEGA * 3e-15, "sat_ig_drain_drive_imag_a": OMEGA * 1e-15,
+        # M_P2's drain through zero, 2 mV: 1 uA out of the + node (5e-4 S).
+        "ohmic_vd_low_v": -0.001, "ohmic_vd_high_v": 0.001, "ohmic_i_low_a": 5e-7, "ohmic_i_high_a": -5e-7,
+        "step_points": 12.0,
+    }
+
+
+# ---- within -----------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("table, expected", [
+    (1.0201, False), (0.9799, False), (1.0199, True), (0.9801, True),
+])
+def test_within_two_percent_at_its_edges(table, expected):
+    assert check.within(table, 1.0, check.TOLERANCE) is expected
+
+
+@pytest.mark.parametrize("table, direct", [
+    (1.0, 0.0), (-1.0, -1.0), (1.0, -1.0), (1.0, math.nan),
+], ids=["zero", "negative", "opposite", "nan"])
+def test_within_fails_on_a_bad_direct_value(table, direct):
+    assert check.within(table, direct, check.TOLERANCE) is False
+
+
+# ---- the direct figures -----------------------------------------------------------------------
+
+@pytest.mark.parametrize("polarity", [1, -1], ids=["nmos", "pmos"])
+def test_direct_figures_by_hand(polarity):
+    got = check.direct_figures(_values(polarity), polarity, LOG)
+    assert got == pytest.approx(EXPECTED, rel=1e-9)
+
+
+def test_step_points_other_than_12_fail():
+    with pytest.raises(PrasizeError, match=re.escape(f"{LOG}: the four steps hold 11 points, expected 3 each")):
+        check.direct_figures({**_values(1), "step_points": 11.0}, 1, LOG)
+
+
+def test_step_that_does_not_rise_fails():
+    values = {**_values(1), "sat_vd_high_v": 0.95}
+    with pytest.raises(PrasizeError, match=re.escape(f"{LOG}: the drain step runs 0.95 to 0.95 V, not upwards")):
+        check.direct_figures(values, 1, LOG)
+
+
+# ---- the verdict ------------------------------------------------------------------------------
+
+def test_verdict_names_a_figure_2_1_percent_off():
+    rows = check.compare({**EXPECTED, "gm": EXPECTED["gm"] * 1.021}, EXPECTED)
+    with pytest.raises(PrasizeError, match=r"sky130 miss the direct run by more than 2%: gm ratio 1\.0210$"):
+        check.verdict(rows, (0.0, "none"), "sky130")
+
+
+def test_verdict_fails_on_a_same_run_difference_over_the_bound():
+    rows = check.compare(EXPECTED, EXPECTED)
+    with pytest.raises(PrasizeError, match=r"by 0\.0002 \(gm at VGS 1\.1 V\), over the bound 0\.0001"):
+        check.verdict(rows, (2e-4, "gm at VGS 1.1 V"), "sky130")
+
+
+def test_verdict_passes_when_all_are_within():
+    rows = check.compare({**EXPECTED, "gds": EXPECTED["gds"] * 0.981}, EXPECTED)
+    assert all(r.passed for r in rows)
+    check.verdict(rows, (9e-5, "id at VGS 1.1 V"), "sky130")
+
+
+# ---- one length alone -------------------------------------------------------------------------
+
+def _separate(table) -> dict[str, np.ndarray]:
+    # The check's point: L 1.0 um, VSB 0.3 V, VDS 1.0 V.
+    return {name: table.data[name][1, 1, 4].astype(np.float64).reshape(1, 1, 1, -1) for name in QUANTITIES}
+
+
+def test_same_run_difference_of_the_stored_sweep_is_zero():
+    table = load_corner(FIXTURE)["hv_nmos"]
+    assert check.same_run_difference(table, _separate(table)) == (0.0, "none")
+
+
+def test_same_run_difference_names_the_perturbed_quantity():
+    table = load_corner(FIXTURE)["hv_nmos"]
+    separate = _separate(table)
+    separate["cgd"] = separate["cgd"] * (1 + 1e-3)
+    worst, where = check.same_run_difference(table, separate)
+    assert worst == pytest.approx(1e-3, rel=2e-3)
+    assert where.startswith("cgd at VGS ")
+
+
+# ---- the results block ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("old, new, message", [
+    ("sat_i_a = 1.0000000000e-04", "sat_i_a = 1.00000x0000e-04", "unparsed line in results: 'sat_i_a"),
+    ("step_points = 1.0000000000e-04\n", "", r"missing line\(s\) in results: step_points"),
+])
+def test_garbled_results_block_fails(old, new, message):
+    text = "results begin\n" + "".join(f"{name} = 1.0000000000e-04\n" for name in check.RESULT_NAMES)
+    text += "results end\n"
+    assert old in text
+    with pytest.raises(PrasizeError, match=re.escape(f"{LOG}: ") + message):
+        spice.parse_results(text.replace(old, new), LOG, check.RESULT_NAMES)
