@@ -70,8 +70,12 @@ Design review of the architecture
      - major
      - VDS points of 0, 5, 10 and 25 mV in the grid with the conductance read at VDS 0, and a VSB axis
        from 0 to 1.8 V (the architecture, section gm/ID tables).
-     - A table lookup of M_P2 at VDS 0 against a direct ngspice operating point. Not built yet
-       (pending ``unbuilt:gmid-tables``).
+     - ``make table-check-all`` holds M_P2's conductance at VDS 0 from the tables to a 1 mV step either
+       side of VDS 0 in a direct ngspice run, at tt for both kits. Built. The ratio is 1.0001 (sky130) and
+       1.0003 (sg13g2) in the run that the gm/ID table note names. The check found that sky130's model gds
+       leaves out the subcircuit's source and drain resistance, 3% on R_VAR, so the conductance comes from
+       the drain current at VDS 0, 5 and 10 mV. tests/test_gmid_table.py covers the VDS 0 lookup and a
+       case just past each end of each axis.
    * - R3. The UGF formula ignores z1
      - With z1 = A0 p1 and 1/a = k A0 p1 the true crossover is sqrt(k) A0 p1. The ratio is then 0.58 at
        k = 3 and 0.32 at k = 10, under the ugf_ratio row's 0.6667, and k grows with load.
@@ -296,7 +300,8 @@ Review of the error-amplifier change
        device at every corner and stops when the budget misses. VREF and the floor are chosen with the
        sinks' noise in view.
      - The noise prediction against the noise bench at one point, and the noise row at every corner.
-       Not built yet (pending ``unbuilt:gmid-tables``, ``unbuilt:sizing``, ``ldo_sky130:spec:noise*``).
+       Not built yet. The gm/ID tables exist without their noise densities, which come with the sizer's
+       noise budget (pending ``unbuilt:sizing``, ``ldo_sky130:spec:noise*``).
    * - S7. A capacitor across R1 saves little noise and breaks ugf_ratio
      - 10 pF across 240 kOhm cuts the divider's share only from 34.4 to 27.8 uVrms. Above 199 kHz it
        lifts the feedback factor towards 1, which moves the measured UGF 2.4 to 3 times and puts

@@ -9,19 +9,19 @@ From one design description (designs/ldo.toml) and a kit file (prasize/kits/KIT.
 netlists (Jinja2), layouts (Magic device generators placed and wired with klayout.db) and checks them in
 batch ngspice.
 
-Built so far: the pass device (ldo_pass) through netlist, layout, DRC, LVS and extraction. Every other item
-is listed in signoff/pending.
+Built so far: the gm/ID tables of both kits (doc/gmid_tables.md), and the pass device (ldo_pass) through
+netlist, layout, DRC, LVS and extraction. Every other item is listed in signoff/pending.
 
 ## The two commands
 
 On a fresh machine, from the project's root:
 
 - `make run`: the main job on the default description. Installs prasize and its Python packages into .venv,
-  writes the netlists, draws the layout into build/gds/, and checks the pass device at the dropout point in
-  ngspice at every corner of the specification.
-- `make test`: the tests. Installs as above, runs pytest, builds every netlist and layout from source, runs
-  the pass-device check, runs `signoff run signoff/ldo_sky130.toml`, and prints signoff/pending. Each
-  stage prints its wall time.
+  builds the sky130 gm/ID tables, writes the netlists, draws the layout into build/gds/, and checks the pass
+  device at the dropout point in ngspice at every corner of the specification.
+- `make test`: the tests. Installs as above, runs pytest, builds both kits' gm/ID tables and holds them to
+  direct ngspice runs, builds every netlist and layout from source, runs the pass-device check, runs
+  `signoff run signoff/ldo_sky130.toml`, and prints signoff/pending. Each stage prints its wall time.
 
 `.ci/run` installs the Debian packages the tests use and runs `make test`.
 
@@ -36,21 +36,21 @@ from the project's lock with `make lock` (developers only).
 
 ## Tools used from the machine
 
-- ngspice: every simulation (batch, one thread a run).
+- ngspice: every simulation and the gm/ID sweeps (batch, one thread a run).
 - Magic: the kit's device generators, and signoff's extraction.
 - netgen: signoff's LVS.
 - KLayout: the `klayout` Python module (klayout.db) places, rings, wires and reads layouts; signoff's DRC deck.
 - xschem: schematics, once the views grow to them.
-- Process kit sky130A under PDK_ROOT (/opt/pdk).
+- Process kits sky130A and ihp-sg13g2 under PDK_ROOT (/opt/pdk), with ihp-sg13g2's compiled PSP models.
 
 ## Layout of the repository
 
-- prasize/: the package (cli.py, kits/, design/, views/, layout/).
+- prasize/: the package (cli.py, kits/, gmid/, design/, views/, layout/).
 - designs/ldo.toml: the design description.
 - netlist/KIT/: generated netlists (committed, marked generated).
 - layout/KIT/: Magic Tcl that draws devices with the kit's generators.
 - signoff/: sign-off configurations, the locked limits, pending.
 - tests/: test_*.py; cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (patches).
-- doc/: design notes (pass-device sizing, CI budget, second-review studies).
+- doc/: design notes (gm/ID tables, pass-device sizing, CI budget, second-review studies).
 - doc/design_review.rst: the review table, with every finding of the design review, its severity, its fix
   and what covers it.
