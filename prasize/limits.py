@@ -1,7 +1,4 @@
-"""The specification's locked limits file: its corners and the rows prasize sizes against.
-
-Read, never retyped: corners and limits live in signoff/ldo_KIT.limits.toml only.
-"""
+"""Locked limits file"""
 
 from __future__ import annotations
 
@@ -38,6 +35,8 @@ def parse_si(text: str, where: str) -> float:
     return float(m.group(1)) * _SI[m.group(2)]
 
 
+# Read corners and limits from signoff/ldo_KIT.limits.toml and never retype them, so that the locked file stays
+# the only source.
 def read_limits(path: Path) -> dict:
     """The locked limits file as a dict; a missing or garbled file is an error naming it."""
     if not path.is_file():

@@ -1,8 +1,4 @@
-"""The guard-ring check on layouts drawn at test time (tests/cases/guard_ring_layouts.py) into tmp_path.
-
-Each failure head is matched as the signoff fault guard_ring_deleted matches it; bad input exits non-zero
-and never prints PASS.
-"""
+"""Guard-ring check on drawn layouts"""
 
 import subprocess
 import sys
@@ -30,6 +26,7 @@ def ring(report, kind):
     return next(r for r in report.rings if r.kind == kind)
 
 
+# Match failure heads by their start, as signoff's fault guard_ring_deleted matches them.
 def failures(report, head):
     return [f for f in report.failures if f.startswith(head)]
 

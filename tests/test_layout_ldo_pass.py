@@ -1,8 +1,4 @@
-"""`prasize layout`: the pass device's arrangement, the Magic stage's failures, the top cell's pins and rings.
-
-The Magic stage is stood in for by tests/cases/pass_device_stub.py, drawn into tmp_path, except in one test
-that runs Magic once on the kit's generator.
-"""
+"""Pass device layout tests"""
 
 import os
 import stat
@@ -236,6 +232,7 @@ def test_both_rings_come_from_one_call(tmp_path, monkeypatch):
 
 
 def test_one_magic_run_draws_the_described_device(tmp_path):
+    # Run the real Magic once, on the kit's generator. Every other test uses the stub in tests/cases/ instead.
     out, fig = build("sky130", "designs/ldo.toml", tmp_path)
     assert out == tmp_path / "gds" / "sky130" / "ldo_pass.gds"
     assert (tmp_path / "gds" / "sky130" / "ldo_pass_pfet.gds").is_file()

@@ -1,7 +1,4 @@
-"""`prasize pass-check`: parsing of one real run, the decisions at their limits, and every way it must fail.
-
-No ngspice here: a stand-in 'ngspice' on PATH replays the captured sf_hot run (tests/fixtures/) or fails.
-"""
+"""Pass check on a captured run"""
 
 import argparse
 import os

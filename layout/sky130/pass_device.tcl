@@ -1,15 +1,4 @@
-# The LDO's pass device, pfet_g5v0d10v5, drawn by the kit's generator into its own cell and written as GDS.
-# Run in batch by prasize.layout.ldo_pass:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc pass_device.tcl
-# Inputs, all from the environment (the caller reads them from designs/ldo.toml and the kit file):
-#   PASS_GENERATOR  the kit's draw procedure, e.g. sky130::sky130_fd_pr__pfet_g5v0d10v5_draw
-#   PASS_W PASS_L   finger width and length, um
-#   PASS_NF PASS_M  fingers per row (shared diffusion) and rows
-#   PASS_CELL       name of the cell to write
-#   PASS_GDS        GDS file to write
-# No guard ring here (guard 0): prasize draws both rings, in the top cell, around the whole device.
-# Every contact column gets mcon and met1 over its full height (viasrc, viadrn 100), for the straps above.
-# The last line printed on success is "PASS_DEVICE WRITTEN <file>"; the caller looks for it.
+# Pass device from the kit generator
 
 proc pass_env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -29,6 +18,8 @@ if {[catch {
 
     # Defaults of the device, then the caller's sizes; the generator's name ends in _draw.
     set base [string range $generator 0 end-5]
+    # Draw no guard ring here (guard 0), since prasize draws both rings around the whole device in the top cell.
+    # Cover every contact column with mcon and met1 over its full height (viasrc, viadrn 100), for the straps above.
     set params [dict merge [${base}_defaults] [dict create \
         w $w l $l nf $nf m $m \
         guard 0 \
@@ -51,5 +42,6 @@ if {[catch {
     puts "PASS_DEVICE ERROR $problem"
     quit -noprompt
 }
+# Print this line last and only on success, since prasize.layout.ldo_pass looks for it.
 puts "PASS_DEVICE WRITTEN $gds"
 quit -noprompt

@@ -1,27 +1,4 @@
-"""The project's guard-ring check: the pass device's rings are there, closed and tied to their nets.
-
-Reads the GDS with klayout.db; layer numbers come only from the kit file's [layers] table.
-
-Rings checked (prasize: architecture, "The block": ldo_pass is "PMOS pass device, many fingers, guard ring";
-"Sign-off": the project's own layout checks read the GDS with klayout.db):
-- n-tap ring (tap & nsdm) on VIN: inside the nwell that holds the device.
-- p-tap ring (tap & psdm) on VSS: outside any nwell.
-
-Each ring:
-- its tap forms a closed loop (a polygon with a hole) whose hole holds all the device diffusion (diff not tap);
-- licon1 sits on the ring on each of its four sides;
-- li1 and met1 each form a closed loop over the tap ring; mcon joins them;
-- its net, built with kdb.LayoutToNetlist (tap-licon1-li1-mcon-met1-via-met2-via2-met3), carries its label alone.
-
-Failure lines start with one of these heads (the signoff fault guard_ring_deleted matches the first):
-- `guard ring missing:` no tap loop of that kind around the diffusion (no such tap, or taps enclosing nothing);
-- `guard ring open:` the tap, li1 or met1 loop of that kind has a gap;
-- `guard ring not tied:` no licon1 on a side, no mcon, or the ring's net lacks its label or carries another;
-- `guard ring misplaced:` n-tap ring not inside the device's nwell, or p-tap ring over an nwell.
-
-Exit status of the CLI: 0 pass; 1 a ring fails; 2 bad input (missing or unreadable GDS, missing cell,
-no device diffusion, unknown kit, missing layer key).
-"""
+"""Pass device guard-ring check"""
 
 from __future__ import annotations
 
@@ -36,6 +13,7 @@ from prasize.errors import PrasizeError
 from prasize.layout.gds import kit_layers, read_cell
 from prasize.kits import load_kit
 
+# Take layer numbers only from the kit file's [layers] table, so that the check follows the kit.
 # Kit [layers] keys the check reads; a missing one is an error naming the kit file and key.
 REQUIRED_LAYERS = [
     "nwell", "diff", "tap", "nsdm", "psdm",
@@ -272,6 +250,7 @@ def _check_loop(shapes: _Shapes, ring_poly: kdb.Polygon, hole: kdb.Polygon, nets
     hole_box = hole.bbox()
     parts = ["closed"]
 
+    # Count licon1 by side
     licons = shapes.region("licon1").inside(ring)
     result.licon1_by_side = _licon1_by_side(licons, hole_box)
     result.licon1_total = licons.count()
@@ -301,6 +280,7 @@ def _check_loop(shapes: _Shapes, ring_poly: kdb.Polygon, hole: kdb.Polygon, nets
             where = "forms no loop"
         result.failures.append(f"guard ring open: {head}: {metal} over the tap loop {where}")
 
+    # Count mcon over both loops
     mcons = shapes.region("mcon").inside(over["li1"] & over["met1"])
     result.mcon_total = mcons.count()
     parts.append(f"{result.mcon_total} mcon")
@@ -309,6 +289,7 @@ def _check_loop(shapes: _Shapes, ring_poly: kdb.Polygon, hole: kdb.Polygon, nets
 
     parts.append("encloses diffusion")
 
+    # Check the ring against the nwell
     nwell = shapes.region("nwell")
     if in_nwell:
         outside = ring - nwell
@@ -328,6 +309,7 @@ def _check_loop(shapes: _Shapes, ring_poly: kdb.Polygon, hole: kdb.Polygon, nets
         else:
             parts.append("outside nwell")
 
+    # Read the labels on its net
     result.labels = nets.labels_on(kind, _inner_point(ring_poly))
     parts.append(f"net labels {', '.join(result.labels) or 'none'}")
     if result.labels != [net]:
@@ -348,6 +330,7 @@ def _check_kind(shapes: _Shapes, nets: _Nets, kind: str, implant: str, net: str,
     dbu = shapes.layout.dbu
     head = f"{kind} ring {net}"
     taps = nets.tap[kind].merged()
+    # Keep the head "guard ring missing" word for word, since signoff's fault guard_ring_deleted looks for it.
     if taps.is_empty():
         r = RingResult(kind, net, summary=f"guard ring {kind} {net}: no tap & {implant}")
         r.failures.append(f"guard ring missing: {head}: no tap & {implant} in cell {shapes.cell.name}")

@@ -1,20 +1,4 @@
-"""ldo_pass: the pass device's layout. Magic draws the device; klayout.db places, rings, wires and labels it.
-
-Stages (`prasize layout --kit sky130`):
-1. Magic runs layout/KIT/pass_device.tcl: the kit's generator draws pfet_g5v0d10v5 without its own guard ring
-   into the cell ldo_pass_pfet, written to build/gds/KIT/ldo_pass_pfet.gds.
-2. klayout.db reads that GDS, places the device in the top cell ldo_pass, straps source and drain on met2 and
-   met3, joins the gate contacts on met1, draws the two guard rings and labels the four pins on metal.
-   Written to build/gds/KIT/ldo_pass.gds through a temporary file.
-
-Fingers: the description's count, in rows of equal fingers with shared diffusion (the generator's nf per row,
-m rows), the row count chosen for the squarest block.
-
-Current path at 2 mA (load plus divider), both for VIN (source) and VOUT (drain):
-- met3 bus, one per net, over its half of the device and out to its pin: width printed by the build;
-- met2 strip per row and net, over half the row height: each carries that row's share;
-- met1 column per contact column, widened to 0.32 um where via1 lands, carrying two fingers' share.
-"""
+"""Pass device layout"""
 
 from __future__ import annotations
 
@@ -504,7 +488,11 @@ def build(kit_name: str, design: Path | str, build_dir: Path | str, magic: str =
     limits_path = Path(kit["limits"])
     # The current the metal must carry: the dropout row's load plus the divider's current.
     current_a = dropout_row(read_limits(limits_path), limits_path).iload_a + float(desc["pass"]["divider_current_a"])
+
+    # Place rows for the squarest block
     nf, rows = arrangement(dev["fingers"], dev["finger_w_um"], dev["l_um"])
+
+    # Draw the device with the kit's generator
     out_dir = Path(build_dir) / "gds" / kit["name"]
     device_gds = out_dir / f"{DEVICE_CELL}.gds"
     env = {
@@ -517,6 +505,8 @@ def build(kit_name: str, design: Path | str, build_dir: Path | str, magic: str =
     }
     script = ROOT / table["pass_script"]
     run_magic(script, table["magicrc"], env, device_gds, out_dir / f"{DEVICE_CELL}.log", magic=magic)
+
+    # Build the top cell
     out_gds = out_dir / f"{TOP_CELL}.gds"
     where = (f"{desc['_path']}: key 'kit.{kit['name']}.pass_fingers' = {dev['fingers']}, "
              f"at {current_a * 1e3:g} mA ({limits_path}: 'spec.dropout.at.iload' plus 'pass.divider_current_a')")

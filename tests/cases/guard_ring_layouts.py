@@ -1,18 +1,4 @@
-"""Test layouts for the guard-ring check: a small pfet-like device in an nwell, with rings drawn from specs.
-
-Drawn at test time into pytest's tmp_path; no GDS is kept in the tree. Layer numbers from the kit file.
-Not DRC-clean: sizes are sky130-like (licon1 0.17 um, ring 0.5 um wide) but only the check's geometry matters.
-
-Drawing (all in nm, database unit 0.001 um):
-- device: diff 6.0 um x 4.0 um at (0, 0) with psdm; poly fingers at x 1.0-1.5, 2.75-3.25, 4.5-5.0 um and a
-  poly bar on top with a li1 pad labelled GATE; li1 strips on the four diff columns; the two source strips
-  strapped on met1 down to the n-tap ring's bottom side; a drain strip labelled VOUT.
-- n-tap ring (N_OUTER): outer 10.0 um x 8.0 um, 0.5 um wide, hole 9.0 um x 7.0 um; nsdm 0.125 um over it.
-- nwell: N_OUTER grown by nwell_enclosure_nm (0.4 um by default); hvi 0.2 um over the nwell.
-- p-tap ring (P_OUTER): outer 13.0 um x 11.0 um, 0.5 um wide, hole 0.6 um from the default nwell; psdm over it.
-- licon1 on each side's straight part (the hole's span): 0.17 um square, pitch 0.51 um, first and last
-  0.17 um in from the hole's corners, centred across the ring; mcon likewise at pitch 1.02 um.
-"""
+"""Guard-ring test layouts"""
 
 from __future__ import annotations
 
@@ -23,6 +9,7 @@ import klayout.db as kdb
 
 from prasize.kits import load_kit
 
+# Keep sizes sky130-like only. The layouts are not DRC-clean, since only the check's geometry matters.
 DBU_UM = 0.001
 CUT = 170          # licon1 and mcon side, nm
 LICON_PITCH = 510  # nm
@@ -33,7 +20,7 @@ GAP = 600          # default gap height, nm
 
 DIFF = (0, 0, 6000, 4000)
 N_OUTER = (-2000, -2000, 8000, 6000)  # 10 um x 8 um
-P_OUTER = (-3500, -3500, 9500, 7500)  # 13 um x 11 um
+P_OUTER = (-3500, -3500, 9500, 7500)  # 13 um x 11 um, hole 0.6 um from the default nwell
 SIDES = ("left", "right", "bottom", "top")
 
 

@@ -1,8 +1,4 @@
-"""A stand-in for Magic's pass-device GDS, drawn at test time: rows of diffusion, met1 contact columns over them,
-and rows of gate-contact met1 pads above and below each row, in the generator's pitch (0.79 um at L 0.5 um).
-
-Only what prasize.layout.ldo_pass reads from the device is drawn; it is no legal device.
-"""
+"""Stand-in pass device GDS"""
 
 from __future__ import annotations
 
@@ -10,6 +6,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+# Draw only what prasize.layout.ldo_pass reads from the device, so the stub is no legal device.
+# Space the fingers at the generator's pitch, 0.79 um at L 0.5 um.
 PITCH_UM = 0.79
 COLUMN_W_UM = 0.23
 ROW_H_UM = 6.0
