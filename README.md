@@ -51,6 +51,6 @@ from the project's lock with `make lock` (developers only).
 - layout/KIT/: Magic Tcl that draws devices with the kit's generators.
 - signoff/: sign-off configurations, the locked limits, pending.
 - tests/: test_*.py; cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (patches).
-- doc/: design notes (gm/ID tables, pass-device sizing, CI budget, second-review studies).
+- doc/: design notes (gm/ID tables, pass-device sizing and layout, CI budget, second-review studies).
 - doc/design_review.rst: the review table, with every finding of the design review, its severity, its fix
   and what covers it.
