@@ -89,14 +89,14 @@ def test_verdict_names_a_figure_2_1_percent_off():
 
 def test_verdict_fails_on_a_same_run_difference_over_the_bound():
     rows = check.compare(EXPECTED, EXPECTED)
-    with pytest.raises(PrasizeError, match=r"by 0\.0002 \(gm at VGS 1\.1 V\), over the bound 0\.0001"):
-        check.verdict(rows, (2e-4, "gm at VGS 1.1 V"), "sky130")
+    with pytest.raises(PrasizeError, match=r"by 0\.000101 \(gm at VGS 1\.1 V\), over the bound 0\.0001"):
+        check.verdict(rows, (1.01e-4, "gm at VGS 1.1 V"), "sky130")
 
 
 def test_verdict_passes_when_all_are_within():
     rows = check.compare({**EXPECTED, "gds": EXPECTED["gds"] * 0.981}, EXPECTED)
     assert all(r.passed for r in rows)
-    check.verdict(rows, (9e-5, "id at VGS 1.1 V"), "sky130")
+    check.verdict(rows, (9.9e-5, "id at VGS 1.1 V"), "sky130")
 
 
 # ---- one length alone -------------------------------------------------------------------------
