@@ -25,6 +25,8 @@ class Corner:
     name: str
     process: str
     temp: float
+    res: str = "typ"
+    cap: str = "typ"
 
 
 def parse_si(text: str, where: str) -> float:
@@ -78,7 +80,12 @@ def corners(limits: dict, path: Path) -> list[Corner]:
             value = c.get(key) if isinstance(c, dict) else None
             if isinstance(value, bool) or not isinstance(value, kind):
                 raise PrasizeError(f"{path}: key 'corner[{i}].{key}' is {value!r}")
-        out.append(Corner(name=c["name"], process=c["process"], temp=float(c["temp"])))
+        for key in ("res", "cap"):
+            value = c.get(key, "typ")
+            if not isinstance(value, str) or not value:
+                raise PrasizeError(f"{path}: key 'corner[{i}].{key}' is {value!r}, expected a corner name")
+        out.append(Corner(name=c["name"], process=c["process"], temp=float(c["temp"]),
+                          res=c.get("res", "typ"), cap=c.get("cap", "typ")))
     names = [c.name for c in out]
     if len(set(names)) != len(names):
         raise PrasizeError(f"{path}: key 'corner.name': names repeat ({', '.join(names)})")
