@@ -131,3 +131,69 @@ def parse_results(text: str, log: Path, names: tuple[str, ...]) -> dict[str, flo
     if missing:
         raise PrasizeError(f"{log}: missing line(s) in results: {', '.join(missing)}")
     return values
+
+
+def _library_section(path: Path, name: str, seen: tuple[tuple[Path, str], ...] = ()) -> list[str]:
+    """The cards of one section of a model library, with whole paths, and the sections that it calls written out."""
+    if (path, name) in seen:
+        raise PrasizeError(f"{path}: section '{name}' calls itself")
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise PrasizeError(f"{path}: cannot read model library: {exc}") from None
+    match = re.search(rf"^[ \t]*\.lib[ \t]+{re.escape(name)}[ \t]*$(.*?)^[ \t]*\.endl\b", text, re.S | re.M | re.I)
+    if match is None:
+        raise PrasizeError(f"{path}: no section '{name}'")
+    cards = []
+    for line in match[1].splitlines():
+        card = line.strip()
+        if not card or card.startswith("*"):
+            continue
+        words = [word.strip("\"'") for word in card.split()]
+        keyword = words[0].lower()
+        if keyword == ".lib" and len(words) == 3:
+            cards += _library_section(path.parent / words[1], words[2], seen + ((path, name),))
+        elif keyword == ".include" and len(words) == 2:
+            cards.append(f'.include "{path.parent / words[1]}"')
+        elif keyword.startswith(".") and keyword not in (".lib", ".include"):
+            cards.append(card)
+        else:
+            raise PrasizeError(f"{path}: section '{name}': unparsed line {line!r}")
+    return cards
+
+
+def model_lines(kit: dict, process: str, res: str = "typ", cap: str = "typ") -> list[str]:
+    """The lines that load the kit's models at a process corner and a resistor and capacitor corner."""
+    where = kit.get("_path", f"kit {kit.get('name')!r}")
+    sections = kit.get("model_sections")
+    if "model_lib" not in kit or not isinstance(sections, dict):
+        raise PrasizeError(f"{where}: missing key 'model_lib' or 'model_sections'")
+    section = sections.get(process)
+    if not isinstance(section, str):
+        raise PrasizeError(f"{where}: key 'model_sections' has no section for process '{process}'")
+    for part, value in (("res", res), ("cap", cap)):
+        if not re.fullmatch(r"[a-z]+", value):
+            raise PrasizeError(f"{where}: {part} corner {value!r} is not a corner name")
+    library = Path(model_library(kit))
+    cards = _library_section(library, section)
+    if res == "typ" and cap == "typ":
+        return [f'.lib "{library}" {section}']
+
+    # The kit's libraries pair the passive corners with typical transistors only, so swap them into the section.
+    text = "\n".join(cards)
+    if "res_nom" not in text:
+        raise PrasizeError(f"{where}: kit {kit.get('name')}: res and cap corners other than typ are not supported "
+                           f"yet; section '{section}' of {library} names no res_nom to replace, so the kit's "
+                           f"passive corners go by other names")
+    rescap = f"res_{'typical' if res == 'typ' else res}__cap_{'typical' if cap == 'typ' else cap}"
+    text = text.replace("res_nom", f"res_{'nom' if res == 'typ' else res}")
+    text = text.replace("cap_nom", f"cap_{'nom' if cap == 'typ' else cap}")
+    text = text.replace("res_typical__cap_typical", rescap)
+    lines = text.split("\n")
+
+    # Check the swapped files
+    for line in lines:
+        if line.lower().startswith(".include") and not Path(line.split(None, 1)[1].strip("\"'")).is_file():
+            raise PrasizeError(f"{where}: section '{section}' at res {res}, cap {cap} includes {line.split(None, 1)[1]}, "
+                               f"no such file; the kit has no such passive corner")
+    return lines
