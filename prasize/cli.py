@@ -10,13 +10,12 @@ from prasize.errors import PrasizeError
 
 
 def _views(args: argparse.Namespace) -> None:
-    from prasize.design.description import load_description
     from prasize.kits import load_kit
     from prasize.views.render import write_views
 
     kit = load_kit(args.kit)
-    desc = load_description(args.design)
-    for path in write_views(desc, kit, Path(args.out)):
+    sizes = Path(args.sizes) if args.sizes else None
+    for path in write_views(kit, Path(args.out), sizes):
         print(f"prasize views: wrote {path}")
 
 
@@ -28,6 +27,12 @@ def _layout(args: argparse.Namespace) -> None:
 
 def _pass_check(args: argparse.Namespace) -> None:
     from prasize.design.pass_check import main_cli
+
+    main_cli(args)
+
+
+def _size(args: argparse.Namespace) -> None:
+    from prasize.design.size import main_cli
 
     main_cli(args)
 
@@ -56,10 +61,10 @@ def build_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(prog="prasize", description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
 
-    p = sub.add_parser("views", help="write netlists from the design description")
+    p = sub.add_parser("views", help="write netlists and schematics from netlist/KIT/sizes.json")
     p.add_argument("--kit", required=True)
-    p.add_argument("--design", default="designs/ldo.toml")
-    p.add_argument("--out", default=".", help="project root to write netlist/KIT/ under")
+    p.add_argument("--sizes", default=None, help="sizes.json to read (default: OUT/netlist/KIT/sizes.json)")
+    p.add_argument("--out", default=".", help="project root to write netlist/KIT/ and xschem/KIT/ under")
     p.set_defaults(func=_views)
 
     p = sub.add_parser("layout", help="place, ring, wire and label the pass device into build/gds/KIT/")
@@ -74,6 +79,14 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--build", default="build", help="build folder")
     p.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: nproc)")
     p.set_defaults(func=_pass_check)
+
+    p = sub.add_parser("size", help="size the LDO from the description and the gm/ID tables")
+    p.add_argument("--kit", required=True)
+    p.add_argument("--design", default="designs/ldo.toml")
+    p.add_argument("--build", default="build", help="build folder")
+    p.add_argument("--out", default=".", help="project root to write netlist/KIT/sizes.json under")
+    p.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: nproc)")
+    p.set_defaults(func=_size)
 
     p = sub.add_parser("tables", help="gm/ID tables from ngspice sweeps into build/gmid/KIT/")
     p.add_argument("--kit", required=True)

@@ -95,6 +95,21 @@ class DeviceTable:
         i0, i1, i2 = (self.value("id", l_um=l_um, vgs_v=vgs_v, vds_v=float(v), vsb_v=vsb_v) for v in vds[:3])
         return (-3 * i0 + 4 * i1 - i2) / (2 * step)
 
+    def vgs_at_id(self, id_per_um: float, *, l_um: float, vds_v: float, vsb_v: float = 0.0) -> float:
+        """The VGS where the drain current per um takes the given value, linear between grid points."""
+        if vds_v <= 0:
+            raise PrasizeError(f"{self._where()}: no drain current flows at VDS {vds_v:g}")
+        vgs = self.axes["vgs_v"]
+        curve = self._evaluate("id", self._points(l_um, vsb_v, vds_v, vgs))
+        if not math.isfinite(id_per_um) or not curve[0] < id_per_um <= curve[-1]:
+            raise PrasizeError(f"{self._where()}: id = {id_per_um:.4g} A/um lies outside what the table reaches "
+                               f"at L {l_um:g} um, VDS {vds_v:g} V, VSB {vsb_v:g} V ({curve[0]:.4g} to {curve[-1]:.4g})")
+        # Take the first crossing: id rises with VGS everywhere above leakage.
+        k = int(np.argmax(curve >= id_per_um))
+        lower, upper = curve[k - 1], curve[k]
+        fraction = (id_per_um - lower) / (upper - lower)
+        return float(vgs[k - 1] + fraction * (vgs[k] - vgs[k - 1]))
+
     def vgs_at_gm_id(self, gm_id: float, *, l_um: float, vds_v: float, vsb_v: float = 0.0) -> float:
         """The VGS above weak inversion where gm/id takes the given value, linear between grid points."""
         if vds_v <= 0:

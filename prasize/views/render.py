@@ -8,7 +8,6 @@ from pathlib import Path
 
 import jinja2
 
-from prasize.design.description import pass_device
 from prasize.errors import PrasizeError
 
 TEMPLATE_DIR = Path(__file__).resolve().parent / "templates"
@@ -45,12 +44,38 @@ def write_whole(path: Path, text: str) -> None:
         raise
 
 
-def write_views(desc: dict, kit: dict, out_root: Path, template_dir: Path = TEMPLATE_DIR) -> list[Path]:
+CELLS = ("ldo_pass", "ldo_ea", "ldo_comp", "ldo_ctrl", "ldo_div", "ldo_bias", "ldo_cload", "ldo", "ldo_fixed_rc")
+
+
+def sizes_path(out_root: Path, kit: dict) -> Path:
+    return out_root / "netlist" / kit["name"] / "sizes.json"
+
+
+def render_cells(sizes: dict, kit: dict, shown_path: str, template_dir: Path = TEMPLATE_DIR) -> dict[str, str]:
+    """Every cell's SPICE netlist from sizes.json."""
+    if sizes["kit"] != kit["name"]:
+        raise PrasizeError(f"{sizes['_path']}: sizes are for kit '{sizes['kit']}', not '{kit['name']}'")
+    cells = sizes["cells"]
+    out = {}
+    for cell in CELLS:
+        context = {"kit": kit["name"], "sizes_path": shown_path, "c": cells.get(cell, {}), "comp": cells.get("ldo_comp", {})}
+        out[cell] = render(f"cells/{cell}.spice.j2", context, template_dir)
+    return out
+
+
+def write_views(kit: dict, out_root: Path, sizes_file: Path | None = None,
+                template_dir: Path = TEMPLATE_DIR) -> list[Path]:
     """Write every view of this kit; render all first, then write, so a failure leaves none changed."""
-    context = {"kit": {"name": kit["name"]}, "design_path": desc["_path"], "dev": pass_device(desc, kit)}
-    rendered = {
-        out_root / "netlist" / kit["name"] / "ldo_pass.spice": render("ldo_pass.spice.j2", context, template_dir),
-    }
+    from prasize.design.size import load_sizes
+    from prasize.views.xschem import write_schematics
+
+    source = sizes_file or sizes_path(out_root, kit)
+    sizes = load_sizes(source)
+    shown = sizes_path(Path("."), kit).as_posix()
+    cells = render_cells(sizes, kit, shown, template_dir)
+    rendered = {out_root / "netlist" / kit["name"] / f"{cell}.spice": text for cell, text in cells.items()}
     for path, text in rendered.items():
         write_whole(path, text)
-    return list(rendered)
+    written = list(rendered)
+    written += write_schematics(cells, kit, out_root / "xschem" / kit["name"])
+    return written

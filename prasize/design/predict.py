@@ -1,0 +1,229 @@
+"""Predictions per corner, VIN and load"""
+
+from __future__ import annotations
+
+import csv
+import io
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import fsolve
+
+from prasize.design import letter
+from prasize.design import operating as op
+from prasize.design.size import Sized
+from prasize.errors import PrasizeError
+from prasize.gmid.table import TableSet
+
+VIN_V = (2.0, 2.3, 3.3, 3.6)
+LOAD_A = (0.0, 10e-6, 100e-6, 1e-3, 2e-3)
+# M_P2 off: a conductance this small stands for an open R_VAR.
+OPEN_OHM = 1e12
+
+
+@dataclass
+class Corner:
+    """One corner's passives and bias voltages."""
+    name: str
+    passives: dict[str, float]
+    bn_v: float
+    bnc_v: float
+    bpc_drop_v: float
+    floor_v: float
+
+
+def resistance(sized: Sized, corner: Corner, cell: str, name: str, unit: str) -> float:
+    return sized.cells[cell][name]["units"] * corner.passives[unit]
+
+
+def capacitance(sized: Sized, corner: Corner, cell: str, name: str, unit: str, scale: float = 1.0) -> float:
+    return sized.cells[cell][name]["units"] * corner.passives[unit] * scale
+
+
+def divider(sized: Sized, corner: Corner) -> tuple[float, float]:
+    """R1 and R2 of the feedback divider at the corner."""
+    return (resistance(sized, corner, "ldo_div", "R1", "divider"),
+            resistance(sized, corner, "ldo_div", "R2", "divider"))
+
+
+def divider_current(sized: Sized, corner: Corner) -> float:
+    r1, r2 = divider(sized, corner)
+    return sized.vout_v / (r1 + r2)
+
+
+def pass_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, load_a: float) -> dict:
+    """The pass device carrying load and divider current with VOUT in regulation."""
+    table = tables.get("hv_pmos", corner.name)
+    device = sized.cells["ldo_pass"]["M1"]
+    width = device["w_um"] * device["m"]
+    current = load_a + divider_current(sized, corner)
+    vsd = vin_v - sized.vout_v
+    vsg = op.vgs_for(table, width, device["l_um"], current, vsd)
+    if vin_v - vsg < corner.floor_v:
+        raise PrasizeError(f"corner {corner.name}, VIN {vin_v:g} V, load {load_a * 1e3:g} mA: the pass gate must "
+                           f"reach {vin_v - vsg:.3f} V, below the EA's floor {corner.floor_v:.3f} V")
+    return {"vsg": vsg, "gate_v": vin_v - vsg, "current": current,
+            **op.small_signal(table, width, device["l_um"], vsg, vsd)}
+
+
+def replica_gate(sized: Sized, tables: TableSet, corner: Corner, vin_v: float) -> float:
+    """VREF_GATE: the replica's gate when A1 holds its divider tap at VREF."""
+    table = tables.get("hv_pmos", corner.name)
+    device = sized.cells["ldo_ctrl"]["MP1"]
+    r_total = (resistance(sized, corner, "ldo_ctrl", "RREPT", "replica")
+               + resistance(sized, corner, "ldo_ctrl", "RREPB", "replica"))
+    current = sized.vout_v / r_total
+    vsg = op.vgs_for(table, device["w_um"] * device["m"], device["l_um"], current, vin_v - sized.vout_v)
+    return vin_v - vsg
+
+
+def a2_output(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, gate_v: float, ref_v: float) -> float:
+    """VCTRL from A2's DC transfer: degenerated NMOS pair, unity PMOS mirror, load resistor."""
+    nmos, pmos = tables.get("hv_nmos", corner.name), tables.get("hv_pmos", corner.name)
+    ctrl = sized.cells["ldo_ctrl"]
+    bias_l = sized.desc["bias"]["n_mirror"]["l_um"]
+    pair, tail, diode = ctrl["M2INR"], ctrl["M2SR"], ctrl["M2D"]
+    pair_w, tail_w = pair["w_um"] * pair["m"], tail["w_um"] * tail["m"]
+    r_s = resistance(sized, corner, "ldo_ctrl", "R2S", "a2")
+    r_l = resistance(sized, corner, "ldo_ctrl", "R2L", "a2")
+    mirror = ctrl["M2O"]["m"] / diode["m"]
+    half = sized.desc["ctrl"]["a2_tail_ua"] * 1e-6 / 2
+    diode_vsg = op.diode_vgs(pmos, diode["w_um"] * diode["m"], diode["l_um"], half)
+
+    def currents(x):
+        source_ref, source_gate = float(x[0]), float(x[1])
+        i_ref = op.current(nmos, pair_w, pair["l_um"], ref_v - source_ref, vin_v - source_ref, source_ref)
+        drain_gate = max(vin_v - diode_vsg, source_gate + 0.05)
+        i_gate = op.current(nmos, pair_w, pair["l_um"], gate_v - source_gate, drain_gate - source_gate, source_gate)
+        i_tail_ref = op.current(nmos, tail_w, bias_l, corner.bn_v, source_ref)
+        i_tail_gate = op.current(nmos, tail_w, bias_l, corner.bn_v, source_gate)
+        through = (source_gate - source_ref) / r_s
+        return i_ref, i_gate, i_tail_ref, i_tail_gate, through
+
+    def residual(x):
+        i_ref, i_gate, i_tail_ref, i_tail_gate, through = currents(x)
+        return [(i_ref + through - i_tail_ref) * 1e6, (i_gate - through - i_tail_gate) * 1e6]
+
+    start = [max(ref_v - 0.8, 0.05), max(gate_v - 0.8, 0.05)]
+    solution, info, status, message = fsolve(residual, start, full_output=True, xtol=1e-9)
+    if status != 1 or max(abs(v) for v in residual(solution)) > 1e-4:
+        raise PrasizeError(f"corner {corner.name}, VIN {vin_v:g} V: A2's operating point did not converge ({message})")
+    i_gate = currents(solution)[1]
+    return min(mirror * i_gate * r_l, vin_v - 0.05)
+
+
+def r_var(sized: Sized, tables: TableSet, corner: Corner, vctrl_v: float) -> float:
+    """M_P2's resistance at VDS 0: its source and well sit at VOUT, its gate at VCTRL."""
+    table = tables.get("hv_pmos", corner.name)
+    device = sized.cells["ldo_comp"]["MP2"]
+    vsg = max(sized.vout_v - vctrl_v, 0.0)
+    conductance = device["w_um"] * device["m"] * table.conductance_at_zero_vds(l_um=device["l_um"], vgs_v=vsg)
+    return OPEN_OHM if conductance <= 1.0 / OPEN_OHM else 1.0 / conductance
+
+
+def ea_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, gate_v: float) -> dict:
+    """The EA's transconductance and output resistance with its output at GATE."""
+    nmos, pmos = tables.get("hv_nmos", corner.name), tables.get("hv_pmos", corner.name)
+    ea = sized.cells["ldo_ea"]
+    desc = sized.desc
+    tail, fold = desc["ea"]["tail_ua"] * 1e-6, desc["ea"]["fold_ua"] * 1e-6
+    width = {name: d["w_um"] * d["m"] for name, d in ea.items()}
+    pair_vsg = op.vgs_for(pmos, width["MIN2"], ea["MIN2"]["l_um"], tail / 2, 0.8)
+    tail_v = sized.vref_v + pair_vsg
+    node_x = op.cascode_source(nmos, width["MC2"], ea["MC2"]["l_um"], fold, corner.bnc_v, max(gate_v, 0.05))
+    pair = op.small_signal(pmos, width["MIN2"], ea["MIN2"]["l_um"], pair_vsg, tail_v - node_x)
+    sink = op.small_signal(nmos, width["MS2"], ea["MS2"]["l_um"], corner.bn_v, node_x)
+    down = op.small_signal(nmos, width["MC2"], ea["MC2"]["l_um"], corner.bnc_v - node_x, gate_v - node_x, node_x)
+    # Top branch: the cascode's source sits where the mirror device carries the folding current.
+    top_vsg = op.diode_vgs(pmos, width["MT1"], ea["MT1"]["l_um"], fold)
+    bpc_v = vin_v - corner.bpc_drop_v
+    node_z = vin_v - op.cascode_source(pmos, width["MTC2"], ea["MTC2"]["l_um"], fold, vin_v - bpc_v,
+                                       max(vin_v - gate_v, 0.05))
+    top = op.small_signal(pmos, width["MT2"], ea["MT2"]["l_um"], top_vsg, vin_v - node_z)
+    up = op.small_signal(pmos, width["MTC2"], ea["MTC2"]["l_um"], node_z - bpc_v, node_z - gate_v, vin_v - node_z)
+    r_x = 1.0 / (sink["gds"] + pair["gds"])
+    r_down = r_x + (1.0 + (down["gm"] + down["gmb"]) * r_x) / down["gds"]
+    r_z = 1.0 / top["gds"]
+    r_up = r_z + (1.0 + (up["gm"] + up["gmb"]) * r_z) / up["gds"]
+    up_saturation = pmos.value("vdsat", l_um=ea["MTC2"]["l_um"], vgs_v=min(max(node_z - bpc_v, 0.0), 3.6),
+                               vds_v=0.5, vsb_v=min(vin_v - node_z, 1.8))
+    return {"gm": pair["gm"], "r_out": r_up * r_down / (r_up + r_down), "tail_v": tail_v, "node_x_v": node_x,
+            "node_z_v": node_z, "pair_vsg": pair_vsg, "top_v": node_z - up_saturation}
+
+
+@dataclass
+class Prediction:
+    corner: str
+    vin_v: float
+    load_a: float
+    gate_v: float
+    vref_gate_v: float
+    vctrl_v: float
+    r_var_ohm: float
+    r_c_ohm: float
+    gm_pass_s: float
+    r_out_ohm: float
+    r_out_ea_ohm: float
+    c_gd_f: float
+    a0: float
+    p1_hz: float
+    z1_letter_hz: float
+    z1_hz: float
+    a_s: float
+    ugf_hz: float
+    pm_deg: float
+
+
+def predict_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, load_a: float,
+                  cc_scale: float = 1.0, r_c_ohm: float | None = None) -> Prediction:
+    """The letter's figures at one point; the UGF by root, the PM by angle."""
+    pas = pass_point(sized, tables, corner, vin_v, load_a)
+    ref = replica_gate(sized, tables, corner, vin_v)
+    vctrl = a2_output(sized, tables, corner, vin_v, pas["gate_v"], ref)
+    var = r_var(sized, tables, corner, vctrl)
+    r1, r2 = divider(sized, corner)
+    rc1 = resistance(sized, corner, "ldo_comp", "RC1", "rc1")
+    rc2 = resistance(sized, corner, "ldo_comp", "RC2", "rc2")
+    r_c = r_c_ohm if r_c_ohm is not None else rc2 + rc1 * var / (rc1 + var)
+    c_c = capacitance(sized, corner, "ldo_comp", "CC", "cc", cc_scale)
+    c_l = capacitance(sized, corner, "ldo_cload", "CL", "cload")
+    ea = ea_point(sized, tables, corner, vin_v, pas["gate_v"])
+    r_out = 1.0 / (pas["gds"] + 1.0 / (r1 + r2))
+    beta = r2 / (r1 + r2)
+    a0 = beta * ea["gm"] * ea["r_out"] * pas["gm"] * r_out
+    p1 = letter.p1(pas["gm"], r_out, ea["r_out"], c_c)
+    z1 = letter.z1_signed(r_c, c_c, pas["cgd"], pas["gm"])
+    a = letter.a_coefficient(r_c, pas["cgd"], c_l, pas["gm"], r2)
+    model = letter.LoopModel(a0=a0, p1=p1, z1=z1, a=a)
+    ugf = letter.ugf(model)
+    pm = letter.phase_margin(model)
+    two_pi = 2 * math.pi
+    return Prediction(corner=corner.name, vin_v=vin_v, load_a=load_a, gate_v=pas["gate_v"], vref_gate_v=ref,
+                      vctrl_v=vctrl, r_var_ohm=var, r_c_ohm=r_c, gm_pass_s=pas["gm"], r_out_ohm=r_out,
+                      r_out_ea_ohm=ea["r_out"], c_gd_f=pas["cgd"], a0=a0, p1_hz=p1 / two_pi,
+                      z1_letter_hz=letter.z1_letter(r_c, c_c) / two_pi, z1_hz=z1 / two_pi, a_s=a,
+                      ugf_hz=ugf / two_pi, pm_deg=pm)
+
+
+CSV_COLUMNS = ["corner", "vin_v", "iload_a", "v_gate_v", "vref_gate_v", "vctrl_v", "r_var_ohm", "r_c_ohm",
+               "gm_pass_s", "r_out_ohm", "r_out_ea_ohm", "a0", "p1_hz", "z1_letter_hz", "z1_hz", "a_s",
+               "ugf_hz", "pm_deg"]
+
+
+def predictions_csv(rows: list[Prediction], command: str) -> str:
+    buffer = io.StringIO()
+    buffer.write(f"# generated by `{command}`; do not edit\n")
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(CSV_COLUMNS)
+    for r in rows:
+        writer.writerow([r.corner, f"{r.vin_v:g}", f"{r.load_a:g}", f"{r.gate_v:.4f}", f"{r.vref_gate_v:.4f}",
+                         f"{r.vctrl_v:.4f}", f"{r.r_var_ohm:.4g}", f"{r.r_c_ohm:.4g}", f"{r.gm_pass_s:.4g}",
+                         f"{r.r_out_ohm:.4g}", f"{r.r_out_ea_ohm:.4g}", f"{r.a0:.4g}", f"{r.p1_hz:.4g}",
+                         f"{r.z1_letter_hz:.4g}", f"{r.z1_hz:.4g}", f"{r.a_s:.4g}", f"{r.ugf_hz:.4g}",
+                         f"{r.pm_deg:.2f}"])
+    return buffer.getvalue()
+
+
+def finite(values) -> bool:
+    return bool(np.all(np.isfinite(np.asarray(values, dtype=float))))
