@@ -11,7 +11,7 @@ KIT ?= sky130
 JOBS ?= $(shell nproc)
 KITS := sky130 sg13g2
 
-.PHONY: run test views build-views layout pass-check check-guard-ring pytest signoff-run pending lock clean \
+.PHONY: run test size views build-views layout pass-check check-guard-ring pytest signoff-run pending lock clean \
 	tables tables-all table-check table-check-all plot-tables gmid-fixture
 
 $(VENV)/stamp: pyproject.toml
@@ -44,12 +44,18 @@ plot-tables: tables
 gmid-fixture: build/gmid/sky130/manifest.json
 	$(PY) -m prasize.gmid.fixture
 
-# The committed views (netlist/KIT/), written from the description.
+# The sizer: netlist/KIT/sizes.json (committed) and its predictions under build/KIT/.
+size: tables
+	$(PY) -m prasize size --kit $(KIT) --jobs $(JOBS)
+
+# The committed views (netlist/KIT/, xschem/KIT/), written from netlist/KIT/sizes.json alone.
+# A planted fault patches sizes.json and rebuilds these without sizing or tables.
 views: $(VENV)/stamp
 	$(PY) -m prasize views --kit $(KIT)
 
-# The same views rebuilt under build/views/, which signoff's [[rebuilt]] holds the committed ones to.
-build-views: $(VENV)/stamp
+# The same views sized and rebuilt under build/views/, which signoff's [[rebuilt]] holds the committed ones to.
+build-views: tables
+	$(PY) -m prasize size --kit $(KIT) --jobs $(JOBS) --out build/views
 	$(PY) -m prasize views --kit $(KIT) --out build/views
 
 # Magic draws the device with the kit's generator; klayout.db places, rings, wires and labels it.
@@ -75,7 +81,7 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # The main job on the default description.
-run: tables views layout pass-check
+run: size views layout pass-check
 
 # The tests, every layout and netlist built from source, and sign-off; each stage's wall time printed.
 STAGES := $(VENV)/stamp pytest tables-all table-check-all build-views layout pass-check signoff-run

@@ -503,6 +503,7 @@ def check_budgets(sized: Sized, tables: TableSet, corners: dict, vin_top_v: floa
     # Start-up hold off once biased
     for name, corner in corners.items():
         reach = desc["bias"]["branch_ua"] * 1e-6 * sized.cells["ldo_bias"]["RS"]["units"] * corner.passives["startup"]
+        report.setdefault("startup_hold", {})[name] = reach
         if reach < 1.2 * vin_top_v:
             raise BudgetMiss(f"budget 'startup_hold': at {name} the pull-down's {reach:.2f} V at the branch current "
                              f"does not exceed 1.2 times VIN {vin_top_v:g} V, so the hold device stays on")
@@ -616,9 +617,7 @@ def main_cli(args) -> None:
 
     # Check the budgets
     report = check_budgets(sized, tables, corners, vin_top_v)
-    worst_iq = max(report["iq"].items(), key=lambda item: item[1])
-    print(f"prasize size: budgets met; Iq at most {worst_iq[1]:.2f} uA ({worst_iq[0][0]}, VIN {worst_iq[0][1]:g} V); "
-          f"R_C at least {report['lhp'][0]:.2f} times the left-half-plane bound")
+    print(budget_table(report, desc), end="")
 
     # Predict every corner, VIN and load
     rows = [predict.predict_point(sized, tables, corners[c.name], vin_v, load_a)
@@ -632,6 +631,33 @@ def main_cli(args) -> None:
     print(fault_table(fault_rows, row.limit_mv), end="")
     for path in outputs:
         print(f"prasize size: wrote {path}")
+
+
+def budget_table(report: dict, desc: dict) -> str:
+    """Each budget's worst figure and where it falls."""
+    budget = desc["budget"]
+    iq = max(report["iq"].items(), key=lambda item: item[1])
+    headroom = min(report["headroom"].items(), key=lambda item: item[1])
+    top = min(report["range"].items(), key=lambda item: item[1])
+    gain = min(report["a1_gain"].items(), key=lambda item: item[1])
+    hold = min(report["startup_hold"].items(), key=lambda item: item[1])
+    lhp = report["lhp"]
+    r_var, r_c, needed, pm, vctrl = report["mp2"]
+    lines = [
+        "budgets met (worst case of each):",
+        f"  iq            {iq[1]:8.2f} uA   at {iq[0][0]}, VIN {iq[0][1]:g} V; at most "
+        f"{budget['iq_max_ua'] - budget['iq_margin_ua']:g} uA",
+        f"  ea_headroom   {headroom[1] * 1e3:8.1f} mV   spare on the EA tail at {headroom[0]}, VIN {budget['headroom_vin_v']:g} V",
+        f"  ea_range      {top[1] * 1e3:8.1f} mV   between the EA's top and the zero-load gate at {top[0][0]}, "
+        f"VIN {top[0][1]:g} V",
+        f"  a1_gain       {gain[1]:8.0f}      at {gain[0][0]}, VIN {gain[0][1]:g} V; at least {desc['ctrl']['a1_gain_min']:g}",
+        f"  startup_hold  {hold[1]:8.2f} V    the pull-down's reach at {hold[0]}; above 1.2 times VIN",
+        f"  lhp_zero      {lhp[0]:8.2f}      R_C over (1 + C_gd/C_C)/gm_pass at {lhp[1]}, VIN {lhp[2]:g} V, "
+        f"{lhp[3] * 1e3:g} mA; at least {desc['comp']['lhp_margin']:g}",
+        f"  mp2           {pm:8.1f} deg  at {budget['mp2_corner']}, VIN {budget['mp2_vin_v']:g} V, 2 mA with VCTRL "
+        f"{vctrl:.3f} V, R_VAR {r_var:.0f} Ohm, R_C {r_c:.0f} Ohm; at least {budget['pm_target_deg']:g} deg",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def fault_predictions(sized: Sized, tables: TableSet, corners: dict, corner_list: list, choice: dict) -> list[dict]:
