@@ -5,23 +5,27 @@ prasize sizes an internally compensated LDO with variable Miller series resistan
 draws the LDO it sizes: sky130 first, SG13G2 later. The regulator feeds an always-on wake-up receiver, so
 output noise and quiescent current are first-class figures.
 
-From one design description (designs/ldo.toml) and a kit file (prasize/kits/KIT.toml) it writes SPICE
-netlists (Jinja2), layouts (Magic device generators placed and wired with klayout.db) and checks them in
-batch ngspice.
+From one design description (designs/ldo.toml) and a kit file (prasize/kits/KIT.toml) it sizes every device
+from gm/ID tables, writes the sizes to netlist/KIT/sizes.json, and from that file alone writes SPICE netlists
+and xschem schematics (Jinja2) and layouts (Magic device generators placed and wired with klayout.db). It
+checks them in batch ngspice.
 
-Built so far: the gm/ID tables of both kits (doc/gmid_tables.md), and the pass device (ldo_pass) through
-netlist, layout, DRC, LVS and extraction. Every other item is listed in signoff/pending.
+Built so far: the gm/ID tables of both kits (doc/gmid_tables.md), the sky130 sizing and every cell's netlist
+and schematic (doc/ldo_sky130_design.md), and the pass device (ldo_pass) through layout, DRC, LVS and
+extraction. Every other item is listed in signoff/pending.
 
 ## The two commands
 
 On a fresh machine, from the project's root:
 
 - `make run`: the main job on the default description. Installs prasize and its Python packages into .venv,
-  builds the sky130 gm/ID tables, writes the netlists, draws the layout into build/gds/, and checks the pass
+  builds the sky130 gm/ID tables, sizes the LDO (netlist/sky130/sizes.json and the predictions under
+  build/sky130/), writes the netlists and schematics, draws the layout into build/gds/, and checks the pass
   device at the dropout point in ngspice at every corner of the specification.
 - `make test`: the tests. Installs as above, runs pytest, builds both kits' gm/ID tables and holds them to
-  direct ngspice runs, builds every netlist and layout from source, runs the pass-device check, runs
-  `signoff run signoff/ldo_sky130.toml`, and prints signoff/pending. Each stage prints its wall time.
+  direct ngspice runs, sizes the design afresh and builds every netlist, schematic and layout from source,
+  runs the pass-device check, runs `signoff run signoff/ldo_sky130.toml`, and prints signoff/pending. Each
+  stage prints its wall time.
 
 `.ci/run` installs the Debian packages the tests use and runs `make test`.
 
@@ -40,17 +44,19 @@ from the project's lock with `make lock` (developers only).
 - Magic: the kit's device generators, and signoff's extraction.
 - netgen: signoff's LVS.
 - KLayout: the `klayout` Python module (klayout.db) places, rings, wires and reads layouts; signoff's DRC deck.
-- xschem: schematics, once the views grow to them.
+- xschem: the schematics; the tests netlist each one and hold it to the templated SPICE.
 - Process kits sky130A and ihp-sg13g2 under PDK_ROOT (/opt/pdk), with ihp-sg13g2's compiled PSP models.
 
 ## Layout of the repository
 
 - prasize/: the package (cli.py, kits/, gmid/, design/, views/, layout/).
 - designs/ldo.toml: the design description.
-- netlist/KIT/: generated netlists (committed, marked generated).
+- netlist/KIT/: sizes.json and the netlists (committed, marked generated).
+- xschem/KIT/: schematics and symbols with the kit's device symbols (committed, marked generated).
 - layout/KIT/: Magic Tcl that draws devices with the kit's generators.
 - signoff/: sign-off configurations, the locked limits, pending.
 - tests/: test_*.py; cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (patches).
-- doc/: design notes (gm/ID tables, pass-device sizing and layout, CI budget, second-review studies).
+- doc/: design notes (the sky130 design and its sizing, gm/ID tables, pass device and its layout, CI budget,
+  second-review studies).
 - doc/design_review.rst: the review table, with every finding of the design review, its severity, its fix
   and what covers it.
