@@ -69,13 +69,14 @@ def build_parser() -> argparse.ArgumentParser:
 
     p = sub.add_parser("layout", help="place, ring, wire and label the pass device into build/gds/KIT/")
     p.add_argument("--kit", required=True)
-    p.add_argument("--design", default="designs/ldo.toml")
+    p.add_argument("--sizes", default=None, help="sizes.json to read (default: netlist/KIT/sizes.json)")
     p.add_argument("--build", default="build", help="build folder")
     p.set_defaults(func=_layout)
 
-    p = sub.add_parser("pass-check", help="ngspice check of the pass device at the dropout point, every corner")
+    p = sub.add_parser("pass-check", help="ngspice check of the sizer's dropout prediction, every corner")
     p.add_argument("--kit", required=True)
     p.add_argument("--design", default="designs/ldo.toml")
+    p.add_argument("--sizes", default=None, help="sizes.json to read (default: netlist/KIT/sizes.json)")
     p.add_argument("--build", default="build", help="build folder")
     p.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: nproc)")
     p.set_defaults(func=_pass_check)

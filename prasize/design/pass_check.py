@@ -6,43 +6,110 @@ import argparse
 import csv
 import io
 import math
-import os
-import shutil
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from prasize.design.description import kit_section, load_description, pass_device
 from prasize import spice
+from prasize.design.description import kit_section, load_description
+from prasize.design.size import load_sizes, pass_device
 from prasize.errors import PrasizeError
-from prasize.kits import expand, load_kit
+from prasize.kits import load_kit
 from prasize.limits import Corner, corners, dropout_row, read_limits, vin_max
-from prasize.views.render import render, write_whole
+from prasize.views.render import render, sizes_path as default_sizes_path, write_whole
 
-# VIN step of the sweep, V: 1 mV puts the dropout limit point on the grid and keeps the
-# linear interpolation error far under the 0.1 mV the table prints.
+DECK = "pass_dropout.sp"
+# Step VIN by 1 mV. The interpolation error between points stays far under the 0.1 mV that the table prints.
 SWEEP_STEP_V = 0.001
 # The dropout row defines the point where VOUT is 1% below its value at the top of VIN.
 VOUT_FRACTION = 0.99
-# One corner's run takes about 4 s here (model load); the time-out leaves room for a loaded 2-core CI.
-RUN_TIMEOUT_S = 300
-# Names the deck prints between 'results begin' and 'results end', each exactly once.
-RESULT_NAMES = ("drain_v", "gate_v", "vin_limit_v", "i_finger_at_limit_a", "i_finger_at_vin_max_a", "sweep_points")
+RESULT_NAMES = ("drain_v", "gate_v", "vin_target_v", "i_finger_at_target_a", "sweep_points")
 # The deck's meas prints 7 significant digits; the sweep must agree with it within this ratio.
 MEAS_AGREEMENT = 1e-5
+# Hold the sizer's table prediction to ngspice within 3 mV at the full count. The tables step VDS by 50 mV
+# around the dropout point, and a bound of 3 mV still catches a 10 mV error in the prediction.
+PREDICTION_BOUND_MV = 3.0
+PREDICTION_HEADER = "corner,floor_v,divider_a,drain_v,fingers,dropout_mv,dropout_half_mv"
 
+
+@dataclass
+class Prediction:
+    """One row of the sizer's dropout_predictions.csv."""
+    corner: str
+    floor_v: float
+    divider_a: float
+    drain_v: float
+    fingers: int
+    dropout_mv: float
+    dropout_half_mv: float
 
 
 @dataclass
 class CornerResult:
-    """One corner's figures, all from that run's printed output."""
+    """One corner's figures from its run, beside the sizer's prediction."""
     corner: Corner
-    i_finger_at_limit_a: float
+    prediction: Prediction
+    i_finger_at_target_a: float
     dropout_n_mv: float
     dropout_half_mv: float
     least_fingers: int
     log: Path
+
+    @property
+    def difference_mv(self) -> float:
+        return self.dropout_n_mv - self.prediction.dropout_mv
+
+    @property
+    def difference_half_mv(self) -> float:
+        return self.dropout_half_mv - self.prediction.dropout_half_mv
+
+
+# ---- the sizer's predictions ----------------------------------------------------------------
+
+def read_predictions(path: Path, corner_names: list[str], fingers: int, sizes_where: str) -> dict[str, Prediction]:
+    """Every corner's row, each corner once, each at the finger count of sizes.json."""
+    if not path.is_file():
+        raise PrasizeError(f"{path}: dropout predictions not found; run `make size`")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# generated"):
+        raise PrasizeError(f"{path}: line 1 is {lines[0] if lines else ''!r}, expected the '# generated' line")
+    if len(lines) < 2 or lines[1].strip() != PREDICTION_HEADER:
+        found = lines[1] if len(lines) > 1 else ""
+        raise PrasizeError(f"{path}: line 2 is {found!r}, expected the header '{PREDICTION_HEADER}'")
+
+    # Read the rows
+    rows: dict[str, Prediction] = {}
+    for n, line in enumerate(lines[2:], start=3):
+        fields = [field.strip() for field in line.split(",")]
+        try:
+            if len(fields) != 7 or not fields[0]:
+                raise ValueError
+            numbers = [float(field) for field in fields[1:4] + fields[5:]]
+            if not all(math.isfinite(x) for x in numbers):
+                raise ValueError
+            count = int(fields[4])
+        except ValueError:
+            raise PrasizeError(f"{path}: line {n} is {line!r}, expected a corner name, five numbers and a "
+                               f"whole finger count") from None
+        name = fields[0]
+        if name in rows:
+            raise PrasizeError(f"{path}: line {n}: corner '{name}' appears twice")
+        floor_v, divider_a, drain_v, dropout, dropout_half = numbers
+        if divider_a <= 0 or drain_v <= 0:
+            raise PrasizeError(f"{path}: line {n}: divider_a {divider_a:g} and drain_v {drain_v:g} must be positive")
+        rows[name] = Prediction(name, floor_v, divider_a, drain_v, count, dropout, dropout_half)
+
+    # Match the limits file and sizes.json
+    missing = [name for name in corner_names if name not in rows]
+    if missing:
+        raise PrasizeError(f"{path}: no row for corner {', '.join(missing)}")
+    extra = [name for name in rows if name not in corner_names]
+    if extra:
+        raise PrasizeError(f"{path}: corner {', '.join(extra)} is not in the limits file")
+    for p in rows.values():
+        if p.fingers != fingers:
+            raise PrasizeError(f"{path}: corner {p.corner} predicts {p.fingers} fingers, {sizes_where} has {fingers}; "
+                               f"the predictions and the sizes come from different runs")
+    return rows
 
 
 # ---- the deck's output ----------------------------------------------------------------------
@@ -111,7 +178,7 @@ def least_fingers(i_finger_a: float, i_total_a: float) -> int:
     if i_finger_a <= 0 or i_total_a <= 0:
         raise PrasizeError(f"finger current {i_finger_a} A and total {i_total_a} A must both be positive")
     k = max(1, math.ceil(i_total_a / i_finger_a))
-    # The ratio may round either way; settle on the products themselves.
+    # The ratio may round either way, so settle on the products themselves.
     while k > 1 and (k - 1) * i_finger_a >= i_total_a:
         k -= 1
     while k * i_finger_a < i_total_a:
@@ -119,13 +186,17 @@ def least_fingers(i_finger_a: float, i_total_a: float) -> int:
     return k
 
 
-def meets_limit(dropout_mv: float, limit_mv: float) -> bool:
-    """The row is a maximum: a dropout equal to the limit meets it."""
-    return dropout_mv <= limit_mv
+def meets_target(dropout_mv: float, target_mv: float) -> bool:
+    """The target is a maximum: a dropout equal to it meets it."""
+    return dropout_mv <= target_mv
+
+
+def within_bound(difference_mv: float, bound_mv: float = PREDICTION_BOUND_MV) -> bool:
+    return abs(difference_mv) <= bound_mv
 
 
 def weakest_corner(results: list[CornerResult]) -> CornerResult:
-    """The corner with the greatest predicted dropout at N; on a tie, the first in the limits file."""
+    """The corner with the greatest dropout at the full count; on a tie, the first in the limits file."""
     if not results:
         raise PrasizeError("no corner results to pick the weakest from")
     worst = results[0]
@@ -135,115 +206,135 @@ def weakest_corner(results: list[CornerResult]) -> CornerResult:
     return worst
 
 
-def corner_result(corner: Corner, results: dict[str, float], vin: list[float], cur: list[float], *,
-                  fingers: int, vout_v: float, drain_v: float, vin_limit_v: float, vin_top_v: float,
+def widest_difference(results: list[CornerResult]) -> CornerResult:
+    """The corner where ngspice and the prediction differ most at the full count; on a tie, the first."""
+    if not results:
+        raise PrasizeError("no corner results to pick the widest difference from")
+    widest = results[0]
+    for r in results[1:]:
+        if abs(r.difference_mv) > abs(widest.difference_mv):
+            widest = r
+    return widest
+
+
+def corner_result(corner: Corner, prediction: Prediction, results: dict[str, float], vin: list[float],
+                  cur: list[float], *, fingers: int, vout_v: float, vin_target_v: float, vin_top_v: float,
                   i_total_a: float, log: Path, sweep: Path) -> CornerResult:
     """Check the run against the deck's intent and derive the corner's figures."""
-    for name, want in (("drain_v", drain_v), ("vin_limit_v", vin_limit_v)):
+    for name, want in (("drain_v", prediction.drain_v), ("gate_v", prediction.floor_v),
+                       ("vin_target_v", vin_target_v)):
         if abs(results[name] - want) > 1e-9:
             raise PrasizeError(f"{log}: '{name}' is {results[name]}, the deck was written for {want}")
-    if abs(vin[0] - drain_v) > 1e-6 or abs(vin[-1] - vin_top_v) > 1e-6:
-        raise PrasizeError(f"{sweep}: sweep runs {vin[0]} to {vin[-1]} V, expected {drain_v:.6g} to {vin_top_v:.6g} V")
+    if abs(vin[0] - prediction.drain_v) > 1e-6 or abs(vin[-1] - vin_top_v) > 1e-6:
+        raise PrasizeError(f"{sweep}: sweep runs {vin[0]} to {vin[-1]} V, "
+                           f"expected {prediction.drain_v:.6g} to {vin_top_v:.6g} V")
     if int(results["sweep_points"]) != len(vin):
         raise PrasizeError(f"{sweep}: {len(vin)} rows, the log says sweep_points = {results['sweep_points']:g}")
-    i_lim = results["i_finger_at_limit_a"]
-    i_lim_sweep = current_at_vin(vin, cur, vin_limit_v, sweep)
-    if i_lim <= 0 or abs(i_lim_sweep - i_lim) > MEAS_AGREEMENT * i_lim:
-        raise PrasizeError(f"{log}: i_finger_at_limit_a = {i_lim} A, the sweep gives {i_lim_sweep} A there")
+    i_target = results["i_finger_at_target_a"]
+    i_target_sweep = current_at_vin(vin, cur, vin_target_v, sweep)
+    if i_target <= 0 or abs(i_target_sweep - i_target) > MEAS_AGREEMENT * i_target:
+        raise PrasizeError(f"{log}: i_finger_at_target_a = {i_target} A, the sweep gives {i_target_sweep} A there")
     try:
         vin_n = vin_at_current(vin, cur, i_total_a / fingers, sweep)
-        vin_half = vin_at_current(vin, cur, i_total_a / (fingers / 2), sweep)
+        vin_half = vin_at_current(vin, cur, i_total_a / (fingers // 2), sweep)
     except PrasizeError as exc:
         raise PrasizeError(f"{exc}; log: {log}") from None
     return CornerResult(
         corner=corner,
-        i_finger_at_limit_a=i_lim,
+        prediction=prediction,
+        i_finger_at_target_a=i_target,
         dropout_n_mv=(vin_n - VOUT_FRACTION * vout_v) * 1000.0,
         dropout_half_mv=(vin_half - VOUT_FRACTION * vout_v) * 1000.0,
-        least_fingers=least_fingers(i_lim, i_total_a),
+        least_fingers=least_fingers(i_target, i_total_a),
         log=log,
     )
 
 
+def verdict(results: list[CornerResult], target_mv: float, limit_mv: float, limits_path: Path | str,
+            predictions_path: Path | str, fingers: int, bound_mv: float = PREDICTION_BOUND_MV) -> None:
+    """Stop unless every corner meets the target and agrees with its prediction; name every corner that fails."""
+    problems = []
+    over = [r for r in results if not meets_target(r.dropout_n_mv, target_mv)]
+    if over:
+        names = ", ".join(f"{r.corner.name} {r.dropout_n_mv:.1f} mV" for r in over)
+        problems.append(f"{limits_path}: dropout at {fingers} fingers over {target_mv:g} mV (row {limit_mv:g} mV "
+                        f"less pass.dropout_margin_v) at {names}")
+    apart = [r for r in results if not within_bound(r.difference_mv, bound_mv)]
+    if apart:
+        names = ", ".join(f"{r.corner.name} (ngspice {r.dropout_n_mv:.2f} mV, predicted {r.prediction.dropout_mv:.2f} "
+                          f"mV)" for r in apart)
+        problems.append(f"{predictions_path}: ngspice and the prediction differ by more than {bound_mv:g} mV at "
+                        f"{fingers} fingers at {names}")
+    if problems:
+        raise PrasizeError("; ".join(problems))
+
+
 # ---- the table and the csv ------------------------------------------------------------------
 
-CSV_COLUMNS = ["corner", "process", "temp_c", "i_finger_at_limit_ua", "fingers", "dropout_mv",
-               "half_fingers", "dropout_half_mv", "least_fingers", "limit_mv"]
+CSV_COLUMNS = ["corner", "process", "temp_c", "floor_v", "divider_ua", "i_finger_at_target_ua", "fingers",
+               "dropout_mv", "predicted_mv", "difference_mv", "half_fingers", "dropout_half_mv",
+               "predicted_half_mv", "difference_half_mv", "least_fingers", "target_mv"]
 
 
-def csv_text(results: list[CornerResult], fingers: int, limit_mv: float) -> str:
-    buf = io.StringIO()
-    w = csv.writer(buf, lineterminator="\n")
-    w.writerow(CSV_COLUMNS)
+def csv_text(results: list[CornerResult], fingers: int, target_mv: float) -> str:
+    buffer = io.StringIO()
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(CSV_COLUMNS)
     for r in results:
-        w.writerow([r.corner.name, r.corner.process, f"{r.corner.temp:g}", f"{r.i_finger_at_limit_a * 1e6:.4f}",
-                    fingers, f"{r.dropout_n_mv:.2f}", f"{fingers / 2:g}", f"{r.dropout_half_mv:.2f}",
-                    r.least_fingers, f"{limit_mv:g}"])
-    return buf.getvalue()
+        p = r.prediction
+        writer.writerow([r.corner.name, r.corner.process, f"{r.corner.temp:g}", f"{p.floor_v:.5f}",
+                         f"{p.divider_a * 1e6:.4f}", f"{r.i_finger_at_target_a * 1e6:.4f}", fingers,
+                         f"{r.dropout_n_mv:.2f}", f"{p.dropout_mv:.2f}", f"{r.difference_mv:.2f}", fingers // 2,
+                         f"{r.dropout_half_mv:.2f}", f"{p.dropout_half_mv:.2f}", f"{r.difference_half_mv:.2f}",
+                         r.least_fingers, f"{target_mv:g}"])
+    return buffer.getvalue()
 
 
-def table_text(results: list[CornerResult], fingers: int, limit_mv: float) -> str:
-    half = f"{fingers / 2:g}"
-    head = ["corner", "process", "temp_C", "I_finger_at_limit_uA", f"dropout_mV@{fingers}",
-            f"dropout_mV@{half}", "least_fingers"]
-    rows = [[r.corner.name, r.corner.process, f"{r.corner.temp:g}", f"{r.i_finger_at_limit_a * 1e6:.3f}",
-             f"{r.dropout_n_mv:.1f}", f"{r.dropout_half_mv:.1f}", str(r.least_fingers)] for r in results]
-    widths = [max(len(x) for x in col) for col in zip(head, *rows)]
-    lines = ["  ".join(x.ljust(wd) for x, wd in zip(line, widths)).rstrip() for line in [head, *rows]]
+def table_text(results: list[CornerResult], fingers: int, target_mv: float, limit_mv: float,
+               bound_mv: float = PREDICTION_BOUND_MV) -> str:
+    half = fingers // 2
+    head = ["corner", "process", "temp_C", "floor_V", "divider_uA", f"ngspice_mV@{fingers}",
+            f"predicted_mV@{fingers}", "difference_mV", f"ngspice_mV@{half}", f"predicted_mV@{half}",
+            "difference_mV", "least_fingers"]
+    rows = [[r.corner.name, r.corner.process, f"{r.corner.temp:g}", f"{r.prediction.floor_v:.3f}",
+             f"{r.prediction.divider_a * 1e6:.3f}", f"{r.dropout_n_mv:.1f}", f"{r.prediction.dropout_mv:.1f}",
+             f"{r.difference_mv:+.1f}", f"{r.dropout_half_mv:.1f}", f"{r.prediction.dropout_half_mv:.1f}",
+             f"{r.difference_half_mv:+.1f}", str(r.least_fingers)] for r in results]
+    widths = [max(len(x) for x in column) for column in zip(head, *rows)]
+    lines = ["  ".join(x.ljust(width) for x, width in zip(line, widths)).rstrip() for line in [head, *rows]]
     worst = weakest_corner(results)
-    least = max(r.least_fingers for r in results)
+    widest = widest_difference(results)
     lines += [
         f"weakest corner = {worst.corner.name} (dropout {worst.dropout_n_mv:.1f} mV at {fingers} fingers, "
-        f"{worst.dropout_half_mv:.1f} mV at {half}; limit {limit_mv:g} mV)",
-        f"least fingers = {least}",
-        f"description fingers = {fingers}",
+        f"{worst.dropout_half_mv:.1f} mV at {half}; target {target_mv:g} mV, row {limit_mv:g} mV)",
+        f"widest difference = {widest.corner.name} ({widest.difference_mv:+.1f} mV at {fingers} fingers; "
+        f"bound {bound_mv:g} mV)",
+        f"least fingers at the target = {max(r.least_fingers for r in results)}",
+        f"sizes.json fingers = {fingers}",
     ]
     return "\n".join(lines) + "\n"
 
 
-def verdict(results: list[CornerResult], fingers: int, limit_mv: float, design: str, kit_name: str) -> None:
-    """Stop unless the description's count meets the row at every corner and is the least that does."""
-    key = f"kit.{kit_name}.pass_fingers"
-    failing = [r for r in results if not meets_limit(r.dropout_n_mv, limit_mv)]
-    if failing:
-        names = ", ".join(f"{r.corner.name} {r.dropout_n_mv:.1f} mV" for r in failing)
-        raise PrasizeError(f"{design}: key '{key}' = {fingers} misses the dropout row ({limit_mv:g} mV) at {names}")
-    least = max(r.least_fingers for r in results)
-    if fingers != least:
-        raise PrasizeError(f"{design}: key '{key}' = {fingers} is not the least count that meets the dropout row; "
-                           f"least fingers = {least}")
-
-
 # ---- the runs -------------------------------------------------------------------------------
-
-def run_deck(ngspice: str, folder: Path, timeout_s: float = RUN_TIMEOUT_S) -> tuple[str, str, Path, Path]:
-    """Run the folder's deck in batch; return the log's and sweep's text. A failed run is an error naming the log."""
-    log = folder / "ngspice.log"
-    sweep = folder / "sweep.txt"
-    for old in (log, sweep):
-        old.unlink(missing_ok=True)
-    try:
-        with open(log, "w") as fh:
-            proc = subprocess.run([ngspice, "-b", "pass_dropout.sp"], cwd=folder, stdout=fh,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise PrasizeError(f"{log}: ngspice did not finish within {timeout_s:g} s") from None
-    except OSError as exc:
-        raise PrasizeError(f"{log}: cannot run {ngspice}: {exc}") from None
-    if proc.returncode != 0:
-        raise PrasizeError(f"{log}: ngspice exited with status {proc.returncode}")
-    if not sweep.is_file():
-        raise PrasizeError(f"{log}: the run wrote no {sweep.name}")
-    return log.read_text(errors="replace"), sweep.read_text(), log, sweep
-
 
 def main_cli(args: argparse.Namespace) -> None:
     kit = load_kit(args.kit)
     desc = load_description(args.design)
-    dev = pass_device(desc, kit)
     vout_v = float(kit_section(desc, kit)["vout_v"])
-    p = desc["pass"]
+    margin_mv = float(desc["pass"]["dropout_margin_v"]) * 1000.0
+    jobs = args.jobs if args.jobs is not None else spice.default_jobs()
+    if jobs < 1:
+        raise PrasizeError(f"--jobs is {jobs}, expected at least 1")
 
+    # Read the sizer's pass device and predictions
+    sizes_file = Path(args.sizes) if args.sizes else default_sizes_path(Path("."), kit)
+    sizes = load_sizes(sizes_file)
+    if sizes["kit"] != kit["name"]:
+        raise PrasizeError(f"{sizes_file}: sizes are for kit '{sizes['kit']}', not '{kit['name']}'")
+    dev = pass_device(sizes)
+    fingers = dev["fingers"]
+    if fingers < 2:
+        raise PrasizeError(f"{sizes_file}: the pass device has {fingers} finger, too few to halve")
     limits_path = Path(kit["limits"])
     if not limits_path.is_file():
         raise PrasizeError(f"{kit['_path']}: key 'limits' is '{kit['limits']}', no such file")
@@ -251,78 +342,59 @@ def main_cli(args: argparse.Namespace) -> None:
     row = dropout_row(limits, limits_path)
     corner_list = corners(limits, limits_path)
     vin_top_v = vin_max(limits, limits_path)
+    predictions_path = Path(args.build) / kit["name"] / "dropout_predictions.csv"
+    predictions = read_predictions(predictions_path, [c.name for c in corner_list], fingers, str(sizes_file))
 
-    model_lib = expand(kit["model_lib"])
-    if not Path(model_lib).is_file():
-        raise PrasizeError(f"{kit['_path']}: key 'model_lib' is '{model_lib}', no such file")
+    target_mv = row.limit_mv - margin_mv
+    vin_target_v = VOUT_FRACTION * vout_v + target_mv / 1000.0
     for c in corner_list:
-        if c.process not in kit["model_sections"]:
-            raise PrasizeError(f"{kit['_path']}: key 'model_sections.{c.process}' missing "
-                               f"(corner {c.name} of {limits_path})")
-    spiceinit = kit.get("spiceinit")
-    if not isinstance(spiceinit, list) or not spiceinit:
-        raise PrasizeError(f"{kit['_path']}: missing key 'spiceinit' (ngspice start-up lines)")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise PrasizeError("ngspice not found on PATH")
-    jobs = args.jobs if args.jobs is not None else (os.cpu_count() or 1)
-    if jobs < 1:
-        raise PrasizeError(f"--jobs is {jobs}, expected at least 1")
-
-    drain_v = VOUT_FRACTION * vout_v + float(p["metal_drop_v"])
-    vin_limit_v = VOUT_FRACTION * vout_v + row.limit_mv / 1000.0
-    gate_v = float(p["gate_floor_v"])
-    i_total_a = row.iload_a + float(p["divider_current_a"])
-    if not drain_v < vin_limit_v < vin_top_v:
-        raise PrasizeError(f"{limits_path}: dropout limit point {vin_limit_v:.6g} V does not lie between the drain "
-                           f"{drain_v:.6g} V and the top of VIN {vin_top_v:.6g} V")
+        drain_v = predictions[c.name].drain_v
+        if not drain_v < vin_target_v < vin_top_v:
+            raise PrasizeError(f"{predictions_path}: corner {c.name}: the target point {vin_target_v:.6g} V does not "
+                               f"lie between the drain {drain_v:.6g} V and the top of VIN {vin_top_v:.6g} V")
+    ngspice = spice.find_ngspice()
+    init = spice.spiceinit_text(kit) + "set num_threads=1\n"
 
     out_dir = Path(args.build) / kit["name"] / "pass_check"
     csv_path = out_dir / "pass_check.csv"
-    # A failed run must leave no result behind, not even an old one.
+    # A stopped run must leave no result behind, not even an old one.
     csv_path.unlink(missing_ok=True)
 
-    folders = []
+    # Write one deck a corner
+    runs = []
     for c in corner_list:
+        p = predictions[c.name]
         context = {
-            "kit_name": kit["name"], "dev": dev, "corner": {"name": c.name, "process": c.process, "temp": f"{c.temp:g}"},
-            "limits_path": str(limits_path), "design_path": desc["_path"], "limit_mv": row.limit_mv,
-            "iload_a": row.iload_a, "vin_max_v": vin_top_v, "vout_v": vout_v, "gate_floor_v": gate_v,
-            "metal_drop_v": float(p["metal_drop_v"]), "model_lib": model_lib,
-            "section": kit["model_sections"][c.process], "drain_v": drain_v, "gate_v": gate_v,
-            "vin_limit_v": vin_limit_v, "step_v": SWEEP_STEP_V,
+            "kit_name": kit["name"], "dev": dev, "corner": {"name": c.name, "temp": f"{c.temp:g}"},
+            "models": spice.model_lines(kit, c.process), "vin_max_v": vin_top_v, "drain_v": p.drain_v,
+            "gate_v": p.floor_v, "vin_target_v": vin_target_v, "step_v": SWEEP_STEP_V,
         }
         folder = out_dir / c.name
-        write_whole(folder / "pass_dropout.sp", render("pass_dropout.sp.j2", context))
-        write_whole(folder / ".spiceinit", "\n".join(spiceinit) + "\n")
-        folders.append(folder)
+        write_whole(folder / DECK, render(f"{DECK}.j2", context))
+        write_whole(folder / ".spiceinit", init)
+        (folder / "sweep.txt").unlink(missing_ok=True)
+        runs.append(spice.Run(name=c.name, folder=folder, deck=DECK))
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = list(pool.map(lambda f: _run_or_error(ngspice, f), folders))
-    errors = [r for r in runs if isinstance(r, PrasizeError)]
-    if errors:
-        raise PrasizeError("; ".join(str(e) for e in errors))
+    # Run them and read each run
+    by_name = {c.name: c for c in corner_list}
 
-    results = []
-    for c, (log_text, sweep_text, log, sweep) in zip(corner_list, runs):
-        values = parse_results(log_text, log)
-        vin, cur = parse_sweep(sweep_text, sweep)
-        results.append(corner_result(c, values, vin, cur, fingers=dev["fingers"], vout_v=vout_v, drain_v=drain_v,
-                                     vin_limit_v=vin_limit_v, vin_top_v=vin_top_v, i_total_a=i_total_a,
-                                     log=log, sweep=sweep))
+    def read(run: spice.Run, log: Path) -> CornerResult:
+        sweep = run.folder / "sweep.txt"
+        if not sweep.is_file():
+            raise PrasizeError(f"{log}: the run wrote no {sweep.name}")
+        values = parse_results(log.read_text(errors="replace"), log)
+        vin, cur = parse_sweep(sweep.read_text(), sweep)
+        p = predictions[run.name]
+        return corner_result(by_name[run.name], p, values, vin, cur, fingers=fingers, vout_v=vout_v,
+                             vin_target_v=vin_target_v, vin_top_v=vin_top_v, i_total_a=row.iload_a + p.divider_a,
+                             log=log, sweep=sweep)
 
-    print(f"prasize pass-check: {kit['name']}, {dev['model']}, finger W {dev['finger_w_um']:g} um, "
-          f"L {dev['l_um']:g} um; dropout row max {row.limit_mv:g} mV at {row.iload_a * 1e3:g} mA "
-          f"+ divider {float(p['divider_current_a']) * 1e6:g} uA; drain {drain_v:.6g} V, gate {gate_v:.6g} V")
-    print(table_text(results, dev["fingers"], row.limit_mv), end="")
-    write_whole(csv_path, csv_text(results, dev["fingers"], row.limit_mv))
+    print(f"prasize pass-check: {kit['name']}, {dev['model']}, {fingers} fingers of W {dev['finger_w_um']:g} um, "
+          f"L {dev['l_um']:g} um ({sizes_file}); {row.iload_a * 1e3:g} mA plus each corner's divider current, "
+          f"gate at each corner's floor ({predictions_path})")
+    results = spice.run_pool(ngspice, runs, jobs, read, label="prasize pass-check")
+
+    print(table_text(results, fingers, target_mv, row.limit_mv), end="")
+    write_whole(csv_path, csv_text(results, fingers, target_mv))
     print(f"prasize pass-check: wrote {csv_path}")
-    verdict(results, dev["fingers"], row.limit_mv, desc["_path"], kit["name"])
-
-
-def _run_or_error(ngspice: str, folder: Path):
-    """One run; its error is returned, not raised, so every corner's failure is reported together."""
-    try:
-        return run_deck(ngspice, folder)
-    except PrasizeError as exc:
-        return exc
+    verdict(results, target_mv, row.limit_mv, limits_path, predictions_path, fingers)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from prasize.design.description import load_description, pass_device
+from prasize.design.size import load_sizes, pass_device
 from prasize.errors import PrasizeError
 from prasize.kits import expand, load_kit
 from prasize.limits import dropout_row, read_limits
@@ -21,7 +21,6 @@ from prasize.layout.gds import kit_layers, read_cell
 ROOT = Path(__file__).resolve().parents[2]
 TOP_CELL = "ldo_pass"
 DEVICE_CELL = "ldo_pass_pfet"
-MAGIC_TIMEOUT_S = 300
 # Printed by the Tcl as its last line; anything else is a failed run.
 MAGIC_DONE = "PASS_DEVICE WRITTEN"
 
@@ -65,6 +64,10 @@ NWELL_ENC_NTAP = 0.50   # HV n-well around the n-tap (diff/tap.19 asks 0.33)
 PTAP_TO_NWELL = 0.60    # n-well edge to the p-tap; keeps the HV n-tap 1.6 um from the p-tap (0.76 asked)
 HVI_ENC = 0.20          # thick-oxide marker beyond the p-tap ring's implant
 PIN_LEN = 1.00          # pin shape at a wire's end, along the wire
+
+# Add 10 uA for the divider to the dropout row's load. The layout reads no sizer output but sizes.json, which
+# holds the divider as unit counts; the divider draws 4.4 to 5.9 uA over sky130's corners.
+DIVIDER_ALLOWANCE_A = 10e-6
 
 # Current on met1, met2 and met3: at most 1 mA per um of width, a bound chosen here for the 0.36 um thick met1
 # and met2; met3 (0.845 um thick) is held to it as well. The GDS check of the 2 mA path is still to come.
@@ -110,7 +113,7 @@ def arrangement(fingers: int, w_um: float, l_um: float) -> tuple[int, int]:
 
 
 def run_magic(script: Path, magicrc: str, env: dict[str, str], gds: Path, log: Path,
-              timeout_s: float = MAGIC_TIMEOUT_S, magic: str = "magic") -> Path:
+              magic: str = "magic") -> Path:
     """Run the Tcl in Magic in batch; the GDS appears whole at gds only if Magic finished and wrote it."""
     if not script.is_file():
         raise PrasizeError(f"{script}: Magic script not found")
@@ -130,12 +133,8 @@ def run_magic(script: Path, magicrc: str, env: dict[str, str], gds: Path, log: P
         fh.write("# " + " ".join(cmd) + "\n")
         fh.write("# " + " ".join(f"{k}={v}" for k, v in sorted(env.items())) + "\n")
         fh.flush()
-        try:
-            proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                  cwd=gds.parent, env=run_env, timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            tmp.unlink(missing_ok=True)
-            raise PrasizeError(f"{log}: Magic did not finish in {timeout_s:g} s drawing the pass device") from None
+        proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                              cwd=gds.parent, env=run_env)
     text = log.read_text(errors="replace")
     done = [line for line in text.splitlines() if line.startswith(MAGIC_DONE)]
     if proc.returncode != 0 or not done or not tmp.is_file() or tmp.stat().st_size == 0:
@@ -479,15 +478,18 @@ def write_gds(layout: kdb.Layout, top: kdb.Cell, out_gds: Path) -> None:
 # ---------------------------------------------------------------- entry point
 
 
-def build(kit_name: str, design: Path | str, build_dir: Path | str, magic: str = "magic") -> tuple[Path, dict]:
+def build(kit_name: str, sizes_path: Path | str | None, build_dir: Path | str,
+          magic: str = "magic") -> tuple[Path, dict]:
     """Both stages for one kit; returns the top GDS path and its figures."""
     kit = load_kit(kit_name)
     layers, table = _kit_tables(kit)
-    desc = load_description(design)
-    dev = pass_device(desc, kit)
+    sizes_path = Path(sizes_path) if sizes_path is not None else Path("netlist") / kit["name"] / "sizes.json"
+    sizes = load_sizes(sizes_path)
+    if sizes["kit"] != kit["name"]:
+        raise PrasizeError(f"{sizes_path}: key 'kit' is {sizes['kit']!r}, expected '{kit['name']}'")
+    dev = pass_device(sizes)
     limits_path = Path(kit["limits"])
-    # The current the metal must carry: the dropout row's load plus the divider's current.
-    current_a = dropout_row(read_limits(limits_path), limits_path).iload_a + float(desc["pass"]["divider_current_a"])
+    current_a = dropout_row(read_limits(limits_path), limits_path).iload_a + DIVIDER_ALLOWANCE_A
 
     # Place rows for the squarest block
     nf, rows = arrangement(dev["fingers"], dev["finger_w_um"], dev["l_um"])
@@ -508,15 +510,15 @@ def build(kit_name: str, design: Path | str, build_dir: Path | str, magic: str =
 
     # Build the top cell
     out_gds = out_dir / f"{TOP_CELL}.gds"
-    where = (f"{desc['_path']}: key 'kit.{kit['name']}.pass_fingers' = {dev['fingers']}, "
-             f"at {current_a * 1e3:g} mA ({limits_path}: 'spec.dropout.at.iload' plus 'pass.divider_current_a')")
+    where = (f"{sizes_path}: cells.ldo_pass.M1 m = {dev['fingers']}, at {current_a * 1e3:g} mA "
+             f"({limits_path}: 'spec.dropout.at.iload' plus {DIVIDER_ALLOWANCE_A * 1e6:g} uA for the divider)")
     figures = build_top(device_gds, layers, out_gds, current_a, where)
     figures |= {"fingers": dev["fingers"], "nf": nf, "m": rows, "w_um": dev["finger_w_um"], "l_um": dev["l_um"]}
     return out_gds, figures
 
 
 def main_cli(args) -> None:
-    out_gds, f = build(args.kit, args.design, args.build)
+    out_gds, f = build(args.kit, args.sizes, args.build)
     w, h = f["size_um"]
     print(f"prasize layout: {f['fingers']} fingers of W = {f['w_um']:g} um, L = {f['l_um']:g} um: "
           f"rows = {f['m']}, fingers per row = {f['nf']}")
