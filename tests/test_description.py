@@ -1,75 +1,166 @@
-"""The design description: each missing or garbled key stops with the file and the key named."""
+"""Design description"""
+
+import re
+from pathlib import Path
 
 import pytest
 
-from prasize.design.description import load_description, pass_device
+from prasize.cli import main
+from prasize.design.description import kit_section, load_description
 from prasize.errors import PrasizeError
 from prasize.kits import load_kit
 
-DESC = "designs/ldo.toml"
+DESC = Path("designs/ldo.toml")
+KIT_SKY130 = "[kit.sky130]\nvout_v = 1.8\nvref_v = 0.6\n"
 
 
-def _variant(tmp_path, old, new):
-    text = open(DESC).read()
-    assert old in text, old
+def _variant(tmp_path, *edits) -> Path:
+    """The committed description with each (old, new) edit made once."""
+    text = DESC.read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
     path = tmp_path / "ldo.toml"
-    path.write_text(text.replace(old, new, 1))
+    path.write_text(text)
     return path
 
 
-def test_default_description_gives_the_pass_device():
-    dev = pass_device(load_description(DESC), load_kit("sky130"))
-    assert dev["model"] == "sky130_fd_pr__pfet_g5v0d10v5"
-    assert dev["w_um"] == pytest.approx(dev["finger_w_um"] * dev["fingers"])
-    assert dev["l_um"] >= 0.5
+def _size_with(tmp_path, design: Path, capsys) -> str:
+    """Run the sizer on a description into empty folders; return its error and check nothing was written."""
+    out, build = tmp_path / "out", tmp_path / "build"
+    out.mkdir()
+    build.mkdir()
+    status = main(["size", "--kit", "sky130", "--design", str(design), "--out", str(out), "--build", str(build)])
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert status == 1
+    assert list(out.rglob("*")) == [] and list(build.rglob("*")) == []
+    return error
 
 
-def test_missing_description_fails(tmp_path):
-    with pytest.raises(PrasizeError, match=r"nothere\.toml: design description not found"):
-        load_description(tmp_path / "nothere.toml")
+# ---- the committed description --------------------------------------------------------------
+
+def test_committed_description_loads():
+    desc = load_description(DESC)
+    assert desc["_path"] == str(DESC)
+    assert desc["comp"]["mp2"] == {"fingers": 2, "l_um": 0.5}
+    assert isinstance(desc["comp"]["mp2"]["fingers"], int)
+    assert desc["ea"]["floor_current_fraction"] == 0.9
+    assert kit_section(desc, load_kit("sky130")) == {"vout_v": 1.8, "vref_v": 0.6}
 
 
-def test_garbled_description_fails(tmp_path):
-    path = _variant(tmp_path, "l_um = 0.5", "l_um = = 0.5")
-    with pytest.raises(PrasizeError, match=r"ldo\.toml: not readable TOML"):
+def test_whole_number_where_a_float_goes_becomes_a_float(tmp_path):
+    desc = load_description(_variant(tmp_path, ("cc_pf = 10.0", "cc_pf = 10")))
+    assert desc["comp"]["cc_pf"] == 10.0 and isinstance(desc["comp"]["cc_pf"], float)
+
+
+# ---- bad keys -------------------------------------------------------------------------------
+
+BAD_KEYS = [
+    ("missing key", ("cc_pf = 10.0\n", ""), "missing key 'comp.cc_pf'"),
+    ("misspelt key", ("cc_pf = 10.0", "cc_pff = 10.0"), "unknown key 'comp.cc_pff'"),
+    ("misspelt inline key", ("mp2 = { fingers = 2,", "mp2 = { finger = 2,"), "unknown key 'comp.mp2.finger'"),
+    ("misspelt table", ("[comp]", "[compp]"), "unknown table 'compp'"),
+    ("missing table", ("[cload]\nc_pf = 100.0\nunit_um = 30.0\n", ""), "missing table 'cload'"),
+    ("key not a table", ('rc2 = { kohm = 3.0, unit_l_um = 0.5 }', "rc2 = 3.0"), "key 'comp.rc2' is not a table"),
+    ("string for a number", ("cc_pf = 10.0", 'cc_pf = "10.0"'), "key 'comp.cc_pf' is '10.0', expected a number"),
+    ("boolean for a number", ("cc_pf = 10.0", "cc_pf = true"), "key 'comp.cc_pf' is True, expected a number"),
+    ("float for a whole number", ("mp2 = { fingers = 2,", "mp2 = { fingers = 2.5,"),
+     "key 'comp.mp2.fingers' is 2.5, expected a whole number"),
+    ("number for a name", ('role = "hv_pmos"', "role = 3"), "key 'pass.role' is 3, expected a name"),
+    ("empty name", ('role = "hv_pmos"', 'role = ""'), "key 'pass.role' is '', expected a name"),
+    ("not a number", ("cc_pf = 10.0", "cc_pf = nan"), "key 'comp.cc_pf' is nan, out of range"),
+    ("above the range", ("floor_current_fraction = 0.9", "floor_current_fraction = 0.991"),
+     "key 'ea.floor_current_fraction' is 0.991, out of range (0.5 to 0.99)"),
+    ("below the range", ("floor_current_fraction = 0.9", "floor_current_fraction = 0.499"),
+     "key 'ea.floor_current_fraction' is 0.499, out of range (0.5 to 0.99)"),
+    ("whole number below the range", ("mp2 = { fingers = 2,", "mp2 = { fingers = 0,"),
+     "key 'comp.mp2.fingers' is 0, out of range (1 to 500)"),
+    ("kit key out of range", ("vout_v = 1.8", "vout_v = 5.01"), "key 'kit.sky130.vout_v' is 5.01, out of range"),
+    ("kit key missing", ("vref_v = 0.6\n", ""), "missing key 'kit.sky130.vref_v'"),
+    ("kit not a table", ("[kit.sg13g2]\n", "[kit]\nsg13g2 = 1\n"), "key 'kit.sg13g2' is not a table"),
+    ("no kit at all", ("[kit.sky130]\nvout_v = 1.8\nvref_v = 0.6\n\n[kit.sg13g2]\n", ""), "missing table 'kit'"),
+]
+
+
+@pytest.mark.parametrize("edit, message", [case[1:] for case in BAD_KEYS], ids=[case[0] for case in BAD_KEYS])
+def test_bad_key_stops_naming_it(tmp_path, edit, message):
+    path = _variant(tmp_path, edit)
+    with pytest.raises(PrasizeError, match=re.escape(f"{path}: {message}")):
         load_description(path)
 
 
-def test_missing_key_is_named(tmp_path):
-    path = _variant(tmp_path, "l_um = 0.5\n", "")
-    with pytest.raises(PrasizeError, match=r"ldo\.toml: missing key 'pass\.l_um'"):
+@pytest.mark.parametrize("value", ["0.99", "0.5"])
+def test_range_ends_pass(tmp_path, value):
+    desc = load_description(_variant(tmp_path, ("floor_current_fraction = 0.9", f"floor_current_fraction = {value}")))
+    assert desc["ea"]["floor_current_fraction"] == float(value)
+
+
+def test_unreadable_toml_stops(tmp_path):
+    path = _variant(tmp_path, ("cc_pf = 10.0", "cc_pf = = 10.0"))
+    with pytest.raises(PrasizeError, match=re.escape(f"{path}: not readable TOML")):
         load_description(path)
 
 
-def test_wrong_type_is_named(tmp_path):
-    path = _variant(tmp_path, "l_um = 0.5", 'l_um = "0.5"')
-    with pytest.raises(PrasizeError, match=r"key 'pass\.l_um' is '0\.5', expected float"):
+def test_missing_file_stops(tmp_path):
+    path = tmp_path / "nothere.toml"
+    with pytest.raises(PrasizeError, match=re.escape(f"{path}: design description not found")):
         load_description(path)
 
 
-def test_non_positive_finger_count_is_named(tmp_path):
-    text = open(DESC).read()
-    import re
-    path = tmp_path / "ldo.toml"
-    path.write_text(re.sub(r"pass_fingers = \d+", "pass_fingers = 0", text))
-    with pytest.raises(PrasizeError, match=r"key 'kit\.sky130\.pass_fingers' is 0"):
-        load_description(path)
+@pytest.mark.parametrize("edit, message", [
+    (("cc_pf = 10.0\n", ""), "missing key 'comp.cc_pf'"),
+    (("cc_pf = 10.0", "cc_pff = 10.0"), "unknown key 'comp.cc_pff'"),
+    (("floor_current_fraction = 0.9", "floor_current_fraction = 0.991"), "key 'ea.floor_current_fraction' is 0.991"),
+    (("mp2 = { fingers = 2,", "mp2 = { fingers = 2.5,"), "key 'comp.mp2.fingers' is 2.5"),
+    ((KIT_SKY130, ""), "missing table 'kit.sky130'"),
+    (("vref_v = 0.6", "vref_v = 1.8"), "key 'kit.sky130.vref_v' is 1.8, not below vout_v 1.8"),
+], ids=["missing", "misspelt", "range", "whole", "no kit", "vref"])
+def test_sizer_stops_on_a_bad_description_and_writes_nothing(tmp_path, capsys, edit, message):
+    error = _size_with(tmp_path, _variant(tmp_path, edit), capsys)
+    assert f"prasize size: error: {tmp_path / 'ldo.toml'}: {message}" in error
 
 
-def test_length_under_the_kit_minimum_fails(tmp_path):
-    path = _variant(tmp_path, "l_um = 0.5", "l_um = 0.15")
-    with pytest.raises(PrasizeError, match=r"pass\.l_um' is 0\.15, under the kit's minimum 0\.5 um"):
-        pass_device(load_description(path), load_kit("sky130"))
+def test_sizer_stops_on_a_missing_description_and_writes_nothing(tmp_path, capsys):
+    error = _size_with(tmp_path, tmp_path / "nothere.toml", capsys)
+    assert "design description not found" in error
 
 
-def test_kit_not_described_fails(tmp_path):
-    path = _variant(tmp_path, "[kit.sky130]", "[kit.nokit]")
-    kit = load_kit("sky130")
-    with pytest.raises(PrasizeError, match=r"missing table 'kit\.sky130'; kits described: nokit"):
-        pass_device(load_description(path), kit)
+@pytest.mark.xfail(strict=True, reason="the sizer removes old results only after the description and the limits "
+                                       "are read, so a bad description leaves the last run's sizes.json in place")
+def test_sizer_stopped_by_the_description_leaves_no_old_result(tmp_path, capsys):
+    old = tmp_path / "out" / "netlist" / "sky130" / "sizes.json"
+    old.parent.mkdir(parents=True)
+    old.write_text("{}\n")
+    design = _variant(tmp_path, ("cc_pf = 10.0\n", ""))
+    status = main(["size", "--kit", "sky130", "--design", str(design), "--out", str(tmp_path / "out"),
+                   "--build", str(tmp_path / "build")])
+    assert status == 1
+    assert not old.exists()
 
 
-def test_role_not_in_kit_fails(tmp_path):
-    path = _variant(tmp_path, 'role = "hv_pmos"', 'role = "lv_pmos"')
-    with pytest.raises(PrasizeError, match=r"pass\.role' is 'lv_pmos', not a device role"):
-        pass_device(load_description(path), load_kit("sky130"))
+# ---- kit sections ---------------------------------------------------------------------------
+
+def test_missing_kit_section_names_it_and_the_kits_present(tmp_path):
+    path = _variant(tmp_path, (KIT_SKY130, ""))
+    desc = load_description(path)
+    with pytest.raises(PrasizeError, match=re.escape(f"{path}: missing table 'kit.sky130'; kits described: sg13g2")):
+        kit_section(desc, load_kit("sky130"))
+
+
+def test_empty_kit_section_loads_but_cannot_be_sized():
+    desc = load_description(DESC)
+    assert desc["kit"]["sg13g2"] == {}
+    with pytest.raises(PrasizeError, match=re.escape(f"{DESC}: table 'kit.sg13g2' is empty")):
+        kit_section(desc, load_kit("sg13g2"))
+
+
+@pytest.mark.parametrize("vref, fails", [("1.8", True), ("2.5", True), ("1.79", False)])
+def test_vref_must_lie_below_vout(tmp_path, vref, fails):
+    path = _variant(tmp_path, ("vref_v = 0.6", f"vref_v = {vref}"))
+    desc = load_description(path)
+    if fails:
+        with pytest.raises(PrasizeError, match=re.escape(f"key 'kit.sky130.vref_v' is {vref}, not below vout_v 1.8")):
+            kit_section(desc, load_kit("sky130"))
+    else:
+        assert kit_section(desc, load_kit("sky130"))["vref_v"] == 1.79
