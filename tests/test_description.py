@@ -126,8 +126,6 @@ def test_sizer_stops_on_a_missing_description_and_writes_nothing(tmp_path, capsy
     assert "design description not found" in error
 
 
-@pytest.mark.xfail(strict=True, reason="the sizer removes old results only after the description and the limits "
-                                       "are read, so a bad description leaves the last run's sizes.json in place")
 def test_sizer_stopped_by_the_description_leaves_no_old_result(tmp_path, capsys):
     old = tmp_path / "out" / "netlist" / "sky130" / "sizes.json"
     old.parent.mkdir(parents=True)

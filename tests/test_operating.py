@@ -176,8 +176,6 @@ def test_output_floor_of_a_stack_drawing_nothing_fails(stack):
         op.output_floor(0.9, stack)
 
 
-@pytest.mark.xfail(strict=True, reason="output_floor lets brentq's ValueError through when the stack keeps its "
-                                       "share down to 0.1 mV, instead of a PrasizeError")
 def test_output_floor_of_a_stack_that_never_falls_fails_with_a_message():
     with pytest.raises(PrasizeError):
         op.output_floor(0.9, lambda v: 1e-6)

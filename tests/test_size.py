@@ -72,8 +72,6 @@ def test_unit_count_takes_the_nearest_whole_count(target, unit, count):
 
 
 @pytest.mark.parametrize("target, unit", [(0.0, 39.6e3), (80e3, math.nan)], ids=["zero target", "nan unit"])
-@pytest.mark.xfail(strict=True, reason="unit_count divides by the target and rounds the ratio unchecked, so a zero "
-                                       "or NaN gives ZeroDivisionError or ValueError instead of a PrasizeError")
 def test_unit_count_of_a_garbled_value_fails_naming_the_key(target, unit):
     with pytest.raises(PrasizeError, match="key 'comp.rc1.kohm'"):
         size.unit_count(target, unit, "comp.rc1.kohm", PATH)
@@ -578,7 +576,6 @@ def test_load_sizes_of_a_bad_entry_fails_naming_it(tmp_path, kit, desc, change, 
         size.load_sizes(path)
 
 
-@pytest.mark.xfail(strict=True, reason="load_sizes takes JSON true for a count of 1, since bool is an int in Python")
 def test_load_sizes_of_a_boolean_count_fails(tmp_path, kit, desc):
     path = _sizes_file(tmp_path, kit, desc, _set("ldo_pass", "M1", "m", True))
     with pytest.raises(PrasizeError, match="ldo_pass.M1 has count True"):

@@ -92,7 +92,11 @@ def output_floor(fraction: float, stack, high_v: float = 1.5) -> float:
     def short(output_v: float) -> float:
         return stack(output_v) - fraction * full
 
-    return brentq(short, 1e-4, high_v, xtol=1e-5)
+    lowest_v = 1e-4
+    if short(lowest_v) >= 0:
+        raise PrasizeError(f"the output branch keeps {fraction:g} of its current down to {lowest_v * 1e3:g} mV; "
+                           f"no floor found")
+    return brentq(short, lowest_v, high_v, xtol=1e-5)
 
 
 def is_finite_positive(value: float) -> bool:

@@ -71,6 +71,9 @@ def unit_specs(desc: dict, kit: dict) -> dict[str, dict]:
 
 def unit_count(target: float, unit: float, key: str, path: str) -> int:
     """Whole units nearest the target; a target that units cannot make is an error naming the key."""
+    for name, value in (("target", target), ("unit", unit)):
+        if not math.isfinite(value) or value <= 0:
+            raise PrasizeError(f"{path}: key '{key}': {name} {value!r} is not a positive, finite value")
     count = max(1, round(target / unit))
     if abs(count * unit / target - 1) > UNIT_TOLERANCE:
         raise PrasizeError(f"{path}: key '{key}' asks for {target:.4g}, and units of {unit:.4g} give "
@@ -398,7 +401,7 @@ def load_sizes(path: Path | str) -> dict:
     for cell, devices in data["cells"].items():
         for name, entry in devices.items():
             count = entry.get("m", entry.get("units"))
-            if not isinstance(count, int) or count < 1:
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
                 raise PrasizeError(f"{path}: {cell}.{name} has count {count!r}, expected a whole number of at least 1")
             for key in ("w_um", "l_um"):
                 value = entry.get(key)
@@ -573,6 +576,14 @@ def main_cli(args) -> None:
     from prasize.views.render import write_whole
 
     kit = load_kit(args.kit)
+    sizes_path = Path(args.out) / "netlist" / kit["name"] / "sizes.json"
+    report_dir = Path(args.build) / kit["name"]
+    outputs = [sizes_path, report_dir / "predictions.csv", report_dir / "fault_predictions.csv",
+               report_dir / "dropout_predictions.csv"]
+    # A stopped run must leave no result behind, not even an old one.
+    for old in outputs:
+        old.unlink(missing_ok=True)
+
     desc = load_description(args.design)
     section = kit_section(desc, kit)
     command = f"prasize size --kit {kit['name']}"
@@ -581,13 +592,6 @@ def main_cli(args) -> None:
     corner_list = limit_corners(limits, limits_path)
     row = dropout_row(limits, limits_path)
     vin_top_v = vin_max(limits, limits_path)
-    sizes_path = Path(args.out) / "netlist" / kit["name"] / "sizes.json"
-    report_dir = Path(args.build) / kit["name"]
-    outputs = [sizes_path, report_dir / "predictions.csv", report_dir / "fault_predictions.csv",
-               report_dir / "dropout_predictions.csv"]
-    # A stopped run must leave no result behind, not even an old one.
-    for old in outputs:
-        old.unlink(missing_ok=True)
 
     # Characterise the passives
     print(f"prasize size: {kit['name']}, VOUT {section['vout_v']:g} V, VREF {section['vref_v']:g} V")
