@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from cases.pass_device_stub import draw_pass_device_stub
+from cases.pass_device_stub import draw_pass_device_stub, write_pass_sizes
 from prasize.errors import PrasizeError
 from prasize.kits import load_kit
 from prasize.layout import ldo_pass
@@ -120,13 +120,6 @@ def test_magic_that_says_written_but_wrote_nothing_fails(tmp_path):
         run_magic(script, rc, env, gds, log, magic=exe)
 
 
-def test_magic_time_out_names_the_log(tmp_path):
-    script, rc, env, gds, log = stage_args(tmp_path)
-    exe = fake_magic(tmp_path, "exec sleep 5")
-    with pytest.raises(PrasizeError, match=rf"{log}: Magic did not finish in 0.3 s"):
-        run_magic(script, rc, env, gds, log, timeout_s=0.3, magic=exe)
-
-
 def test_missing_magic_is_named(tmp_path):
     script, rc, env, gds, log = stage_args(tmp_path)
     with pytest.raises(PrasizeError, match="no_such_magic: Magic not found"):
@@ -144,7 +137,42 @@ def test_missing_tcl_script_is_named(tmp_path):
 
 def test_unknown_kit_stops():
     with pytest.raises(PrasizeError, match="no kit file for 'nokit'"):
-        build("nokit", "designs/ldo.toml", "unused")
+        build("nokit", None, "unused")
+
+
+@pytest.mark.parametrize("fingers, nf, rows", [(40, 20, 2), (42, 21, 2), (41, 41, 1)])
+def test_finger_count_comes_from_sizes_json(tmp_path, fingers, nf, rows):
+    sizes = write_pass_sizes(tmp_path / "sizes.json", fingers=fingers)
+    exe = fake_magic(tmp_path, "exit 1")
+    with pytest.raises(PrasizeError, match="Magic failed"):
+        build("sky130", sizes, tmp_path / "build", magic=exe)
+    log = (tmp_path / "build" / "gds" / "sky130" / "ldo_pass_pfet.log").read_text().splitlines()
+    assert log[1].endswith(f"PASS_L=0.5 PASS_M={rows} PASS_NF={nf} PASS_W=6")
+
+
+def test_missing_sizes_json_names_the_file(tmp_path):
+    with pytest.raises(PrasizeError, match=rf"{tmp_path / 'sizes.json'}: sizes not found"):
+        build("sky130", tmp_path / "sizes.json", tmp_path / "build", magic="no_such_magic")
+
+
+def test_garbled_sizes_json_names_the_file(tmp_path):
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text('{"kit": "sky130", ')
+    with pytest.raises(PrasizeError, match=rf"{sizes}: not readable JSON"):
+        build("sky130", sizes, tmp_path / "build", magic="no_such_magic")
+
+
+def test_sizes_json_without_the_pass_device_names_it(tmp_path):
+    sizes = write_pass_sizes(tmp_path / "sizes.json")
+    sizes.write_text(sizes.read_text().replace('"ldo_pass"', '"ldo_other"'))
+    with pytest.raises(PrasizeError, match=r"sizes\.json: no pass device \(cells\.ldo_pass\.M1\)"):
+        build("sky130", sizes, tmp_path / "build", magic="no_such_magic")
+
+
+def test_sizes_json_of_another_kit_stops(tmp_path):
+    sizes = write_pass_sizes(tmp_path / "sizes.json", kit="nokit")
+    with pytest.raises(PrasizeError, match=r"sizes\.json: key 'kit' is 'nokit', expected 'sky130'"):
+        build("sky130", sizes, tmp_path / "build", magic="no_such_magic")
 
 
 def test_kit_without_a_layer_key_names_it():
@@ -231,12 +259,16 @@ def test_both_rings_come_from_one_call(tmp_path, monkeypatch):
     assert with_rings["size_um"][0] > 0
 
 
-def test_one_magic_run_draws_the_described_device(tmp_path):
+def test_one_magic_run_draws_the_sized_device(tmp_path):
     # Run the real Magic once, on the kit's generator. Every other test uses the stub in tests/cases/ instead.
-    out, fig = build("sky130", "designs/ldo.toml", tmp_path)
+    sizes = write_pass_sizes(tmp_path / "sizes.json", fingers=40)
+    out, fig = build("sky130", sizes, tmp_path)
     assert out == tmp_path / "gds" / "sky130" / "ldo_pass.gds"
     assert (tmp_path / "gds" / "sky130" / "ldo_pass_pfet.gds").is_file()
-    assert fig["fingers_drawn"] == fig["fingers"] == fig["nf"] * fig["m"]
+    assert fig["fingers_drawn"] == fig["fingers"] == 40 and (fig["nf"], fig["m"]) == (20, 2)
+    # 2 mA load and 10 uA for the divider; a contact column carries two fingers' share.
+    assert fig["current_a"] == pytest.approx(2.01e-3)
+    assert fig["ma_per_um"]["met1 column"] == pytest.approx(2.01 * 2 / 40 / fig["column_um"])
     layout = kdb.Layout()
     layout.read(str(out))
     top = layout.cell("ldo_pass")

@@ -256,7 +256,7 @@ def verdict(results: list[CornerResult], target_mv: float, limit_mv: float, limi
     problems = []
     over = [r for r in results if not meets_target(r.dropout_n_mv, target_mv)]
     if over:
-        names = ", ".join(f"{r.corner.name} {r.dropout_n_mv:.1f} mV" for r in over)
+        names = ", ".join(f"{r.corner.name} {r.dropout_n_mv:.2f} mV" for r in over)
         problems.append(f"{limits_path}: dropout at {fingers} fingers over {target_mv:g} mV (row {limit_mv:g} mV "
                         f"less pass.dropout_margin_v) at {names}")
     apart = [r for r in results if not within_bound(r.difference_mv, bound_mv)]

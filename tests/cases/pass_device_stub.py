@@ -1,7 +1,8 @@
-"""Stand-in pass device GDS"""
+"""Stand-in pass device"""
 
 from __future__ import annotations
 
+import json
 from pathlib import Path
 
 import klayout.db as kdb
@@ -42,4 +43,20 @@ def draw_pass_device_stub(path: Path, layers: dict[str, tuple[int, int]], cell: 
             box(met1, x, y0 + ROW_H_UM + 0.205, x + PAD_W_UM, y0 + ROW_H_UM + 0.205 + PAD_H_UM)
     box(nwell, -0.2, -0.6, width + 0.2, (rows - 1) * ROW_PITCH_UM + ROW_H_UM + 0.6)
     layout.write(str(path))
+    return path
+
+
+def write_pass_sizes(path: Path, fingers: int = 40, kit: str = "sky130", finger_w_um: float = 6.0,
+                     l_um: float = 0.5) -> Path:
+    """Write a sizes.json that holds the pass device alone, as the sizer writes it."""
+    data = {
+        "generated": "by tests/cases/pass_device_stub.py",
+        "kit": kit,
+        "vout_v": 1.8,
+        "vref_v": 0.6,
+        "cells": {"ldo_pass": {"M1": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "w_um": finger_w_um, "l_um": l_um,
+                                      "nf": 1, "m": fingers}}},
+    }
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
     return path
