@@ -59,11 +59,13 @@ build-views: tables
 	$(PY) -m prasize views --kit $(KIT) --out build/views
 
 # Magic draws the device with the kit's generator; klayout.db places, rings, wires and labels it.
-# The layout reads the description, never the committed netlist, so LVS compares two independent paths.
+# The layout takes the pass device from netlist/KIT/sizes.json, never from a netlist, so LVS compares two
+# independent paths from the same sizes.
 layout: $(VENV)/stamp
 	$(PY) -m prasize layout --kit $(KIT)
 
-# The pass device alone at the dropout point, every corner (doc/pass_device.md).
+# The pass device alone at the dropout point, every corner, against the sizer's prediction there
+# (doc/pass_device.md). It reads build/KIT/dropout_predictions.csv, which `make size` or `make build-views` writes.
 pass-check: $(VENV)/stamp
 	$(PY) -m prasize pass-check --kit $(KIT) --jobs $(JOBS)
 

@@ -34,7 +34,9 @@ The present results come from reading prasize/, tests/, signoff/pending, the pas
 second-review studies and the CI budget note, and from one run of ``make test JOBS=2`` in a fresh clone of
 commit 7832a14. The rows below call it the table's run. In it pytest passes 124 tests, ``make pass-check``
 passes, and ``signoff run signoff/ldo_sky130.toml`` ends SIGNOFF OPEN with every open item on the pending
-list. One row also names a study deck run again for this table.
+list. One row also names a study deck run again for this table. Rows that the sizing changed name their
+own runs: ``make size`` on commit 8cad6c9, whose figures the sky130 design note records, and ``prasize
+pass-check`` on commit 898876a.
 
 "Not built yet" names the row in signoff/pending that holds the cover until it is built. Rows are named for
 sky130. Each ``ldo_sky130:spec:`` row has an ``ldo_sg13g2:spec:`` twin. The planted faults that sky130
@@ -60,9 +62,11 @@ Design review of the architecture
      - The branch runs VOUT, R_C2, R_C1 with M_P2, NCC, C_C, GATE, so M_P2 sits at VOUT in its own
        n-well tied to its VOUT-side terminal. The sizer checks R_VAR at VIN 2.0 V, 2 mA, ff_cold with
        VCTRL at A2's floor (the architecture, sections The block and Sizing).
-     - A sizer test of the R_VAR budget with one case just past it, and the loop bench's z1 at VIN 2.0
-       and 3.6 V. Not built yet (pending ``unbuilt:sizing``, ``ldo_sky130:spec:z1_ratio*``,
-       ``ldo_sky130:spec:pm_2ma*``).
+     - Built in part. The sizer's mp2 budget passes with a predicted 92.4 degrees at ff_cold, VIN 2.0 V,
+       2 mA, VCTRL 0 V and R_VAR 937 Ohm (the sky130 design note). tests/test_size.py holds the budget
+       with a case just past it. tests/test_views.py checks that ldo_comp puts R_C on the VOUT side and
+       M_P2's well on NRC. The loop bench's z1 at VIN 2.0 and 3.6 V is not built yet (pending
+       ``ldo_sky130:spec:z1_ratio*``, ``ldo_sky130:spec:pm_2ma*``).
    * - R2. The table grid cannot hold M_P2's operating point
      - M_P2 carries no DC current, so its VDS is 0, while the grid started at 50 mV and a lookup off
        the grid is an error. Sizing stops at every load. Read at 50 mV, R is 1.2 (ss 125 C) to 2.3
@@ -82,8 +86,10 @@ Design review of the architecture
      - major
      - The UGF is the numerical root of abs(H(jw)) = 1, and the PM comes from the angle of H there (the
        architecture, section Sizing).
-     - A hand-checked case with z1 below A0 p1, and the ugf_ratio row. Not built yet (pending
-       ``unbuilt:sizing``, ``ldo_sky130:spec:ugf_ratio*``).
+     - Built in part. prasize/design/letter.py takes the UGF as the root of abs(L(jw)) = 1.
+       tests/test_letter.py holds it to the hand root sqrt(k) A0 p1 at k = 3 and 10 within 1e-6, and a
+       factor of 2 or a swapped sign in any term fails a test. The ugf_ratio row is not built yet
+       (pending ``ldo_sky130:spec:ugf_ratio*``).
    * - R4. Predictions have no VIN axis
      - ugf_ratio and z1_ratio run at VIN 2.0 and 3.6 V, where the pass device moves from VSD 0.2 V to
        1.8 V and R_VAR changes by up to 90 times. One prediction per load and corner cannot match both.
@@ -91,8 +97,10 @@ Design review of the architecture
      - Predictions are keyed by corner, VIN and load, with R and C at the corner's res and cap. The loop
        post script reads SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_ILOAD and fails on a missing key (the
        architecture, section Benches).
-     - Post-script tests in which a missing key fails and a VIN not predicted fails. Not built yet
-       (pending ``unbuilt:sizing``, ``ldo_sky130:spec:ugf_ratio*``, ``ldo_sky130:spec:z1_ratio*``).
+     - Built in part. build/sky130/predictions.csv has a row per corner, VIN (2.0, 2.3, 3.3 and 3.6 V)
+       and load, with R and C from an ngspice run of each unit at the corner's res and cap. The post
+       script and its tests are not built yet (pending ``ldo_sky130:spec:ugf_ratio*``,
+       ``ldo_sky130:spec:z1_ratio*``).
    * - R5. pass_w_half could not fail dropout
      - A pass device kept in saturation at 200 mV is about 1,700 to 2,000 um wide. Its dropout is 20 to
        60 mV, and 33 to 112 mV at W/2, so the planted fault that the specification requires is never
@@ -101,20 +109,21 @@ Design review of the architecture
      - The pass W is the least that meets the dropout row with the EA's real gate floor at the weakest
        corner, and the sizer predicts dropout at W and at W/2. Regulation rows are measured from
        VOUT + 0.5 V, at least 2.0 V, as the locked limits files state. The limits are unchanged.
-     - Built in part. ``make pass-check`` runs ngspice at the dropout point at the five corners and
-       fails unless the description's finger count is the least that meets the 200 mV row. Its tests are
-       in tests/test_pass_check.py. In the table's run it passes with 42 fingers, 198.4 mV at sf_hot
-       and 245.7 to 365.4 mV at 21 fingers, the figures the pass-device note recorded before layout.
-       The gate floor is the assumed 0.30 V of designs/ldo.toml, since no EA exists (pending
-       ``unbuilt:sizing``). The fault itself is not built yet (pending ``unbuilt:fault:pass_w_half``).
+     - Built in part. The sizer picks 40 fingers with the EA's floor at each corner and predicts 189.0 mV
+       at sf_hot, and 219.6 to 352.2 mV at 20 fingers. ``prasize pass-check`` on commit 898876a holds
+       this to ngspice at every corner: 188.5 mV at sf_hot, within 0.4 mV of the prediction, and 218.9 to
+       350.8 mV at 20 fingers. Its tests are in tests/test_pass_check.py. The fault itself is not built
+       yet (pending ``unbuilt:fault:pass_w_half``).
    * - R6. Faults planted in the description were refused or undone by the sizer
      - Halving W in designs/ldo.toml re-runs sizing, which stops on its own budget, and a crash is no
        catch. Cutting C_C there either builds nothing new or lets the sizer re-pick R_C1 and undo it.
      - major
      - netlist/KIT/sizes.json is a committed, generated view that both faults patch. Their build is
        ``make views layout``, with no sizing and no tables (the architecture, section Sign-off).
-     - Both ``[[fault]]`` entries in every signoff run. Not built yet, and no sizes.json exists (pending
-       ``unbuilt:sizing``, ``unbuilt:fault:pass_w_half``, ``unbuilt:fault:cc_quarter``).
+     - Built in part. netlist/sky130/sizes.json is committed and generated, and ``make views`` writes
+       every netlist and schematic from it alone, with no sizing and no tables. signoff's ``[[rebuilt]]``
+       holds it to a fresh sizing in every run. The ``[[fault]]`` entries are not built yet (pending
+       ``unbuilt:fault:pass_w_half``, ``unbuilt:fault:cc_quarter``).
    * - R7. cc_quarter may not fail pm_0ua
      - Quartering C_C multiplies UGF and z1 by 4 and leaves a alone. With z1 = UGF and UGF a = 1 the PM
        falls from 90 to 53 degrees and the fault is not caught. With z1 = 2 UGF it falls from 73 to
@@ -122,8 +131,10 @@ Design review of the architecture
      - major
      - The sizer predicts PM at 0 A with C_C/4 at every corner, recorded before layout. A predicted miss
        stays listed, and z1 is not moved to make the fault catchable.
-     - The ``[[fault]]`` cc_quarter and the recorded prediction. Not built yet (pending
-       ``unbuilt:sizing``, ``unbuilt:fault:cc_quarter``).
+     - Built in part. The sky130 design note records the prediction before any layout of the loop. At
+       0 A the letter's margin falls from 57.3 to 70.2 degrees to 30.6 to 38.8 degrees with C_C/4, so
+       the fault is predicted to be caught at every corner. The ``[[fault]]`` is not built yet (pending
+       ``unbuilt:fault:cc_quarter``).
    * - R8. Wildcard pending rows hid schematic regressions
      - ``ldo_sky130:spec:pm_0ua*`` covers pm_0ua/schematic as well. Once the schematic met 45 degrees, a
        later drop to 30 degrees stayed OPEN and CI passed.
@@ -231,7 +242,10 @@ run, because the replica loop is not built.
        bench measures the signed zero from the complex GATE-to-VOUT response, and a right-half-plane zero
        fails (the architecture, section Benches).
      - The z1 measurement on a pass stage with a known answer of either sign, and z1_ratio at every load.
-       Not built yet (pending ``unbuilt:sizing``, ``ldo_sky130:spec:z1_ratio*``). The study deck
+       Built in part. The sizer predicts the signed z1 and its lhp_zero budget holds R_C at least 3.47
+       times the bound at every corner, VIN and load (worst at fs_cold, VIN 2.0 V, 10 uA).
+       tests/test_letter.py holds the signed zero either side of the bound. The measurement is not built
+       yet (pending ``ldo_sky130:spec:z1_ratio*``). The study deck
        doc/studies/case3_pz_known_answer.sp checks ngspice's pz alone. Run again for this table, it
        prints zeros at -8.01026 MHz and +105.06 MHz, equal to the closed form.
    * - S4. A five-transistor EA cannot reach the pass device's gate floor
@@ -243,9 +257,11 @@ run, because the replica loop is not built.
        A PMOS-input folded cascode with VREF near 0.5 to 0.6 V fits (the architecture, section Error
        amplifier). VREF then multiplies the divider's and pair's noise by 3, so the divider current is
        chosen with noise in view. Finding S7 drops the capacitor across R1 that this fix also named.
-     - A sizer test just past the EA range budget, the dropout and dc benches at every corner at VIN 2.0
-       and 3.6 V, and the noise bench at 1 mA. Not built yet (pending ``unbuilt:sizing``,
-       ``ldo_sky130:spec:dropout*``, ``ldo_sky130:spec:vout*``, ``ldo_sky130:spec:noise*``).
+     - Built in part. ldo_ea is a PMOS-input folded cascode with VREF at 0.6 V. Its predicted floor is
+       0.155 to 0.207 V, and its top clears the zero-load gate by 50 mV at worst (ss_hot, VIN 3.6 V).
+       tests/test_size.py holds the ea_range budget with a case just past it. The dropout, dc and noise
+       benches are not built yet (pending ``ldo_sky130:spec:dropout*``, ``ldo_sky130:spec:vout*``,
+       ``ldo_sky130:spec:noise*``).
 
 First landing of the pass device
 --------------------------------
@@ -266,10 +282,11 @@ First landing of the pass device
      - minor
      - The least count with at most 190 mV predicted at the weakest corner, with the EA's real floor and
        the 10 mV metal share. W/2 must still fail there (the architecture, section Sizing).
-     - The sizer's pass-device budget with a case just past it, and the dropout row after extraction.
-       Not built yet (pending ``unbuilt:sizing``, ``ldo_sky130:spec:dropout*``). ``make pass-check``
-       still holds the count to the 200 mV row and refuses any count above the least that meets it. In
-       the table's run it passes with 42 fingers at 198.4 mV (sf_hot), 8.4 mV over the fix's 190 mV.
+     - Built. The sizer's dropout budget picks the least count with at most 190 mV at every corner,
+       with each corner's floor (0.155 to 0.207 V) and the metal share, and tests/test_size.py holds it
+       with a count one below. It picks 40 fingers, 189.0 mV predicted at sf_hot, and ``prasize
+       pass-check`` on commit 898876a measures 188.5 mV there. W/2 fails at every corner. The dropout row
+       after extraction is not built yet (pending ``ldo_sky130:spec:dropout*``).
 
 Review of the error-amplifier change
 ------------------------------------
@@ -290,9 +307,8 @@ Review of the error-amplifier change
      - major
      - Predictions come from the nodal equations of the small-signal network, with the letter's p1, z1
        and a printed beside them (the architecture, section Sizing).
-     - A prediction test at gm_pass R_OUT = 0.3 against a second simulation of the same network, and
-       ugf_ratio at VIN 2.0 V, 2 mA at every corner. Not built yet (pending ``unbuilt:sizing``,
-       ``ldo_sky130:spec:ugf_ratio*``).
+     - Not built yet. The sizer's predictions are still the letter's H(s). The nodal solution and its
+       test against a second simulation come later (pending ``ldo_sky130:spec:ugf_ratio*``).
    * - S6. The EA noise budget left out the folding sinks
      - A 0.30 V floor holds the fold node near 0.15 V, so the 8 uA sinks run near gm/ID 16 and their
        flicker noise exceeds the pair's. The EA is then 26.5 uVrms input-referred, 87.9 uVrms at VOUT
@@ -302,30 +318,32 @@ Review of the error-amplifier change
      - Thermal and flicker noise densities in the tables. The sizer predicts the output noise from every
        device at every corner and stops when the budget misses. VREF and the floor are chosen with the
        sinks' noise in view.
-     - The noise prediction against the noise bench at one point, and the noise row at every corner.
-       Not built yet. The gm/ID tables exist without their noise densities, which come with the sizer's
-       noise budget (pending ``unbuilt:sizing``, ``ldo_sky130:spec:noise*``).
+     - Not built yet. The gm/ID tables hold no noise densities, and the sizer has no noise budget. The
+       EA's sinks are 16 fingers of 6/4 um at 8 uA (pending ``ldo_sky130:spec:noise*``).
    * - S7. A capacitor across R1 saves little noise and breaks ugf_ratio
      - 10 pF across 240 kOhm cuts the divider's share only from 34.4 to 27.8 uVrms. Above 199 kHz it
        lifts the feedback factor towards 1, which moves the measured UGF 2.4 to 3 times and puts
        ugf_ratio near 0.35 to 0.42.
      - major, if taken
      - Dropped from the ways out. Any frequency-dependent feedback needs its term in the loop model.
-     - None needed while no such capacitor is drawn. No divider view exists yet (pending
-       ``unbuilt:schematics``), so none is drawn.
+     - None needed while no such capacitor is drawn. netlist/sky130/ldo_div.spice holds the two
+       resistor strings and no capacitor.
    * - S8. The Iq budget missed its own margin
      - The EA needs 16 uA, not 15, and the divider draws 5.7 uA at 125 C with res high. The sum of 16,
        15, 5.7 and 5 uA leaves 8.3 uA against a margin of 10 uA.
      - minor
      - EA 16 uA, A1 with A2 and the replica at most 13 uA, divider 5.7 uA, bias 5 uA and margin 10 uA.
        Iq is checked at every corner with res at its corner.
-     - A sizer test just past the Iq budget, and the iq row at every corner. Not built yet (pending
-       ``unbuilt:sizing``, ``ldo_sky130:spec:iq*``).
+     - Built in part. The sizer's iq budget predicts 36.80 uA at worst (ff_cold, VIN 3.6 V) against
+       40 uA, and tests/test_size.py holds it with a case just past it. ngspice applies no temperature
+       coefficient to the resistor body, so the divider draws 4.39 uA at 125 C, not 5.7 uA. The iq row
+       is not built yet (pending ``ldo_sky130:spec:iq*``).
    * - S9. EA input headroom checked at the wrong corner and VIN
      - A PMOS tail at 4 uA with its gate at 0.6 V needs a VSG of 1.261 V at ff -40 C (well on VIN), more
        than at fs -40 C. The dropout bench reaches VIN 1.982 V, where 0.12 V is left for the tail.
      - minor
      - The headroom budget at VIN 1.98 V at every corner, with ff -40 C named as the worst corner for a
        PMOS tail.
-     - A sizer test just past it, and the dropout row at ff_cold. Not built yet (pending
-       ``unbuilt:sizing``, ``ldo_sky130:spec:dropout*``).
+     - Built in part. The sizer's ea_headroom budget leaves 105 mV spare on the EA tail at worst
+       (ff_cold, VIN 1.98 V), and tests/test_size.py holds it with a case just past it. The dropout row is
+       not built yet (pending ``ldo_sky130:spec:dropout*``).
