@@ -141,7 +141,8 @@ Both faults are predicted to be caught at every corner: W/2 exceeds 200 mV, and 
 - ngspice's operating point of the whole block can land in a state that no circuit can hold. Scratch decks
   run outside the project (tt, VIN 3.3 V, commit c303501) found VOUT at 3.35 V with GATE near 0 V and FB at
   122 V at 0 A, although FB is the tap of a resistor divider from VOUT. With a nodeset of GATE, VOUT and FB
-  every load from 0 to 2 mA regulated at 1.7994 to 1.7997 V. At 2 mA the same nodeset still gave VOUT
-  3.20 V and FB at -136 V after dynamic gmin stepping, while `.option gminsteps=0` (source stepping) or
+  every load from 0 to 2 mA regulated at 1.7994 to 1.7997 V. A loop-gain deck at 2 mA, with its source
+  between VOUT and SENSE and GATE's nodeset at 2.0 V, still gave VOUT 3.20 V and FB at -136 V after dynamic
+  gmin stepping, while `.option gminsteps=0` (source stepping) or
   `.option noopiter` gave 1.7994 V. The cause is not found. Each bench of the block must check that its
   operating point regulates before it measures.
