@@ -3,9 +3,7 @@
 from __future__ import annotations
 
 import math
-import os
 import re
-import tempfile
 from pathlib import Path
 
 import jinja2
@@ -13,6 +11,7 @@ import jinja2
 from prasize import spice
 from prasize.errors import PrasizeError
 from prasize.limits import Corner
+from prasize.views.render import write_whole
 
 TEMPLATE_DIR = Path(__file__).resolve().parent / "templates"
 DECK = "passives.sp"
@@ -65,19 +64,6 @@ def render(context: dict) -> str:
         return environment.get_template(f"{DECK}.j2").render(**context)
     except jinja2.TemplateError as exc:
         raise PrasizeError(f"{TEMPLATE_DIR / DECK}.j2: {exc}") from exc
-
-
-def write_whole(path: Path, text: str) -> None:
-    """Write through a temporary file, so that a stopped run never leaves half a deck."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w") as out:
-            out.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
 
 
 def read_values(text: str, log: Path, names: tuple[str, ...]) -> dict[str, float]:
