@@ -19,6 +19,21 @@ def _views(args: argparse.Namespace) -> None:
         print(f"prasize views: wrote {path}")
 
 
+def _benches(args: argparse.Namespace) -> None:
+    from prasize.bench.render import write_benches
+    from prasize.kits import load_kit
+
+    sizes = Path(args.sizes) if args.sizes else None
+    for path in write_benches(load_kit(args.kit), Path(args.out), sizes):
+        print(f"prasize benches: wrote {path}")
+
+
+def _post(args: argparse.Namespace) -> None:
+    from prasize.bench.loop import main_cli
+
+    main_cli(args)
+
+
 def _layout(args: argparse.Namespace) -> None:
     from prasize.layout.ldo_pass import main_cli
 
@@ -67,6 +82,20 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--out", default=".", help="project root to write netlist/KIT/ and xschem/KIT/ under")
     p.set_defaults(func=_views)
 
+    p = sub.add_parser("benches", help="write the bench decks from netlist/KIT/sizes.json into benches/KIT/")
+    p.add_argument("--kit", required=True)
+    p.add_argument("--sizes", default=None, help="sizes.json to read (default: OUT/netlist/KIT/sizes.json)")
+    p.add_argument("--out", default=".", help="project root to write benches/KIT/ under")
+    p.set_defaults(func=_benches)
+
+    p = sub.add_parser("post", help="a bench's figures from its run folder, as signoff's post script")
+    p.add_argument("bench", choices=["loop"])
+    p.add_argument("--kit", required=True)
+    p.add_argument("--dir", default=None, help="run folder (default: $SIGNOFF_DIR)")
+    p.add_argument("--sizes", default=None, help="sizes.json to read (default: netlist/KIT/sizes.json)")
+    p.add_argument("--predictions", default=None, help="predictions to read (default: netlist/KIT/predictions.csv)")
+    p.set_defaults(func=_post)
+
     p = sub.add_parser("layout", help="place, ring, wire and label the pass device into build/gds/KIT/")
     p.add_argument("--kit", required=True)
     p.add_argument("--sizes", default=None, help="sizes.json to read (default: netlist/KIT/sizes.json)")
@@ -85,7 +114,7 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--kit", required=True)
     p.add_argument("--design", default="designs/ldo.toml")
     p.add_argument("--build", default="build", help="build folder")
-    p.add_argument("--out", default=".", help="project root to write netlist/KIT/sizes.json under")
+    p.add_argument("--out", default=".", help="project root to write netlist/KIT/sizes.json and predictions.csv under")
     p.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: nproc)")
     p.set_defaults(func=_size)
 

@@ -1,0 +1,1 @@
+"""Bench decks and their figures"""
