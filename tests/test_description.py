@@ -11,7 +11,10 @@ from prasize.errors import PrasizeError
 from prasize.kits import load_kit
 
 DESC = Path("designs/ldo.toml")
-KIT_SKY130 = "[kit.sky130]\nvout_v = 1.8\nvref_v = 0.6\n"
+# The whole [kit.sky130] section with its unit lengths, up to [kit.sg13g2]
+KIT_SKY130 = re.search(r"^\[kit\.sky130\]\n.*?(?=^\[kit\.sg13g2\])", DESC.read_text(), re.M | re.S)[0]
+UNIT_LENGTHS = {"divider": 38.85, "rc1": 38.85, "rc2": 2.525, "cascode": 72.95, "startup": 184.25,
+                "replica": 184.25, "a2": 184.25}
 
 
 def _variant(tmp_path, *edits) -> Path:
@@ -46,7 +49,7 @@ def test_committed_description_loads():
     assert desc["comp"]["mp2"] == {"fingers": 2, "l_um": 0.5}
     assert isinstance(desc["comp"]["mp2"]["fingers"], int)
     assert desc["ea"]["floor_current_fraction"] == 0.9
-    assert kit_section(desc, load_kit("sky130")) == {"vout_v": 1.8, "vref_v": 0.6}
+    assert kit_section(desc, load_kit("sky130")) == {"vout_v": 1.8, "vref_v": 0.6, "resistor_unit_l_um": UNIT_LENGTHS}
 
 
 def test_whole_number_where_a_float_goes_becomes_a_float(tmp_path):
@@ -62,7 +65,7 @@ BAD_KEYS = [
     ("misspelt inline key", ("mp2 = { fingers = 2,", "mp2 = { finger = 2,"), "unknown key 'comp.mp2.finger'"),
     ("misspelt table", ("[comp]", "[compp]"), "unknown table 'compp'"),
     ("missing table", ("[cload]\nc_pf = 100.0\nunit_um = 30.0\n", ""), "missing table 'cload'"),
-    ("key not a table", ('rc2 = { kohm = 3.0, unit_l_um = 0.5 }', "rc2 = 3.0"), "key 'comp.rc2' is not a table"),
+    ("key not a table", ("rc2 = { kohm = 3.0 }", "rc2 = 3.0"), "key 'comp.rc2' is not a table"),
     ("string for a number", ("cc_pf = 10.0", 'cc_pf = "10.0"'), "key 'comp.cc_pf' is '10.0', expected a number"),
     ("boolean for a number", ("cc_pf = 10.0", "cc_pf = true"), "key 'comp.cc_pf' is True, expected a number"),
     ("float for a whole number", ("mp2 = { fingers = 2,", "mp2 = { fingers = 2.5,"),
@@ -79,7 +82,15 @@ BAD_KEYS = [
     ("kit key out of range", ("vout_v = 1.8", "vout_v = 5.01"), "key 'kit.sky130.vout_v' is 5.01, out of range"),
     ("kit key missing", ("vref_v = 0.6\n", ""), "missing key 'kit.sky130.vref_v'"),
     ("kit not a table", ("[kit.sg13g2]\n", "[kit]\nsg13g2 = 1\n"), "key 'kit.sg13g2' is not a table"),
-    ("no kit at all", ("[kit.sky130]\nvout_v = 1.8\nvref_v = 0.6\n\n[kit.sg13g2]\n", ""), "missing table 'kit'"),
+    ("no kit at all", (KIT_SKY130 + "[kit.sg13g2]\n", ""), "missing table 'kit'"),
+    ("unit length above the range", ("rc2 = 2.525", "rc2 = 200.01"),
+     "key 'kit.sky130.resistor_unit_l_um.rc2' is 200.01, out of range (0.5 to 200)"),
+    ("unit length below the range", ("rc2 = 2.525", "rc2 = 0.49"),
+     "key 'kit.sky130.resistor_unit_l_um.rc2' is 0.49, out of range (0.5 to 200)"),
+    ("unit length missing", ("a2 = 184.25\n", ""), "missing key 'kit.sky130.resistor_unit_l_um.a2'"),
+    ("unit length misspelt", ("a2 = 184.25", "a3 = 184.25"), "unknown key 'kit.sky130.resistor_unit_l_um.a3'"),
+    ("unit length left among the kit-neutral keys", ("current_ua = 5.0\n", "current_ua = 5.0\nunit_l_um = 38.85\n"),
+     "unknown key 'divider.unit_l_um'"),
 ]
 
 

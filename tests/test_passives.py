@@ -17,7 +17,7 @@ from prasize.kits import load_kit
 LIMITS = Path("signoff/ldo_sky130.limits.toml")
 LOG = Path("run/ngspice.log")
 CONTINUOUS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/continuous")
-RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+RESISTOR = "sky130_fd_pr__res_high_po_0p35"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 UNITS = {
     "r_unit": {"kind": "resistor", "model": RESISTOR, "l_um": 35.0},
@@ -33,25 +33,31 @@ def _kit_parameter(file: str, name: str) -> float:
     return float(match[1]) + float(match[2])
 
 
-def _resistor_by_hand(res: str, temp: float) -> tuple[float, float]:
-    """res_xhigh_po of W 0.35 um, L 35 um at process tt, as models_resistors.spice writes it.
+def _model_parameter(name: str) -> float:
+    """A plain .param of models_resistors.spice."""
+    text = (CONTINUOUS / "models_resistors.spice").read_text()
+    match = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    assert match, f"models_resistors.spice: no parameter {name}"
+    return float(match[1])
 
-    Returns the value with the body flat over temperature, as ngspice takes it, and the value with the
-    card's body tc1 and tc2. ngspice drops a model's tc1 and tc2 from a resistor whose r is an expression
-    of node voltages, and the body's is one.
+
+def _resistor_by_hand(res: str, temp: float) -> float:
+    """res_high_po of W 0.35 um, L 35 um at process tt, as models_resistors.spice writes it.
+
+    One head of rhead_ps ohm a square, flat over temperature, and a body of the sheet resistance with the
+    generic poly body's tc1 and tc2 from 30 C.
     """
     w, l = 0.35, 35.0
-    sheet = _kit_parameter(f"parameters_res_{res}.spice", "sw_sky130_fd_pr__res_xhigh_po_rs")
+    sheet = _kit_parameter(f"parameters_res_{res}.spice", "sw_sky130_fd_pr__res_high_po_rs")
     head_factor = _kit_parameter(f"parameters_res_{res}.spice", "sw_poly_head_res")
     polycd = _kit_parameter("parameters_fet_tt.spice", "sw_polycd")
-    weff = w - 0.056 + 2 * polycd
-    crowded = weff - 0.0672 * max(0.69 - w, 0)
-    head = 188.2 / (crowded + 1.41) * head_factor
-    body = sheet * (l - 0.0592) / crowded
-    rise = temp - 25.0
-    head *= 1 - 4.3e-4 * rise - 1.3e-5 * rise ** 2
-    body_tc = 1 + (-1.47e-3 - 5e-7 * sheet) * rise + 2.7e-6 * rise ** 2
-    return 2 * head + body, 2 * head + body * body_tc
+    tc1 = _model_parameter("tc1sky130_fd_pr__res_generic_pobody")
+    tc2 = _model_parameter("tc2sky130_fd_pr__res_generic_pobody")
+    weff = w + (-0.001 + polycd * 2e6) - 0.0672 * max(0.69 - w, 0) + 2 * polycd
+    head = 345.8312 * head_factor / (weff + 0.1558)
+    rise = temp - 30.0
+    body = sheet * (l + 0.247) / weff * (1 + tc1 * rise + tc2 * rise ** 2)
+    return head + body
 
 
 def _capacitor_by_hand(cap: str) -> float:
@@ -136,18 +142,23 @@ def test_limits_corners_carry_res_and_cap():
 
 def test_values_match_the_model_cards_and_follow_the_corner(tmp_path):
     corners = [lim.Corner("tt", "tt", 27.0), lim.Corner("tt_high", "tt", 27.0, "high", "high"),
-               lim.Corner("tt_low", "tt", 27.0, "low", "low")]
+               lim.Corner("tt_low", "tt", 27.0, "low", "low"), lim.Corner("tt_hot", "tt", 125.0)]
     start = time.monotonic()
     values = passives.passive_values(load_kit("sky130"), corners, UNITS, tmp_path, jobs=1)
-    print(f"passives: three corners in {time.monotonic() - start:.1f} s")
+    print(f"passives: four corners in {time.monotonic() - start:.1f} s")
 
-    flat, card = _resistor_by_hand("nom", 27.0)
+    by_hand = _resistor_by_hand("nom", 27.0)
     measured = values["tt"]["r_unit"]
-    print(f"r_unit at tt: {measured:.6g} ohm, by hand {flat:.6g} ohm (body flat), {card:.6g} ohm (body tc)")
-    assert measured == pytest.approx(flat, rel=1e-4)
-    assert measured == pytest.approx(card, rel=1e-2)
-    high, _ = _resistor_by_hand("high", 27.0)
-    assert values["tt_high"]["r_unit"] == pytest.approx(high, rel=1e-4)
+    print(f"r_unit at tt: {measured:.6g} ohm, by hand {by_hand:.6g} ohm")
+    assert measured == pytest.approx(by_hand, rel=1e-4)
+    assert values["tt_high"]["r_unit"] == pytest.approx(_resistor_by_hand("high", 27.0), rel=1e-4)
+    assert values["tt_low"]["r_unit"] == pytest.approx(_resistor_by_hand("low", 27.0), rel=1e-4)
+
+    # Check that ngspice applies the body's tempco, about 6% from 27 to 125 C
+    hot = values["tt_hot"]["r_unit"]
+    print(f"r_unit at 125 C: {hot:.6g} ohm, by hand {_resistor_by_hand('nom', 125.0):.6g} ohm")
+    assert hot == pytest.approx(_resistor_by_hand("nom", 125.0), rel=1e-4)
+    assert hot / measured - 1 == pytest.approx(0.060, abs=0.003)
 
     capacitance = _capacitor_by_hand("nom")
     print(f"c_unit at tt: {values['tt']['c_unit']:.6g} F, by hand {capacitance:.6g} F")

@@ -26,8 +26,8 @@ DESC = Path("designs/ldo.toml")
 SIZES = Path("netlist/sky130/sizes.json")
 PATH = str(DESC)
 # Passive units at tt, as `prasize size` measures them, rounded.
-PASSIVES_TT = {"divider": 39.6e3, "rc1": 39.6e3, "rc2": 3.5e3, "replica": 368.6e3, "a2": 368.6e3,
-               "startup": 368.6e3, "cascode": 75e3, "cc": 1.25e-12, "replica_cc": 0.8e-12, "cload": 1.818e-12}
+PASSIVES_TT = {"divider": 39.6e3, "rc1": 39.6e3, "rc2": 3.5e3, "replica": 184.3e3, "a2": 184.3e3,
+               "startup": 184.3e3, "cascode": 73.5e3, "cc": 1.25e-12, "replica_cc": 0.8e-12, "cload": 1.818e-12}
 RESISTORS = ("divider", "rc1", "rc2", "replica", "a2", "startup", "cascode")
 PASSIVES_FF = {name: value * (0.9 if name in RESISTORS else 0.95) for name, value in PASSIVES_TT.items()}
 
@@ -65,7 +65,7 @@ def test_unit_count_holds_the_tolerance_on_both_sides(share, passes):
             size.unit_count(share * unit, unit, "comp.rc1.kohm", PATH)
 
 
-@pytest.mark.parametrize("target, unit, count", [(80e3, 39.6e3, 2), (6000e3, 368.6e3, 16), (10e-12, 1.25e-12, 8),
+@pytest.mark.parametrize("target, unit, count", [(80e3, 39.6e3, 2), (6000e3, 184.3e3, 33), (10e-12, 1.25e-12, 8),
                                                  (3e3, 3.5e3, 1)])
 def test_unit_count_takes_the_nearest_whole_count(target, unit, count):
     assert size.unit_count(target, unit, "key", PATH) == count
@@ -240,7 +240,7 @@ def test_choose_pass_of_an_unknown_role_fails(kit, desc):
 # ---- budgets --------------------------------------------------------------------------------
 
 def _units(count: int) -> dict:
-    return {"model": "sky130_fd_pr__res_xhigh_po_0p35", "w_um": 0.35, "l_um": 5.4, "units": count}
+    return {"model": "sky130_fd_pr__res_high_po_0p35", "w_um": 0.35, "l_um": 38.85, "units": count}
 
 
 def _pmos(l_um: float, fingers: int) -> dict:
@@ -250,9 +250,9 @@ def _pmos(l_um: float, fingers: int) -> dict:
 
 def _budget_sized(kit, desc) -> Sized:
     cells = {
-        "ldo_bias": {"MP0": _pmos(4.0, 2), "RS": _units(16)},
+        "ldo_bias": {"MP0": _pmos(4.0, 2), "RS": _units(32)},
         "ldo_ea": {"MIN2": _pmos(4.0, 4), "MTAIL": _pmos(4.0, 16)},
-        "ldo_ctrl": {"R2L": _units(10), "RREPT": _units(60), "RREPB": _units(30)},
+        "ldo_ctrl": {"R2L": _units(20), "RREPT": _units(120), "RREPB": _units(60)},
         "ldo_div": {"R1": _units(6), "R2": _units(3)},
         "ldo_comp": {"CC": _units(8)},
     }
@@ -340,18 +340,18 @@ def test_budget_iq_is_the_sum_of_the_branches(kit, desc):
     sized = _budget_sized(kit, desc)
     parts = size.budget_iq(sized, _corner("tt", PASSIVES_TT), 3.6, 1.0)
     print(f"Iq by branch at tt, VIN 3.6 V: {parts}")
-    # Add IBIAS, three branches and 3.6 V across 16 units of 368.6 kOhm
-    assert parts["bias"] == pytest.approx(1 + 3 + 3.6 / (16 * 368.6e3) * 1e6, rel=1e-9)
+    # Add IBIAS, three branches and 3.6 V across 32 units of 184.3 kOhm
+    assert parts["bias"] == pytest.approx(1 + 3 + 3.6 / (32 * 184.3e3) * 1e6, rel=1e-9)
     assert parts["bias"] == pytest.approx(4.6104, abs=1e-4)
     # Add the EA's tail and both folding branches
     assert parts["ea"] == pytest.approx(16.0)
     # Add A1, A2's tail, its load and the replica divider
-    assert parts["ctrl"] == pytest.approx(8 + 1 + 1.0 / (10 * 368.6e3) * 1e6 + 1.8 / (90 * 368.6e3) * 1e6, rel=1e-9)
+    assert parts["ctrl"] == pytest.approx(8 + 1 + 1.0 / (20 * 184.3e3) * 1e6 + 1.8 / (180 * 184.3e3) * 1e6, rel=1e-9)
     # Put VOUT across 9 divider units
     assert parts["divider"] == pytest.approx(1.8 / (9 * 39.6e3) * 1e6, rel=1e-9)
     assert parts["divider"] == pytest.approx(5.0505, abs=1e-4)
     low = size.budget_iq(sized, _corner("tt", PASSIVES_TT), 2.0, 1.0)
-    assert low["bias"] == pytest.approx(4 + 2.0 / (16 * 368.6e3) * 1e6, rel=1e-9)
+    assert low["bias"] == pytest.approx(4 + 2.0 / (32 * 184.3e3) * 1e6, rel=1e-9)
 
 
 def test_budget_iq_start_up_branch_stops_at_the_branch_current(kit, desc):
@@ -439,8 +439,8 @@ def test_budget_a1_gain(monkeypatch, kit, desc, past):
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
 def test_budget_startup_hold(monkeypatch, kit, desc, past):
     world = World(monkeypatch)
-    # Drop 4.32 V, 1.2 times VIN 3.6 V, across 16 units of 270 kOhm at 1 uA
-    ff = dict(PASSIVES_FF, startup=270e3 * (0.999 if past else 1.001))
+    # Drop 4.32 V, 1.2 times VIN 3.6 V, across 32 units of 135 kOhm at 1 uA
+    ff = dict(PASSIVES_FF, startup=135e3 * (0.999 if past else 1.001))
     passives = {"tt": PASSIVES_TT, "ff_cold": ff}
     if past:
         with pytest.raises(BudgetMiss, match=re.escape("budget 'startup_hold': at ff_cold the pull-down's 4.32 V")):
@@ -602,6 +602,25 @@ def test_pass_device_of_sizes_without_one_fails(tmp_path, kit, desc):
     data = size.load_sizes(_sizes_file(tmp_path, kit, desc, change))
     with pytest.raises(PrasizeError, match=re.escape(f"{data['_path']}: no pass device (cells.ldo_pass.M1)")):
         size.pass_device(data)
+
+
+def test_units_table_gives_each_unit_at_each_corner():
+    units = {"divider": {"kind": "resistor"}, "cc": {"kind": "capacitor"}}
+    passives = {"tt": {"divider": 39616.8, "cc": 1.2656e-12}, "ss_hot": {"divider": 46262.9, "cc": 1.4151e-12}}
+    text = size.units_table(passives, units)
+    print(text, end="")
+    assert text.splitlines()[1:] == ["  unit             tt   ss_hot",
+                                     "  divider       39.62    46.26",
+                                     "  cc             1.27     1.42"]
+
+
+def test_iq_table_gives_each_corner_and_vin():
+    report = {"iq": {("tt", 2.0): 35.41, ("tt", 3.6): 35.694, ("ss_hot", 3.6): 34.8, ("ss_hot", 2.0): 34.57}}
+    text = size.iq_table(report, {"tt": 5.0484e-6, "ss_hot": 4.3231e-6})
+    print(text, end="")
+    assert text.splitlines()[2:] == ["  corner      VIN 2 V  VIN 3.6 V  divider",
+                                     "  tt            35.41      35.69     5.05",
+                                     "  ss_hot        34.57      34.80     4.32"]
 
 
 def test_committed_sizes_hold_a_pass_device_that_halves(kit, committed_desc):

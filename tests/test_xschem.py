@@ -47,7 +47,7 @@ def edit(path: Path, old: str, new: str) -> None:
 
 def test_example_cells_cover_every_kind():
     text = "".join(cells_in(CASES).values())
-    for model in ["pfet_g5v0d10v5", "nfet_g5v0d10v5", "res_xhigh_po_0p35", "cap_mim_m3_1"]:
+    for model in ["pfet_g5v0d10v5", "nfet_g5v0d10v5", "res_high_po_0p35", "cap_mim_m3_1"]:
         assert f"sky130_fd_pr__{model} " in text
     assert "XR1_3 " in cells_in(CASES)["divider"]
     assert " amp\n" in cells_in(CASES)["core"]
@@ -305,7 +305,7 @@ def test_xschem_time_out_fails(drawn, kit, tmp_path, monkeypatch):
 
 
 def test_missing_symbol_in_schematic_fails(drawn, kit, tmp_path):
-    edit(drawn / "divider.sch", "{sky130_fd_pr/res_xhigh_po_0p35.sym} 700 0", "{sky130_fd_pr/nokit_res.sym} 700 0")
+    edit(drawn / "divider.sch", "{sky130_fd_pr/res_high_po_0p35.sym} 700 0", "{sky130_fd_pr/nokit_res.sym} 700 0")
     with pytest.raises(PrasizeError, match="found no symbol"):
         netlist(drawn / "divider.sch", kit, tmp_path)
 

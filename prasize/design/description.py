@@ -21,9 +21,8 @@ SCHEMA = {
         "p_mirror": {"l_um": (float, 0.1, 20.0), "diode_fingers": (int, 1, 50)},
         "branch_ua": (float, 0.1, 10.0),
         "cascode_margin_v": (float, 0.0, 0.5),
-        "cascode_unit_l_um": (float, 0.5, 200.0),
         "startup": {"hold_fingers": (int, 1, 50), "hold_l_um": (float, 0.1, 20.0),
-                    "pull_down_kohm": (float, 10.0, 1e5), "unit_l_um": (float, 0.5, 200.0)},
+                    "pull_down_kohm": (float, 10.0, 1e5)},
     },
     "ea": {
         "tail_ua": (float, 0.5, 100.0),
@@ -41,18 +40,17 @@ SCHEMA = {
         "metal_drop_v": (float, 0.0, 0.1),
         "max_fingers": (int, 1, 2000),
     },
-    "divider": {"current_ua": (float, 0.5, 100.0), "unit_l_um": (float, 0.5, 200.0)},
+    "divider": {"current_ua": (float, 0.5, 100.0)},
     "comp": {
         "cc_pf": (float, 0.1, 100.0),
-        "rc1": {"kohm": (float, 0.1, 1e4), "unit_l_um": (float, 0.5, 200.0)},
-        "rc2": {"kohm": (float, 0.1, 1e4), "unit_l_um": (float, 0.5, 200.0)},
+        "rc1": {"kohm": (float, 0.1, 1e4)},
+        "rc2": {"kohm": (float, 0.1, 1e4)},
         "cc_unit_um": (float, 2.0, 30.0),
         "mp2": FINGER_CHOICE,
         "lhp_margin": (float, 1.0, 10.0),
     },
     "ctrl": {
         "replica_ratio": (int, 1, 1000),
-        "replica_unit_l_um": (float, 0.5, 200.0),
         "a1_current_share": (float, 0.05, 1.0),
         "a1_gain_min": (float, 1.0, 1e7),
         "replica_cc_pf": (float, 0.05, 50.0),
@@ -63,7 +61,6 @@ SCHEMA = {
         "a2_mirror": FINGER_CHOICE,
         "a2_degeneration_kohm": (float, 1.0, 1e4),
         "a2_gain": (float, 0.5, 100.0),
-        "a2_unit_l_um": (float, 0.5, 200.0),
     },
     "cload": {"c_pf": (float, 1.0, 1000.0), "unit_um": (float, 2.0, 30.0)},
     "budget": {
@@ -75,7 +72,14 @@ SCHEMA = {
         "pm_target_deg": (float, 1.0, 90.0),
     },
 }
-KIT_SCHEMA = {"vout_v": (float, 0.3, 5.0), "vref_v": (float, 0.1, 5.0)}
+# Resistor units are the kit's, so their lengths sit in [kit.NAME].
+UNIT_LENGTH = (float, 0.5, 200.0)
+RESISTOR_UNITS = ("divider", "rc1", "rc2", "replica", "a2", "startup", "cascode")
+KIT_SCHEMA = {
+    "vout_v": (float, 0.3, 5.0),
+    "vref_v": (float, 0.1, 5.0),
+    "resistor_unit_l_um": {name: UNIT_LENGTH for name in RESISTOR_UNITS},
+}
 
 
 def _check_value(value, rule: tuple, key: str, path: Path):

@@ -10,7 +10,7 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from prasize.design import operating as op
-from prasize.design.description import kit_section
+from prasize.design.description import RESISTOR_UNITS, kit_section
 from prasize.errors import PrasizeError
 from prasize.gmid.table import DeviceTable, TableSet
 
@@ -54,15 +54,10 @@ def unit_specs(desc: dict, kit: dict) -> dict[str, dict]:
         raise PrasizeError(f"{kit['_path']}: missing table 'passives' (resistor, resistor_width_um, capacitor)")
     resistor = {"kind": "resistor", "model": passives["resistor"], "w_um": float(passives["resistor_width_um"])}
     capacitor = {"kind": "capacitor", "model": passives["capacitor"]}
-    comp, ctrl, bias = desc["comp"], desc["ctrl"], desc["bias"]
-    return {
-        "divider": resistor | {"l_um": desc["divider"]["unit_l_um"]},
-        "rc1": resistor | {"l_um": comp["rc1"]["unit_l_um"]},
-        "rc2": resistor | {"l_um": comp["rc2"]["unit_l_um"]},
-        "replica": resistor | {"l_um": ctrl["replica_unit_l_um"]},
-        "a2": resistor | {"l_um": ctrl["a2_unit_l_um"]},
-        "startup": resistor | {"l_um": bias["startup"]["unit_l_um"]},
-        "cascode": resistor | {"l_um": bias["cascode_unit_l_um"]},
+    comp, ctrl = desc["comp"], desc["ctrl"]
+    lengths = kit_section(desc, kit)["resistor_unit_l_um"]
+    units = {name: resistor | {"l_um": lengths[name]} for name in RESISTOR_UNITS}
+    return units | {
         "cc": capacitor | {"w_um": comp["cc_unit_um"], "l_um": comp["cc_unit_um"]},
         "replica_cc": capacitor | {"w_um": ctrl["replica_cc_unit_um"], "l_um": ctrl["replica_cc_unit_um"]},
         "cload": capacitor | {"w_um": desc["cload"]["unit_um"], "l_um": desc["cload"]["unit_um"]},
@@ -602,6 +597,7 @@ def main_cli(args) -> None:
     passives = passive_values(kit, corner_list, measured, Path(args.build), args.jobs or spice.default_jobs())
     if SIZING_CORNER not in passives:
         raise PrasizeError(f"{limits_path}: no corner named '{SIZING_CORNER}', where gm/ID choices are sized")
+    print(units_table(passives, units), end="")
 
     # Size every device, then the pass device against the EA's floor
     sized = size_devices(desc, kit, tables, passives[SIZING_CORNER])
@@ -622,6 +618,7 @@ def main_cli(args) -> None:
     # Check the budgets
     report = check_budgets(sized, tables, corners, vin_top_v)
     print(budget_table(report, desc), end="")
+    print(iq_table(report, divider_a), end="")
 
     # Predict every corner, VIN and load
     rows = [predict.predict_point(sized, tables, corners[c.name], vin_v, load_a)
@@ -661,6 +658,28 @@ def budget_table(report: dict, desc: dict) -> str:
         f"  mp2           {pm:8.1f} deg  at {budget['mp2_corner']}, VIN {budget['mp2_vin_v']:g} V, 2 mA with VCTRL "
         f"{vctrl:.3f} V, R_VAR {r_var:.0f} Ohm, R_C {r_c:.0f} Ohm; at least {budget['pm_target_deg']:g} deg",
     ]
+    return "\n".join(lines) + "\n"
+
+
+def units_table(passives: dict[str, dict[str, float]], units: dict) -> str:
+    """Each passive unit at each corner, kOhm or pF."""
+    names = list(passives)
+    lines = ["passive units, kOhm or pF, at each corner's res, cap and temperature:",
+             f"  {'unit':10s}" + "".join(f"{name:>9s}" for name in names)]
+    for unit, spec in units.items():
+        scale = 1e-3 if spec["kind"] == "resistor" else 1e12
+        lines.append(f"  {unit:10s}" + "".join(f"{passives[name][unit] * scale:9.2f}" for name in names))
+    return "\n".join(lines) + "\n"
+
+
+def iq_table(report: dict, divider_a: dict) -> str:
+    """Ground current at zero load per corner and VIN, with the divider's share."""
+    vins = sorted({vin_v for _, vin_v in report["iq"]})
+    head = "".join(f"{f'VIN {vin_v:g} V':>11s}" for vin_v in vins)
+    lines = ["", "ground current at zero load, uA:", f"  {'corner':8s}{head} {'divider':>8s}"]
+    for name, current_a in divider_a.items():
+        row = "".join(f"{report['iq'][(name, vin_v)]:11.2f}" for vin_v in vins)
+        lines.append(f"  {name:8s}{row} {current_a * 1e6:8.2f}")
     return "\n".join(lines) + "\n"
 
 
