@@ -44,7 +44,8 @@ plot-tables: tables
 gmid-fixture: build/gmid/sky130/manifest.json
 	$(PY) -m prasize.gmid.fixture
 
-# The sizer: netlist/KIT/sizes.json (committed) and its predictions under build/KIT/.
+# The sizer: netlist/KIT/sizes.json and the loop predictions netlist/KIT/predictions.csv (both committed),
+# and the fault and dropout predictions under build/KIT/.
 size: tables
 	$(PY) -m prasize size --kit $(KIT) --jobs $(JOBS)
 

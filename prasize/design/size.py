@@ -572,8 +572,10 @@ def main_cli(args) -> None:
 
     kit = load_kit(args.kit)
     sizes_path = Path(args.out) / "netlist" / kit["name"] / "sizes.json"
+    # Keep the loop predictions beside sizes.json, so that a copy rebuilt from it reads the same file.
+    predictions_path = sizes_path.with_name("predictions.csv")
     report_dir = Path(args.build) / kit["name"]
-    outputs = [sizes_path, report_dir / "predictions.csv", report_dir / "fault_predictions.csv",
+    outputs = [sizes_path, predictions_path, report_dir / "fault_predictions.csv",
                report_dir / "dropout_predictions.csv"]
     # A stopped run must leave no result behind, not even an old one.
     for old in outputs:
@@ -625,7 +627,7 @@ def main_cli(args) -> None:
             for c in corner_list for vin_v in predict.VIN_V for load_a in predict.LOAD_A]
     fault_rows = fault_predictions(sized, tables, corners, corner_list, choice)
     write_whole(sizes_path, sizes_json(sized, command))
-    write_whole(report_dir / "predictions.csv", predict.predictions_csv(rows, command))
+    write_whole(predictions_path, predict.predictions_csv(rows, command))
     write_whole(report_dir / "fault_predictions.csv", fault_csv(fault_rows, command))
     write_whole(report_dir / "dropout_predictions.csv", dropout_csv(corner_list, corners, divider_a, choice, command))
     print(prediction_table(rows), end="")

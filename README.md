@@ -19,9 +19,10 @@ extraction. Every other item is listed in signoff/pending.
 On a fresh machine, from the project's root:
 
 - `make run`: the main job on the default description. Installs prasize and its Python packages into .venv,
-  builds the sky130 gm/ID tables, sizes the LDO (netlist/sky130/sizes.json and the predictions under
-  build/sky130/), writes the netlists and schematics, draws the layout into build/gds/, and checks the pass
-  device at the dropout point in ngspice at every corner of the specification.
+  builds the sky130 gm/ID tables, sizes the LDO (netlist/sky130/sizes.json, the loop predictions
+  netlist/sky130/predictions.csv, and the fault and dropout predictions under build/sky130/), writes the
+  netlists and schematics, draws the layout into build/gds/, and checks the pass device at the dropout point
+  in ngspice at every corner of the specification.
 - `make test`: the tests. Installs as above, runs pytest, builds both kits' gm/ID tables and holds them to
   direct ngspice runs, sizes the design afresh and builds every netlist, schematic and layout from source,
   runs the pass-device check, runs `signoff run signoff/ldo_sky130.toml`, and prints signoff/pending. Each
@@ -51,7 +52,7 @@ from the project's lock with `make lock` (developers only).
 
 - prasize/: the package (cli.py, kits/, gmid/, design/, views/, layout/).
 - designs/ldo.toml: the design description.
-- netlist/KIT/: sizes.json and the netlists (committed, marked generated).
+- netlist/KIT/: sizes.json, the loop predictions and the netlists (committed, marked generated).
 - xschem/KIT/: schematics and symbols with the kit's device symbols (committed, marked generated).
 - layout/KIT/: Magic Tcl that draws devices with the kit's generators.
 - signoff/: sign-off configurations, the locked limits, pending.
