@@ -97,7 +97,7 @@ Design review of the architecture
      - Predictions are keyed by corner, VIN and load, with R and C at the corner's res and cap. The loop
        post script reads SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_ILOAD and fails on a missing key (the
        architecture, section Benches).
-     - Built in part. build/sky130/predictions.csv has a row per corner, VIN (2.0, 2.3, 3.3 and 3.6 V)
+     - Built in part. netlist/sky130/predictions.csv has a row per corner, VIN (2.0, 2.3, 3.3 and 3.6 V)
        and load, with R and C from an ngspice run of each unit at the corner's res and cap. The post
        script and its tests are not built yet (pending ``ldo_sky130:spec:ugf_ratio*``,
        ``ldo_sky130:spec:z1_ratio*``).
@@ -334,10 +334,10 @@ Review of the error-amplifier change
      - minor
      - EA 16 uA, A1 with A2 and the replica at most 13 uA, divider 5.7 uA, bias 5 uA and margin 10 uA.
        Iq is checked at every corner with res at its corner.
-     - Built in part. The sizer's iq budget predicts 36.80 uA at worst (ff_cold, VIN 3.6 V) against
-       40 uA, and tests/test_size.py holds it with a case just past it. ngspice applies no temperature
-       coefficient to the resistor body, so the divider draws 4.39 uA at 125 C, not 5.7 uA. The iq row
-       is not built yet (pending ``ldo_sky130:spec:iq*``).
+     - Built in part. The sizer's iq budget predicts 36.97 uA at worst (fs_cold, VIN 3.6 V) against
+       40 uA, and tests/test_size.py holds it with a case just past it. With the resistor body's
+       temperature coefficient, the divider draws 4.18 to 4.32 uA at 125 C, not 5.7 uA. The iq row is
+       not built yet (pending ``ldo_sky130:spec:iq*``).
    * - S9. EA input headroom checked at the wrong corner and VIN
      - A PMOS tail at 4 uA with its gate at 0.6 V needs a VSG of 1.261 V at ff -40 C (well on VIN), more
        than at fs -40 C. The dropout bench reaches VIN 1.982 V, where 0.12 V is left for the tail.

@@ -2,7 +2,7 @@
 
 This note describes the LDO as prasize sizes it on sky130, the choices in designs/ldo.toml and the reasons
 for them, and what the sizer predicts. Every figure here comes from `make size KIT=sky130` (which runs
-`prasize size --kit sky130`) on commit 8cad6c9, unless a row says otherwise. The benches that hold these
+`prasize size --kit sky130`) on commit 2a541ed, unless a row says otherwise. The benches that hold these
 figures to ngspice on the whole block come later, and signoff/pending lists them.
 
 ## The block
@@ -19,7 +19,7 @@ The LDO regulates VOUT to 1.8 V from VIN 2.0 to 3.6 V and loads of 0 to 2 mA, ag
 | VSS | ground |
 
 The block is built from seven cells. Every transistor is a thick-oxide device of 6 um fingers, the width at
-which the gm/ID tables were swept. Every resistor is made of units of sky130_fd_pr__res_xhigh_po_0p35 in
+which the gm/ID tables were swept. Every resistor is made of units of sky130_fd_pr__res_high_po_0p35 in
 series, and every capacitor of cap_mim_m3_1 units in parallel.
 
 | cell | content | devices |
@@ -34,6 +34,27 @@ series, and every capacitor of cap_mim_m3_1 units in parallel.
 
 The top cell labels the nets GATE, NCC, NRC, VREF_GATE and VCTRL. netlist/sky130/sizes.json holds every size,
 and the netlists and schematics read nothing else.
+
+### Resistor units
+
+A res_high_po_0p35 unit is one head of 718 Ohm in series with a body of 325 Ohm/sq over an effective width
+of 0.326 um, so each um of length adds about 1 kOhm. designs/ldo.toml gives the unit lengths under
+[kit.sky130.resistor_unit_l_um]. The start-up, replica and A2 resistors, 0.37 to 6.1 MOhm, use units of
+184 kOhm, which keep each unit within the description's bound of 200 um.
+
+The sizer measures each unit in ngspice at each corner's res corner and temperature. ngspice applies the
+body's temperature coefficient. The ss and ff corners also widen and narrow the poly, so ss_hot lies below
+sf_hot and ff_cold above fs_cold.
+
+| unit | length | tt | ss_hot | ff_cold | sf_hot | fs_cold | resistors, units each |
+|---|---|---|---|---|---|---|---|
+| divider | 38.85 um | 39.62 kOhm | 46.26 kOhm | 33.98 kOhm | 47.81 kOhm | 32.84 kOhm | ldo_div R1 6, R2 3 |
+| rc1 | 38.85 um | 39.62 kOhm | 46.26 kOhm | 33.98 kOhm | 47.81 kOhm | 32.84 kOhm | R_C1 2 |
+| rc2 | 2.525 um | 3.48 kOhm | 4.01 kOhm | 3.01 kOhm | 4.14 kOhm | 2.91 kOhm | R_C2 1 |
+| cascode | 72.95 um | 73.54 kOhm | 85.92 kOhm | 63.05 kOhm | 88.81 kOhm | 60.93 kOhm | ldo_bias RBN 4, RBP 7 |
+| startup | 184.25 um | 184.28 kOhm | 215.38 kOhm | 157.94 kOhm | 222.63 kOhm | 152.62 kOhm | ldo_bias RS 33 |
+| replica | 184.25 um | 184.28 kOhm | 215.38 kOhm | 157.94 kOhm | 222.63 kOhm | 152.62 kOhm | ldo_ctrl RREPT 12, RREPB 6, RREPC 2 |
+| a2 | 184.25 um | 184.28 kOhm | 215.38 kOhm | 157.94 kOhm | 222.63 kOhm | 152.62 kOhm | ldo_ctrl R2S 2, R2L 12 |
 
 ## How the loop and its control work
 
@@ -50,7 +71,7 @@ A2 is an NMOS pair with separate 0.5 uA tails and 369 kOhm between the sources. 
 PMOS mirror, which drives a load resistor to VSS. The resistor sets a gain of 4, so VCTRL rests near 1.1 to
 1.3 V at zero load, where M_P2 is off, and falls to 0 V at 2 mA.
 
-While IBIAS carries no current, the bias line BP rises to VIN, the 5.9 MOhm pull-down takes node SU to VSS,
+While IBIAS carries no current, the bias line BP rises to VIN, the 6.1 MOhm pull-down takes node SU to VSS,
 and the hold device MPH pulls GATE to VIN. The pass device then stays off until the EA is biased.
 
 ## Sizing, in order
@@ -72,10 +93,10 @@ it characterises in ngspice at each corner's res and cap. It then works in this 
 | corner | EA floor | dropout, 40 fingers | dropout, 20 fingers |
 |---|---|---|---|
 | tt | 0.176 V | 150.4 mV | 281.6 mV |
-| ss_hot | 0.207 V | 185.4 mV | 347.0 mV |
-| ff_cold | 0.155 V | 120.9 mV | 226.0 mV |
-| sf_hot | 0.205 V | 189.0 mV | 352.2 mV |
-| fs_cold | 0.155 V | 117.2 mV | 219.6 mV |
+| ss_hot | 0.206 V | 185.2 mV | 346.7 mV |
+| ff_cold | 0.154 V | 120.8 mV | 225.9 mV |
+| sf_hot | 0.203 V | 188.5 mV | 351.4 mV |
+| fs_cold | 0.156 V | 117.2 mV | 219.7 mV |
 
 `make pass-check` holds these dropout figures to a direct ngspice run of the pass device at each corner's
 floor.
@@ -87,19 +108,31 @@ worst case over the corners and VIN values the budget covers.
 
 | budget | worst case | bound |
 |---|---|---|
-| iq, zero load, res at its corner | 36.80 uA at ff_cold, VIN 3.6 V | at most 40 uA (50 less 10 of margin) |
+| iq, zero load, res at its corner | 36.97 uA at fs_cold, VIN 3.6 V | at most 40 uA (50 less 10 of margin) |
 | ea_headroom, VIN 1.98 V | 105 mV spare on the EA tail at ff_cold | at least 0 |
-| ea_range, zero-load gate | 50 mV below the EA's top at ss_hot, VIN 3.6 V | at least 0 |
-| a1_gain | 621 at ss_hot, VIN 3.6 V | at least 300 |
-| startup_hold | 5.01 V reach at fs_cold | above 1.2 times 3.6 V |
-| lhp_zero | R_C 3.47 times (1 + C_gd/C_C)/gm_pass at fs_cold, VIN 2.0 V, 10 uA | at least 1.2 |
+| ea_range, zero-load gate | 41 mV below the EA's top at ss_hot, VIN 3.6 V | at least 0 |
+| a1_gain | 605 at ss_hot, VIN 3.6 V | at least 300 |
+| startup_hold | 5.04 V reach at fs_cold | above 1.2 times 3.6 V |
+| lhp_zero | R_C 3.12 times (1 + C_gd/C_C)/gm_pass at fs_cold, VIN 2.0 V, 10 uA | at least 1.2 |
 | mp2, ff_cold, VIN 2.0 V, 2 mA, VCTRL at A2's floor | PM 92.4 deg with R_VAR 937 Ohm | at least 45 deg |
 
 The EA's input headroom is checked at 1.98 V because the dropout bench reaches 0.99 x 1.8 + 0.2 V.
 
+The sizer also prints the ground current at zero load of each corner, and the divider's share of it.
+
+| corner | iq at VIN 2.0 V | iq at VIN 3.6 V | divider |
+|---|---|---|---|
+| tt | 35.41 uA | 35.69 uA | 5.05 uA |
+| ss_hot | 34.57 uA | 34.80 uA | 4.32 uA |
+| ff_cold | 36.39 uA | 36.72 uA | 5.89 uA |
+| sf_hot | 34.41 uA | 34.63 uA | 4.18 uA |
+| fs_cold | 36.62 uA | 36.97 uA | 6.09 uA |
+
 ## Predictions
 
-The sizer writes build/sky130/predictions.csv with one row per corner, VIN (2.0, 2.3, 3.3 and 3.6 V) and load
+The sizer writes netlist/sky130/predictions.csv beside sizes.json, committed and marked generated, so that a
+copy rebuilt from sizes.json reads the same predictions. It holds one row per corner, VIN (2.0, 2.3, 3.3 and
+3.6 V) and load
 (0, 10 uA, 100 uA, 1 mA and 2 mA). Each row holds V_GATE, VREF_GATE, VCTRL, R_VAR, R_C, gm_pass, R_OUT,
 R_OUT,EA, A0, the letter's p1, z1 and a, the signed z1, and the UGF and phase margin.
 
@@ -109,9 +142,9 @@ UGF as the root of |H(jw)| = 1 and the phase margin from the angle of H there. T
 
 The copy of the letter lacks its Fig. 1, so expression (2)'s R_2 cannot be read from it. prasize takes R_2
 as the lower resistor of the feedback divider, as the classic LDO figure names it. At 119 kOhm this makes the
-R_C/R_2 term of a count at zero load, where R_C is 79 to 93 kOhm.
+R_C/R_2 term of a count at zero load, where R_C is 31 to 99 kOhm.
 
-The least predicted margin is 57.3 deg, at 0 A and ss_hot. C_C and R_C1 were chosen by a scan, run outside the project with the
+The least predicted margin is 56.4 deg, at 0 A, fs_cold and VIN 2.0 V. C_C and R_C1 were chosen by a scan, run outside the project with the
 sizer's own prediction, of C_C at 5, 10 and 15 pF against R_C1 from 20 to 120 kOhm. At 5 pF no R_C1 up to 80 kOhm reached 45 deg at zero load. The
 letter's p1 assumes gm_pass R_OUT is much larger than 1, which fails at VIN 2.0 V and 2 mA, so its UGF there
 is not a fair prediction. A nodal solution replaces it later (signoff/pending).
@@ -124,25 +157,25 @@ device's width must fail the dropout row, and cutting C_C to a quarter must fail
 | corner | dropout at W | dropout at W/2 | PM, 0 A, VIN 2.0 V | the same with C_C/4 | PM, 0 A, VIN 3.6 V | the same with C_C/4 |
 |---|---|---|---|---|---|---|
 | tt | 150.4 mV | 281.6 mV | 65.1 deg | 35.4 deg | 65.6 deg | 35.8 deg |
-| ss_hot | 185.4 mV | 347.0 mV | 57.3 deg | 30.6 deg | 57.5 deg | 30.7 deg |
-| ff_cold | 120.9 mV | 226.0 mV | 67.1 deg | 36.7 deg | 70.2 deg | 38.8 deg |
-| sf_hot | 189.0 mV | 352.2 mV | 57.8 deg | 30.9 deg | 58.0 deg | 31.0 deg |
-| fs_cold | 117.2 mV | 219.6 mV | 59.8 deg | 32.1 deg | 67.2 deg | 36.7 deg |
+| ss_hot | 185.2 mV | 346.7 mV | 57.7 deg | 30.8 deg | 57.8 deg | 30.9 deg |
+| ff_cold | 120.8 mV | 225.9 mV | 67.8 deg | 37.2 deg | 70.6 deg | 39.0 deg |
+| sf_hot | 188.5 mV | 351.4 mV | 58.3 deg | 31.2 deg | 58.4 deg | 31.2 deg |
+| fs_cold | 117.2 mV | 219.7 mV | 56.4 deg | 30.1 deg | 64.5 deg | 35.0 deg |
 
 Both faults are predicted to be caught at every corner: W/2 exceeds 200 mV, and C_C/4 falls under 45 deg.
 
 ## Known limits
 
-- ngspice applies no temperature coefficient to the body of res_xhigh_po, whose resistance is an expression
-  of node voltages. The divider therefore draws 4.39 uA at ss_hot and 5.94 uA at ff_cold, set by res high and
-  low alone. signoff runs the same ngspice, so the sizer uses these values as they are.
 - The A2 model and the EA's output resistance come from the tables at each node's own bias. Neither has been
   held to a simulation of the whole block yet.
-- ngspice's operating point of the whole block can land in a state that no circuit can hold. Scratch decks
-  run outside the project (tt, VIN 3.3 V, commit c303501) found VOUT at 3.35 V with GATE near 0 V and FB at
-  122 V at 0 A, although FB is the tap of a resistor divider from VOUT. With a nodeset of GATE, VOUT and FB
-  every load from 0 to 2 mA regulated at 1.7994 to 1.7997 V. A loop-gain deck at 2 mA, with its source
-  between VOUT and SENSE and GATE's nodeset at 2.0 V, still gave VOUT 3.20 V and FB at -136 V after dynamic
-  gmin stepping, while `.option gminsteps=0` (source stepping) or
-  `.option noopiter` gave 1.7994 V. The cause is not found. Each bench of the block must check that its
+- Before commit 2a541ed every resistor was res_xhigh_po_0p35, and ngspice's operating point of the whole
+  block could land in states that no circuit can hold. Signoff runs of the loop-gain deck at the five
+  corners, VIN 2.0 and 3.6 V and loads of 0, 10 uA, 100 uA and 2 mA landed in 6 of 40 cases on VOUT at 2.6 to
+  3.5 V, FB at 137 V, or an inner node of R_C1 at -1.2e9 V. ngspice also printed "out of range for ^" errors,
+  and an error voids a signoff run. The cause is the body term of the xhigh model,
+  rbody (1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2)) with bp2 = -0.1228. Above some tens of volts across a unit
+  the body's resistance turns negative and its current tends to a constant, so the block's DC equations have
+  false solutions. A copy of the netlists with every unit res_high_po_0p35, whose body is a plain sheet
+  resistance, found the regulating point in all 40 runs with ngspice's default operating-point algorithm and
+  no error. This is why every resistor is res_high_po_0p35. Each bench of the block must still check that its
   operating point regulates before it measures.
