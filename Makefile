@@ -11,8 +11,8 @@ KIT ?= sky130
 JOBS ?= $(shell nproc)
 KITS := sky130 sg13g2
 
-.PHONY: run test size views build-views layout pass-check check-guard-ring pytest signoff-run pending lock clean \
-	tables tables-all table-check table-check-all plot-tables gmid-fixture
+.PHONY: run test size views benches confirm build-views layout pass-check check-guard-ring pytest signoff-run \
+	pending lock clean tables tables-all table-check table-check-all plot-tables gmid-fixture
 
 $(VENV)/stamp: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -54,6 +54,15 @@ size: tables
 views: $(VENV)/stamp
 	$(PY) -m prasize views --kit $(KIT)
 
+# The committed bench decks (benches/KIT/), written from netlist/KIT/sizes.json.
+benches: $(VENV)/stamp
+	$(PY) -m prasize benches --kit $(KIT)
+
+# The loop and replica-loop decks on the committed netlists at every corner, against the sizer's predictions.
+# It writes doc/confirm_KIT.md and the Bode plots under doc/confirm/, and judges no row of the specification.
+confirm: benches
+	$(PY) -m prasize confirm --kit $(KIT) --jobs $(JOBS)
+
 # The same views sized and rebuilt under build/views/, which signoff's [[rebuilt]] holds the committed ones to.
 build-views: tables
 	$(PY) -m prasize size --kit $(KIT) --jobs $(JOBS) --out build/views
@@ -84,7 +93,7 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # The main job on the default description.
-run: size views layout pass-check
+run: size views confirm layout pass-check
 
 # The tests, every layout and netlist built from source, and sign-off; each stage's wall time printed.
 STAGES := $(VENV)/stamp pytest tables-all table-check-all build-views layout pass-check signoff-run

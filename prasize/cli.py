@@ -34,6 +34,12 @@ def _post(args: argparse.Namespace) -> None:
     main_cli(args)
 
 
+def _confirm(args: argparse.Namespace) -> None:
+    from prasize.bench.confirm import main_cli
+
+    main_cli(args)
+
+
 def _layout(args: argparse.Namespace) -> None:
     from prasize.layout.ldo_pass import main_cli
 
@@ -95,6 +101,14 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--sizes", default=None, help="sizes.json to read (default: netlist/KIT/sizes.json)")
     p.add_argument("--predictions", default=None, help="predictions to read (default: netlist/KIT/predictions.csv)")
     p.set_defaults(func=_post)
+
+    p = sub.add_parser("confirm", help="loop and replica-loop decks on the schematic netlists, every corner, "
+                                       "against the sizer's predictions; writes doc/confirm_KIT.md")
+    p.add_argument("--kit", required=True)
+    p.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores given)")
+    p.add_argument("--build", default="build", help="build folder; runs go to BUILD/confirm/KIT/")
+    p.add_argument("--doc", default="doc", help="folder for confirm_KIT.md and confirm/*.png")
+    p.set_defaults(func=_confirm)
 
     p = sub.add_parser("layout", help="place, ring, wire and label the pass device into build/gds/KIT/")
     p.add_argument("--kit", required=True)

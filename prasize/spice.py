@@ -64,17 +64,24 @@ def run_ngspice(ngspice: str, run: Run) -> Path:
     return log
 
 
-def run_pool(ngspice: str, runs: list[Run], jobs: int, after: Callable[[Run, Path], object],
-             progress: Callable[[str], None] = print, label: str = "prasize") -> list[object]:
+@dataclass
+class Outcome:
+    """A finished run: what after() read from it, or the message that stopped it."""
+    run: Run
+    result: object = None
+    error: str | None = None
+
+
+def run_each(ngspice: str, runs: list[Run], jobs: int, after: Callable[[Run, Path], object],
+             progress: Callable[[str], None] = print, label: str = "prasize") -> list[Outcome]:
     """Run every deck, at most jobs at once; after(run, log) reads each finished run.
 
-    Every run goes to the end, so all failures are reported together, each naming its log.
+    Every run goes to the end, and a run that fails keeps its message, so the caller sees every outcome.
     """
     if jobs < 1:
         raise PrasizeError(f"--jobs is {jobs}, expected at least 1")
     start = time.monotonic()
-    results: dict[str, object] = {}
-    errors: list[str] = []
+    outcomes: dict[str, Outcome] = {}
 
     def one(run: Run) -> object:
         return after(run, run_ngspice(ngspice, run))
@@ -84,19 +91,31 @@ def run_pool(ngspice: str, runs: list[Run], jobs: int, after: Callable[[Run, Pat
         for done, future in enumerate(as_completed(futures), start=1):
             run = futures[future]
             try:
-                results[run.name] = future.result()
+                outcomes[run.name] = Outcome(run=run, result=future.result())
                 state = "done"
             except PrasizeError as exc:
-                errors.append(str(exc))
+                outcomes[run.name] = Outcome(run=run, error=str(exc))
                 state = "failed"
             progress(f"{label}: {run.name} {state} ({done} of {len(runs)}, {time.monotonic() - start:.1f} s)")
+    return [outcomes[run.name] for run in runs]
+
+
+def run_pool(ngspice: str, runs: list[Run], jobs: int, after: Callable[[Run, Path], object],
+             progress: Callable[[str], None] = print, label: str = "prasize") -> list[object]:
+    """Run every deck as run_each does; any failure stops with every failure's message, each naming its log."""
+    outcomes = run_each(ngspice, runs, jobs, after, progress, label)
+    errors = [outcome.error for outcome in outcomes if outcome.error is not None]
     if errors:
         raise PrasizeError("; ".join(errors))
-    return [results[run.name] for run in runs]
+    return [outcome.result for outcome in outcomes]
 
 
 def default_jobs() -> int:
-    return os.cpu_count() or 1
+    """The cores this process may run on."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def parse_results(text: str, log: Path, names: tuple[str, ...]) -> dict[str, float]:

@@ -97,10 +97,10 @@ def read_operating_point(path: Path) -> dict[str, float]:
     return values
 
 
-def check_regulation(vout_v: float, nominal_v: float, where: str) -> None:
-    """Stop unless VOUT sits within REGULATION_SHARE of its nominal value."""
+def check_regulation(vout_v: float, nominal_v: float, where: str, node: str = "VOUT") -> None:
+    """Stop unless the node sits within REGULATION_SHARE of its nominal value."""
     if not abs(vout_v - nominal_v) <= REGULATION_SHARE * nominal_v:
-        raise PrasizeError(f"{where}: operating point does not regulate: VOUT = {vout_v:.4g} V against "
+        raise PrasizeError(f"{where}: operating point does not regulate: {node} = {vout_v:.4g} V against "
                            f"{nominal_v:g} V nominal; no loop figure is taken from it")
 
 
@@ -215,8 +215,9 @@ def read_predictions(path: Path) -> list[dict[str, str]]:
     return rows
 
 
-def prediction(rows: list[dict[str, str]], corner: str, vin_v: float, iload_a: float, path: Path) -> dict[str, float]:
-    """The predicted row at one corner, VIN and load; a key that the sizer did not cover stops."""
+def prediction(rows: list[dict[str, str]], corner: str, vin_v: float, iload_a: float, path: Path,
+               names: tuple[str, ...] = ("ugf_hz", "z1_hz")) -> dict[str, float]:
+    """The predicted figures at one corner, VIN and load; a key that the sizer did not cover stops."""
     found = []
     for row in rows:
         try:
@@ -233,7 +234,9 @@ def prediction(rows: list[dict[str, str]], corner: str, vin_v: float, iload_a: f
     if len(found) > 1:
         raise PrasizeError(f"{path}: {len(found)} predictions at {key}")
     figures = {}
-    for name in ("ugf_hz", "z1_hz"):
+    for name in names:
+        if found[0].get(name) is None:
+            raise PrasizeError(f"{path}: no column {name}")
         try:
             figures[name] = float(found[0][name])
         except (TypeError, ValueError):
@@ -252,6 +255,23 @@ class LoopFigures:
     z1_residue: float
 
 
+def probe_gain(folder: Path, runs: tuple[str, str], nodes: tuple[str, str]) -> tuple[np.ndarray, np.ndarray]:
+    """Frequency and loop gain from the voltage and current runs of a probe from nodes[0] to nodes[1]."""
+    driven, sensed = nodes
+    frequency, v_driven, v_sensed = read_ac(folder / runs[0], (f"v({driven})", f"v({sensed})"))
+    frequency_i, _, i_probe = read_ac(folder / runs[1], (f"v({driven})", "i(vi)"))
+    if not np.array_equal(frequency, frequency_i):
+        raise PrasizeError(f"{folder}: the voltage and current runs have different frequencies")
+    # Current into the driven side is the unit injection plus the probe's branch current, which ngspice
+    # counts from the sensed side through VI; the probe's share into the sensed side is its negative.
+    return frequency, tian(v_driven, v_sensed, 1 + i_probe, -i_probe)
+
+
+def loop_gain(folder: Path) -> tuple[np.ndarray, np.ndarray]:
+    """Frequency and loop gain of one run folder of the loop deck."""
+    return probe_gain(folder, (VOLTAGE_RUN, CURRENT_RUN), ("vout", "sense"))
+
+
 def measure(folder: Path, nominal_vout_v: float) -> LoopFigures:
     """The loop figures of one run folder."""
     op = read_operating_point(folder / OPERATING_POINT)
@@ -259,13 +279,7 @@ def measure(folder: Path, nominal_vout_v: float) -> LoopFigures:
         raise PrasizeError(f"{folder / OPERATING_POINT}: no vout_v line")
     check_regulation(op["vout_v"], nominal_vout_v, str(folder))
 
-    frequency, v_out, v_sense = read_ac(folder / VOLTAGE_RUN, ("v(vout)", "v(sense)"))
-    frequency_i, v_out_i, i_probe = read_ac(folder / CURRENT_RUN, ("v(vout)", "i(vi)"))
-    if not np.array_equal(frequency, frequency_i):
-        raise PrasizeError(f"{folder}: the voltage and current runs have different frequencies")
-    # Current into VOUT's side is the unit injection plus the probe's branch current, which ngspice
-    # counts from SENSE through VI into VOUT; the probe's share into SENSE is its negative.
-    gain = tian(v_out, v_sense, 1 + i_probe, -i_probe)
+    frequency, gain = loop_gain(folder)
     loop = crossing(frequency, gain, str(folder / VOLTAGE_RUN))
 
     frequency_y, i_short, v_gate = read_ac(folder / ZERO_RUN, ("i(vz)", "v(xdut.gate)"))

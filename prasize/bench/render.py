@@ -4,19 +4,26 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from prasize.bench import loop
+from prasize.bench import loop, replica
 from prasize.views.render import render, write_whole
 
 TEMPLATE_DIR = Path(__file__).resolve().parent / "templates"
-BENCHES = ["loop"]
+BENCHES = ["loop", "replica_loop"]
+# Files each deck writes in its run folder
+FILES = {
+    "loop": {"operating_point": loop.OPERATING_POINT, "voltage_run": loop.VOLTAGE_RUN,
+             "current_run": loop.CURRENT_RUN, "zero_run": loop.ZERO_RUN},
+    "replica_loop": {"operating_point": replica.OPERATING_POINT, "voltage_run": replica.VOLTAGE_RUN,
+                     "current_run": replica.CURRENT_RUN},
+}
 
-# AC sweep of the loop deck
+# AC sweep of the loop decks
 POINTS_PER_DECADE = 20
 START_HZ = 1
 STOP_HZ = 1e9
 
 
-def bench_context(kit: dict, sizes: dict) -> dict:
+def bench_context(kit: dict, sizes: dict, name: str) -> dict:
     return {
         "kit": kit["name"],
         "vref_v": f"{sizes['vref_v']:g}",
@@ -24,14 +31,12 @@ def bench_context(kit: dict, sizes: dict) -> dict:
         "points_per_decade": POINTS_PER_DECADE,
         "start_hz": f"{START_HZ:g}",
         "stop_hz": f"{STOP_HZ:g}",
-        "files": {"operating_point": loop.OPERATING_POINT, "voltage_run": loop.VOLTAGE_RUN,
-                  "current_run": loop.CURRENT_RUN, "zero_run": loop.ZERO_RUN},
+        "files": FILES[name],
     }
 
 
 def render_benches(kit: dict, sizes: dict) -> dict[str, str]:
-    context = bench_context(kit, sizes)
-    return {name: render(f"{name}.sp.j2", context, TEMPLATE_DIR) for name in BENCHES}
+    return {name: render(f"{name}.sp.j2", bench_context(kit, sizes, name), TEMPLATE_DIR) for name in BENCHES}
 
 
 def write_benches(kit: dict, out_root: Path, sizes_file: Path | None = None) -> list[Path]:

@@ -58,7 +58,8 @@ def render_cells(sizes: dict, kit: dict, shown_path: str, template_dir: Path = T
     cells = sizes["cells"]
     out = {}
     for cell in CELLS:
-        context = {"kit": kit["name"], "sizes_path": shown_path, "c": cells.get(cell, {}), "comp": cells.get("ldo_comp", {})}
+        context = {"kit": kit["name"], "sizes_path": shown_path, "c": cells.get(cell, {}), "comp": cells.get("ldo_comp", {}),
+                   "cut": False}
         out[cell] = render(f"cells/{cell}.spice.j2", context, template_dir)
     return out
 

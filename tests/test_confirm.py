@@ -1,0 +1,243 @@
+"""Confirm: its inputs, its tables and its failures"""
+
+import argparse
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from prasize import spice
+from prasize.bench import confirm, loop
+from prasize.bench.bode import Curve, draw
+from prasize.errors import PrasizeError
+from prasize.limits import Corner, read_limits
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "ldo_sky130.limits.toml"
+TT = Corner(name="tt", process="tt", temp=27.0)
+SS = Corner(name="ss_hot", process="ss", temp=125.0, res="high", cap="high")
+PREDICTED = {"ugf_hz": 1.75e5, "z1_hz": 2.3e5, "pm_deg": 65.1}
+
+
+def point(corner: Corner = TT, vin_v: float = 2.0, iload: str = "0", iload_a: float = 0.0) -> confirm.Point:
+    return confirm.Point(corner, vin_v, iload, iload_a)
+
+
+def project_copy(tmp_path: Path) -> Path:
+    """The inputs confirm reads, copied under tmp_path."""
+    for part in ("signoff/ldo_sky130.limits.toml", "netlist/sky130", "benches/sky130"):
+        source, target = ROOT / part, tmp_path / part
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if source.is_dir():
+            shutil.copytree(source, target)
+        else:
+            shutil.copy(source, target)
+    return tmp_path
+
+
+def run_confirm(root: Path):
+    print(f"confirm on the inputs under {root}")
+    return confirm.confirm("sky130", 1, root / "build", root / "doc", root=root)
+
+
+# ---- points from the limits file ----------------------------------------------------------------
+
+def test_points_come_from_the_loop_rows():
+    limits = read_limits(LIMITS)
+    pairs = confirm.row_points(limits, LIMITS, confirm.LOOP_ROWS)
+    print(pairs)
+    assert [load for load, _, _ in pairs] == ["0", "0", "10u", "10u", "100u", "100u", "2m", "2m"]
+    assert {vin for _, _, vin in pairs} == {2.0, 3.6}
+    ends = confirm.row_points(limits, LIMITS, confirm.END_ROWS)
+    assert [(load, amps) for load, amps, _ in ends] == [("0", 0.0), ("0", 0.0), ("2m", 2e-3), ("2m", 2e-3)]
+    ordered = confirm.points([TT, SS], ends)
+    assert [p.label for p in ordered[:4]] == ["tt, VIN 2 V, 0 A", "tt, VIN 2 V, 2 mA", "tt, VIN 3.6 V, 0 A",
+                                              "tt, VIN 3.6 V, 2 mA"]
+    assert ordered[4].corner is SS
+
+
+def test_missing_or_garbled_loop_row():
+    limits = read_limits(LIMITS)
+    limits["spec"] = [row for row in limits["spec"] if row["name"] != "pm_10ua"]
+    with pytest.raises(PrasizeError, match=r"ldo_sky130.limits.toml: key 'spec.pm_10ua'"):
+        confirm.row_points(limits, LIMITS, confirm.LOOP_ROWS)
+    limits = read_limits(LIMITS)
+    next(row for row in limits["spec"] if row["name"] == "pm_2ma")["at"]["vdd"] = ["high"]
+    with pytest.raises(PrasizeError, match=r"key 'spec.pm_2ma.at.vdd'"):
+        confirm.row_points(limits, LIMITS, confirm.LOOP_ROWS)
+    limits = read_limits(LIMITS)
+    next(row for row in limits["spec"] if row["name"] == "pm_0ua")["at"]["iload"] = ["none"]
+    with pytest.raises(PrasizeError, match=r"key 'spec.pm_0ua.at.iload'"):
+        confirm.row_points(limits, LIMITS, confirm.LOOP_ROWS)
+
+
+# ---- inputs that stop confirm before it runs ----------------------------------------------------
+
+def test_missing_predictions_file(tmp_path):
+    root = project_copy(tmp_path)
+    (root / "netlist" / "sky130" / "predictions.csv").unlink()
+    with pytest.raises(PrasizeError, match=r"netlist/sky130/predictions.csv: predictions not found"):
+        run_confirm(root)
+    assert not (root / "doc").exists()
+
+
+def test_missing_corner_in_predictions(tmp_path):
+    root = project_copy(tmp_path)
+    path = root / "netlist" / "sky130" / "predictions.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("fs_cold,")))
+    with pytest.raises(PrasizeError, match=r"predictions.csv: no prediction at corner fs_cold, VIN 2 V, load 0 A"):
+        run_confirm(root)
+
+
+def test_missing_predicted_margin(tmp_path):
+    root = project_copy(tmp_path)
+    path = root / "netlist" / "sky130" / "predictions.csv"
+    path.write_text(path.read_text().replace(",pm_deg", ",pm"))
+    with pytest.raises(PrasizeError, match=r"predictions.csv: no column pm_deg"):
+        run_confirm(root)
+
+
+def test_missing_corner_in_limits(tmp_path):
+    root = project_copy(tmp_path)
+    path = root / "signoff" / "ldo_sky130.limits.toml"
+    path.write_text(path.read_text().replace("[[corner]]", "[[corners]]"))
+    with pytest.raises(PrasizeError, match=r"ldo_sky130.limits.toml: key 'corner'"):
+        run_confirm(root)
+
+
+def test_missing_netlist(tmp_path):
+    root = project_copy(tmp_path)
+    (root / "netlist" / "sky130" / "ldo_ctrl.spice").unlink()
+    with pytest.raises(PrasizeError, match=r"netlist/sky130/ldo_ctrl.spice: netlist not found"):
+        run_confirm(root)
+
+
+def test_missing_deck(tmp_path):
+    root = project_copy(tmp_path)
+    (root / "benches" / "sky130" / "replica_loop.sp").unlink()
+    with pytest.raises(PrasizeError, match=r"benches/sky130/replica_loop.sp: bench deck not found"):
+        run_confirm(root)
+
+
+# ---- a run folder that cannot be read -----------------------------------------------------------
+
+def test_garbled_run_folder(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("Note: Simulation executed from .control section\n")
+    (tmp_path / loop.OPERATING_POINT).write_text("vout_v = 1.8\n")
+    (tmp_path / loop.VOLTAGE_RUN).write_text(" frequency v(vout) v(vout) v(sense) v(sense)\n 1 x 0 1 0\n")
+    with pytest.raises(PrasizeError, match=r"loop_v.txt: line 2 is not numbers"):
+        confirm.read_loop(tmp_path, log, 1.8)
+    (tmp_path / loop.OPERATING_POINT).write_text("vout_v = 3.2\n")
+    with pytest.raises(PrasizeError, match=r"does not regulate: VOUT = 3.2 V"):
+        confirm.read_loop(tmp_path, log, 1.8)
+
+
+def test_ngspice_error_in_log(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("Circuit: * run\nError: no such vector v(xdut.gate)\n")
+    with pytest.raises(PrasizeError, match=r"ngspice.log: line 2: Error: no such vector"):
+        confirm.read_loop(tmp_path, log, 1.8)
+    log.write_text("Circuit: * run\nop simulation(s) aborted\n")
+    with pytest.raises(PrasizeError, match=r"ngspice.log: line 2: op simulation\(s\) aborted"):
+        confirm.read_replica(tmp_path, log, 1.8, 0.6)
+
+
+def test_every_run_keeps_its_outcome(tmp_path):
+    # A stand-in for ngspice that fails on one deck
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\ncase \"$2\" in bad*) exit 3;; esac\n")
+    fake.chmod(0o755)
+    runs = []
+    for name in ("good.sp", "bad.sp", "unread.sp"):
+        folder = tmp_path / name.split(".")[0]
+        folder.mkdir()
+        runs.append(spice.Run(name=folder.name, folder=folder, deck=name))
+
+    def after(run, log):
+        if run.name == "unread":
+            raise PrasizeError(f"{run.folder}: garbled")
+        return run.name
+
+    outcomes = spice.run_each(str(fake), runs, 2, after, label="test")
+    assert [o.result for o in outcomes] == ["good", None, None]
+    assert "exited with status 3" in outcomes[1].error and "garbled" in outcomes[2].error
+    with pytest.raises(PrasizeError, match="exited with status 3.*garbled"):
+        spice.run_pool(str(fake), runs, 2, after, label="test")
+
+
+# ---- tables and the page ------------------------------------------------------------------------
+
+def rows_with_a_failure(tmp_path: Path):
+    good = confirm.LoopRow(point(), PREDICTED, tmp_path / "good",
+                           figures=loop.LoopFigures(pm_deg=75.8, ugf_hz=2.05e5, z1_hz=-2.35e5, z1_residue=0.001))
+    failed = confirm.LoopRow(point(SS, 3.6, "2m", 2e-3), PREDICTED, tmp_path / "failed",
+                             error="build/x/loop_op.txt: operating point does not regulate")
+    replica_good = confirm.ReplicaRow(point(), tmp_path / "r1", crossing=loop.Crossing(ugf_hz=2.5e6, pm_deg=49.8))
+    replica_failed = confirm.ReplicaRow(point(SS, 3.6, "2m", 2e-3), tmp_path / "r2",
+                                        error="build/y/replica_v.txt: not written; the AC run did not finish")
+    return [good, failed], [replica_good, replica_failed]
+
+
+def test_table_with_a_failed_run(tmp_path):
+    loop_rows, replica_rows = rows_with_a_failure(tmp_path)
+    table = confirm.loop_table(loop_rows)
+    print("\n".join(table))
+    good, failed = table[2], table[3]
+    assert good == ("| tt | 2 V | 0 A | 175 kHz | 205 kHz | 0.85 | 230 kHz | -235 kHz | -0.98 | 65.1 deg "
+                    "| 75.8 deg |")
+    cells = [cell.strip() for cell in failed.strip("|").split("|")]
+    assert cells[:3] == ["ss_hot", "3.6 V", "2 mA"]
+    assert [cells[k] for k in (4, 5, 7, 8, 10)] == ["failed"] * 5
+    assert not any(cell.startswith("0") for cell in cells[3:])
+
+    least = confirm.replica_least(replica_rows)
+    assert least[2] == "| tt | 49.8 deg | VIN 2 V, 0 A | 2.5 MHz | 0 |"
+    assert least[3] == "| ss_hot | failed |  |  | 1 |"
+    assert confirm.replica_table(replica_rows)[3] == "| ss_hot | 3.6 V | 2 mA | failed | failed |"
+
+
+def test_page_names_its_command_and_failures(tmp_path):
+    loop_rows, replica_rows = rows_with_a_failure(tmp_path)
+    text = confirm.page_text("sky130", "commit 1234567", Path("signoff/ldo_sky130.limits.toml"),
+                             Path("netlist/sky130/predictions.csv"), loop_rows, replica_rows,
+                             [("tt", "confirm/sky130_loop_tt.png")])
+    lines = text.splitlines()
+    assert lines[0] == "# Loop confirmation on sky130"
+    assert lines[2].startswith("Generated by `prasize confirm --kit sky130` on commit 1234567; do not edit.")
+    assert "2 of 4 runs failed." in text
+    assert "- loop.sp, ss_hot, VIN 3.6 V, 2 mA: build/x/loop_op.txt: operating point does not regulate" in text
+    assert "- replica_loop.sp, ss_hot, VIN 3.6 V, 2 mA: build/y/replica_v.txt" in text
+    assert "![Loop gain at tt](confirm/sky130_loop_tt.png)" in text
+
+
+def test_failed_runs_make_confirm_exit_non_zero(tmp_path, monkeypatch):
+    loop_rows, replica_rows = rows_with_a_failure(tmp_path)
+    monkeypatch.setattr(confirm, "confirm", lambda *args, **kwargs: (loop_rows, replica_rows, tmp_path / "page.md"))
+    args = argparse.Namespace(kit="sky130", jobs=1, build=str(tmp_path), doc=str(tmp_path))
+    with pytest.raises(PrasizeError, match=r"2 of 4 runs failed; .*page.md lists them"):
+        confirm.main_cli(args)
+    monkeypatch.setattr(confirm, "confirm", lambda *args, **kwargs: (loop_rows[:1], replica_rows[:1], tmp_path))
+    confirm.main_cli(args)
+    with pytest.raises(PrasizeError, match="--jobs is 0"):
+        confirm.main_cli(argparse.Namespace(kit="sky130", jobs=0, build=".", doc="."))
+
+
+def test_units():
+    assert confirm.hertz(999.7e3) == "1 MHz"
+    assert confirm.hertz(-2.35e5) == "-235 kHz"
+    assert confirm.hertz(12.0) == "12 Hz"
+    assert confirm.amperes(0.0) == "0 A"
+    assert confirm.amperes(1e-5) == "10 uA"
+    assert confirm.amperes(2e-3) == "2 mA"
+
+
+def test_bode_names_a_failed_run(tmp_path):
+    frequency = np.logspace(0, 9, 181)
+    gain = 1e4 / ((1 + 1j * frequency / 10) * (1 + 1j * frequency / 1e6))
+    target = tmp_path / "bode.png"
+    draw([Curve("VIN 2 V, 0 A", frequency, gain), Curve("VIN 2 V, 2 mA", error="failed")], "title",
+         "Generated by a test", target)
+    assert target.stat().st_size > 10_000

@@ -21,8 +21,10 @@ On a fresh machine, from the project's root:
 - `make run`: the main job on the default description. Installs prasize and its Python packages into .venv,
   builds the sky130 gm/ID tables, sizes the LDO (netlist/sky130/sizes.json, the loop predictions
   netlist/sky130/predictions.csv, and the fault and dropout predictions under build/sky130/), writes the
-  netlists and schematics, draws the layout into build/gds/, and checks the pass device at the dropout point
-  in ngspice at every corner of the specification.
+  netlists and schematics, and writes the bench decks. It then runs the loop and replica-loop decks on the
+  netlists in ngspice at every corner and holds them to the predictions (doc/confirm_sky130.md). Last, it
+  draws the layout into build/gds/ and checks the pass device at the dropout point in ngspice at every
+  corner of the specification.
 - `make test`: the tests. Installs as above, runs pytest, builds both kits' gm/ID tables and holds them to
   direct ngspice runs, sizes the design afresh and builds every netlist, schematic and layout from source,
   runs the pass-device check, runs `signoff run signoff/ldo_sky130.toml`, and prints signoff/pending. Each
@@ -50,14 +52,16 @@ from the project's lock with `make lock` (developers only).
 
 ## Layout of the repository
 
-- prasize/: the package (cli.py, kits/, gmid/, design/, views/, layout/).
+- prasize/: the package (cli.py, kits/, gmid/, design/, views/, bench/, layout/).
 - designs/ldo.toml: the design description.
 - netlist/KIT/: sizes.json, the loop predictions and the netlists (committed, marked generated).
 - xschem/KIT/: schematics and symbols with the kit's device symbols (committed, marked generated).
+- benches/KIT/: bench decks (committed, marked generated). signoff runs loop.sp, and `prasize confirm` runs it
+  and replica_loop.sp.
 - layout/KIT/: Magic Tcl that draws devices with the kit's generators.
 - signoff/: sign-off configurations, the locked limits, pending.
 - tests/: test_*.py; cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (patches).
 - doc/: design notes (the sky130 design and its sizing, gm/ID tables, pass device and its layout, CI budget,
-  second-review studies).
+  second-review studies), and the loop confirmation that `make confirm` writes (confirm_sky130.md).
 - doc/design_review.rst: the review table, with every finding of the design review, its severity, its fix
   and what covers it.
