@@ -169,6 +169,12 @@ def amperes(value: float) -> str:
     return f"{value / 1e-9:g} nA"
 
 
+def spoken(items) -> str:
+    """'a, b and c', each item once, in order."""
+    words = list(dict.fromkeys(items))
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def markdown(head: list[str], rows: list[list[str]]) -> list[str]:
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     return lines + ["| " + " | ".join(row) + " |" for row in rows]
@@ -236,10 +242,10 @@ def failures(loop_rows: list[LoopRow], replica_rows: list[ReplicaRow]) -> list[s
 def page_text(kit_name: str, origin: str, limits_path: Path, predictions_path: Path, loop_rows: list[LoopRow],
               replica_rows: list[ReplicaRow], figures: list[tuple[str, str]]) -> str:
     """doc/confirm_KIT.md: the command and commit first, then the runs, the tables and the figures."""
-    loads = ", ".join(dict.fromkeys(amperes(row.point.iload_a) for row in loop_rows))
-    replica_loads = ", ".join(dict.fromkeys(amperes(row.point.iload_a) for row in replica_rows))
-    vins = ", ".join(dict.fromkeys(f"{row.point.vin_v:g} V" for row in loop_rows))
-    corner_names = ", ".join(dict.fromkeys(row.point.corner.name for row in loop_rows))
+    loads = spoken(amperes(row.point.iload_a) for row in loop_rows)
+    replica_loads = spoken(amperes(row.point.iload_a) for row in replica_rows)
+    vins = spoken(f"{row.point.vin_v:g} V" for row in loop_rows + replica_rows)
+    corner_names = spoken(row.point.corner.name for row in loop_rows + replica_rows)
     failed = failures(loop_rows, replica_rows)
     runs = len(loop_rows) + len(replica_rows)
     lines = [
@@ -263,12 +269,13 @@ def page_text(kit_name: str, origin: str, limits_path: Path, predictions_path: P
         f"| benches/{kit_name}/replica_loop.sp | replica loop | between FBR and A1's gate FBA | {replica_loads} "
         f"| {len(replica_rows)} |",
         "",
-        f"Both decks run at every corner ({corner_names}) and at VIN {vins}. The corners, VIN values and loads come",
-        f"from {limits_path}, rows {', '.join(LOOP_ROWS)}.",
+        f"Both decks run at every corner ({corner_names}) and at VIN {vins}. The corners, VIN values and",
+        f"loads come from {limits_path}, rows {spoken(LOOP_ROWS)}.",
         "",
-        "A run fails when ngspice reports an error, when its operating point does not regulate within",
-        f"{loop.REGULATION_SHARE:.0%} of the nominal value, or when its loop gain does not cross 0 dB exactly once.",
-        "A failed run stays in the tables as failed, and confirm exits with an error after it writes this page.",
+        "A run fails when ngspice reports an error, when its operating point does not regulate, or when its loop",
+        "gain does not cross 0 dB exactly once. An operating point regulates when VOUT lies within",
+        f"{loop.REGULATION_SHARE:.0%} of its nominal value. A failed run stays in the tables as failed, and confirm",
+        "exits with an error after it writes this page.",
         "",
         f"You run it with `make confirm`, or with `.venv/bin/python -m prasize confirm --kit {kit_name} --jobs N`.",
         "`--jobs` defaults to the cores that the process may use.",
@@ -290,8 +297,8 @@ def page_text(kit_name: str, origin: str, limits_path: Path, predictions_path: P
         "",
         "To cut the loop, confirm renders ldo_ctrl and ldo again from their own templates, with A1's input gate on",
         "a port of its own, FBA. The two variants, ldo_ctrl_cut and ldo_cut, go into each replica run folder as",
-        f"{replica.CUT_CELLS}. The committed netlists stay as they are. The deck checks that VOUT regulates and",
-        "that FBR sits within the same share of VREF.",
+        f"{replica.CUT_CELLS}. The committed netlists stay as they are. A replica run regulates when VOUT does and",
+        "FBR lies within the same share of VREF.",
         "",
         *replica_least(replica_rows),
         "",
