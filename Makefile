@@ -67,6 +67,7 @@ confirm: benches
 build-views: tables
 	$(PY) -m prasize size --kit $(KIT) --jobs $(JOBS) --out build/views
 	$(PY) -m prasize views --kit $(KIT) --out build/views
+	$(PY) -m prasize benches --kit $(KIT) --out build/views
 
 # Magic draws the device with the kit's generator; klayout.db places, rings, wires and labels it.
 # The layout takes the pass device from netlist/KIT/sizes.json, never from a netlist, so LVS compares two

@@ -29,4 +29,8 @@ RC NCC VOUT {r_c}
 * pins with nothing else on them
 RVIN VIN VSS 1meg
 RIBIAS IBIAS VSS 1meg
+
+* control nodes that the deck reads
+RVCTRL VCTRL VSS 1meg
+RVREFGATE VREF_GATE VSS 1meg
 .ends ldo
