@@ -36,7 +36,8 @@ commit 7832a14. The rows below call it the table's run. In it pytest passes 124 
 passes, and ``signoff run signoff/ldo_sky130.toml`` ends SIGNOFF OPEN with every open item on the pending
 list. One row also names a study deck run again for this table. Rows that the sizing changed name their
 own runs: ``make size`` on commit 8cad6c9, whose figures the sky130 design note records, and ``prasize
-pass-check`` on commit 898876a.
+pass-check`` on commit 898876a. Rows that the loop bench covers name the ``.ci/run`` of a fresh clone of
+commit 98c9504, whose signoff run measured the loop on the schematic.
 
 "Not built yet" names the row in signoff/pending that holds the cover until it is built. Rows are named for
 sky130. Each ``ldo_sky130:spec:`` row has an ``ldo_sg13g2:spec:`` twin. The planted faults that sky130
@@ -65,8 +66,10 @@ Design review of the architecture
      - Built in part. The sizer's mp2 budget passes with a predicted 92.4 degrees at ff_cold, VIN 2.0 V,
        2 mA, VCTRL 0 V and R_VAR 937 Ohm (the sky130 design note). tests/test_size.py holds the budget
        with a case just past it. tests/test_views.py checks that ldo_comp puts R_C on the VOUT side and
-       M_P2's well on NRC. The loop bench's z1 at VIN 2.0 and 3.6 V is not built yet (pending
-       ``ldo_sky130:spec:z1_ratio*``, ``ldo_sky130:spec:pm_2ma*``).
+       M_P2's well on NRC. The loop bench on the schematic, in the signoff run of the CI run of commit
+       98c9504, gives pm_2ma of 88.8 degrees at worst and z1_ratio at VIN 2.0 V, 2 mA of 0.97 to 0.98 at
+       every corner. The row after extraction waits for the block's layout (pending
+       ``ldo_sky130:spec:pm_2ma``, ``ldo_sky130:spec:z1_ratio*``).
    * - R2. The table grid cannot hold M_P2's operating point
      - M_P2 carries no DC current, so its VDS is 0, while the grid started at 50 mV and a lookup off
        the grid is an error. Sizing stops at every load. Read at 50 mV, R is 1.2 (ss 125 C) to 2.3
@@ -88,7 +91,10 @@ Design review of the architecture
        architecture, section Sizing).
      - Built in part. prasize/design/letter.py takes the UGF as the root of abs(L(jw)) = 1.
        tests/test_letter.py holds it to the hand root sqrt(k) A0 p1 at k = 3 and 10 within 1e-6, and a
-       factor of 2 or a swapped sign in any term fails a test. The ugf_ratio row is not built yet
+       factor of 2 or a swapped sign in any term fails a test. The loop bench measures the UGF with
+       Tian's probe, held to a two-pole stand-in by hand in tests/test_loop_bench.py (31.162 kHz against
+       31.169 kHz). On the schematic ugf_ratio misses at 7 of 40 points, 2.65 to 5.21 at VIN 2.0 V and
+       2 mA (finding S5) and 0.57 to 0.63 at VIN 3.6 V and 10 uA, in the CI run of commit 98c9504
        (pending ``ldo_sky130:spec:ugf_ratio*``).
    * - R4. Predictions have no VIN axis
      - ugf_ratio and z1_ratio run at VIN 2.0 and 3.6 V, where the pass device moves from VSD 0.2 V to
@@ -97,10 +103,12 @@ Design review of the architecture
      - Predictions are keyed by corner, VIN and load, with R and C at the corner's res and cap. The loop
        post script reads SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_ILOAD and fails on a missing key (the
        architecture, section Benches).
-     - Built in part. netlist/sky130/predictions.csv has a row per corner, VIN (2.0, 2.3, 3.3 and 3.6 V)
-       and load, with R and C from an ngspice run of each unit at the corner's res and cap. The post
-       script and its tests are not built yet (pending ``ldo_sky130:spec:ugf_ratio*``,
-       ``ldo_sky130:spec:z1_ratio*``).
+     - Built. netlist/sky130/predictions.csv has a row per corner, VIN (2.0, 2.3, 3.3 and 3.6 V) and
+       load, with R and C from an ngspice run of each unit at the corner's res and cap. It is committed
+       beside sizes.json and held by ``[[rebuilt]]``. The loop bench's post script reads it by
+       SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_ILOAD. tests/test_loop_bench.py fails it on a missing file,
+       a VIN, load or corner not predicted, and a garbled value. The rows it feeds are still open
+       (pending ``ldo_sky130:spec:ugf_ratio*``, ``ldo_sky130:spec:z1_ratio*``).
    * - R5. pass_w_half could not fail dropout
      - A pass device kept in saturation at 200 mV is about 1,700 to 2,000 um wide. Its dropout is 20 to
        60 mV, and 33 to 112 mV at W/2, so the planted fault that the specification requires is never
@@ -142,9 +150,10 @@ Design review of the architecture
      - When ROW/schematic first passes, its pending row is narrowed to ``NAME:spec:ROW`` without the
        star. The lock allows narrowing.
      - signoff's lock and pending checks on every CI run. Built. The lock check runs in the signoff-run
-       stage of ``make test`` and passes 3 of 3 items in the table's run. Narrowing has nothing to act
-       on yet. No bench exists, so no ROW/schematic has passed and every spec row keeps its star
-       (pending ``ldo_sky130:spec:ROW*`` for every row).
+       stage of ``make test`` and passes 3 of 3 items in the table's run. Once the loop bench met
+       pm_0ua, pm_10ua, pm_100ua and pm_2ma on the schematic, their rows were narrowed to
+       ``ldo_sky130:spec:pm_0ua`` and so on, which cover only the missing extracted run. A schematic
+       below 45 degrees now fails CI. Rows without a passing schematic keep their star.
    * - R9. CI budget measured on the wrong machine size
      - The review's machine has 8 cores and CI may have 2. About 330 sky130 ngspice starts a run at 3.8
        to 4.6 s each make 23 CPU-minutes of model loading alone, 12 minutes wall on 2 cores, and tables
@@ -182,9 +191,12 @@ Noted, not shown as faults
      - note
      - None, as no fault was shown. Its phase margin is the project's own schematic-level bench, and the
        step and start-up benches show its ringing after extraction.
-     - The schematic-level bench is not built yet, and no pending row names it on its own. The step
-       bench after extraction is not built yet (pending ``ldo_sky130:spec:replica_settle*``,
-       ``unbuilt:bench:step``).
+     - Built for the schematic. benches/sky130/replica_loop.sp cuts the loop between the replica tap and
+       A1's gate in a bench-only variant of the cells, and ``prasize confirm`` runs it at every corner,
+       VIN 2.0 and 3.6 V, 0 A and 2 mA. The margin is 46.3 degrees at worst (ff_cold, VIN 3.6 V, 0 A),
+       over the 45 degrees aimed at (doc/confirm_sky130.md, run on commit e4b91b9).
+       tests/test_replica_loop.py holds the probe to a stand-in by hand. The step bench after extraction
+       is not built yet (pending ``ldo_sky130:spec:replica_settle*``, ``unbuilt:bench:step``).
    * - Start-up overshoot against the settle row
      - Only the divider discharges VOUT, with a time constant of about 36 us, so a large start-up
        overshoot could miss the 100 us settle row.
@@ -231,7 +243,8 @@ run, because the replica loop is not built.
      - The locked row replica_settle. The step bench prints the largest peak-to-peak swing of VREF_GATE
        and VCTRL over the last 10 us of a 200 us run, at most 5 mV.
      - The step bench after extraction at every corner, VIN 2.0 and 3.6 V. Not built yet (pending
-       ``ldo_sky130:spec:replica_settle*``, ``unbuilt:bench:step``).
+       ``ldo_sky130:spec:replica_settle*``, ``unbuilt:bench:step``). On the schematic the replica loop's
+       own margin is 46.3 to 54.4 degrees (``prasize confirm`` on commit e4b91b9).
    * - S3. The z1 bench measured R_C C_C, not the loop's zero
      - The zero of the pass stage with its Miller branch is 1/(C_C (R_C - (1 + C_gd/C_C)/gm_pass)). At
        0 A with R_C 20 kOhm it is 2.0 (tt) to 2.75 (ss 125 C) times 1/(R_C C_C), and with 5 kOhm it lies
@@ -244,8 +257,13 @@ run, because the replica loop is not built.
      - The z1 measurement on a pass stage with a known answer of either sign, and z1_ratio at every load.
        Built in part. The sizer predicts the signed z1 and its lhp_zero budget holds R_C at least 3.47
        times the bound at every corner, VIN and load (worst at fs_cold, VIN 2.0 V, 10 uA).
-       tests/test_letter.py holds the signed zero either side of the bound. The measurement is not built
-       yet (pending ``ldo_sky130:spec:z1_ratio*``). The study deck
+       tests/test_letter.py holds the signed zero either side of the bound. The loop bench fits the
+       short-circuit transadmittance from GATE to VOUT, whose numerator is that of V(VOUT)/V(GATE), and
+       prints the zero with its sign. tests/test_loop_bench.py holds it to stand-ins by hand, +3.9764 MHz
+       and -30.629 MHz, and checks that it differs from 1/(R_C C_C). A right-half-plane zero gives a
+       negative z1_ratio. On the schematic z1_ratio lies from 0.76 to 1.47 except at VIN 3.6 V and 10 uA,
+       1.71 to 4.59 at tt, ff_cold and fs_cold, in the CI run of commit 98c9504 (pending
+       ``ldo_sky130:spec:z1_ratio*``). The study deck
        doc/studies/case3_pz_known_answer.sp checks ngspice's pz alone. Run again for this table, it
        prints zeros at -8.01026 MHz and +105.06 MHz, equal to the closed form.
    * - S4. A five-transistor EA cannot reach the pass device's gate floor
@@ -288,6 +306,32 @@ First landing of the pass device
        pass-check`` on commit 898876a measures 188.5 mV there. W/2 fails at every corner. The dropout row
        after extraction is not built yet (pending ``ldo_sky130:spec:dropout*``).
 
+First landing of the loop bench
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 29 7 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and present result
+   * - The block's operating point landed on states that no circuit holds
+     - With res_xhigh_po units, 6 of 40 loop runs on the schematic settled with VOUT at 2.6 to 3.5 V
+       (2.81 V from VIN 2.0 V at tt, 10 uA), FB at 137 V or an inner node of R_C1 at -1.2e9 V, and
+       ngspice printed "out of range" errors that void a signoff run. The model's body term
+       1 - bp2 + bp2 sqrt(1 + (bq2 abs(V) Efac)^2), with bp2 = -0.1228, turns negative at tens of volts
+       across a unit and tends to a constant current, so false solutions exist.
+     - major
+     - Every resistor is made of res_high_po_0p35 units, whose body is a plain sheet resistance with its
+       temperature coefficient (the sky130 design note, "Known limits"). The loop bench's post script
+       still fails a run whose VOUT is more than 5% from nominal.
+     - Built. In the CI run of commit 98c9504 all 40 loop runs regulate with ngspice's own
+       operating-point search and no error. tests/test_loop_bench.py holds the regulation check with a
+       case just past 5% either side.
+
 Review of the error-amplifier change
 ------------------------------------
 
@@ -307,8 +351,10 @@ Review of the error-amplifier change
      - major
      - Predictions come from the nodal equations of the small-signal network, with the letter's p1, z1
        and a printed beside them (the architecture, section Sizing).
-     - Not built yet. The sizer's predictions are still the letter's H(s). The nodal solution and its
-       test against a second simulation come later (pending ``ldo_sky130:spec:ugf_ratio*``).
+     - Not built yet. The sizer's predictions are still the letter's H(s). The loop bench shows the case
+       on the schematic: ugf_ratio is 2.65 to 5.21 at VIN 2.0 V and 2 mA at every corner, in the CI run of
+       commit 98c9504. The nodal solution and its test against a second simulation come later (pending
+       ``ldo_sky130:spec:ugf_ratio*``).
    * - S6. The EA noise budget left out the folding sinks
      - A 0.30 V floor holds the fold node near 0.15 V, so the 8 uA sinks run near gm/ID 16 and their
        flicker noise exceeds the pair's. The EA is then 26.5 uVrms input-referred, 87.9 uVrms at VOUT

@@ -11,8 +11,8 @@ and xschem schematics (Jinja2) and layouts (Magic device generators placed and w
 checks them in batch ngspice.
 
 Built so far: the gm/ID tables of both kits (doc/gmid_tables.md), the sky130 sizing and every cell's netlist
-and schematic (doc/ldo_sky130_design.md), and the pass device (ldo_pass) through layout, DRC, LVS and
-extraction. Every other item is listed in signoff/pending.
+and schematic (doc/ldo_sky130_design.md), the loop-gain and replica-loop benches (doc/benches.md), and the
+pass device (ldo_pass) through layout, DRC, LVS and extraction. Every other item is listed in signoff/pending.
 
 ## The two commands
 
@@ -62,6 +62,6 @@ from the project's lock with `make lock` (developers only).
 - signoff/: sign-off configurations, the locked limits, pending.
 - tests/: test_*.py; cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (patches).
 - doc/: design notes (the sky130 design and its sizing, gm/ID tables, pass device and its layout, CI budget,
-  second-review studies), and the loop confirmation that `make confirm` writes (confirm_sky130.md).
+  second-review studies), the benches and how they measure (benches.md), and the loop confirmation that `make confirm` writes (confirm_sky130.md).
 - doc/design_review.rst: the review table, with every finding of the design review, its severity, its fix
   and what covers it.
