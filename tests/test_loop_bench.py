@@ -1,50 +1,24 @@
 """Loop bench against circuits with known answers"""
 
 import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+import stand_in
 
 from prasize.bench import loop
-from prasize.bench.render import render_benches
-from prasize.bench.run import compose
 from prasize.errors import PrasizeError
 
 CASES = Path(__file__).resolve().parent / "cases" / "loop"
-KIT = {"name": "sky130"}
-SIZES = {"vref_v": 0.6, "ibias_ua": 1.0, "vout_v": 1.8}
-HEADER = '"corner","vin_v","iload_a","ugf_hz","z1_hz"'
-_PARAM_RE = re.compile(r"(\w+)\s*=\s*(\S+)")
-_SUFFIX = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 
 def case_values(name: str) -> dict[str, float]:
-    """The .param values of a stand-in, as numbers."""
-    values = {}
-    for line in (CASES / name).read_text().splitlines():
-        if not line.startswith(".param"):
-            continue
-        for key, raw in _PARAM_RE.findall(line[len(".param"):]):
-            match = re.fullmatch(r"([0-9.]+)(meg|[kmunpf])?", raw)
-            values[key] = float(match.group(1)) * _SUFFIX.get(match.group(2), 1.0)
-    return values
+    return stand_in.case_values(CASES / name)
 
 
 def run_bench(tmp_path: Path, case: str, iload: str = "0") -> Path:
-    """Run the loop deck on a stand-in in its own folder; return the folder."""
-    print(f"loop bench on {case}, load {iload}")
-    deck = render_benches(KIT, SIZES)["loop"]
-    text = compose(deck, [], [CASES / case], {"vdd": "3.3", "iload": iload})
-    (tmp_path / "loop.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return tmp_path
+    return stand_in.run_bench(tmp_path, "loop", CASES / case, iload)
 
 
 def two_pole_answer(values: dict[str, float]) -> tuple[float, float]:
@@ -78,7 +52,6 @@ def miller_transadmittance(frequency, gm, r_c, c_c, c_gd):
 
 # ---- Tian's probe ------------------------------------------------------------------------------
 
-@needs_ngspice
 def test_probe_on_two_pole_stand_in(tmp_path):
     folder = run_bench(tmp_path, "two_pole.spice")
     frequency, v_out, v_sense = loop.read_ac(folder / loop.VOLTAGE_RUN, ("v(vout)", "v(sense)"))
@@ -90,7 +63,6 @@ def test_probe_on_two_pole_stand_in(tmp_path):
     assert result.pm_deg == pytest.approx(pm_deg, abs=2.0)
 
 
-@needs_ngspice
 def test_probe_voltage_injection_alone_misses(tmp_path):
     # The divider loads VOUT, so the voltage injection alone is off; the current run must count.
     folder = run_bench(tmp_path, "two_pole.spice")
@@ -120,7 +92,6 @@ def test_hand_answer_catches_a_factor_of_two():
 
 # ---- z1 ----------------------------------------------------------------------------------------
 
-@needs_ngspice
 @pytest.mark.parametrize("case, sign", [("miller_lhp.spice", 1), ("miller_rhp.spice", -1)])
 def test_zero_on_miller_stand_in(tmp_path, case, sign):
     folder = run_bench(tmp_path, case)
@@ -132,7 +103,6 @@ def test_zero_on_miller_stand_in(tmp_path, case, sign):
     assert fit.z1_hz == pytest.approx(z1_hz, rel=0.05)
 
 
-@needs_ngspice
 def test_zero_is_not_the_branch_corner(tmp_path):
     # 1/(R_C C_C) is what a crossing of the two branch voltages gives; the zero is 1.25 times it here.
     values = case_values("miller_lhp.spice")
@@ -265,7 +235,6 @@ def write_inputs(folder: Path, rows: list[str]) -> tuple[Path, Path]:
     return sizes, predictions
 
 
-@needs_ngspice
 @pytest.mark.parametrize("case", ["miller_lhp.spice", "miller_rhp.spice"])
 def test_post_prints_every_figure(tmp_path, case):
     folder = run_bench(tmp_path, case)

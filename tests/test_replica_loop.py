@@ -1,52 +1,28 @@
 """Replica loop bench against a circuit with a known answer"""
 
 import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+import stand_in
 
 from prasize.bench import loop, replica
 from prasize.bench.render import render_benches
-from prasize.bench.run import compose
 from prasize.design.size import load_sizes
 from prasize.errors import PrasizeError
 from prasize.kits import load_kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "replica"
-KIT = {"name": "sky130"}
-SIZES = {"vref_v": 0.6, "ibias_ua": 1.0, "vout_v": 1.8}
-_PARAM_RE = re.compile(r"(\w+)\s*=\s*(\S+)")
-_SUFFIX = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 
 def case_values(name: str) -> dict[str, float]:
-    """The .param values of a stand-in, as numbers."""
-    values = {}
-    for line in (CASES / name).read_text().splitlines():
-        if not line.startswith(".param"):
-            continue
-        for key, raw in _PARAM_RE.findall(line[len(".param"):]):
-            match = re.fullmatch(r"([0-9.]+)(meg|[kmunpf])?", raw)
-            values[key] = float(match.group(1)) * _SUFFIX.get(match.group(2), 1.0)
-    return values
+    return stand_in.case_values(CASES / name)
 
 
 def run_bench(tmp_path: Path, case: str, iload: str = "0") -> Path:
-    """Run the replica deck on a stand-in in its own folder; return the folder."""
-    print(f"replica bench on {case}, load {iload}")
-    deck = render_benches(KIT, SIZES)["replica_loop"]
-    text = compose(deck, [], [CASES / case], {"vdd": "3.3", "iload": iload})
-    (tmp_path / "replica_loop.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "replica_loop.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return tmp_path
+    return stand_in.run_bench(tmp_path, "replica_loop", CASES / case, iload)
 
 
 def two_pole_answer(values: dict[str, float]) -> tuple[float, float]:
@@ -70,7 +46,6 @@ def two_pole_answer(values: dict[str, float]) -> tuple[float, float]:
 
 # ---- Tian's probe ------------------------------------------------------------------------------
 
-@needs_ngspice
 @pytest.mark.parametrize("iload", ["0", "2m"])
 def test_probe_on_two_pole_stand_in(tmp_path, iload):
     folder = run_bench(tmp_path, "two_pole.spice", iload)
@@ -82,7 +57,6 @@ def test_probe_on_two_pole_stand_in(tmp_path, iload):
     assert result.pm_deg == pytest.approx(pm_deg, abs=2.0)
 
 
-@needs_ngspice
 def test_probe_voltage_injection_alone_misses(tmp_path):
     # A1's gate load is as large as the tap's lower resistor, so the voltage injection alone is off.
     folder = run_bench(tmp_path, "two_pole.spice")
@@ -102,7 +76,6 @@ def test_probe_voltage_injection_alone_misses(tmp_path):
     assert result.ugf_hz != pytest.approx(ugf_hz, rel=0.05)
 
 
-@needs_ngspice
 def test_probe_sign(tmp_path):
     folder = run_bench(tmp_path, "two_pole.spice")
     frequency, gain = replica.replica_gain(folder)

@@ -1,0 +1,41 @@
+"""Stand-in circuits for bench tests"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from prasize.bench.render import render_benches
+from prasize.bench.run import compose
+
+KIT = {"name": "sky130"}
+SIZES = {"vref_v": 0.6, "ibias_ua": 1.0, "vout_v": 1.8}
+_PARAM_RE = re.compile(r"(\w+)\s*=\s*(\S+)")
+_SUFFIX = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def case_values(path: Path) -> dict[str, float]:
+    """The .param values of a stand-in, as numbers; a value this reader cannot parse fails."""
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith(".param"):
+            continue
+        for key, raw in _PARAM_RE.findall(line[len(".param"):]):
+            match = re.fullmatch(r"([0-9.]+)(meg|[kmunpf])?", raw)
+            if match is None:
+                raise ValueError(f"{path}: .param {key} = {raw} is not a plain number")
+            values[key] = float(match.group(1)) * _SUFFIX.get(match.group(2), 1.0)
+    return values
+
+
+def run_bench(folder: Path, bench: str, case: Path, iload: str = "0") -> Path:
+    """Run a bench deck on a stand-in in its own folder; ngspice missing or failing fails the test."""
+    print(f"{bench} bench on {case.name}, load {iload}")
+    ngspice = shutil.which("ngspice")
+    assert ngspice is not None, "ngspice not on PATH"
+    deck = render_benches(KIT, SIZES)[bench]
+    text = compose(deck, [], [case], {"vdd": "3.3", "iload": iload})
+    (folder / f"{bench}.sp").write_text(text)
+    done = subprocess.run([ngspice, "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
