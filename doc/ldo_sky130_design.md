@@ -2,8 +2,9 @@
 
 This note describes the LDO as prasize sizes it on sky130, the choices in designs/ldo.toml and the reasons
 for them, and what the sizer predicts. Every figure here comes from `make size KIT=sky130` (which runs
-`prasize size --kit sky130`) on commit 2a541ed, unless a row says otherwise. The benches that hold these
-figures to ngspice on the whole block come later, and signoff/pending lists them.
+`prasize size --kit sky130`) on commit 2a541ed, unless a row says otherwise. The loop-gain bench holds the loop
+predictions to ngspice on the whole block (doc/benches.md, doc/confirm_sky130.md). The other benches come
+later, and signoff/pending lists them.
 
 ## The block
 
