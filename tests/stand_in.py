@@ -1,5 +1,6 @@
 """Stand-in circuits for bench tests"""
 
+import math
 import re
 import shutil
 import subprocess
@@ -39,3 +40,14 @@ def run_bench(folder: Path, bench: str, case: Path, iload: str = "0") -> Path:
     done = subprocess.run([ngspice, "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return folder
+
+
+def two_pole_crossing(gain: float, tau1: float, tau2: float) -> tuple[float, float]:
+    """UGF in Hz and PM in degrees of gain/((1 + s tau1)(1 + s tau2)), by hand."""
+    # Solve |T|^2 = 1 as a quadratic in w^2
+    a = tau1 ** 2 * tau2 ** 2
+    b = tau1 ** 2 + tau2 ** 2
+    c = 1 - gain ** 2
+    w = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    pm = 180 - math.degrees(math.atan(w * tau1)) - math.degrees(math.atan(w * tau2))
+    return w / (2 * math.pi), pm

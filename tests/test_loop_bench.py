@@ -29,13 +29,7 @@ def two_pole_answer(values: dict[str, float]) -> tuple[float, float]:
     tau1 = values["r_ea"] * values["c_ea"]
     tau2 = r_load * values["c_load"]
 
-    # |T|^2 = 1 is a quadratic in w^2
-    a = tau1 ** 2 * tau2 ** 2
-    b = tau1 ** 2 + tau2 ** 2
-    c = 1 - gain ** 2
-    w = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    pm = 180 - math.degrees(math.atan(w * tau1)) - math.degrees(math.atan(w * tau2))
-    return w / (2 * math.pi), pm
+    return stand_in.two_pole_crossing(gain, tau1, tau2)
 
 
 def miller_zeros(values: dict[str, float]) -> tuple[float, float]:
