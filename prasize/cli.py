@@ -29,9 +29,15 @@ def _benches(args: argparse.Namespace) -> None:
 
 
 def _post(args: argparse.Namespace) -> None:
-    from prasize.bench.loop import main_cli
+    from prasize.bench.render import bench_module
 
-    main_cli(args)
+    bench_module(args.bench).main_cli(args)
+
+
+def _post_benches() -> list[str]:
+    from prasize.bench.render import bench_module, bench_names
+
+    return [name for name in bench_names() if hasattr(bench_module(name), "main_cli")]
 
 
 def _confirm(args: argparse.Namespace) -> None:
@@ -95,7 +101,7 @@ def build_parser() -> argparse.ArgumentParser:
     p.set_defaults(func=_benches)
 
     p = sub.add_parser("post", help="a bench's figures from its run folder, as signoff's post script")
-    p.add_argument("bench", choices=["loop"])
+    p.add_argument("bench", choices=_post_benches())
     p.add_argument("--kit", required=True)
     p.add_argument("--dir", default=None, help="run folder (default: $SIGNOFF_DIR)")
     p.add_argument("--sizes", default=None, help="sizes.json to read (default: netlist/KIT/sizes.json)")

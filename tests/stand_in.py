@@ -29,13 +29,13 @@ def case_values(path: Path) -> dict[str, float]:
     return values
 
 
-def run_bench(folder: Path, bench: str, case: Path, iload: str = "0") -> Path:
+def run_bench(folder: Path, bench: str, case: Path, iload: str = "0", vdd: str = "3.3") -> Path:
     """Run a bench deck on a stand-in in its own folder; ngspice missing or failing fails the test."""
-    print(f"{bench} bench on {case.name}, load {iload}")
+    print(f"{bench} bench on {case.name}, VIN {vdd} V, load {iload}")
     ngspice = shutil.which("ngspice")
     assert ngspice is not None, "ngspice not on PATH"
     deck = render_benches(KIT, SIZES)[bench]
-    text = compose(deck, [], [case], {"vdd": "3.3", "iload": iload})
+    text = compose(deck, [], [case], {"vdd": vdd, "iload": iload})
     (folder / f"{bench}.sp").write_text(text)
     done = subprocess.run([ngspice, "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr

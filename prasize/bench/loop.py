@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from prasize.bench.data import environment, nominal_vout
 from prasize.errors import PrasizeError
 from prasize.limits import parse_si
 
@@ -19,6 +20,8 @@ OPERATING_POINT = "loop_op.txt"
 VOLTAGE_RUN = "loop_v.txt"
 CURRENT_RUN = "loop_i.txt"
 ZERO_RUN = "loop_y.txt"
+FILES = {"operating_point": OPERATING_POINT, "voltage_run": VOLTAGE_RUN, "current_run": CURRENT_RUN,
+         "zero_run": ZERO_RUN}
 
 # Band of the z1 fit, Hz. Above a few MHz the NRC and body parasitics add poles that a fit of this
 # order cannot follow, and the zero is found from the branch's shape below it.
@@ -291,14 +294,7 @@ def measure(folder: Path, nominal_vout_v: float) -> LoopFigures:
 
 def post(folder: Path, sizes_path: Path, predictions_path: Path, corner: str, vdd: str, iload: str) -> list[str]:
     """The lines that the loop bench's post script prints."""
-    import json
-
-    if not sizes_path.is_file():
-        raise PrasizeError(f"{sizes_path}: sizes not found")
-    try:
-        nominal = float(json.loads(sizes_path.read_text())["vout_v"])
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError):
-        raise PrasizeError(f"{sizes_path}: no readable vout_v") from None
+    nominal = nominal_vout(sizes_path)
     vin_v = parse_si(vdd, "SIGNOFF_VDD")
     iload_a = parse_si(iload, "SIGNOFF_ILOAD")
     predicted = prediction(read_predictions(predictions_path), corner, vin_v, iload_a, predictions_path)
@@ -308,13 +304,6 @@ def post(folder: Path, sizes_path: Path, predictions_path: Path, corner: str, vd
             f"z1_hz = {figures.z1_hz:.6g}",
             f"ugf_ratio = {signed_ratio(predicted['ugf_hz'], figures.ugf_hz):.5f}",
             f"z1_ratio = {signed_ratio(predicted['z1_hz'], figures.z1_hz):.5f}"]
-
-
-def environment(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise PrasizeError(f"environment variable {name} is not set; the post script runs under signoff or prasize confirm")
-    return value
 
 
 def main_cli(args) -> None:

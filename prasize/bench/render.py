@@ -2,20 +2,14 @@
 
 from __future__ import annotations
 
+import importlib
 from pathlib import Path
 
-from prasize.bench import loop, replica
 from prasize.views.render import render, write_whole
 
 TEMPLATE_DIR = Path(__file__).resolve().parent / "templates"
-BENCHES = ["loop", "replica_loop"]
-# Files each deck writes in its run folder
-FILES = {
-    "loop": {"operating_point": loop.OPERATING_POINT, "voltage_run": loop.VOLTAGE_RUN,
-             "current_run": loop.CURRENT_RUN, "zero_run": loop.ZERO_RUN},
-    "replica_loop": {"operating_point": replica.OPERATING_POINT, "voltage_run": replica.VOLTAGE_RUN,
-                     "current_run": replica.CURRENT_RUN},
-}
+# Every template is a bench; its figures come from the module of the same name, unless named here
+MODULES = {"replica_loop": "replica"}
 
 # AC sweep of the loop decks
 POINTS_PER_DECADE = 20
@@ -23,20 +17,33 @@ START_HZ = 1
 STOP_HZ = 1e9
 
 
+def bench_names() -> list[str]:
+    return sorted(path.name.removesuffix(".sp.j2") for path in TEMPLATE_DIR.glob("*.sp.j2"))
+
+
+def bench_module(name: str):
+    """The module that holds a bench's files, template values and post script."""
+    return importlib.import_module(f"prasize.bench.{MODULES.get(name, name)}")
+
+
 def bench_context(kit: dict, sizes: dict, name: str) -> dict:
-    return {
+    module = bench_module(name)
+    context = {
         "kit": kit["name"],
+        "vout_v": f"{sizes['vout_v']:g}",
         "vref_v": f"{sizes['vref_v']:g}",
         "ibias_a": f"{sizes['ibias_ua']:g}u",
         "points_per_decade": POINTS_PER_DECADE,
         "start_hz": f"{START_HZ:g}",
         "stop_hz": f"{STOP_HZ:g}",
-        "files": FILES[name],
+        "files": module.FILES,
     }
+    context.update(getattr(module, "template_values", lambda sizes: {})(sizes))
+    return context
 
 
 def render_benches(kit: dict, sizes: dict) -> dict[str, str]:
-    return {name: render(f"{name}.sp.j2", bench_context(kit, sizes, name), TEMPLATE_DIR) for name in BENCHES}
+    return {name: render(f"{name}.sp.j2", bench_context(kit, sizes, name), TEMPLATE_DIR) for name in bench_names()}
 
 
 def write_benches(kit: dict, out_root: Path, sizes_file: Path | None = None) -> list[Path]:

@@ -14,6 +14,7 @@ from prasize.views.render import TEMPLATE_DIR, render
 OPERATING_POINT = "replica_op.txt"
 VOLTAGE_RUN = "replica_v.txt"
 CURRENT_RUN = "replica_i.txt"
+FILES = {"operating_point": OPERATING_POINT, "voltage_run": VOLTAGE_RUN, "current_run": CURRENT_RUN}
 # The cut variant of the block, which confirm writes beside the deck
 CUT_CELLS = "ldo_cut.spice"
 

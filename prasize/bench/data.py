@@ -1,0 +1,78 @@
+"""Bench data files"""
+
+from __future__ import annotations
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+from prasize.errors import PrasizeError
+
+
+def read_real(path: Path, names: tuple[str, ...], scale: str | None = None) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """Scale and real vectors from an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A missing, empty or garbled file, a header other than the one expected, or a value that is not
+    finite stops with a message naming the file.
+    """
+    if not path.is_file():
+        raise PrasizeError(f"{path}: not written; the analysis did not finish")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise PrasizeError(f"{path}: empty")
+    header = lines[0].split()
+    if len(header) != len(names) + 1 or [name.lower() for name in header[1:]] != [name.lower() for name in names] \
+            or (scale is not None and header[0].lower() != scale.lower()):
+        expected = " ".join([scale or "SCALE", *names])
+        raise PrasizeError(f"{path}: header {' '.join(header)!r}, expected {expected!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise PrasizeError(f"{path}: line {number} is not numbers: {line.strip()!r}") from None
+        if len(values) != len(header):
+            raise PrasizeError(f"{path}: line {number} has {len(values)} columns, expected {len(header)}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise PrasizeError(f"{path}: {len(rows)} points, expected at least 2")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise PrasizeError(f"{path}: holds nan or inf")
+    return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
+
+
+def check_span(scale: np.ndarray, start: float, stop: float, path: Path, what: str = "run") -> None:
+    """Stop unless the scale runs monotonically from start to stop, as a finished sweep or transient does."""
+    step = np.diff(scale)
+    if not (np.all(step > 0) or np.all(step < 0)):
+        raise PrasizeError(f"{path}: the {what}'s scale is not monotonic")
+    tolerance = 1e-6 * max(abs(start), abs(stop), 1e-12)
+    if abs(scale[0] - start) > tolerance or abs(scale[-1] - stop) > tolerance:
+        raise PrasizeError(f"{path}: the {what} spans {scale[0]:.6g} to {scale[-1]:.6g}, expected {start:.6g} "
+                           f"to {stop:.6g}; it stopped early or did not converge")
+
+
+def environment(name: str) -> str:
+    """A variable that signoff or prasize confirm sets for a post script; a missing one stops."""
+    value = os.environ.get(name)
+    if not value:
+        raise PrasizeError(f"environment variable {name} is not set; the post script runs under signoff or prasize confirm")
+    return value
+
+
+def nominal_vout(sizes_path: Path) -> float:
+    """The block's nominal VOUT from sizes.json."""
+    import json
+
+    if not sizes_path.is_file():
+        raise PrasizeError(f"{sizes_path}: sizes not found")
+    try:
+        value = float(json.loads(sizes_path.read_text())["vout_v"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError):
+        raise PrasizeError(f"{sizes_path}: no readable vout_v") from None
+    if not math.isfinite(value) or value <= 0:
+        raise PrasizeError(f"{sizes_path}: vout_v is {value}")
+    return value
