@@ -107,7 +107,8 @@ def test_dropout_on_knee_stand_in(tmp_path):
     expected = knee_dropout_mv(values, 2e-3)
     print(f"{figure[0]} against {expected:.3f} mV by hand")
     assert figure[0].startswith("dropout_mv = ")
-    assert float(figure[0].split(" = ")[1]) == pytest.approx(expected, abs=0.05)
+    # Linear interpolation across the 5 mV step leaves 0.09 mV on this stand-in's 100 mV knee
+    assert float(figure[0].split(" = ")[1]) == pytest.approx(expected, abs=0.2)
 
 
 def test_dropout_hand_answer_is_sharp():
@@ -267,7 +268,7 @@ def test_dropout_sweep_never_falls(tmp_path):
 @pytest.mark.parametrize("bench, parameters, sweep", [("dc", ["{vdd}", "{iload}"], "\nop\n"),
                                                       ("load", ["{vdd}"], "dc ILOAD 0 0.002 2e-05"),
                                                       ("line", ["{iload}"], "dc VSUP 2.3 3.6 0.01"),
-                                                      ("dropout", ["{iload}"], "dc VSUP 3.6 1.8 -0.001")])
+                                                      ("dropout", ["{iload}"], "dc VSUP 3.6 1.8 -0.005")])
 def test_decks_hold_their_rows_parameters(bench, parameters, sweep):
     deck = render_benches(stand_in.KIT, stand_in.SIZES)[bench]
     print(f"{bench}: {', '.join(parameters)} and {sweep.strip()!r}")

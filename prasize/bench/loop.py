@@ -104,7 +104,7 @@ def check_regulation(vout_v: float, nominal_v: float, where: str, node: str = "V
     """Stop unless the node sits within REGULATION_SHARE of its nominal value."""
     if not abs(vout_v - nominal_v) <= REGULATION_SHARE * nominal_v:
         raise PrasizeError(f"{where}: operating point does not regulate: {node} = {vout_v:.4g} V against "
-                           f"{nominal_v:g} V nominal; no loop figure is taken from it")
+                           f"{nominal_v:g} V nominal; no figure is taken from it")
 
 
 def tian(v_out: np.ndarray, v_sense: np.ndarray, i_out: np.ndarray, i_probe: np.ndarray) -> np.ndarray:

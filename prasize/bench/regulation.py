@@ -18,7 +18,9 @@ HEADROOM_V = 0.5
 LOAD_MAX_A = 2e-3
 LOAD_STEP_A = 20e-6
 LINE_STEP_V = 10e-3
-DROPOUT_STEP_V = 1e-3
+# Step the dropout sweep by 5 mV. Under signoff's hsa mode each sky130 DC point takes about 0.1 s of
+# gmin stepping, and a 1 mV step moved the interpolated dropout by 0.03 mV only.
+DROPOUT_STEP_V = 5e-3
 # Share of VOUT at VIN_MAX_V by which VOUT falls at the dropout point
 DROPOUT_SHARE = 0.01
 
