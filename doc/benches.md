@@ -11,6 +11,24 @@ way on the schematic netlists and writes doc/confirm_sky130.md.
 |---|---|---|
 | loop.sp | signoff and `prasize confirm` | pm_deg, ugf_hz, z1_hz, ugf_ratio, z1_ratio |
 | replica_loop.sp | `prasize confirm` only | phase margin and UGF of the replica loop |
+| dc.sp | signoff | vout_v, iq_ua |
+| load.sp | signoff | load_reg_mv |
+| line.sp | signoff | line_reg_mv_per_v |
+| dropout.sp | signoff | dropout_mv |
+| noise.sp | signoff | vout_noise_uvrms, and noise_contributors.csv in the run folder |
+| startup.sp | signoff | t_settle_us, overshoot_mv |
+| startup_late.sp | signoff | vout_peak_v |
+| step.sp | signoff | undershoot_mv, overshoot_mv, ctrl_swing_mv |
+
+Every deck writes its vectors to files in the run folder and prints nothing itself. Its post script,
+`prasize post BENCH --kit sky130`, reads the files and prints the figures as `name = number`. A missing,
+empty or garbled file, a nan, or a sweep or transient that does not reach its end fails the run with a
+message, and no figure is taken from it. Each post script also checks that VOUT regulates, within 5% of its
+nominal 1.8 V, at the point where the bench starts. The decks other than loop.sp join SENSE to VOUT.
+
+signoff runs every ngspice on one thread (`[spice] init` in signoff/ldo_sky130.toml). It also runs ngspice
+in its hsa compatibility mode. In that mode each DC point of the block goes through gmin stepping and takes
+about 0.1 s, against under a millisecond without it, so the DC sweeps use coarse steps.
 
 ## The loop-gain bench
 
@@ -87,11 +105,88 @@ from the same cell templates, in which A1's input gate is a port of its own, FBA
 between the replica tap FBR and FBA. The committed netlists never hold the variant. After extraction the
 row replica_settle, from the step bench, holds the replica loop.
 
+## The operating-point bench
+
+The deck drives the block as the loop deck does. The block's VSS pin returns to ground through VGND, a
+0 V source. After the operating point the deck writes VOUT and the current through VGND. That current is the
+ground current. It counts the block's draw from VIN, the divider and the 1 uA that IBIAS takes from VIN.
+The post script prints vout_v in V and iq_ua in uA.
+
+## The load and line benches
+
+The load deck sweeps ILOAD from 0 to 2 mA in 20 uA steps at VIN {vdd}. The post script prints load_reg_mv,
+the largest minus the smallest VOUT over the sweep.
+
+The line deck sweeps VIN in 10 mV steps from VOUT + 0.5 V, at least 2.0 V, up to 3.6 V, at the load
+{iload}. For the 1.8 V block the sweep starts at 2.3 V. The post script prints line_reg_mv_per_v, the
+largest minus the smallest VOUT divided by the span of VIN.
+
+## The dropout bench
+
+The deck sweeps VIN down from 3.6 V to the nominal VOUT in 5 mV steps at the load {iload}. The post script
+finds the first point where VOUT falls more than 1% below its value at 3.6 V. It interpolates the crossing
+between that point and the one before, and prints dropout_mv, VIN minus VOUT there. A sweep in which VOUT
+never falls 1% fails the run. On the schematic at sf_hot a 1 mV step gives 182.302 mV and the 5 mV step
+182.326 mV.
+
+## The noise bench
+
+The deck sweeps the output noise from 10 Hz to 100 kHz at 20 points a decade, at the load {iload}. VREF,
+IBIAS and ILOAD are ideal sources and add no noise. ngspice refuses a noise input source without an AC
+value, so VSUP carries AC 1. The output noise does not depend on it. The deck sets sqrnoise, so every
+vector is a power density in V^2/Hz and a negative contribution keeps its sign.
+
+The post script integrates onoise_spectrum over the band, taking the density between two points as a power
+of frequency, as ngspice does for onoise_total. The integral must agree with onoise_total within 0.1%.
+vout_noise_uvrms is its square root in uVrms.
+
+The post script also sums ngspice's vectors by instance of the block's netlist. The instances must sum to
+onoise_spectrum within 0.01% at every frequency. It writes the five instances with the most noise power to
+noise_contributors.csv, with their uVrms and their share of the total power. Each unit of the divider is an
+instance of its own.
+
+The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, and `.noise` then reads low or nan. The
+post script checks the total and every source of every device at every frequency. A negative or nan
+density fails the run with a message that names the device. The block has no fully-on nfet_g5v0d10v5. Its
+fully-on devices are the pfets M_P2 and the start-up hold's XMPS, and their noise is positive at every
+corner.
+
+## The start-up benches
+
+The start-up deck ramps VIN from 0 to {vdd} in 10 us from t = 0, with VREF and IBIAS present from the
+start, and runs to 300 us with a step of at most 20 ns. The load is a conductance of iload/1.8 V, which is
+900 Ohm at 2 mA and none at 0 A. A current sink at VIN = 0 gives no meaningful operating point.
+
+The post script takes VOUT's last point as its final value. VOUT must stay within 0.2% of it over the last
+50 us, a tenth of the band, or the run fails as unsettled. t_settle_us is the time at which VOUT enters the
+2% band for the last time, interpolated at the band's edge. overshoot_mv is VOUT's peak above its final
+value.
+
+The late-bias deck ramps VIN in the same way while VREF and IBIAS stay at 0. Both arrive at 30 us, 20 us
+after the ramp ends, with a 100 ns edge, and the run lasts 200 us. The post script prints vout_peak_v, the
+highest VOUT over the run. It first checks that VOUT ends within 5% of its nominal value, because a block
+that never starts would also show a harmless peak.
+
+## The step bench
+
+The deck holds VIN at {vdd} and steps an ideal load from 0 to 2 mA, with an edge from 20 us to 21 us. It
+runs to 200 us with a step of at most 10 ns, so ringing at a few MHz shows.
+
+| figure | how it is taken |
+|---|---|
+| undershoot_mv | VOUT at 20 us minus the lowest VOUT after it |
+| overshoot_mv | VOUT's peak after that lowest point, minus VOUT at 200 us |
+| ctrl_swing_mv | the larger peak-to-peak swing of VREF_GATE and VCTRL over the last 10 us |
+
+A control loop that rings on or oscillates shows as a large ctrl_swing_mv and fails the row
+replica_settle. A settled loop swings by microvolts, so the step bench's as_printed names ctrl_swing_mv
+and overshoot_mv, which signoff would otherwise take for figures without their unit's prefix.
+
 ## Known answers
 
 Each measurement is held to a stand-in whose answer is calculated by hand. The stand-ins are test
-circuits under tests/cases/ and never enter a netlist of the block. The figures below are printed by
-`make pytest` with `-s` on commit 98c9504.
+circuits under tests/cases/ and never enter a netlist of the block. The loop figures below are printed by
+`make pytest` with `-s` on commit 98c9504, the others by `pytest -s` on the bench tests on commit 676554c.
 
 | test | stand-in | by hand | bench |
 |---|---|---|---|
@@ -99,14 +194,32 @@ circuits under tests/cases/ and never enter a netlist of the block. The figures 
 | tests/test_loop_bench.py | loop/miller_lhp.spice, R_C 5 kOhm above 1/gm_pass | z1 +3.9764 MHz | +3.9764 MHz |
 | tests/test_loop_bench.py | loop/miller_rhp.spice, R_C 500 Ohm below 1/gm_pass | z1 -30.629 MHz | -30.629 MHz |
 | tests/test_replica_loop.py | replica/two_pole.spice | UGF 10.67 kHz, PM 63.34 deg | 10.66 kHz, 63.33 deg |
+| tests/test_regulation_benches.py | regulation/knee.spice, VIN 3.3 V, 0 and 2 mA | vout_v 1.80060 V, 1.79660 V | 1.80060 V, 1.79660 V |
+| tests/test_regulation_benches.py | regulation/iq_resistor.spice, half from VIN, half from VOUT, plus IBIAS | iq_ua 2.0000 uA | 2.0000 uA |
+| tests/test_regulation_benches.py | regulation/knee.spice, VIN 2.3 and 3.6 V | load_reg_mv 4.0000 mV | 4.0000 mV |
+| tests/test_regulation_benches.py | regulation/knee.spice, 0 and 2 mA | line_reg_mv_per_v 2.3483 mV/V | 2.3483 mV/V |
+| tests/test_regulation_benches.py | regulation/knee.spice, 2 mA | dropout_mv 172.924 mV | 172.835 mV |
+| tests/test_noise_bench.py | noise/resistor.spice, 100 kOhm | 4kTR over the band, 12.874 uVrms | 12.874 uVrms |
+| tests/test_noise_bench.py | noise/resistor_rc.spice, 100 kOhm with 318 pF | 3.5497 uVrms | 3.5486 uVrms |
+| tests/test_startup_bench.py | startup/rc_step.spice, 1 kOhm and 10 nF, 0 A | tau ln 50 = 39.1202 us | 39.1207 us |
+| tests/test_startup_bench.py | startup/rc_step.spice, 2 mA | 18.5306 us | 18.5311 us |
+| tests/test_startup_bench.py | startup/second_order.spice, zeta 0.5 | overshoot 293.255 mV | 293.265 mV |
+| tests/test_startup_bench.py | startup/late_second_order.spice | peak 2.09326 V | 2.09322 V |
+| tests/test_step_bench.py | step/rc_load.spice, 50 Ohm, tau 40 us | undershoot 98.8751 mV | 98.8751 mV |
+| tests/test_step_bench.py | step/second_order.spice, zeta 0.3 | undershoot 137.236 mV, overshoot 13.865 mV | 137.138 mV, 13.829 mV |
+| tests/test_step_bench.py | step/rc_load.spice with sines of 3 and 1 mV, both orders | ctrl_swing_mv 6.000 mV | 5.997 mV |
 
-The tests also check that the voltage injection alone, or the two current shares swapped, misses the hand
-answer, and that z1 differs from 1/(R_C C_C).
+The tests also check that the loop's voltage injection alone, or the two current shares swapped, misses
+the hand answer, and that z1 differs from 1/(R_C C_C). Each other known answer lies far from its
+neighbours. The dropout taken at 1% of the nominal VOUT, or at 2%, gives 190.740 and 111.428 mV. Leaving
+the bias current out halves iq. A second resistor 4.5% larger reads 2.2% above the first one's 4kTR answer
+and is refused at the 2% bound. The dropout's linear interpolation across the 5 mV step leaves 0.09 mV on
+the stand-in's knee, within its test's bound of 0.2 mV.
 
 ## Results on the schematic
 
-signoff runs the loop bench on the schematic until the block has a layout. The figures come from the
-`signoff run` stage of `.ci/run` on a clean clone of commit 98c9504.
+signoff runs every bench on the schematic until the block has a layout. The figures come from `signoff run
+signoff/ldo_sky130.toml` on commit 676554c.
 
 | row | limit | schematic, worst | where |
 |---|---|---|---|
@@ -114,8 +227,20 @@ signoff runs the loop bench on the schematic until the block has a layout. The f
 | pm_10ua | at least 45 deg | 67.9 deg | fs_cold, VIN 2.0 V |
 | pm_100ua | at least 45 deg | 84.4 deg | fs_cold, VIN 2.0 V |
 | pm_2ma | at least 45 deg | 88.8 deg | fs_cold, VIN 3.6 V |
+| iq | at most 50 uA | 35.80 uA | fs_cold, VIN 3.6 V |
+| dropout | at most 200 mV | 182.3 mV | sf_hot |
+| load_reg | at most 10 mV | 0.94 mV | ss_hot, VIN 2.3 V |
+| line_reg | at most 5 mV/V | 0.18 mV/V | ss_hot, 0 A |
+| noise | at most 100 uVrms | 76.47 uVrms | sf_hot, VIN 3.6 V |
+| vout | 1.764 to 1.836 V | 1.7969 V, highest 1.8010 V | sf_hot, VIN 2.0 V, 2 mA |
+| startup | at most 100 us | 25.16 us | sf_hot, VIN 3.6 V, 0 A |
+| startup_late_bias | at most 1.98 V | 1.8057 V | fs_cold, VIN 2.0 V, 0 A |
+| replica_settle | at most 5 mV | 0.0014 mV | ss_hot, VIN 2.0 V |
 | ugf_ratio | 0.6667 to 1.5 | 5.21, 7 of 40 outside | ss_hot, VIN 2.0 V, 2 mA |
 | z1_ratio | 0.6667 to 1.5 | 4.59, 3 of 40 outside | fs_cold, VIN 3.6 V, 10 uA |
+| load_reg_vin_min (stretch) | at most 10 mV | 3.97 mV | sf_hot, VIN 2.0 V |
+| undershoot (stretch) | at most 150 mV | 354.0 mV, 10 of 10 outside | ss_hot, VIN 2.3 V |
+| startup_overshoot (stretch) | at most 100 mV | 387.0 mV, 15 of 20 outside | ss_hot, VIN 3.6 V, 0 A |
 
 ugf_ratio misses at VIN 2.0 V and 2 mA at every corner, 2.65 to 5.21, because the letter's p1 assumes
 gm_pass R_OUT much larger than 1 while the pass device is in triode there. It also misses at VIN 3.6 V and
@@ -123,3 +248,12 @@ gm_pass R_OUT much larger than 1 while the pass device is in triode there. It al
 1.71 to 4.59. There the sizer's VCTRL is 0.12 to 0.14 V under the simulated one, so its R_VAR and R_C are
 too low and its z1 too high. Elsewhere z1_ratio lies from 0.76 to 1.47, and within 3% at 0 A and 2 mA at
 most corners. signoff/pending lists both rows with these figures.
+
+The noise comes 70 to 77% from the error amplifier and the rest from the divider. The error amplifier's
+folding sinks XMS1 and XMS2 alone carry 55 to 62% of the noise power. At tt and VIN 2.0 V the output
+density is 3.0 uV/rtHz at 10 Hz, 0.43 uV/rtHz at 1 kHz and 0.15 uV/rtHz at 100 kHz.
+
+Two stretch rows miss by far. In the start-up bench VOUT follows VIN through the pass device while GATE
+trails VIN by 0.5 to 1.4 V, and peaks at 1.98 to 2.19 V near the end of the ramp. At 0 A only the divider
+pulls it back. In the step bench GATE slews at about 0.8 V/us, and VOUT bottoms out 0.3 to 0.7 us into the
+1 us edge. The design review table lists both as a finding.
