@@ -37,7 +37,10 @@ passes, and ``signoff run signoff/ldo_sky130.toml`` ends SIGNOFF OPEN with every
 list. One row also names a study deck run again for this table. Rows that the sizing changed name their
 own runs: ``make size`` on commit 8cad6c9, whose figures the sky130 design note records, and ``prasize
 pass-check`` on commit 898876a. Rows that the loop bench covers name the ``.ci/run`` of a fresh clone of
-commit 98c9504, whose signoff run measured the loop on the schematic.
+commit 98c9504, whose signoff run measured the loop on the schematic. Rows that the dc, load, line,
+dropout, noise, start-up and step benches cover name ``signoff run signoff/ldo_sky130.toml`` on commit
+676554c, which ran every bench on the schematic at every corner (the benches note, "Results on the
+schematic").
 
 "Not built yet" names the row in signoff/pending that holds the cover until it is built. Rows are named for
 sky130. Each ``ldo_sky130:spec:`` row has an ``ldo_sg13g2:spec:`` twin. The planted faults that sky130
@@ -120,8 +123,9 @@ Design review of the architecture
      - Built in part. The sizer picks 40 fingers with the EA's floor at each corner and predicts 189.0 mV
        at sf_hot, and 219.6 to 352.2 mV at 20 fingers. ``prasize pass-check`` on commit 898876a holds
        this to ngspice at every corner: 188.5 mV at sf_hot, within 0.4 mV of the prediction, and 218.9 to
-       350.8 mV at 20 fingers. Its tests are in tests/test_pass_check.py. The fault itself is not built
-       yet (pending ``unbuilt:fault:pass_w_half``).
+       350.8 mV at 20 fingers. Its tests are in tests/test_pass_check.py. The dropout bench with the real
+       EA gives 106.4 to 182.3 mV over the corners, 182.3 mV at sf_hot, in the signoff run of commit
+       676554c. The fault itself is not built yet (pending ``unbuilt:fault:pass_w_half``).
    * - R6. Faults planted in the description were refused or undone by the sizer
      - Halving W in designs/ldo.toml re-runs sizing, which stops on its own budget, and a crash is no
        catch. Cutting C_C there either builds nothing new or lets the sizer re-pick R_C1 and undo it.
@@ -171,7 +175,11 @@ Design review of the architecture
      - major
      - The start-up bench's 2 mA load is a resistor of VOUT / 2 mA, 900 Ohm on sky130 and 600 Ohm on
        SG13G2. The locked rows startup and startup_late_bias say so in both limits files.
-     - The start-up bench at 2 mA at every corner. Not built yet (pending ``ldo_sky130:spec:startup*``).
+     - The start-up bench at 0 A and 2 mA at every corner, VIN 2.0 and 3.6 V. Built. Its 2 mA load is a
+       conductance of 2 mA over 1.8 V, and none at 0 A. In the signoff run of commit 676554c VOUT settles
+       in 9.7 to 12.1 us at 2 mA and in 25.2 us at worst (sf_hot, VIN 3.6 V, 0 A).
+       tests/test_startup_bench.py holds the settle time to an RC step by hand, tau ln 50, at 0 A and
+       2 mA. The row after extraction waits for the block's layout (pending ``ldo_sky130:spec:startup``).
 
 Noted, not shown as faults
 --------------------------
@@ -194,21 +202,28 @@ Noted, not shown as faults
      - Built for the schematic. benches/sky130/replica_loop.sp cuts the loop between the replica tap and
        A1's gate in a bench-only variant of the cells, and ``prasize confirm`` runs it at every corner,
        VIN 2.0 and 3.6 V, 0 A and 2 mA. The margin is 46.3 degrees at worst (ff_cold, VIN 3.6 V, 0 A),
-       over the 45 degrees aimed at (doc/confirm_sky130.md, run on commit e4b91b9).
-       tests/test_replica_loop.py holds the probe to a stand-in by hand. The step bench after extraction
-       is not built yet (pending ``ldo_sky130:spec:replica_settle*``, ``unbuilt:bench:step``).
+       over the 45 degrees aimed at (the loop confirmation page, run on commit e4b91b9).
+       tests/test_replica_loop.py holds the probe to a stand-in by hand. The step bench is built, and
+       on the schematic its ctrl_swing_mv is 0.0014 mV at worst in the signoff run of commit 676554c.
+       After extraction it waits for the block's layout (pending ``ldo_sky130:spec:replica_settle``).
    * - Start-up overshoot against the settle row
      - Only the divider discharges VOUT, with a time constant of about 36 us, so a large start-up
        overshoot could miss the 100 us settle row.
      - note
      - None, as no fault was shown. The startup row measures the settle time, and the stretch row
        startup_overshoot prints the overshoot.
-     - The start-up bench at every corner. Not built yet (pending ``ldo_sky130:spec:startup*``).
+     - The start-up bench at every corner. Built. The settle time is 25.2 us at worst against 100 us, in
+       the signoff run of commit 676554c, while the overshoot reaches 387 mV (ss_hot, VIN 3.6 V, 0 A).
+       The finding on the first landing of the other benches, below, takes up the overshoot.
    * - Negative thermal noise in signoff
      - A fully-on nfet_g5v0d10v5 gives negative thermal noise in the .noise analysis that signoff runs.
      - note
      - None, as no fault was shown.
-     - The noise bench at every corner. Not built yet (pending ``ldo_sky130:spec:noise*``).
+     - The noise bench at every corner. Built. Its post script fails a run in which the total or any
+       device's source reads negative or nan, and names the device. tests/test_noise_bench.py plants a
+       negative resistor in a stand-in and sees the run fail. The block has no fully-on nfet_g5v0d10v5,
+       and in the signoff run of commit 676554c every device's noise is positive at every corner. A
+       fully-on nfet_g5v0d10v5 in a scratch deck outside the project read negative.
 
 Second review of the plan
 -------------------------
@@ -233,8 +248,11 @@ run, because the replica loop is not built.
      - A pfet_g5v0d10v5 holds GATE at VIN while the bias mirror carries no current, which gave a 64 mV
        peak in the same study. The locked row startup_late_bias holds the peak of VOUT to VOUT + 10% with
        IBIAS and VREF arriving 20 us after the ramp.
-     - The startup_late bench at every corner, VIN 2.0 and 3.6 V, 0 and 2 mA. Not built yet (pending
-       ``ldo_sky130:spec:startup_late_bias*``).
+     - The startup_late bench at every corner, VIN 2.0 and 3.6 V, 0 and 2 mA. Built. In the signoff run
+       of commit 676554c VOUT peaks at 1.806 V at worst (fs_cold, VIN 2.0 V, 0 A) against 1.98 V. GATE
+       stays at VIN until the bias arrives, and VOUT creeps to 0.27 to 0.40 V at 0 A before it.
+       tests/test_startup_bench.py holds the peak to a second-order stand-in by hand. The row after
+       extraction waits for the block's layout (pending ``ldo_sky130:spec:startup_late_bias``).
    * - S2. An oscillating replica loop passes every row after extraction
      - Layout capacitance makes A1 and M_P1 oscillate. M_P2 carries no DC current, so VOUT shows only a
        small tone that the 2% start-up window and every linearised bench miss. The studies did
@@ -242,9 +260,12 @@ run, because the replica loop is not built.
      - major
      - The locked row replica_settle. The step bench prints the largest peak-to-peak swing of VREF_GATE
        and VCTRL over the last 10 us of a 200 us run, at most 5 mV.
-     - The step bench after extraction at every corner, VIN 2.0 and 3.6 V. Not built yet (pending
-       ``ldo_sky130:spec:replica_settle*``, ``unbuilt:bench:step``). On the schematic the replica loop's
-       own margin is 46.3 to 54.4 degrees (``prasize confirm`` on commit e4b91b9).
+     - The step bench after extraction at every corner, VIN 2.0 and 3.6 V. Built for the schematic. In
+       the signoff run of commit 676554c ctrl_swing_mv is 0.0014 mV at worst (ss_hot, VIN 2.0 V) against
+       5 mV. tests/test_step_bench.py holds it to sines of known amplitude in both orders and fails a
+       ringing case. The replica loop's own margin is 46.3 to 54.4 degrees (``prasize confirm`` on commit
+       e4b91b9). The row after extraction waits for the block's layout (pending
+       ``ldo_sky130:spec:replica_settle``).
    * - S3. The z1 bench measured R_C C_C, not the loop's zero
      - The zero of the pass stage with its Miller branch is 1/(C_C (R_C - (1 + C_gd/C_C)/gm_pass)). At
        0 A with R_C 20 kOhm it is 2.0 (tt) to 2.75 (ss 125 C) times 1/(R_C C_C), and with 5 kOhm it lies
@@ -277,9 +298,11 @@ run, because the replica loop is not built.
        chosen with noise in view. Finding S7 drops the capacitor across R1 that this fix also named.
      - Built in part. ldo_ea is a PMOS-input folded cascode with VREF at 0.6 V. Its predicted floor is
        0.155 to 0.207 V, and its top clears the zero-load gate by 50 mV at worst (ss_hot, VIN 3.6 V).
-       tests/test_size.py holds the ea_range budget with a case just past it. The dropout, dc and noise
-       benches are not built yet (pending ``ldo_sky130:spec:dropout*``, ``ldo_sky130:spec:vout*``,
-       ``ldo_sky130:spec:noise*``).
+       tests/test_size.py holds the ea_range budget with a case just past it. In the signoff run of commit
+       676554c the dropout bench gives 182.3 mV at worst (sf_hot), VOUT lies from 1.7969 to 1.8010 V at
+       0 A and 2 mA, VIN 2.0 and 3.6 V, and the noise is 76.5 uVrms at worst (sf_hot, VIN 3.6 V). The
+       rows after extraction wait for the block's layout (pending ``ldo_sky130:spec:dropout``,
+       ``ldo_sky130:spec:vout``, ``ldo_sky130:spec:noise``).
 
 First landing of the pass device
 --------------------------------
@@ -303,8 +326,10 @@ First landing of the pass device
      - Built. The sizer's dropout budget picks the least count with at most 190 mV at every corner,
        with each corner's floor (0.155 to 0.207 V) and the metal share, and tests/test_size.py holds it
        with a count one below. It picks 40 fingers, 189.0 mV predicted at sf_hot, and ``prasize
-       pass-check`` on commit 898876a measures 188.5 mV there. W/2 fails at every corner. The dropout row
-       after extraction is not built yet (pending ``ldo_sky130:spec:dropout*``).
+       pass-check`` on commit 898876a measures 188.5 mV there. W/2 fails at every corner. The dropout bench
+       with the real EA gives 182.3 mV at sf_hot in the signoff run of commit 676554c, 7.7 mV over the
+       sizer's 190 mV target and 17.7 mV under the row. The row after extraction waits for the block's
+       layout (pending ``ldo_sky130:spec:dropout``).
 
 First landing of the loop bench
 -------------------------------
@@ -331,6 +356,39 @@ First landing of the loop bench
      - Built. In the CI run of commit 98c9504 all 40 loop runs regulate with ngspice's own
        operating-point search and no error. tests/test_loop_bench.py holds the regulation check with a
        case just past 5% either side.
+
+First landing of the other benches
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 29 7 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and present result
+   * - Start-up with the bias present overshoots VOUT by up to 387 mV
+     - VIN ramps from 0 to 3.6 V in 10 us with VREF and IBIAS present. VOUT follows VIN through the pass
+       device and passes 1.764 V at 5.1 to 5.9 us, while GATE trails VIN by 0.5 to 1.4 V. VOUT peaks at
+       1.98 to 2.19 V near the end of the ramp, and at 0 A only the divider pulls it back. The peak is
+       above the 1.98 V that the specification allows when the bias arrives late, and the startup row
+       passes because it measures only the settle time.
+     - major
+     - None yet. The stretch row startup_overshoot prints the figure in every signoff run, and the
+       design's start-up path is the place to mend it.
+     - The start-up bench at every corner. In the signoff run of commit 676554c startup_overshoot misses
+       at 15 of 20 points, 387.0 mV at worst (ss_hot, VIN 3.6 V, 0 A). At VIN 2.0 V and 2 mA the pass
+       device is near dropout and the overshoot is 0 to 54 mV.
+   * - A 2 mA load step with a 1 us edge dips VOUT by up to 354 mV
+     - GATE slews at about 0.8 V/us when the load steps, and VOUT bottoms out 0.3 to 0.7 us into the
+       1 us edge, at 1.438 to 1.617 V. VCTRL falls towards 0 V and VREF_GATE moves by less than 4 mV.
+       VOUT recovers without overshoot in 2 to 9 us.
+     - minor
+     - None yet. The stretch row undershoot prints the figure in every signoff run.
+     - The step bench at every corner. In the signoff run of commit 676554c undershoot misses at 10 of
+       10 points, 183.5 to 354.0 mV against 150 mV, worst at ss_hot, VIN 2.3 V.
 
 Review of the error-amplifier change
 ------------------------------------
@@ -364,8 +422,12 @@ Review of the error-amplifier change
      - Thermal and flicker noise densities in the tables. The sizer predicts the output noise from every
        device at every corner and stops when the budget misses. VREF and the floor are chosen with the
        sinks' noise in view.
-     - Not built yet. The gm/ID tables hold no noise densities, and the sizer has no noise budget. The
-       EA's sinks are 16 fingers of 6/4 um at 8 uA (pending ``ldo_sky130:spec:noise*``).
+     - Built in part. The gm/ID tables hold no noise densities, and the sizer has no noise budget. The
+       EA's sinks are 16 fingers of 6/4 um at 8 uA. The noise bench on the schematic gives 54.9 to
+       76.5 uVrms over the corners at 1 mA, worst at sf_hot, VIN 3.6 V, in the signoff run of commit
+       676554c. The sinks XMS1 and XMS2 carry 55 to 62% of the noise power, as the finding expects, and
+       the divider 23 to 30%. The row after extraction waits for the block's layout (pending
+       ``ldo_sky130:spec:noise``).
    * - S7. A capacitor across R1 saves little noise and breaks ugf_ratio
      - 10 pF across 240 kOhm cuts the divider's share only from 34.4 to 27.8 uVrms. Above 199 kHz it
        lifts the feedback factor towards 1, which moves the measured UGF 2.4 to 3 times and puts
@@ -382,8 +444,10 @@ Review of the error-amplifier change
        Iq is checked at every corner with res at its corner.
      - Built in part. The sizer's iq budget predicts 36.97 uA at worst (fs_cold, VIN 3.6 V) against
        40 uA, and tests/test_size.py holds it with a case just past it. With the resistor body's
-       temperature coefficient, the divider draws 4.18 to 4.32 uA at 125 C, not 5.7 uA. The iq row is
-       not built yet (pending ``ldo_sky130:spec:iq*``).
+       temperature coefficient, the divider draws 4.18 to 4.32 uA at 125 C, not 5.7 uA. The dc bench
+       measures 33.4 to 35.8 uA at 0 A, worst at fs_cold, VIN 3.6 V, in the signoff run of commit
+       676554c, with the 1 uA of IBIAS counted. The row after extraction waits for the block's layout
+       (pending ``ldo_sky130:spec:iq``).
    * - S9. EA input headroom checked at the wrong corner and VIN
      - A PMOS tail at 4 uA with its gate at 0.6 V needs a VSG of 1.261 V at ff -40 C (well on VIN), more
        than at fs -40 C. The dropout bench reaches VIN 1.982 V, where 0.12 V is left for the tail.
@@ -391,5 +455,6 @@ Review of the error-amplifier change
      - The headroom budget at VIN 1.98 V at every corner, with ff -40 C named as the worst corner for a
        PMOS tail.
      - Built in part. The sizer's ea_headroom budget leaves 105 mV spare on the EA tail at worst
-       (ff_cold, VIN 1.98 V), and tests/test_size.py holds it with a case just past it. The dropout row is
-       not built yet (pending ``ldo_sky130:spec:dropout*``).
+       (ff_cold, VIN 1.98 V), and tests/test_size.py holds it with a case just past it. The dropout bench
+       sweeps VIN down to 1.8 V and gives 110.1 mV at ff_cold in the signoff run of commit 676554c, so
+       the EA regulates through VIN 1.98 V there.
