@@ -11,8 +11,11 @@ and xschem schematics (Jinja2) and layouts (Magic device generators placed and w
 checks them in batch ngspice.
 
 Built so far: the gm/ID tables of both kits (doc/gmid_tables.md), the sky130 sizing and every cell's netlist
-and schematic (doc/ldo_sky130_design.md), the loop-gain and replica-loop benches (doc/benches.md), and the
-pass device (ldo_pass) through layout, DRC, LVS and extraction. Every other item is listed in signoff/pending.
+and schematic (doc/ldo_sky130_design.md), the benches of every binding row with their known answers
+(doc/benches.md), and the pass device (ldo_pass) through layout, DRC, LVS and extraction. signoff runs the
+benches on the schematic until the block has a layout. The review table, doc/design_review.rst, gives every
+finding of the design reviews with its cover and present result. Every other item is listed in
+signoff/pending.
 
 ## The two commands
 
@@ -27,7 +30,8 @@ On a fresh machine, from the project's root:
   corner of the specification.
 - `make test`: the tests. Installs as above, runs pytest, builds both kits' gm/ID tables and holds them to
   direct ngspice runs, sizes the design afresh and builds every netlist, schematic and layout from source,
-  runs the pass-device check, runs `signoff run signoff/ldo_sky130.toml`, and prints signoff/pending. Each
+  runs the pass-device check, runs `signoff run signoff/ldo_sky130.toml` (every bench at every corner),
+  and prints signoff/pending. Each
   stage prints its wall time.
 
 `.ci/run` installs the Debian packages the tests use and runs `make test`.
@@ -56,8 +60,8 @@ from the project's lock with `make lock` (developers only).
 - designs/ldo.toml: the design description.
 - netlist/KIT/: sizes.json, the loop predictions and the netlists (committed, marked generated).
 - xschem/KIT/: schematics and symbols with the kit's device symbols (committed, marked generated).
-- benches/KIT/: bench decks (committed, marked generated). signoff runs loop.sp, and `prasize confirm` runs it
-  and replica_loop.sp.
+- benches/KIT/: bench decks (committed, marked generated). signoff runs every deck but replica_loop.sp, and
+  `prasize confirm` runs loop.sp and replica_loop.sp.
 - layout/KIT/: Magic Tcl that draws devices with the kit's generators.
 - signoff/: sign-off configurations, the locked limits, pending.
 - tests/: test_*.py; cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (patches).
