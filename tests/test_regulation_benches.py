@@ -107,8 +107,7 @@ def test_dropout_on_knee_stand_in(tmp_path):
     expected = knee_dropout_mv(values, 2e-3)
     print(f"{figure[0]} against {expected:.3f} mV by hand")
     assert figure[0].startswith("dropout_mv = ")
-    # Linear interpolation across the 5 mV step leaves 0.09 mV on this stand-in's 100 mV knee
-    assert float(figure[0].split(" = ")[1]) == pytest.approx(expected, abs=0.2)
+    assert float(figure[0].split(" = ")[1]) == pytest.approx(expected, abs=0.05)
 
 
 def test_dropout_hand_answer_is_sharp():

@@ -198,7 +198,7 @@ circuits under tests/cases/ and never enter a netlist of the block. The loop fig
 | tests/test_regulation_benches.py | regulation/iq_resistor.spice, half from VIN, half from VOUT, plus IBIAS | iq_ua 2.0000 uA | 2.0000 uA |
 | tests/test_regulation_benches.py | regulation/knee.spice, VIN 2.3 and 3.6 V | load_reg_mv 4.0000 mV | 4.0000 mV |
 | tests/test_regulation_benches.py | regulation/knee.spice, 0 and 2 mA | line_reg_mv_per_v 2.3483 mV/V | 2.3483 mV/V |
-| tests/test_regulation_benches.py | regulation/knee.spice, 2 mA | dropout_mv 172.924 mV | 172.835 mV |
+| tests/test_regulation_benches.py | regulation/knee.spice, 2 mA | dropout_mv 172.924 mV | 172.954 mV |
 | tests/test_noise_bench.py | noise/resistor.spice, 100 kOhm | 4kTR over the band, 12.874 uVrms | 12.874 uVrms |
 | tests/test_noise_bench.py | noise/resistor_rc.spice, 100 kOhm with 318 pF | 3.5497 uVrms | 3.5486 uVrms |
 | tests/test_startup_bench.py | startup/rc_step.spice, 1 kOhm and 10 nF, 0 A | tau ln 50 = 39.1202 us | 39.1207 us |
@@ -213,8 +213,10 @@ The tests also check that the loop's voltage injection alone, or the two current
 the hand answer, and that z1 differs from 1/(R_C C_C). Each other known answer lies far from its
 neighbours. The dropout taken at 1% of the nominal VOUT, or at 2%, gives 190.740 and 111.428 mV. Leaving
 the bias current out halves iq. A second resistor 4.5% larger reads 2.2% above the first one's 4kTR answer
-and is refused at the 2% bound. The dropout's linear interpolation across the 5 mV step leaves 0.09 mV on
-the stand-in's knee, within its test's bound of 0.2 mV.
+and is refused at the 2% bound. The dropout's linear interpolation across the 5 mV step leaves 0.03 mV on
+the stand-in's knee, within its test's bound of 0.05 mV. The stand-in is solved with a reltol of 1e-7,
+because at ngspice's default its VOUT lies 15 uV off the closed form at the crossing, which moves the
+dropout by 0.1 mV.
 
 ## Results on the schematic
 
