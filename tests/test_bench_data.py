@@ -97,3 +97,23 @@ def test_nominal_vout(tmp_path):
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps({"vout_v": 1.8}))
     assert data.nominal_vout(path) == 1.8
+
+
+def test_print_post(tmp_path, capsys, monkeypatch):
+    print("post lines for the folder in SIGNOFF_DIR")
+    from types import SimpleNamespace
+
+    seen = []
+
+    def post(folder, sizes):
+        seen.append((folder, sizes))
+        return ["a_mv = 1.5", "b_us = 2"]
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    data.print_post(post, SimpleNamespace(dir=None, sizes=None, kit="sky130"))
+    assert capsys.readouterr().out == "a_mv = 1.5\nb_us = 2\n"
+    assert seen == [(tmp_path, data.Path("netlist/sky130/sizes.json"))]
+
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(PrasizeError, match="SIGNOFF_DIR"):
+        data.print_post(post, SimpleNamespace(dir=None, sizes=None, kit="sky130"))

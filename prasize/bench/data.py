@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -76,3 +77,12 @@ def nominal_vout(sizes_path: Path) -> float:
     if not math.isfinite(value) or value <= 0:
         raise PrasizeError(f"{sizes_path}: vout_v is {value}")
     return value
+
+
+def print_post(post, args) -> None:
+    """Print the lines of post(folder, sizes_path) for one run folder, as a post script."""
+    folder = Path(args.dir or environment("SIGNOFF_DIR"))
+    sizes = Path(args.sizes or f"netlist/{args.kit}/sizes.json")
+    for line in post(folder, sizes):
+        print(line)
+    sys.stdout.flush()

@@ -5,7 +5,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from prasize.bench import regulation
-from prasize.bench.data import nominal_vout
+from prasize.bench.data import nominal_vout, print_post
 
 # File the load deck writes in its run folder
 SWEEP = "load_sweep.txt"
@@ -23,4 +23,4 @@ def post(folder: Path, sizes_path: Path) -> list[str]:
 
 
 def main_cli(args) -> None:
-    regulation.main_cli(post, args)
+    print_post(post, args)

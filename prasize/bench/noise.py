@@ -4,13 +4,12 @@ from __future__ import annotations
 
 import math
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from prasize.bench.data import check_span, environment, nominal_vout
+from prasize.bench.data import check_span, nominal_vout, print_post
 from prasize.bench.loop import check_regulation, read_operating_point
 from prasize.errors import PrasizeError
 
@@ -224,8 +223,4 @@ def template_values(sizes: dict) -> dict:
 
 
 def main_cli(args) -> None:
-    folder = Path(args.dir or environment("SIGNOFF_DIR"))
-    sizes = Path(args.sizes or f"netlist/{args.kit}/sizes.json")
-    for line in post(folder, sizes):
-        print(line)
-    sys.stdout.flush()
+    print_post(post, args)

@@ -2,12 +2,11 @@
 
 from __future__ import annotations
 
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from prasize.bench.data import check_span, environment, read_real
+from prasize.bench.data import check_span, read_real
 from prasize.bench.loop import check_regulation
 from prasize.errors import PrasizeError
 
@@ -106,12 +105,3 @@ def dropout_mv(vin: np.ndarray, vout: np.ndarray, where: str, share: float = DRO
     part = (vout[k - 1] - threshold_v) / (vout[k - 1] - vout[k])
     vin_at_v = vin[k - 1] + part * (vin[k] - vin[k - 1])
     return float(vin_at_v - threshold_v) * 1e3
-
-
-def main_cli(post, args) -> None:
-    """Print a regulation bench's lines, from post(folder, sizes_path)."""
-    folder = Path(args.dir or environment("SIGNOFF_DIR"))
-    sizes = Path(args.sizes or f"netlist/{args.kit}/sizes.json")
-    for line in post(folder, sizes):
-        print(line)
-    sys.stdout.flush()

@@ -2,13 +2,12 @@
 
 from __future__ import annotations
 
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from prasize.bench.data import environment, nominal_vout
+from prasize.bench.data import nominal_vout, print_post
 from prasize.bench.loop import check_regulation
 from prasize.bench.startup import read_run, spice_time
 from prasize.errors import PrasizeError
@@ -96,8 +95,4 @@ def post(folder: Path, sizes_path: Path) -> list[str]:
 
 
 def main_cli(args) -> None:
-    folder = Path(args.dir or environment("SIGNOFF_DIR"))
-    sizes = Path(args.sizes or f"netlist/{args.kit}/sizes.json")
-    for line in post(folder, sizes):
-        print(line)
-    sys.stdout.flush()
+    print_post(post, args)
