@@ -110,6 +110,7 @@ def test_print_post(tmp_path, capsys, monkeypatch):
         return ["a_mv = 1.5", "b_us = 2"]
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    capsys.readouterr()
     data.print_post(post, SimpleNamespace(dir=None, sizes=None, kit="sky130"))
     assert capsys.readouterr().out == "a_mv = 1.5\nb_us = 2\n"
     assert seen == [(tmp_path, data.Path("netlist/sky130/sizes.json"))]
