@@ -402,6 +402,24 @@ def test_budget_iq_limit(monkeypatch, kit, desc, past):
         assert max(_check(world, kit, desc)["iq"].values()) == pytest.approx(worst)
 
 
+@pytest.mark.parametrize("part", size.IQ_PARTS)
+@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+def test_budget_iq_part_limit(monkeypatch, kit, desc, part, past):
+    world = World(monkeypatch)
+    sized = _budget_sized(kit, desc)
+    shares = {(name, vin_v): size.budget_iq(sized, _corner(name, passives), vin_v, 1.0)[part]
+              for name, passives in (("tt", PASSIVES_TT), ("ff_cold", PASSIVES_FF)) for vin_v in (2.0, 3.6)}
+    (name, vin_v), worst = max(shares.items(), key=lambda item: item[1])
+    print(f"iq part {part}: {worst:.3f} uA at {name}, VIN {vin_v:g} V, budget just {'under' if past else 'over'}")
+    desc["budget"][f"iq_{part}_ua"] = worst + (-0.01 if past else 0.01)
+    if past:
+        with pytest.raises(BudgetMiss, match=re.escape(f"budget 'iq_{part}': {worst:.2f} uA at ")):
+            _check(world, kit, desc)
+    else:
+        report = _check(world, kit, desc)
+        assert max(parts[part] for parts in report["iq_parts"].values()) == pytest.approx(worst)
+
+
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
 def test_budget_ea_headroom(monkeypatch, kit, desc, past):
     world = World(monkeypatch)
@@ -651,3 +669,19 @@ def test_committed_sizes_hold_a_pass_device_that_halves(kit, committed_desc):
     assert device["fingers"] // 2 >= 1
     replica = data["cells"]["ldo_ctrl"]["MP1"]
     assert replica["m"] == max(1, round(device["fingers"] / committed_desc["ctrl"]["replica_ratio"]))
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["tt_first", "ff_cold_first"])
+def test_budget_table_gives_each_iq_part_at_its_worst(desc, order):
+    points = [(("tt", 2.0), {"bias": 4.5, "ea": 16.0, "ctrl": 9.0, "divider": 5.1}),
+              (("ff_cold", 3.6), {"bias": 4.7, "ea": 16.0, "ctrl": 8.8, "divider": 5.6})]
+    if order:
+        points.reverse()
+    report = {"iq": {key: sum(parts.values()) for key, parts in points}, "iq_parts": dict(points),
+              "headroom": {"tt": 0.1}, "range": {("tt", 3.6): 0.05}, "a1_gain": {("tt", 2.0): 900.0},
+              "startup_hold": {"tt": 4.0}, "lhp": (3.5, "tt", 2.0, 0.0), "mp2": (900.0, 4000.0, 4000.0, 50.0, 0.1)}
+    text = size.budget_table(report, desc)
+    print(text)
+    assert "iq_bias           4.70 uA   at ff_cold, VIN 3.6 V; at most 5 uA" in text
+    assert "iq_ctrl           9.00 uA   at tt, VIN 2 V; at most 13 uA" in text
+    assert "iq_divider        5.60 uA   at ff_cold, VIN 3.6 V; at most 5.7 uA" in text

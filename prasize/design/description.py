@@ -66,6 +66,10 @@ SCHEMA = {
     "budget": {
         "iq_max_ua": (float, 1.0, 1000.0),
         "iq_margin_ua": (float, 0.0, 100.0),
+        "iq_ea_ua": (float, 0.0, 1000.0),
+        "iq_ctrl_ua": (float, 0.0, 1000.0),
+        "iq_divider_ua": (float, 0.0, 1000.0),
+        "iq_bias_ua": (float, 0.0, 1000.0),
         "headroom_vin_v": (float, 0.5, 10.0),
         "mp2_vin_v": (float, 0.5, 10.0),
         "mp2_corner": (str, None, None),

@@ -416,6 +416,10 @@ def add_replica(sized: Sized, tables: TableSet) -> None:
     sized.cells["ldo_ctrl"]["MP1"] = dict(pass_device, m=fingers)
 
 
+# Parts of the ground current, each with its own budget
+IQ_PARTS = ("bias", "ea", "ctrl", "divider")
+
+
 def budget_iq(sized: Sized, corner, vin_v: float, vctrl_v: float) -> dict[str, float]:
     """Ground current at zero load by branch, uA."""
     desc = sized.desc
@@ -442,7 +446,7 @@ def check_budgets(sized: Sized, tables: TableSet, corners: dict, vin_top_v: floa
 
     desc, path = sized.desc, sized.desc["_path"]
     budget = desc["budget"]
-    report = {"iq": {}, "headroom": {}, "range": {}, "lhp": None, "mp2": None}
+    report = {"iq": {}, "iq_parts": {}, "headroom": {}, "range": {}, "lhp": None, "mp2": None}
 
     # Ground current at zero load
     limit = budget["iq_max_ua"] - budget["iq_margin_ua"]
@@ -454,6 +458,11 @@ def check_budgets(sized: Sized, tables: TableSet, corners: dict, vin_top_v: floa
             parts = budget_iq(sized, corner, vin_v, vctrl)
             total = sum(parts.values())
             report["iq"][(name, vin_v)] = total
+            report["iq_parts"][(name, vin_v)] = parts
+            for part, current_ua in parts.items():
+                if current_ua > budget[f"iq_{part}_ua"]:
+                    raise BudgetMiss(f"budget 'iq_{part}': {current_ua:.2f} uA at {name}, VIN {vin_v:g} V exceeds "
+                                     f"budget.iq_{part}_ua = {budget[f'iq_{part}_ua']:g} uA")
             if total > limit:
                 raise BudgetMiss(f"budget 'iq': {total:.2f} uA at {name}, VIN {vin_v:g} V "
                                  f"({', '.join(f'{k} {v:.2f}' for k, v in parts.items())}) exceeds "
@@ -650,6 +659,12 @@ def budget_table(report: dict, desc: dict) -> str:
         "budgets met (worst case of each):",
         f"  iq            {iq[1]:8.2f} uA   at {iq[0][0]}, VIN {iq[0][1]:g} V; at most "
         f"{budget['iq_max_ua'] - budget['iq_margin_ua']:g} uA",
+    ]
+    for part in IQ_PARTS:
+        (name, vin_v), parts = max(report["iq_parts"].items(), key=lambda item: item[1][part])
+        lines.append(f"  iq_{part:11s}{parts[part]:8.2f} uA   at {name}, VIN {vin_v:g} V; at most "
+                     f"{budget[f'iq_{part}_ua']:g} uA")
+    lines += [
         f"  ea_headroom   {headroom[1] * 1e3:8.1f} mV   spare on the EA tail at {headroom[0]}, VIN {budget['headroom_vin_v']:g} V",
         f"  ea_range      {top[1] * 1e3:8.1f} mV   between the EA's top and the zero-load gate at {top[0][0]}, "
         f"VIN {top[0][1]:g} V",
