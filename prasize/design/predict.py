@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import fsolve
 
-from prasize.design import letter
+from prasize.design import letter, nodal
 from prasize.design import operating as op
 from prasize.design.size import Sized
 from prasize.errors import PrasizeError
@@ -164,20 +164,25 @@ class Prediction:
     r_c_ohm: float
     gm_pass_s: float
     r_out_ohm: float
+    gm_ea_s: float
     r_out_ea_ohm: float
+    c_gs_f: float
     c_gd_f: float
     a0: float
     p1_hz: float
     z1_letter_hz: float
-    z1_hz: float
+    z1_first_order_hz: float
     a_s: float
+    ugf_letter_hz: float
+    pm_letter_deg: float
+    z1_hz: float
     ugf_hz: float
     pm_deg: float
 
 
 def predict_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, load_a: float,
                   cc_scale: float = 1.0, r_c_ohm: float | None = None) -> Prediction:
-    """The letter's figures at one point; the UGF by root, the PM by angle."""
+    """UGF, PM and z1 from the nodal equations at one point, the letter's figures beside them."""
     pas = pass_point(sized, tables, corner, vin_v, load_a)
     ref = replica_gate(sized, tables, corner, vin_v)
     vctrl = a2_output(sized, tables, corner, vin_v, pas["gate_v"], ref)
@@ -185,30 +190,45 @@ def predict_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, 
     r1, r2 = divider(sized, corner)
     rc1 = resistance(sized, corner, "ldo_comp", "RC1", "rc1")
     rc2 = resistance(sized, corner, "ldo_comp", "RC2", "rc2")
-    r_c = r_c_ohm if r_c_ohm is not None else rc2 + rc1 * var / (rc1 + var)
     c_c = capacitance(sized, corner, "ldo_comp", "CC", "cc", cc_scale)
     c_l = capacitance(sized, corner, "ldo_cload", "CL", "cload")
     ea = ea_point(sized, tables, corner, vin_v, pas["gate_v"])
     r_out = 1.0 / (pas["gds"] + 1.0 / (r1 + r2))
     beta = r2 / (r1 + r2)
+
+    # Scale the branch's resistors to the R_C asked for, as only their total enters the loop
+    branch = rc2 + rc1 * var / (rc1 + var)
+    scale = 1.0 if r_c_ohm is None else r_c_ohm / branch
+    r_c = branch * scale
+
+    # Solve the nodal equations
+    # The gate's capacitance to VIN is cgg - cgd, since the pass device's source and body both sit at VIN.
+    network = nodal.Network(gm_ea=ea["gm"], r_out_ea=ea["r_out"], gm_pass=pas["gm"], gds_pass=pas["gds"],
+                            c_gs=pas["cgg"] - pas["cgd"], c_gd=pas["cgd"], c_c=c_c, r_c1=rc1 * scale,
+                            r_var=var * scale, r_c2=rc2 * scale, c_l=c_l, r_1=r1, r_2=r2)
+    where = f"corner {corner.name}, VIN {vin_v:g} V, load {load_a * 1e3:g} mA"
+    solved = nodal.figures(network, where)
+
+    # Evaluate the letter's H(s)
     a0 = beta * ea["gm"] * ea["r_out"] * pas["gm"] * r_out
     p1 = letter.p1(pas["gm"], r_out, ea["r_out"], c_c)
     z1 = letter.z1_signed(r_c, c_c, pas["cgd"], pas["gm"])
     a = letter.a_coefficient(r_c, pas["cgd"], c_l, pas["gm"], r2)
     model = letter.LoopModel(a0=a0, p1=p1, z1=z1, a=a)
-    ugf = letter.ugf(model)
-    pm = letter.phase_margin(model)
     two_pi = 2 * math.pi
     return Prediction(corner=corner.name, vin_v=vin_v, load_a=load_a, gate_v=pas["gate_v"], vref_gate_v=ref,
                       vctrl_v=vctrl, r_var_ohm=var, r_c_ohm=r_c, gm_pass_s=pas["gm"], r_out_ohm=r_out,
-                      r_out_ea_ohm=ea["r_out"], c_gd_f=pas["cgd"], a0=a0, p1_hz=p1 / two_pi,
-                      z1_letter_hz=letter.z1_letter(r_c, c_c) / two_pi, z1_hz=z1 / two_pi, a_s=a,
-                      ugf_hz=ugf / two_pi, pm_deg=pm)
+                      gm_ea_s=ea["gm"], r_out_ea_ohm=ea["r_out"], c_gs_f=network.c_gs, c_gd_f=pas["cgd"], a0=a0,
+                      p1_hz=p1 / two_pi, z1_letter_hz=letter.z1_letter(r_c, c_c) / two_pi,
+                      z1_first_order_hz=z1 / two_pi, a_s=a, ugf_letter_hz=letter.ugf(model) / two_pi,
+                      pm_letter_deg=letter.phase_margin(model), z1_hz=solved.z1 / two_pi,
+                      ugf_hz=solved.ugf / two_pi, pm_deg=solved.pm_deg)
 
 
 CSV_COLUMNS = ["corner", "vin_v", "iload_a", "v_gate_v", "vref_gate_v", "vctrl_v", "r_var_ohm", "r_c_ohm",
-               "gm_pass_s", "r_out_ohm", "r_out_ea_ohm", "a0", "p1_hz", "z1_letter_hz", "z1_hz", "a_s",
-               "ugf_hz", "pm_deg"]
+               "gm_pass_s", "r_out_ohm", "gm_ea_s", "r_out_ea_ohm", "c_gs_f", "c_gd_f", "a0", "p1_hz",
+               "z1_letter_hz", "z1_first_order_hz", "a_s", "ugf_letter_hz", "pm_letter_deg", "z1_hz", "ugf_hz",
+               "pm_deg"]
 
 
 def predictions_csv(rows: list[Prediction], command: str) -> str:
@@ -219,9 +239,10 @@ def predictions_csv(rows: list[Prediction], command: str) -> str:
     for r in rows:
         writer.writerow([r.corner, f"{r.vin_v:g}", f"{r.load_a:g}", f"{r.gate_v:.4f}", f"{r.vref_gate_v:.4f}",
                          f"{r.vctrl_v:.4f}", f"{r.r_var_ohm:.4g}", f"{r.r_c_ohm:.4g}", f"{r.gm_pass_s:.4g}",
-                         f"{r.r_out_ohm:.4g}", f"{r.r_out_ea_ohm:.4g}", f"{r.a0:.4g}", f"{r.p1_hz:.4g}",
-                         f"{r.z1_letter_hz:.4g}", f"{r.z1_hz:.4g}", f"{r.a_s:.4g}", f"{r.ugf_hz:.4g}",
-                         f"{r.pm_deg:.2f}"])
+                         f"{r.r_out_ohm:.4g}", f"{r.gm_ea_s:.4g}", f"{r.r_out_ea_ohm:.4g}", f"{r.c_gs_f:.4g}",
+                         f"{r.c_gd_f:.4g}", f"{r.a0:.4g}", f"{r.p1_hz:.4g}", f"{r.z1_letter_hz:.4g}",
+                         f"{r.z1_first_order_hz:.4g}", f"{r.a_s:.4g}", f"{r.ugf_letter_hz:.4g}",
+                         f"{r.pm_letter_deg:.2f}", f"{r.z1_hz:.4g}", f"{r.ugf_hz:.4g}", f"{r.pm_deg:.2f}"])
     return buffer.getvalue()
 
 

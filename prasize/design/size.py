@@ -640,6 +640,7 @@ def main_cli(args) -> None:
     write_whole(report_dir / "fault_predictions.csv", fault_csv(fault_rows, command))
     write_whole(report_dir / "dropout_predictions.csv", dropout_csv(corner_list, corners, divider_a, choice, command))
     print(prediction_table(rows), end="")
+    print(letter_table(rows), end="")
     print(fault_table(fault_rows, row.limit_mv), end="")
     for path in outputs:
         print(f"prasize size: wrote {path}")
@@ -744,11 +745,25 @@ def fault_table(rows: list[dict], limit_mv: float) -> str:
 
 
 def prediction_table(rows) -> str:
-    lines = ["", "predictions (letter's H(s); UGF by root):",
+    lines = ["", "predictions (nodal equations; UGF by root):",
              f"  {'corner':8s} {'VIN':>4s} {'load':>7s} {'GATE':>6s} {'VCTRL':>6s} {'R_VAR':>9s} {'R_C':>8s} "
              f"{'UGF kHz':>8s} {'z1 kHz':>9s} {'PM':>6s}"]
     for r in rows:
         lines.append(f"  {r.corner:8s} {r.vin_v:4.1f} {r.load_a * 1e3:5.2f}mA {r.gate_v:6.3f} {r.vctrl_v:6.3f} "
                      f"{r.r_var_ohm:9.3g} {r.r_c_ohm:8.0f} {r.ugf_hz / 1e3:8.1f} {r.z1_hz / 1e3:9.1f} "
                      f"{r.pm_deg:6.1f}")
+    return "\n".join(lines) + "\n"
+
+
+def letter_table(rows, corner: str = SIZING_CORNER, vins: tuple[float, ...] = (2.0, 3.6)) -> str:
+    """The letter's H(s) beside the nodal equations at one corner, with the gm_pass R_OUT the letter takes as large."""
+    lines = ["", f"letter's H(s) against the nodal equations at {corner}:",
+             f"  {'VIN':>4s} {'load':>7s} {'gm R_OUT':>9s} {'UGF letter':>11s} {'UGF nodal':>10s} {'ratio':>6s} "
+             f"{'PM letter':>10s} {'PM nodal':>9s}"]
+    for r in rows:
+        if r.corner != corner or not any(math.isclose(r.vin_v, v) for v in vins):
+            continue
+        lines.append(f"  {r.vin_v:4.1f} {r.load_a * 1e3:5.2f}mA {r.gm_pass_s * r.r_out_ohm:9.2f} "
+                     f"{r.ugf_letter_hz / 1e3:7.1f} kHz {r.ugf_hz / 1e3:6.1f} kHz "
+                     f"{r.ugf_letter_hz / r.ugf_hz:6.2f} {r.pm_letter_deg:6.1f} deg {r.pm_deg:5.1f} deg")
     return "\n".join(lines) + "\n"

@@ -1,0 +1,182 @@
+"""Nodal loop gain"""
+
+from __future__ import annotations
+
+import cmath
+import math
+import numbers
+from dataclasses import dataclass, fields
+
+import numpy as np
+from scipy.optimize import brentq
+
+from prasize.errors import PrasizeError
+
+# Search range of the UGF, rad/s, as the letter's
+W_LOW = 1e-3
+W_HIGH = 1e15
+# Grid points per decade for counting crossings
+POINTS_PER_DECADE = 50
+# Solve ln(w) to 1e-12, about 1e-12 of the UGF
+LOG_W_TOLERANCE = 1e-12
+# Nodes of the network, in the order of the matrix
+NODES = ("GATE", "NCC", "NRC", "VOUT")
+
+# Values that may be zero, and values that may be infinite (an open resistor)
+MAY_BE_ZERO = ("gds_pass", "c_gs", "c_gd", "c_c", "c_l")
+MAY_BE_OPEN = ("r_out_ea", "r_var")
+
+
+@dataclass(frozen=True)
+class Network:
+    """The loop's small-signal elements: S, ohm and F."""
+    gm_ea: float
+    r_out_ea: float
+    gm_pass: float
+    gds_pass: float
+    c_gs: float
+    c_gd: float
+    c_c: float
+    r_c1: float
+    r_var: float
+    r_c2: float
+    c_l: float
+    r_1: float
+    r_2: float
+
+    def __post_init__(self):
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if isinstance(value, bool) or not isinstance(value, numbers.Real):
+                raise PrasizeError(f"{item.name} = {value!r}: expected a number")
+            may_be_zero, may_be_open = item.name in MAY_BE_ZERO, item.name in MAY_BE_OPEN
+            above = value >= 0 if may_be_zero else value > 0
+            below = value <= math.inf if may_be_open else math.isfinite(value)
+            if not (above and below):
+                low = "zero or more" if may_be_zero else "positive"
+                high = "or inf for an open resistor" if may_be_open else "and finite"
+                raise PrasizeError(f"{item.name} = {value!r}: expected a value {low} {high}")
+
+    @property
+    def r_c(self) -> float:
+        """R_C1 in parallel with R_VAR, in series with R_C2."""
+        return self.r_c2 + 1.0 / (1.0 / self.r_c1 + 1.0 / self.r_var)
+
+    @property
+    def beta(self) -> float:
+        return self.r_2 / (self.r_1 + self.r_2)
+
+
+@dataclass(frozen=True)
+class LoopFigures:
+    """UGF and signed z1 in rad/s, PM in degrees."""
+    ugf: float
+    pm_deg: float
+    z1: float
+
+
+def admittance(network: Network, w) -> np.ndarray:
+    """The nodal matrix at each w in rad/s, shape (len(w), 4, 4)."""
+    n = network
+    s = 1j * np.atleast_1d(np.asarray(w, dtype=float))
+    g_c1 = 1.0 / n.r_c1 + 1.0 / n.r_var
+    g_c2 = 1.0 / n.r_c2
+    g_out = n.gds_pass + 1.0 / (n.r_1 + n.r_2)
+    gate, ncc, nrc, vout = range(4)
+    y = np.zeros((s.size, 4, 4), dtype=complex)
+
+    # Stamp the EA's output and C_gs at GATE
+    y[:, gate, gate] += 1.0 / n.r_out_ea + s * n.c_gs
+
+    # Stamp the two-terminal elements
+    for a, b, value in ((gate, vout, s * n.c_gd), (gate, ncc, s * n.c_c), (ncc, nrc, g_c1), (nrc, vout, g_c2)):
+        y[:, a, a] += value
+        y[:, b, b] += value
+        y[:, a, b] -= value
+        y[:, b, a] -= value
+
+    # Stamp the load, the divider and the pass device's gds at VOUT
+    y[:, vout, vout] += g_out + s * n.c_l
+
+    # Stamp the pass device, which pushes gm_pass times the gate's fall into VOUT
+    y[:, vout, gate] += n.gm_pass
+    return y
+
+
+def loop_gain(network: Network, w, where: str = "") -> np.ndarray:
+    """T at each w in rad/s, broken at the EA's input; positive at DC for negative feedback."""
+    y = admittance(network, w)
+    drive = np.zeros((y.shape[0], 4, 1), dtype=complex)
+    drive[:, 0, 0] = network.gm_ea
+    # Let an overflow through to the check below, which names the point
+    with np.errstate(over="ignore", invalid="ignore"):
+        try:
+            voltages = np.linalg.solve(y, drive)[:, :, 0]
+        except np.linalg.LinAlgError:
+            raise PrasizeError(f"{where or 'network'}: the nodal system of {', '.join(NODES)} is singular "
+                               f"({network})") from None
+        gain = -network.beta * voltages[:, 3]
+    if not np.all(np.isfinite(gain)):
+        raise PrasizeError(f"{where or 'network'}: the nodal system of {', '.join(NODES)} gives a loop gain that "
+                           f"is not finite ({network})")
+    return gain
+
+
+def crossing(network: Network, where: str = "") -> tuple[float, float]:
+    """UGF in rad/s, the single root of |T| = 1, and PM in degrees from the unwrapped angle of T."""
+    label = where or "network"
+    decades = math.log10(W_HIGH) - math.log10(W_LOW)
+    log_w = np.linspace(math.log(W_LOW), math.log(W_HIGH), int(round(decades * POINTS_PER_DECADE)) + 1)
+    gain = loop_gain(network, np.exp(log_w), where)
+
+    # Unwrap the angle from the grid's low end, where T must still lie in the right half-plane
+    phase = np.unwrap(np.angle(gain))
+    if abs(phase[0]) >= math.pi / 2:
+        raise PrasizeError(f"{label}: T at {W_LOW:g} rad/s has angle {math.degrees(phase[0]):.2f} deg, outside "
+                           f"+-90 deg, so its angle cannot be unwrapped from DC")
+
+    # Solve each bracket, so that the error lists every crossing found
+    log_magnitude = np.log(np.abs(gain))
+    above = log_magnitude > 0.0
+    roots = []
+    for i in np.flatnonzero(above[1:] != above[:-1]):
+        root = brentq(lambda x: float(np.log(np.abs(loop_gain(network, math.exp(x), where)[0]))),
+                      log_w[i], log_w[i + 1], xtol=LOG_W_TOLERANCE)
+        roots.append((math.exp(root), int(i)))
+    if len(roots) != 1:
+        found = ", ".join(f"{w:.4g}" for w, _ in roots) or "none"
+        raise PrasizeError(f"{label}: |T| crosses 1 {len(roots)} times on {W_LOW:g} .. {W_HIGH:g} rad/s "
+                           f"(at {found} rad/s), expected exactly once")
+
+    # Take the angle at the root on the branch of the grid point below it
+    w, i = roots[0]
+    step = cmath.phase(loop_gain(network, w, where)[0] / gain[i])
+    return w, 180.0 + math.degrees(phase[i] + step)
+
+
+def z1_signed(gm_pass: float, c_gd: float, c_c: float, r_c: float, where: str = "") -> float:
+    """Zero of least magnitude of the pass stage with its Miller branch, rad/s; negative in the right half-plane.
+
+    The current into a shorted VOUT is y21 V(GATE) with y21 = -gm_pass + s C_gd + s C_C/(1 + s R_C C_C), whose
+    numerator is s^2 C_gd R_C C_C + s (C_C + C_gd - gm_pass R_C C_C) - gm_pass. Its two zeros are real and of
+    opposite sign.
+    """
+    a = c_gd * r_c * c_c
+    b = c_c + c_gd - gm_pass * r_c * c_c
+    if a == 0.0 and b == 0.0:
+        raise PrasizeError(f"{where or 'network'}: with C_gd = {c_gd!r} F and C_C = {c_c!r} F the pass stage has "
+                           f"no zero")
+    if b == 0.0:
+        raise PrasizeError(f"{where or 'network'}: R_C = {r_c!r} ohm sits at (1 + C_gd/C_C)/gm_pass, where the "
+                           f"two zeros have equal magnitude and opposite sign")
+
+    # Take the small root as c/q, so that no difference cancels
+    q = -0.5 * (b + math.copysign(math.sqrt(b * b + 4.0 * a * gm_pass), b))
+    return gm_pass / q
+
+
+def figures(network: Network, where: str = "") -> LoopFigures:
+    """UGF, PM and z1 of the network."""
+    ugf, pm_deg = crossing(network, where)
+    z1 = z1_signed(network.gm_pass, network.c_gd, network.c_c, network.r_c, where)
+    return LoopFigures(ugf=ugf, pm_deg=pm_deg, z1=z1)
