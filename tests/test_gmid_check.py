@@ -10,7 +10,7 @@ import pytest
 from prasize import spice
 from prasize.errors import PrasizeError
 from prasize.gmid import check
-from prasize.gmid.sweep import QUANTITIES
+from prasize.gmid.sweep import NOISE_QUANTITIES, QUANTITIES
 from prasize.gmid.table import load_corner
 
 FIXTURE = Path(__file__).resolve().parent / "fixtures" / "gmid_sky130_tt.npz"
@@ -18,7 +18,7 @@ LOG = Path("check/direct/ngspice.log")
 OMEGA = 2 * math.pi * 1e6
 # The figures that the values below give for either polarity, worked by hand.
 EXPECTED = dict(id=1e-4, gm=2e-4, gds=2e-5, gmb=5e-5, cgg=3e-15, cgd=1e-15, vth=0.9, vdsat=0.15,
-                conductance=5e-4)
+                conductance=5e-4, thermal_noise=2e-24, flicker_noise=1e-20, flicker_exponent=0.9)
 
 
 def _values(polarity: int) -> dict[str, float]:
@@ -41,6 +41,9 @@ def _values(polarity: int) -> dict[str, float]:
         # M_P2's drain through zero, 2 mV: 1 uA out of the + node (5e-4 S).
         "ohmic_vd_low_v": -0.001, "ohmic_vd_high_v": 0.001, "ohmic_i_low_a": 5e-7, "ohmic_i_high_a": -5e-7,
         "step_points": 12.0,
+        # White 2e-24 A^2/Hz under a flicker of 1e-20 A^2/Hz at 1 Hz falling as 1/f^0.9.
+        "noise_low_hz": 1.0, "noise_middle_hz": 1e3, "noise_high_hz": 1e7,
+        "noise_low_a2": 1e-20 + 2e-24, "noise_middle_a2": 1e-20 / 1e3 ** 0.9 + 2e-24, "noise_high_a2": 2e-24,
     }
 
 
@@ -73,6 +76,17 @@ def test_step_points_other_than_12_fail():
         check.direct_figures({**_values(1), "step_points": 11.0}, 1, LOG)
 
 
+def test_noise_at_other_frequencies_fails():
+    with pytest.raises(PrasizeError, match=re.escape(f"{LOG}: the noise run holds 1, 100, 1e+07 Hz, expected "
+                                                     f"1, 1000, 1e+07 Hz")):
+        check.direct_figures({**_values(1), "noise_middle_hz": 100.0}, 1, LOG)
+
+
+def test_noise_that_does_not_fall_with_frequency_fails():
+    with pytest.raises(PrasizeError, match="do not fall with frequency"):
+        check.direct_figures({**_values(1), "noise_middle_a2": 1e-30}, 1, LOG)
+
+
 def test_step_that_does_not_rise_fails():
     values = {**_values(1), "sat_vd_high_v": 0.95}
     with pytest.raises(PrasizeError, match=re.escape(f"{LOG}: the drain step runs 0.95 to 0.95 V, not upwards")):
@@ -102,8 +116,9 @@ def test_verdict_passes_when_all_are_within():
 # ---- one length alone -------------------------------------------------------------------------
 
 def _separate(table) -> dict[str, np.ndarray]:
-    # The check's point: L 1.0 um, VSB 0.3 V, VDS 1.0 V.
-    return {name: table.data[name][1, 1, 4].astype(np.float64).reshape(1, 1, 1, -1) for name in QUANTITIES}
+    # The check's point: L 1.0 um, VSB 0.3 V, VDS 1.0 V, the last VDS of either grid in the fixture.
+    return {name: table.data[name][1, 1, -1].astype(np.float64).reshape(1, 1, 1, -1)
+            for name in QUANTITIES + NOISE_QUANTITIES}
 
 
 def test_same_run_difference_of_the_stored_sweep_is_zero():
@@ -118,6 +133,15 @@ def test_same_run_difference_names_the_perturbed_quantity():
     worst, where = check.same_run_difference(table, separate)
     assert worst == pytest.approx(1e-3, rel=2e-3)
     assert where.startswith("cgd at VGS ")
+
+
+def test_same_run_difference_covers_the_noise():
+    table = load_corner(FIXTURE)["hv_nmos"]
+    separate = _separate(table)
+    separate["flicker_noise"] = separate["flicker_noise"] * (1 + 1e-3)
+    worst, where = check.same_run_difference(table, separate)
+    assert worst == pytest.approx(1e-3, rel=2e-3)
+    assert where.startswith("flicker_noise at VGS ")
 
 
 # ---- the results block ------------------------------------------------------------------------

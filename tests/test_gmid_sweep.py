@@ -80,7 +80,8 @@ def test_sweep_deck_biases_every_length_at_the_corner(kit_name, role):
     bulk = [float(x) for x in re.search(r"^foreach vb (.+)$", deck, re.M).group(1).split()]
     assert bulk == pytest.approx([-sign * v for v in sweep.VSB_V])
     assert all(sign * v <= 0 for v in bulk)
-    drain = [float(x) for x in re.search(r"^foreach vd (.+)$", deck, re.M).group(1).split()]
+    noise_drain, drain = ([float(x) for x in line.split()] for line in re.findall(r"^foreach vd (.+)$", deck, re.M))
+    assert noise_drain == pytest.approx([sign * v for v in sweep.NOISE_VDS_V])
     assert drain == pytest.approx([sign * v for v in sweep.VDS_V])
 
     # Check the model section and temperature

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from prasize.errors import PrasizeError
-from prasize.gmid.sweep import FORMAT, MANIFEST, kit_corners
+from prasize.gmid.sweep import FORMAT, MANIFEST, QUANTITIES, kit_corners
 from prasize.gmid.table import DeviceTable, TableSet, load_corner, load_tables, worst_corner
 from prasize.kits import load_kit
 
@@ -121,7 +121,8 @@ def test_conductance_needs_vds_steps_0_h_2h():
     keep = [0, 2, 3, 4]
     cut = DeviceTable(t.path, t.role, t.model, t.corner, t.finger_w_um,
                       {**t.axes, "vds_v": t.axes["vds_v"][keep]},
-                      {name: values[:, :, keep, :] for name, values in t.data.items()})
+                      {name: values[:, :, keep, :] if name in QUANTITIES else values
+                       for name, values in t.data.items()})
     with pytest.raises(PrasizeError, match="VDS axis must start 0, h, 2h .* it starts 0, 0.01, 0.05"):
         cut.conductance_at_zero_vds(l_um=0.5, vgs_v=1.8)
 
@@ -271,3 +272,51 @@ def test_table_set_worst_picks_the_changed_corner_in_either_order():
         found = TableSet(kit, tables)
         assert found.worst("hv_nmos", "gm", "least", **point) == ("hot", low)
         assert found.worst("hv_nmos", "gm", "greatest", **point) == ("tt", high)
+
+
+# ---- noise ------------------------------------------------------------------------------------
+
+NOISY = dict(l_um=1.0, vsb_v=0.3, vds_v=1.0)
+
+
+def test_noise_between_two_vgs_points_is_their_geometric_mean():
+    table = _table()
+    vgs = table.axes["noise_vgs_v"]
+    k = int(np.argmin(np.abs(vgs - 1.0)))
+    stored = table.data["flicker_noise"][1, 1, -1, k:k + 2].astype(np.float64)
+    middle = (vgs[k] + vgs[k + 1]) / 2
+    got = table.value("flicker_noise", vgs_v=middle, **NOISY)
+    print(f"flicker at VGS {middle:g} V: {got:.4g} A^2/Hz/um between {stored[0]:.4g} and {stored[1]:.4g}")
+    assert got == pytest.approx(math.sqrt(stored[0] * stored[1]), rel=1e-6)
+
+
+def test_noise_density_adds_the_shaped_flicker():
+    table = _table("hv_pmos")
+    point = dict(vgs_v=1.2, **NOISY)
+    white = table.value("thermal_noise", **point)
+    flicker = table.value("flicker_noise", **point)
+    exponent = table.value("flicker_exponent", **point)
+    print(f"hv_pmos at VGS 1.2 V: white {white:.4g}, flicker {flicker:.4g} A^2/Hz/um at 1 Hz, exponent {exponent:.3f}")
+    assert 0.5 < exponent < 1.5
+    assert table.noise_density(1e3, **point) == pytest.approx(white + flicker / 1e3 ** exponent, rel=1e-12)
+
+
+def test_noise_below_its_vds_grid_fails_naming_the_axis():
+    table = _table()
+    with pytest.raises(PrasizeError, match=r"VDS = 0\.01 lies outside the table \(0\.05 to 1\)"):
+        table.value("thermal_noise", l_um=1.0, vgs_v=1.0, vds_v=0.01, vsb_v=0.3)
+
+
+@pytest.mark.parametrize("quantity", ["thermal_noise", "flicker_noise", "flicker_exponent"])
+def test_table_without_noise_stops_a_noise_reader_naming_file_and_quantity(tmp_path, quantity):
+    arrays = {name: value for name, value in _fixture_arrays().items()
+              if not name.endswith(("_noise", "flicker_exponent", "noise_vds_v", "noise_vgs_v"))}
+    path = tmp_path / "tt.npz"
+    np.savez(path, **arrays)
+    table = load_corner(path)["hv_nmos"]
+    print(f"table without noise: {path}")
+    assert table.value("id", l_um=1.0, vgs_v=1.0, vds_v=1.0, vsb_v=0.3) > 0
+    with pytest.raises(PrasizeError, match=re.escape(f"{path} (hv_nmos, tt): no '{quantity}' in the table, which "
+                                                     f"was built before the tables held noise; rebuild it with "
+                                                     f"`make tables`")):
+        table.value(quantity, l_um=1.0, vgs_v=1.0, vds_v=1.0, vsb_v=0.3)

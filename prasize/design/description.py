@@ -74,6 +74,7 @@ SCHEMA = {
         "mp2_vin_v": (float, 0.5, 10.0),
         "mp2_corner": (str, None, None),
         "pm_target_deg": (float, 1.0, 90.0),
+        "noise_max_uvrms": (float, 1.0, 1000.0),
     },
 }
 # Resistor units are the kit's, so their lengths sit in [kit.NAME].

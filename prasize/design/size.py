@@ -571,7 +571,7 @@ def build_corners(sized: Sized, tables: TableSet, corner_list: list, passives: d
 
 def main_cli(args) -> None:
     from prasize import spice
-    from prasize.design import predict
+    from prasize.design import noise, predict
     from prasize.design.description import load_description
     from prasize.design.passives import passive_values
     from prasize.gmid.table import load_tables
@@ -584,7 +584,8 @@ def main_cli(args) -> None:
     # Keep the loop predictions beside sizes.json, so that a copy rebuilt from it reads the same file.
     predictions_path = sizes_path.with_name("predictions.csv")
     report_dir = Path(args.build) / kit["name"]
-    outputs = [sizes_path, predictions_path, report_dir / "fault_predictions.csv",
+    noise_path = sizes_path.with_name("noise.csv")
+    outputs = [sizes_path, predictions_path, noise_path, report_dir / "fault_predictions.csv",
                report_dir / "dropout_predictions.csv"]
     # A stopped run must leave no result behind, not even an old one.
     for old in outputs:
@@ -631,12 +632,18 @@ def main_cli(args) -> None:
     print(budget_table(report, desc), end="")
     print(iq_table(report, divider_a), end="")
 
+    # Predict the output noise at 1 mA
+    noise_points = noise.predict_noise(sized, tables, corners, corner_list)
+    print(noise.noise_table(noise_points), end="")
+    noise.check_noise(noise_points, desc)
+
     # Predict every corner, VIN and load
     rows = [predict.predict_point(sized, tables, corners[c.name], vin_v, load_a)
             for c in corner_list for vin_v in predict.VIN_V for load_a in predict.LOAD_A]
     fault_rows = fault_predictions(sized, tables, corners, corner_list, choice)
     write_whole(sizes_path, sizes_json(sized, command))
     write_whole(predictions_path, predict.predictions_csv(rows, command))
+    write_whole(noise_path, noise.noise_csv(noise_points, command))
     write_whole(report_dir / "fault_predictions.csv", fault_csv(fault_rows, command))
     write_whole(report_dir / "dropout_predictions.csv", dropout_csv(corner_list, corners, divider_a, choice, command))
     print(prediction_table(rows), end="")

@@ -20,6 +20,11 @@ from prasize.views.render import render, write_whole
 SATURATION = {"role": "hv_nmos", "l_um": 1.0, "vgs_v": 1.105, "vds_v": 1.0, "vsb_v": 0.3}
 # M_P2 as it sits in the compensation branch: no drain current, well on its source.
 OHMIC = {"role": "hv_pmos", "l_um": 0.5, "vgs_v": 1.805, "vds_v": 0.0, "vsb_v": 0.0}
+# A folding sink's bias, off the noise grid in VGS and VDS so that the check covers interpolation.
+NOISE = {"role": "hv_nmos", "l_um": 4.0, "vgs_v": 0.925, "vds_v": 0.5, "vsb_v": 0.0}
+# Frequencies of the direct noise run, Hz: flicker at the first two, the white part at the third, where
+# flicker is under 1% of it at the check point in either kit.
+NOISE_FREQUENCIES_HZ = (1.0, 1e3, 1e7)
 # Central-difference steps: small against the bias, large against the printed digits.
 VGS_STEP_V = 0.005
 VDS_STEP_V = 0.01
@@ -40,6 +45,7 @@ RESULT_NAMES = (
     "sat_vb_low_v", "sat_vb_high_v", "sat_i_vb_low_a", "sat_i_vb_high_a",
     "sat_ig_gate_drive_imag_a", "sat_ig_drain_drive_imag_a",
     "ohmic_vd_low_v", "ohmic_vd_high_v", "ohmic_i_low_a", "ohmic_i_high_a", "step_points",
+    "noise_low_hz", "noise_middle_hz", "noise_high_hz", "noise_low_a2", "noise_middle_a2", "noise_high_a2",
 )
 
 
@@ -85,6 +91,18 @@ def direct_figures(values: dict[str, float], polarity: int, log: Path) -> dict[s
     if int(values["step_points"]) != 12:
         raise PrasizeError(f"{log}: the four steps hold {values['step_points']:g} points, expected 3 each")
     omega = 2 * math.pi * FREQUENCY_HZ
+    frequencies = (values["noise_low_hz"], values["noise_middle_hz"], values["noise_high_hz"])
+    if not np.allclose(frequencies, NOISE_FREQUENCIES_HZ, rtol=1e-6, atol=0):
+        raise PrasizeError(f"{log}: the noise run holds {', '.join(f'{f:g}' for f in frequencies)} Hz, expected "
+                           f"{', '.join(f'{f:g}' for f in NOISE_FREQUENCIES_HZ)} Hz")
+    # Take the white part as the whole density where flicker is negligible, and flicker as the rest.
+    white = values["noise_high_a2"]
+    flicker_low = values["noise_low_a2"] - white
+    flicker_middle = values["noise_middle_a2"] - white
+    if not (white > 0 and flicker_low > 0 and flicker_middle > 0):
+        raise PrasizeError(f"{log}: the noise densities {values['noise_low_a2']:.4g}, {values['noise_middle_a2']:.4g} "
+                           f"and {white:.4g} A^2/Hz do not fall with frequency")
+    exponent = math.log(flicker_low / flicker_middle) / math.log(frequencies[1] / frequencies[0])
     return {
         "id": -polarity * values["sat_i_a"],
         "gm": -_slope(values["sat_vg_low_v"], values["sat_vg_high_v"], values["sat_i_vg_low_a"],
@@ -100,15 +118,18 @@ def direct_figures(values: dict[str, float], polarity: int, log: Path) -> dict[s
         "vdsat": abs(values["sat_vdsat_raw_v"]),
         "conductance": -_slope(values["ohmic_vd_low_v"], values["ohmic_vd_high_v"], values["ohmic_i_low_a"],
                                values["ohmic_i_high_a"], "M_P2 drain", log),
+        "thermal_noise": white,
+        "flicker_noise": flicker_low * frequencies[0] ** exponent,
+        "flicker_exponent": exponent,
     }
 
 
 UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgd": "F", "vth": "V", "vdsat": "V",
-         "conductance": "S"}
-PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgd")
+         "conductance": "S", "thermal_noise": "A^2/Hz", "flicker_noise": "A^2/Hz", "flicker_exponent": "1"}
+PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgd", "thermal_noise", "flicker_noise")
 
 
-def table_figures(saturated: DeviceTable, ohmic: DeviceTable) -> dict[str, float]:
+def table_figures(saturated: DeviceTable, ohmic: DeviceTable, noisy: DeviceTable) -> dict[str, float]:
     """The same figures from the tables, for one finger."""
     point = {k: SATURATION[k] for k in ("l_um", "vgs_v", "vds_v", "vsb_v")}
     out = {}
@@ -117,6 +138,10 @@ def table_figures(saturated: DeviceTable, ohmic: DeviceTable) -> dict[str, float
         out[name] = saturated.value(name, **point) * scale
     out["conductance"] = ohmic.conductance_at_zero_vds(l_um=OHMIC["l_um"], vgs_v=OHMIC["vgs_v"],
                                                        vsb_v=OHMIC["vsb_v"]) * ohmic.finger_w_um
+    point = {k: NOISE[k] for k in ("l_um", "vgs_v", "vds_v", "vsb_v")}
+    for name in sweep.NOISE_QUANTITIES:
+        scale = noisy.finger_w_um if name in PER_WIDTH else 1.0
+        out[name] = noisy.value(name, **point) * scale
     return out
 
 
@@ -133,9 +158,11 @@ def same_run_difference(table: DeviceTable, separate: dict[str, np.ndarray]) -> 
     index = (int(np.flatnonzero(np.isclose(axes["l_um"], SATURATION["l_um"]))[0]),
              int(np.flatnonzero(np.isclose(axes["vsb_v"], SATURATION["vsb_v"]))[0]),
              int(np.flatnonzero(np.isclose(axes["vds_v"], SATURATION["vds_v"]))[0]))
+    noise_index = (index[0], index[1], int(np.flatnonzero(np.isclose(axes["noise_vds_v"], SATURATION["vds_v"]))[0]))
     worst, where = 0.0, "none"
-    for name in sweep.QUANTITIES:
-        stored = table.data[name][index].astype(np.float64)
+    for name in sweep.QUANTITIES + sweep.NOISE_QUANTITIES:
+        noise = name in sweep.NOISE_QUANTITIES
+        stored = table.data[name][noise_index if noise else index].astype(np.float64)
         alone = separate[name][0, 0, 0, :]
         if stored.shape != alone.shape:
             raise PrasizeError(f"{table.path}: {name} has {stored.shape[0]} VGS points, the separate run "
@@ -148,7 +175,7 @@ def same_run_difference(table: DeviceTable, separate: dict[str, np.ndarray]) -> 
         k = int(np.argmax(relative))
         if relative[k] > worst:
             worst = float(relative[k])
-            where = f"{name} at VGS {table.axes['vgs_v'][keep][k]:g} V"
+            where = f"{name} at VGS {table.axes['noise_vgs_v' if noise else 'vgs_v'][keep][k]:g} V"
     return worst, where
 
 
@@ -174,6 +201,7 @@ def check_deck(kit: dict, corner: sweep.Corner) -> str:
     params = sweep.parameters(kit)
     saturated = sweep.device(kit, SATURATION["role"])
     ohmic = sweep.device(kit, OHMIC["role"])
+    noisy = sweep.device(kit, NOISE["role"])
     suffix = settings["size_suffix"]
     ohmic_bias = _bias(ohmic, OHMIC, suffix, None)
     ohmic_bias.update(vd_low=f"{-OHMIC_STEP_V:.9g}", vd_high=f"{OHMIC_STEP_V:.9g}", vd_step=f"{OHMIC_STEP_V:.9g}")
@@ -184,6 +212,9 @@ def check_deck(kit: dict, corner: sweep.Corner) -> str:
         "vth_name": params["vth"], "vdsat_name": params["vdsat"],
         "sat": _bias(saturated, SATURATION, suffix, saturated.inner.format(instance="xsat")),
         "ohmic": ohmic_bias,
+        "noise": _bias(noisy, NOISE, suffix, None),
+        "noise_middle_index": round(math.log10(NOISE_FREQUENCIES_HZ[1] / NOISE_FREQUENCIES_HZ[0])),
+        "noise_start_hz": f"{NOISE_FREQUENCIES_HZ[0]:g}", "noise_stop_hz": f"{NOISE_FREQUENCIES_HZ[-1]:g}",
     }
     return render("op_check.sp.j2", context, sweep.TEMPLATE_DIR)
 
@@ -196,7 +227,9 @@ def table_text(kit_name: str, corner: str, rows: list[Row], same_run: tuple[floa
     text = [f"prasize table-check: {kit_name}, corner {corner}",
             f"saturation: {SATURATION['role']} L {SATURATION['l_um']:g} um, VGS {SATURATION['vgs_v']:g} V, "
             f"VDS {SATURATION['vds_v']:g} V, VSB {SATURATION['vsb_v']:g} V; conductance: {OHMIC['role']} "
-            f"L {OHMIC['l_um']:g} um, VGS {OHMIC['vgs_v']:g} V, VDS 0, VSB {OHMIC['vsb_v']:g} V; one finger each"]
+            f"L {OHMIC['l_um']:g} um, VGS {OHMIC['vgs_v']:g} V, VDS 0, VSB {OHMIC['vsb_v']:g} V; noise: {NOISE['role']} "
+            f"L {NOISE['l_um']:g} um, VGS {NOISE['vgs_v']:g} V, VDS {NOISE['vds_v']:g} V, VSB {NOISE['vsb_v']:g} V; "
+            f"one finger each"]
     text += ["  ".join(x.ljust(w) for x, w in zip(line, widths)).rstrip() for line in [head, *lines]]
     text.append(f"lengths in one run against {SATURATION['l_um']:g} um alone: greatest relative difference "
                 f"{same_run[0]:.3g} ({same_run[1]}), bound {SAME_RUN_BOUND:g}")
@@ -226,10 +259,11 @@ def main_cli(args: argparse.Namespace) -> None:
             spice.Run(name="one length", folder=folder / "one_length", deck="sweep.sp")]
     write_whole(runs[0].folder / "op_check.sp", check_deck(kit, corner))
     one = dict(l_um=(SATURATION["l_um"],), vsb_v=(SATURATION["vsb_v"],), vds_v=(SATURATION["vds_v"],))
-    write_whole(runs[1].folder / "sweep.sp", sweep.sweep_deck(kit, saturated, corner, **one))
+    write_whole(runs[1].folder / "sweep.sp", sweep.sweep_deck(kit, saturated, corner, noise_vds_v=one["vds_v"], **one))
     for run in runs:
         write_whole(run.folder / ".spiceinit", init)
         (run.folder / "table.txt").unlink(missing_ok=True)
+        (run.folder / "noise.txt").unlink(missing_ok=True)
 
     params = sweep.parameters(kit)
     cap_sign = sweep.kit_settings(kit)["intrinsic_cap_sign"]
@@ -240,15 +274,14 @@ def main_cli(args: argparse.Namespace) -> None:
         output = run.folder / "table.txt"
         if not output.is_file():
             raise PrasizeError(f"{log}: the run wrote no {output.name}")
-        raw = sweep.parse_sweeps(output.read_text(), output, sweep.vectors(saturated, params, 1), saturated, 1,
-                                 vsb_v=one["vsb_v"], vds_v=one["vds_v"])
-        return sweep.quantities(raw, saturated, cap_sign)
+        return sweep.read_run(run.folder, log, saturated, params, cap_sign, vsb_v=one["vsb_v"], vds_v=one["vds_v"],
+                              noise_vds_v=one["vds_v"], lengths=1)
 
     jobs = args.jobs or spice.default_jobs()
     values, separate = spice.run_pool(spice.find_ngspice(), runs, jobs, read, label="prasize table-check")
     direct = direct_figures(values, saturated.polarity, runs[0].folder / "ngspice.log")
-    rows = compare(table_figures(tables.get(SATURATION["role"], corner.name), tables.get(OHMIC["role"], corner.name)),
-                   direct)
+    rows = compare(table_figures(tables.get(SATURATION["role"], corner.name), tables.get(OHMIC["role"], corner.name),
+                                 tables.get(NOISE["role"], corner.name)), direct)
     same_run = same_run_difference(tables.get(SATURATION["role"], corner.name), separate)
     print(table_text(kit["name"], corner.name, rows, same_run), end="")
     verdict(rows, same_run, kit["name"])

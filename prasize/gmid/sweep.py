@@ -36,10 +36,33 @@ UNITS = {"id": "A/um", "gm": "S/um", "gds": "S/um", "gmb": "S/um", "vth": "V", "
 # Operating-point names read from the model, by table quantity.
 PARAMETERS = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cgso", "cgdo")
 
+# Drain-current noise per um of W, from .noise runs on a coarser grid than the DC sweep. The flicker
+# exponent is stored beside the density at 1 Hz because neither kit's flicker falls as 1/f: sky130's
+# g5v0d10v5 devices fall as 1/f^0.89, and at 1 kHz a 1/f law would read half the model's density.
+NOISE_QUANTITIES = ("thermal_noise", "flicker_noise", "flicker_exponent")
+NOISE_UNITS = {"thermal_noise": "A^2/Hz/um", "flicker_noise": "A^2/Hz/um", "flicker_exponent": "1"}
+# The grid is fine in VGS where devices are biased and coarse above, to keep the compiled SG13G2 models'
+# noise runs (about 7 ms a point for ten lengths) within the CI budget.
+NOISE_VGS_FINE_V = (0.2, 2.0, 0.05)
+NOISE_VGS_COARSE_V = (2.1, 3.6, 0.1)
+NOISE_VDS_V = (0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 1.0, 1.5, 2.2, 3.6)
+# The run reads flicker at the first frequency and the white part at the second, where the element's
+# density less its flicker source leaves every other source of the device.
+NOISE_FREQUENCIES_HZ = (1.0, 1e6)
+# ngspice names a built-in model's noise sources with dots and a compiled (OSDI) model's with
+# underscores, by the first letter of the inner instance; the flicker source's name is the model's own.
+NOISE_NAMING = {"m": (".", "1overf"), "n": ("_", "flicker")}
+
 
 def vgs_axis() -> np.ndarray:
     count = int(round(VGS_TOP_V / VGS_STEP_V)) + 1
     return np.round(np.arange(count) * VGS_STEP_V, 10)
+
+
+def noise_vgs_axis() -> np.ndarray:
+    parts = [np.arange(int(round((stop - start) / step)) + 1) * step + start
+             for start, stop, step in (NOISE_VGS_FINE_V, NOISE_VGS_COARSE_V)]
+    return np.round(np.concatenate(parts), 10)
 
 
 @dataclass
@@ -150,8 +173,23 @@ def vectors(dev: Device, params: dict[str, str], count: int) -> list[str]:
     return names
 
 
+def noise_vectors(dev: Device, count: int) -> list[str]:
+    """Saved noise vectors in file order: each length's whole density, then its flicker source."""
+    prefix = dev.inner[0]
+    if prefix not in NOISE_NAMING:
+        raise PrasizeError(f"inner name '{dev.inner}' of {dev.role} starts '{prefix}', not a device kind whose "
+                           f"noise sources prasize can name ({', '.join(NOISE_NAMING)})")
+    separator, flicker = NOISE_NAMING[prefix]
+    names = []
+    for index in range(count):
+        element = f"onoise{separator}{dev.inner.format(instance=instance_name(index).lower())}"
+        names += [element, f"{element}{separator}{flicker}"]
+    return names
+
+
 def sweep_deck(kit: dict, dev: Device, corner: Corner, *, l_um: tuple[float, ...] | None = None,
-               vsb_v: tuple[float, ...] = VSB_V, vds_v: tuple[float, ...] = VDS_V) -> str:
+               vsb_v: tuple[float, ...] = VSB_V, vds_v: tuple[float, ...] = VDS_V,
+               noise_vds_v: tuple[float, ...] = NOISE_VDS_V) -> str:
     """The sweep deck of one device and corner; every length sits in the one run, each its own instance."""
     settings = kit_settings(kit)
     lengths = dev.l_um if l_um is None else l_um
@@ -168,6 +206,11 @@ def sweep_deck(kit: dict, dev: Device, corner: Corner, *, l_um: tuple[float, ...
         "vd_values": [_number(dev.polarity * v) for v in vds_v],
         "vg_stop": _number(dev.polarity * VGS_TOP_V),
         "vg_step": _number(dev.polarity * VGS_STEP_V),
+        "noise_vectors": noise_vectors(dev, len(lengths)),
+        "noise_vd_values": [_number(dev.polarity * v) for v in noise_vds_v],
+        "noise_vg_values": [_number(dev.polarity * v) for v in noise_vgs_axis()],
+        "noise_start_hz": _number(NOISE_FREQUENCIES_HZ[0]),
+        "noise_stop_hz": _number(NOISE_FREQUENCIES_HZ[1]),
     }
     return render("sweep.sp.j2", context, TEMPLATE_DIR)
 
@@ -211,6 +254,60 @@ def parse_sweeps(text: str, path: Path, names: list[str], dev: Device, count: in
         values = rows[:, 3:].reshape(len(vgs), count, len(PARAMETERS))
         raw[:, :, i, j, :] = values.transpose(2, 1, 0)
     return raw
+
+
+def parse_noise(text: str, path: Path, names: list[str], count: int, vsb_v: tuple[float, ...] = VSB_V,
+                noise_vds_v: tuple[float, ...] = NOISE_VDS_V) -> np.ndarray:
+    """wrdata's noise blocks, one a bias point, as raw[vector, frequency, length, vsb, vds, vgs].
+
+    Each block must carry the expected header and the two frequencies of the run.
+    """
+    vgs = noise_vgs_axis()
+    header = ["frequency", *names]
+    lines = text.splitlines()
+    block_rows = len(NOISE_FREQUENCIES_HZ) + 1
+    shape = (len(vsb_v), len(noise_vds_v), len(vgs))
+    blocks = int(np.prod(shape))
+    if len(lines) != blocks * block_rows:
+        raise PrasizeError(f"{path}: {len(lines)} lines, expected {blocks} noise runs of "
+                           f"{len(NOISE_FREQUENCIES_HZ)} frequencies with a header each ({blocks * block_rows} lines)")
+    raw = np.empty((2, len(NOISE_FREQUENCIES_HZ), count, *shape))
+    for block in range(blocks):
+        first = block * block_rows
+        if lines[first].split() != header:
+            raise PrasizeError(f"{path}: line {first + 1} is not the noise header ({header[0]} {header[1]} ...)")
+        try:
+            rows = np.array([line.split() for line in lines[first + 1:first + block_rows]], dtype=float)
+        except ValueError:
+            raise PrasizeError(f"{path}: noise run {block + 1} (lines {first + 2} to {first + block_rows}) holds "
+                               f"a line that is not {len(header)} numbers") from None
+        if rows.shape != (len(NOISE_FREQUENCIES_HZ), len(header)) or not np.all(np.isfinite(rows)):
+            raise PrasizeError(f"{path}: noise run {block + 1} is not {len(NOISE_FREQUENCIES_HZ)} rows of "
+                               f"{len(header)} finite numbers")
+        if not np.allclose(rows[:, 0], NOISE_FREQUENCIES_HZ, rtol=1e-6, atol=0):
+            raise PrasizeError(f"{path}: noise run {block + 1} holds frequencies "
+                               f"{', '.join(f'{f:g}' for f in rows[:, 0])} Hz, expected "
+                               f"{', '.join(f'{f:g}' for f in NOISE_FREQUENCIES_HZ)} Hz")
+        i, j, k = np.unravel_index(block, shape)
+        values = rows[:, 1:].reshape(len(NOISE_FREQUENCIES_HZ), count, 2)
+        raw[:, :, :, i, j, k] = values.transpose(2, 0, 1)
+    return raw
+
+
+def noise_quantities(raw: np.ndarray, dev: Device) -> dict[str, np.ndarray]:
+    """Thermal density, flicker density at 1 Hz and the flicker exponent, per um of W."""
+    whole, flicker = raw[0], raw[1]
+    low, high = NOISE_FREQUENCIES_HZ
+    width = dev.finger_w_um
+    # Keep the exponent at 1 where the model gives no flicker at all, so that the density stays 0.
+    with np.errstate(divide="ignore", invalid="ignore"):
+        exponent = np.log(flicker[0] / flicker[1]) / np.log(high / low)
+    exponent = np.where((flicker[0] > 0) & (flicker[1] > 0), exponent, 1.0)
+    return {
+        "thermal_noise": (whole[1] - flicker[1]) / width,
+        "flicker_noise": flicker[0] / width,
+        "flicker_exponent": exponent,
+    }
 
 
 def quantities(raw: np.ndarray, dev: Device, cap_sign: int) -> dict[str, np.ndarray]:
@@ -263,10 +360,30 @@ def corner_arrays(kit: dict, corner: Corner, tables: dict[str, dict[str, np.ndar
         arrays[prefix + "vsb_v"] = np.array(VSB_V)
         arrays[prefix + "vds_v"] = np.array(VDS_V)
         arrays[prefix + "vgs_v"] = vgs_axis()
-        for name in QUANTITIES:
+        arrays[prefix + "noise_vds_v"] = np.array(NOISE_VDS_V)
+        arrays[prefix + "noise_vgs_v"] = noise_vgs_axis()
+        for name in QUANTITIES + NOISE_QUANTITIES:
             # Store seven significant digits in single precision, as the sweep prints them.
             arrays[prefix + name] = tables[dev.role][name].astype(np.float32)
     return arrays
+
+
+def read_run(folder: Path, log: Path, dev: Device, params: dict[str, str], cap_sign: int,
+             vsb_v: tuple[float, ...] = VSB_V, vds_v: tuple[float, ...] = VDS_V,
+             noise_vds_v: tuple[float, ...] = NOISE_VDS_V, lengths: int | None = None) -> dict[str, np.ndarray]:
+    """Every table quantity of one finished sweep run; the bulky text goes once it is read."""
+    count = len(dev.l_um) if lengths is None else lengths
+    outputs = [folder / "table.txt", folder / "noise.txt"]
+    for output in outputs:
+        if not output.is_file():
+            raise PrasizeError(f"{log}: the run wrote no {output.name}")
+    raw = parse_sweeps(outputs[0].read_text(), outputs[0], vectors(dev, params, count), dev, count,
+                       vsb_v=vsb_v, vds_v=vds_v)
+    noise = parse_noise(outputs[1].read_text(), outputs[1], noise_vectors(dev, count), count, vsb_v=vsb_v,
+                        noise_vds_v=noise_vds_v)
+    for output in outputs:
+        output.unlink()
+    return quantities(raw, dev, cap_sign) | noise_quantities(noise, dev)
 
 
 def build_tables(kit: dict, build: Path, jobs: int, progress: Callable[[str], None] = print) -> Path:
@@ -288,19 +405,14 @@ def build_tables(kit: dict, build: Path, jobs: int, progress: Callable[[str], No
             write_whole(folder / "sweep.sp", sweep_deck(kit, dev, corner))
             write_whole(folder / ".spiceinit", spice.spiceinit_text(kit))
             (folder / "table.txt").unlink(missing_ok=True)
+            (folder / "noise.txt").unlink(missing_ok=True)
             runs.append(spice.Run(name=f"{dev.role} {corner.name}", folder=folder, deck="sweep.sp"))
     progress(f"prasize tables: {kit['name']}, {len(devs)} devices at {len(corner_list)} corners, "
              f"{len(runs)} ngspice runs, {jobs} at once")
 
     def read(run: spice.Run, log: Path) -> dict[str, np.ndarray]:
         dev = next(d for d in devs if run.name.startswith(d.role + " "))
-        output = run.folder / "table.txt"
-        if not output.is_file():
-            raise PrasizeError(f"{log}: the run wrote no {output.name}")
-        raw = parse_sweeps(output.read_text(), output, vectors(dev, params, len(dev.l_um)), dev, len(dev.l_um))
-        # Keep the log, drop the bulky text once it is read.
-        output.unlink()
-        return quantities(raw, dev, settings["intrinsic_cap_sign"])
+        return read_run(run.folder, log, dev, params, settings["intrinsic_cap_sign"])
 
     results = spice.run_pool(ngspice, runs, jobs, read, progress, label="prasize tables")
     by_run = dict(zip((r.name for r in runs), results))

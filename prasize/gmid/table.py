@@ -11,10 +11,16 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from prasize.errors import PrasizeError
-from prasize.gmid.sweep import FORMAT, MANIFEST, QUANTITIES, devices, kit_corners
+from prasize.gmid.sweep import FORMAT, MANIFEST, NOISE_QUANTITIES, QUANTITIES, devices, kit_corners
 
 AXES = ("l_um", "vsb_v", "vds_v", "vgs_v")
-AXIS_NAMES = {"l_um": "L", "vsb_v": "VSB", "vds_v": "VDS", "vgs_v": "VGS"}
+NOISE_AXES = ("l_um", "vsb_v", "noise_vds_v", "noise_vgs_v")
+AXIS_NAMES = {"l_um": "L", "vsb_v": "VSB", "vds_v": "VDS", "vgs_v": "VGS", "noise_vds_v": "VDS",
+              "noise_vgs_v": "VGS"}
+# Noise densities are interpolated on the coarse noise grid as their ratio to gm or gm^2, in its logarithm,
+# and scaled by gm from the fine grid. Their own logarithm read 4% low between two VGS points in moderate
+# inversion; the ratios stay smooth there.
+GM_POWER = {"thermal_noise": 1, "flicker_noise": 2}
 DERIVED = ("gm_id", "gm_gds", "ft")
 SENSES = ("least", "greatest")
 
@@ -46,26 +52,75 @@ class DeviceTable:
 
     def _interpolator(self, quantity: str) -> RegularGridInterpolator:
         if quantity not in self._interpolators:
-            grid = tuple(self.axes[a] for a in AXES)
-            self._interpolators[quantity] = RegularGridInterpolator(
-                grid, self.data[quantity].astype(np.float64), method="linear", bounds_error=True)
+            axes = NOISE_AXES if quantity in NOISE_QUANTITIES else AXES
+            grid = tuple(self.axes[a] for a in axes)
+            values = self.data[quantity].astype(np.float64)
+            if quantity in GM_POWER:
+                ratio = values / self._gm_on_noise_grid() ** GM_POWER[quantity]
+                values = np.log(np.maximum(ratio, np.finfo(np.float64).tiny))
+            self._interpolators[quantity] = RegularGridInterpolator(grid, values, method="linear", bounds_error=True)
         return self._interpolators[quantity]
 
     def _base(self, quantity: str, points: np.ndarray) -> np.ndarray:
         return self._interpolator(quantity)(points)
 
-    def _points(self, l_um: float, vsb_v: float, vds_v: float, vgs_v) -> np.ndarray:
-        for axis, value in (("l_um", l_um), ("vsb_v", vsb_v), ("vds_v", vds_v)):
+    def _points(self, l_um: float, vsb_v: float, vds_v: float, vgs_v, noise: bool = False) -> np.ndarray:
+        for axis, value in (("l_um", l_um), ("vsb_v", vsb_v)) + (() if noise else (("vds_v", vds_v),)):
             self._check_axis(axis, value)
         vgs = np.atleast_1d(np.asarray(vgs_v, dtype=float))
-        for value in vgs:
-            self._check_axis("vgs_v", float(value))
+        if not noise:
+            for value in vgs:
+                self._check_axis("vgs_v", float(value))
         return np.column_stack([np.full(vgs.shape, l_um), np.full(vgs.shape, vsb_v),
                                 np.full(vgs.shape, vds_v), vgs])
+
+    def has_noise(self) -> bool:
+        return all(name in self.data for name in NOISE_QUANTITIES)
+
+    def _noise(self, quantity: str, points: np.ndarray) -> np.ndarray:
+        if quantity not in self.data:
+            raise PrasizeError(f"{self._where()}: no '{quantity}' in the table, which was built before the tables "
+                               f"held noise; rebuild it with `make tables`")
+        for axis, column in (("noise_vds_v", 2), ("noise_vgs_v", 3)):
+            for value in points[:, column]:
+                self._check_axis(axis, float(value))
+        values = self._interpolator(quantity)(points)
+        if quantity not in GM_POWER:
+            return values
+        # Refuse a point beside a density that is not positive rather than read the floor.
+        corners = self._grid_neighbours(quantity, points)
+        if np.any(corners <= 0):
+            raise PrasizeError(f"{self._where()}: {quantity} is not positive on the grid beside L "
+                               f"{points[0, 0]:g} um, VSB {points[0, 1]:g} V, VDS {points[0, 2]:g} V, "
+                               f"VGS {points[0, 3]:g} V")
+        return np.exp(values) * self._base("gm", points) ** GM_POWER[quantity]
+
+    def _gm_on_noise_grid(self) -> np.ndarray:
+        """gm at the noise grid's points, which the fine grid holds."""
+        index = []
+        for fine, coarse in (("vds_v", "noise_vds_v"), ("vgs_v", "noise_vgs_v")):
+            found = [np.flatnonzero(np.isclose(self.axes[fine], v, rtol=0, atol=1e-9)) for v in self.axes[coarse]]
+            if any(len(k) == 0 for k in found):
+                raise PrasizeError(f"{self.path}: axis '{self.role}.{coarse}' holds a point that "
+                                   f"'{self.role}.{fine}' lacks")
+            index.append(np.array([int(k[0]) for k in found]))
+        gm = self.data["gm"].astype(np.float64)[:, :, index[0], :][:, :, :, index[1]]
+        return np.maximum(gm, np.finfo(np.float64).tiny)
+
+    def _grid_neighbours(self, quantity: str, points: np.ndarray) -> np.ndarray:
+        """The stored values at the grid corners around each point."""
+        index = []
+        for k, axis in enumerate(NOISE_AXES):
+            grid = self.axes[axis]
+            upper = np.clip(np.searchsorted(grid, points[:, k], side="left"), 1, len(grid) - 1)
+            index.append(np.unique(np.concatenate([upper - 1, upper])))
+        return self.data[quantity][np.ix_(*index)]
 
     def _evaluate(self, quantity: str, points: np.ndarray) -> np.ndarray:
         if quantity in QUANTITIES:
             return self._base(quantity, points)
+        if quantity in NOISE_QUANTITIES:
+            return self._noise(quantity, points)
         if quantity == "gm_id":
             return self._base("gm", points) / self._base("id", points)
         if quantity == "gm_gds":
@@ -73,13 +128,21 @@ class DeviceTable:
         if quantity == "ft":
             return self._base("gm", points) / (2 * math.pi * self._base("cgg", points))
         raise PrasizeError(f"{self._where()}: no quantity '{quantity}'; quantities: "
-                           f"{', '.join(QUANTITIES + DERIVED)}")
+                           f"{', '.join(QUANTITIES + NOISE_QUANTITIES + DERIVED)}")
 
     def value(self, quantity: str, *, l_um: float, vgs_v: float, vds_v: float, vsb_v: float = 0.0) -> float:
         """A quantity per um of W at a bias, linear between grid points; off the grid is an error."""
         if quantity in ("gm_id",) and vds_v == 0:
             raise PrasizeError(f"{self._where()}: gm/id is not defined at VDS 0, where no current flows")
-        return float(self._evaluate(quantity, self._points(l_um, vsb_v, vds_v, vgs_v))[0])
+        points = self._points(l_um, vsb_v, vds_v, vgs_v, noise=quantity in NOISE_QUANTITIES)
+        return float(self._evaluate(quantity, points)[0])
+
+    def noise_density(self, frequency_hz: float, *, l_um: float, vgs_v: float, vds_v: float,
+                      vsb_v: float = 0.0) -> float:
+        """Drain-current noise per um of W at a frequency, A^2/Hz/um: white plus flicker."""
+        point = dict(l_um=l_um, vgs_v=vgs_v, vds_v=vds_v, vsb_v=vsb_v)
+        flicker = self.value("flicker_noise", **point) / frequency_hz ** self.value("flicker_exponent", **point)
+        return self.value("thermal_noise", **point) + flicker
 
     def conductance_at_zero_vds(self, *, l_um: float, vgs_v: float, vsb_v: float = 0.0) -> float:
         """Terminal conductance per um of W at VDS 0, for M_P2, which carries no DC current.
@@ -156,6 +219,13 @@ def _array(archive, key: str, path: Path) -> np.ndarray:
     return value
 
 
+def _axis(archive, key: str, path: Path) -> np.ndarray:
+    grid = _array(archive, key, path).astype(np.float64)
+    if grid.ndim != 1 or len(grid) < 2 or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
+        raise PrasizeError(f"{path}: axis '{key}' is not a rising list of numbers")
+    return grid
+
+
 def load_corner(path: Path) -> dict[str, DeviceTable]:
     """Every device of one corner file; a missing, truncated or garbled file is an error naming it."""
     path = Path(path)
@@ -176,15 +246,17 @@ def load_corner(path: Path) -> dict[str, DeviceTable]:
             out = {}
             for role in (str(r) for r in roles):
                 prefix = f"{role}."
-                axes = {}
-                for axis in AXES:
-                    grid = _array(archive, prefix + axis, path).astype(np.float64)
-                    if grid.ndim != 1 or len(grid) < 2 or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
-                        raise PrasizeError(f"{path}: axis '{prefix}{axis}' is not a rising list of numbers")
-                    axes[axis] = grid
-                shape = tuple(len(axes[a]) for a in AXES)
+                axes = {axis: _axis(archive, prefix + axis, path) for axis in AXES}
+                # Read a table built before the noise quantities without them; a reader that asks for one stops.
+                names = QUANTITIES
+                if prefix + NOISE_AXES[-1] in archive.files:
+                    names = QUANTITIES + NOISE_QUANTITIES
+                    for axis in NOISE_AXES[2:]:
+                        axes[axis] = _axis(archive, prefix + axis, path)
                 data = {}
-                for name in QUANTITIES:
+                for name in names:
+                    grid = NOISE_AXES if name in NOISE_QUANTITIES else AXES
+                    shape = tuple(len(axes[a]) for a in grid)
                     values = _array(archive, prefix + name, path)
                     if values.shape != shape:
                         raise PrasizeError(f"{path}: array '{prefix}{name}' has shape {values.shape}, the axes give {shape}")

@@ -45,6 +45,35 @@ Each point holds these quantities, per um of W where they scale with it.
 
 The lookup also derives gm/id, gm/gds and fT (gm over 2 pi cgg).
 
+Each point of a coarser noise grid also holds the drain current's noise, from a .noise run of every
+length with its drain, gate and bulk on ideal sources.
+
+| quantity | unit | from the run |
+|---|---|---|
+| thermal_noise | A^2/Hz/um | the device's density at 1 MHz less its flicker source there, so every white source |
+| flicker_noise | A^2/Hz/um | the flicker source at 1 Hz |
+| flicker_exponent | 1 | the flicker source's fall from 1 Hz to 1 MHz, as the exponent of 1/f |
+
+The exponent is stored because neither kit's flicker falls as 1/f. sky130's g5v0d10v5 devices fall as
+1/f^0.88 to 1/f^0.89, and SG13G2's hv_pmos as 1/f^1.15. A 1/f law would read sky130's density at 1 kHz half
+of what the model gives. `noise_density(frequency_hz, ...)` returns the white part plus the flicker at that
+frequency.
+
+| axis | noise grid |
+|---|---|
+| L, VSB | as the DC grid |
+| VDS | 0.05, 0.1, 0.2, 0.3, 0.4, 0.6 V, 1.0, 1.5, 2.2, 3.6 V |
+| VGS | 0.2 to 2.0 V in 50 mV steps, then 2.1 to 3.6 V in 100 mV steps |
+
+Every noise grid point is also a point of the DC grid. A lookup divides the stored density by gm (thermal)
+or gm squared (flicker) at the grid points, interpolates the logarithm of that ratio, and multiplies by gm
+from the fine DC grid. The density's own logarithm read 4% low midway between two VGS points in moderate
+inversion, and the ratios stay smooth there. A noise lookup off the noise grid, such as VDS below 0.05 V,
+is an error.
+
+A table file built before the noise quantities still serves every other quantity. A reader that asks it
+for a noise quantity stops with a message that names the file and the quantity.
+
 ## Building the tables
 
 You build one kit's tables with `make tables KIT=sky130`, or both kits' with `make tables-all`. The target
@@ -54,8 +83,12 @@ copy that patches the description therefore does not rebuild them.
 `prasize tables --kit KIT` writes one deck per device and corner, each in its own folder under
 build/gmid/KIT/runs/, and runs them in batch ngspice with one thread each. The pool runs at most `--jobs`
 decks at once, by default as many as the machine has cores. Each deck instantiates every length side by
-side and sweeps VGS at each VSB and VDS, so one model load serves every length. Every finished run prints
-a progress line.
+side, runs the noise grid first and then sweeps VGS at each VSB and VDS, so one model load serves every
+length and both grids. Every finished run prints a progress line.
+
+The noise runs cost most with SG13G2's compiled models, about 7 ms a point for ten lengths against 1.4 ms
+for sky130. Both kits' tables took 197 s on two cores (`taskset -c 4,5`, `--jobs 2`), against 87 s without
+the noise grid on two other cores of the same machine at the same time.
 
 | file | content |
 |---|---|
@@ -103,6 +136,11 @@ and cgd from the gate's AC current at 1 MHz. An hv_pmos finger at L 0.5 um, VGS 
 stands for M_P2, and its conductance comes from a 1 mV step either side of VDS 0. A figure that misses the
 direct run by more than 2% fails the check.
 
+The check also runs .noise on an hv_nmos finger at L 4 um, VGS 0.925 V, VDS 0.5 V and VSB 0, the bias of a
+folding sink, off the noise grid in VGS and VDS. The density at 10 MHz stands for the white part, where
+flicker is under 1% of it. Flicker at 1 Hz is the density there less the white part, and its exponent comes
+from the same difference at 1 Hz and 1 kHz.
+
 The same check sweeps L 1 um alone in a separate run and compares it with the table's sweep at VSB 0.3 V
 and VDS 1 V. The greatest relative difference must stay under 1e-4.
 
@@ -120,10 +158,14 @@ The figures below are the ratios of table to direct run from `prasize table-chec
 | vth | 1.0000 | 1.0000 |
 | vdsat | 1.0000 | 1.0000 |
 | M_P2 conductance | 1.0001 | 1.0003 |
+| thermal_noise | 0.9845 | 0.9942 |
+| flicker_noise | 0.9935 | 0.9901 |
+| flicker_exponent | 1.0000 | 1.0000 |
 | one length alone, greatest relative difference | 5.8e-8 | 5.8e-8 |
 
 Sweeping every length in one run gives the same figures as a run of one length, to the single precision
-of the stored table.
+of the stored table, for the noise quantities as well. The white part reads 1.5% low in sky130, of which
+0.6% is the flicker left in the direct run's density at 10 MHz.
 
 gm, gds and gmb are the model's intrinsic values. Where the series resistance matters they differ slightly
 from the terminal derivatives, by at most 0.6% at the check points. SG13G2's PSP model reports no gate-bulk
@@ -142,5 +184,5 @@ each device at tt, VDS 1 V and VSB 0. The plots are generated and committed.
 ## Unit-test table
 
 tests/fixtures/gmid_sky130_tt.npz is a cut of build/gmid/sky130/tt.npz (L 0.5 and 1 um, VSB 0 and 0.3 V,
-five VDS points, VGS up to 2 V). `make gmid-fixture` writes it with `python -m prasize.gmid.fixture`, and
+five VDS points, VGS up to 2 V, and the noise grid at VDS 0.05 and 1 V). `make gmid-fixture` writes it with `python -m prasize.gmid.fixture`, and
 the file says so.
