@@ -13,7 +13,7 @@ from prasize.kits import load_kit
 DESC = Path("designs/ldo.toml")
 # The whole [kit.sky130] section with its unit lengths, up to [kit.sg13g2]
 KIT_SKY130 = re.search(r"^\[kit\.sky130\]\n.*?(?=^\[kit\.sg13g2\])", DESC.read_text(), re.M | re.S)[0]
-UNIT_LENGTHS = {"divider": 38.85, "rc1": 38.85, "rc2": 2.525, "cascode": 72.95, "startup": 184.25,
+UNIT_LENGTHS = {"divider": 42.0, "rc1": 38.85, "rc2": 2.525, "cascode": 72.95, "startup": 184.25,
                 "replica": 184.25, "a2": 184.25}
 
 
