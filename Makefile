@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 KITS := sky130 sg13g2
 
 .PHONY: run test size views benches confirm build-views layout pass-check check-guard-ring pytest signoff-run \
-	pending lock clean tables tables-all table-check table-check-all plot-tables gmid-fixture
+	pending lock clean tables tables-all table-check table-check-all plot-tables gmid-fixture noise-fixture
 
 $(VENV)/stamp: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -43,6 +43,11 @@ plot-tables: tables
 
 gmid-fixture: build/gmid/sky130/manifest.json
 	$(PY) -m prasize.gmid.fixture
+
+# Developers only: the schematic noise bench at tt that the noise prediction test holds the sizer to.
+noise-fixture: $(VENV)/stamp
+	signoff sim signoff/ldo_sky130.toml noise --schematic --corner tt --at vdd=2.0,3.6 --at iload=1m
+	$(PY) -m prasize.bench.noise_fixture
 
 # The sizer: netlist/KIT/sizes.json and the loop predictions netlist/KIT/predictions.csv (both committed),
 # and the fault and dropout predictions under build/KIT/.

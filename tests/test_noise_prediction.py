@@ -138,3 +138,17 @@ def test_corner_missing_from_the_sizer_stops_naming_it(desc):
     with pytest.raises(PrasizeError, match=r"corner fs_cold \(res typ, cap typ\) has no value for res unit"):
         noise.predict_noise(_sized(desc), tables=None, corners=corners, corner_list=corner_list)
     print("a corner the sizer lacks stops")
+
+
+# ---- the bench fixture's generator ------------------------------------------------------------
+
+def test_fixture_names_devices_by_cell():
+    from prasize.bench import noise_fixture
+
+    cells = noise_fixture.instance_cells(ROOT / "netlist" / "sky130" / "ldo.spice")
+    print(f"top instances: {cells}")
+    assert noise_fixture.block_device("xdut.xdiv.xr2_3", cells) == "ldo_div.R2"
+    assert noise_fixture.block_device("xdut.xea.xms1", cells) == "ldo_ea.MS1"
+    for garbled in ("xdut.xnone.xm1", "xea.xms1", "xdut.xea"):
+        with pytest.raises(PrasizeError, match="not a device of a cell"):
+            noise_fixture.block_device(garbled, cells)
