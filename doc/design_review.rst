@@ -39,8 +39,9 @@ own runs: ``make size`` on commit 8cad6c9, whose figures the sky130 design note 
 pass-check`` on commit 898876a. Rows that the loop bench covers name the ``.ci/run`` of a fresh clone of
 commit 98c9504, whose signoff run measured the loop on the schematic. Rows that the dc, load, line,
 dropout, noise, start-up and step benches cover name ``signoff run signoff/ldo_sky130.toml`` on commit
-676554c, which ran every bench on the schematic at every corner (the benches note, "Results on the
-schematic").
+855fcee, which ran every bench on the schematic at every corner with the nodal predictions and the
+divider's 42.0 um unit (the benches note, "Results on the schematic"). Rows that the sizer covers name
+``prasize size --kit sky130`` on the same commit, whose figures the sky130 design note records.
 
 "Not built yet" names the row in signoff/pending that holds the cover until it is built. Rows are named for
 sky130. Each ``ldo_sky130:spec:`` row has an ``ldo_sg13g2:spec:`` twin. The planted faults that sky130
@@ -125,7 +126,7 @@ Design review of the architecture
        this to ngspice at every corner: 188.5 mV at sf_hot, within 0.4 mV of the prediction, and 218.9 to
        350.8 mV at 20 fingers. Its tests are in tests/test_pass_check.py. The dropout bench with the real
        EA gives 106.4 to 182.3 mV over the corners, 182.3 mV at sf_hot, in the signoff run of commit
-       676554c. The fault itself is not built yet (pending ``unbuilt:fault:pass_w_half``).
+       855fcee. The fault itself is not built yet (pending ``unbuilt:fault:pass_w_half``).
    * - R6. Faults planted in the description were refused or undone by the sizer
      - Halving W in designs/ldo.toml re-runs sizing, which stops on its own budget, and a crash is no
        catch. Cutting C_C there either builds nothing new or lets the sizer re-pick R_C1 and undo it.
@@ -144,8 +145,9 @@ Design review of the architecture
      - The sizer predicts PM at 0 A with C_C/4 at every corner, recorded before layout. A predicted miss
        stays listed, and z1 is not moved to make the fault catchable.
      - Built in part. The sky130 design note records the prediction before any layout of the loop. At
-       0 A the letter's margin falls from 57.3 to 70.2 degrees to 30.6 to 38.8 degrees with C_C/4, so
-       the fault is predicted to be caught at every corner. The ``[[fault]]`` is not built yet (pending
+       0 A the nodal margin falls from 64.6 to 82.2 degrees to 33.7 to 44.6 degrees with C_C/4, so the
+       fault is predicted to be caught at every corner, by 0.4 degrees only at ff_cold, VIN 3.6 V. The
+       letter's H(s) gave 30.1 to 39.0 degrees. The ``[[fault]]`` is not built yet (pending
        ``unbuilt:fault:cc_quarter``).
    * - R8. Wildcard pending rows hid schematic regressions
      - ``ldo_sky130:spec:pm_0ua*`` covers pm_0ua/schematic as well. Once the schematic met 45 degrees, a
@@ -179,8 +181,8 @@ Design review of the architecture
      - The start-up bench's 2 mA load is a resistor of VOUT / 2 mA, 900 Ohm on sky130 and 600 Ohm on
        SG13G2. The locked rows startup and startup_late_bias say so in both limits files.
      - The start-up bench at 0 A and 2 mA at every corner, VIN 2.0 and 3.6 V. Built. Its 2 mA load is a
-       conductance of 2 mA over 1.8 V, and none at 0 A. In the signoff run of commit 676554c VOUT settles
-       in 9.7 to 12.1 us at 2 mA and in 25.2 us at worst (sf_hot, VIN 3.6 V, 0 A).
+       conductance of 2 mA over 1.8 V, and none at 0 A. In the signoff run of commit 855fcee VOUT settles
+       in 9.7 to 12.1 us at 2 mA and in 26.2 us at worst (sf_hot, VIN 3.6 V, 0 A).
        tests/test_startup_bench.py holds the settle time to an RC step by hand, tau ln 50, at 0 A and
        2 mA. The row after extraction waits for the block's layout (pending ``ldo_sky130:spec:startup``).
 
@@ -207,7 +209,7 @@ Noted, not shown as faults
        VIN 2.0 and 3.6 V, 0 A and 2 mA. The margin is 46.3 degrees at worst (ff_cold, VIN 3.6 V, 0 A),
        over the 45 degrees aimed at (the loop confirmation page, run on commit e4b91b9).
        tests/test_replica_loop.py holds the probe to a stand-in by hand. The step bench is built, and
-       on the schematic its ctrl_swing_mv is 0.0014 mV at worst in the signoff run of commit 676554c.
+       on the schematic its ctrl_swing_mv is 0.0014 mV at worst in the signoff run of commit 855fcee.
        After extraction it waits for the block's layout (pending ``ldo_sky130:spec:replica_settle``).
    * - Start-up overshoot against the settle row
      - Only the divider discharges VOUT, with a time constant of about 36 us, so a large start-up
@@ -215,8 +217,8 @@ Noted, not shown as faults
      - note
      - None, as no fault was shown. The startup row measures the settle time, and the stretch row
        startup_overshoot prints the overshoot.
-     - The start-up bench at every corner. Built. The settle time is 25.2 us at worst against 100 us, in
-       the signoff run of commit 676554c, while the overshoot reaches 387 mV (ss_hot, VIN 3.6 V, 0 A).
+     - The start-up bench at every corner. Built. The settle time is 26.2 us at worst against 100 us, in
+       the signoff run of commit 855fcee, while the overshoot reaches 393 mV (ss_hot, VIN 3.6 V, 0 A).
        The finding on the first landing of the other benches, below, takes up the overshoot.
    * - Negative thermal noise in signoff
      - A fully-on nfet_g5v0d10v5 gives negative thermal noise in the .noise analysis that signoff runs.
@@ -225,7 +227,7 @@ Noted, not shown as faults
      - The noise bench at every corner. Built. Its post script fails a run in which the total or any
        device's source reads negative or nan, and names the device. tests/test_noise_bench.py plants a
        negative resistor in a stand-in and sees the run fail. The block has no fully-on nfet_g5v0d10v5,
-       and in the signoff run of commit 676554c every device's noise is positive at every corner. A
+       and in the signoff run of commit 855fcee every device's noise is positive at every corner. A
        fully-on nfet_g5v0d10v5 in a scratch deck outside the project read negative.
 
 Second review of the plan
@@ -252,7 +254,7 @@ run, because the replica loop is not built.
        peak in the same study. The locked row startup_late_bias holds the peak of VOUT to VOUT + 10% with
        IBIAS and VREF arriving 20 us after the ramp.
      - The startup_late bench at every corner, VIN 2.0 and 3.6 V, 0 and 2 mA. Built. In the signoff run
-       of commit 676554c VOUT peaks at 1.806 V at worst (fs_cold, VIN 2.0 V, 0 A) against 1.98 V. GATE
+       of commit 855fcee VOUT peaks at 1.806 V at worst (fs_cold, VIN 2.0 V, 0 A) against 1.98 V. GATE
        stays at VIN until the bias arrives, and VOUT creeps to 0.27 to 0.40 V at 0 A before it.
        tests/test_startup_bench.py holds the peak to a second-order stand-in by hand. The row after
        extraction waits for the block's layout (pending ``ldo_sky130:spec:startup_late_bias``).
@@ -264,7 +266,7 @@ run, because the replica loop is not built.
      - The locked row replica_settle. The step bench prints the largest peak-to-peak swing of VREF_GATE
        and VCTRL over the last 10 us of a 200 us run, at most 5 mV.
      - The step bench after extraction at every corner, VIN 2.0 and 3.6 V. Built for the schematic. In
-       the signoff run of commit 676554c ctrl_swing_mv is 0.0014 mV at worst (ss_hot, VIN 2.0 V) against
+       the signoff run of commit 855fcee ctrl_swing_mv is 0.0014 mV at worst (ss_hot, VIN 2.0 V) against
        5 mV. tests/test_step_bench.py holds it to sines of known amplitude in both orders and fails a
        ringing case. The replica loop's own margin is 46.3 to 54.4 degrees (``prasize confirm`` on commit
        e4b91b9). The row after extraction waits for the block's layout (pending
@@ -302,8 +304,8 @@ run, because the replica loop is not built.
      - Built in part. ldo_ea is a PMOS-input folded cascode with VREF at 0.6 V. Its predicted floor is
        0.155 to 0.207 V, and its top clears the zero-load gate by 50 mV at worst (ss_hot, VIN 3.6 V).
        tests/test_size.py holds the ea_range budget with a case just past it. In the signoff run of commit
-       676554c the dropout bench gives 182.3 mV at worst (sf_hot), VOUT lies from 1.7969 to 1.8010 V at
-       0 A and 2 mA, VIN 2.0 and 3.6 V, and the noise is 76.5 uVrms at worst (sf_hot, VIN 3.6 V). The
+       855fcee the dropout bench gives 182.3 mV at worst (sf_hot), VOUT lies from 1.7969 to 1.8010 V at
+       0 A and 2 mA, VIN 2.0 and 3.6 V, and the noise is 77.4 uVrms at worst (sf_hot, VIN 3.6 V). The
        rows after extraction wait for the block's layout (pending ``ldo_sky130:spec:dropout``,
        ``ldo_sky130:spec:vout``, ``ldo_sky130:spec:noise``).
 
@@ -330,7 +332,7 @@ First landing of the pass device
        with each corner's floor (0.155 to 0.207 V) and the metal share, and tests/test_size.py holds it
        with a count one below. It picks 40 fingers, 189.0 mV predicted at sf_hot, and ``prasize
        pass-check`` on commit 898876a measures 188.5 mV there. W/2 fails at every corner. The dropout bench
-       with the real EA gives 182.3 mV at sf_hot in the signoff run of commit 676554c, 7.7 mV over the
+       with the real EA gives 182.3 mV at sf_hot in the signoff run of commit 855fcee, 7.7 mV over the
        sizer's 190 mV target and 17.7 mV under the row. The row after extraction waits for the block's
        layout (pending ``ldo_sky130:spec:dropout``).
 
@@ -372,7 +374,7 @@ First landing of the other benches
      - Severity
      - Fix
      - Cover and present result
-   * - Start-up with the bias present overshoots VOUT by up to 387 mV
+   * - Start-up with the bias present overshoots VOUT by up to 393 mV
      - VIN ramps from 0 to 3.6 V in 10 us with VREF and IBIAS present. VOUT follows VIN through the pass
        device and passes 1.764 V at 5.1 to 5.9 us, while GATE trails VIN by 0.5 to 1.4 V. VOUT peaks at
        1.98 to 2.19 V near the end of the ramp, and at 0 A only the divider pulls it back. The peak is
@@ -381,17 +383,17 @@ First landing of the other benches
      - major
      - None yet. The stretch row startup_overshoot prints the figure in every signoff run, and the
        design's start-up path is the place to mend it.
-     - The start-up bench at every corner. In the signoff run of commit 676554c startup_overshoot misses
-       at 15 of 20 points, 387.0 mV at worst (ss_hot, VIN 3.6 V, 0 A). At VIN 2.0 V and 2 mA the pass
+     - The start-up bench at every corner. In the signoff run of commit 855fcee startup_overshoot misses
+       at 15 of 20 points, 392.7 mV at worst (ss_hot, VIN 3.6 V, 0 A). At VIN 2.0 V and 2 mA the pass
        device is near dropout and the overshoot is 0 to 54 mV.
-   * - A 2 mA load step with a 1 us edge dips VOUT by up to 354 mV
+   * - A 2 mA load step with a 1 us edge dips VOUT by up to 358 mV
      - GATE slews at about 0.8 V/us when the load steps, and VOUT bottoms out 0.3 to 0.7 us into the
        1 us edge, at 1.438 to 1.617 V. VCTRL falls towards 0 V and VREF_GATE moves by less than 4 mV.
        VOUT recovers without overshoot in 2 to 9 us.
      - minor
      - None yet. The stretch row undershoot prints the figure in every signoff run.
-     - The step bench at every corner. In the signoff run of commit 676554c undershoot misses at 10 of
-       10 points, 183.5 to 354.0 mV against 150 mV, worst at ss_hot, VIN 2.3 V.
+     - The step bench at every corner. In the signoff run of commit 855fcee undershoot misses at 10 of
+       10 points, 186.1 to 358.0 mV against 150 mV, worst at ss_hot, VIN 2.3 V.
 
 Review of the error-amplifier change
 ------------------------------------
@@ -412,10 +414,14 @@ Review of the error-amplifier change
      - major
      - Predictions come from the nodal equations of the small-signal network, with the letter's p1, z1
        and a printed beside them (the architecture, section Sizing).
-     - Not built yet. The sizer's predictions are still the letter's H(s). The loop bench shows the case
-       on the schematic: ugf_ratio is 2.65 to 5.21 at VIN 2.0 V and 2 mA at every corner, in the CI run of
-       commit 98c9504. The nodal solution and its test against a second simulation come later (pending
-       ``ldo_sky130:spec:ugf_ratio*``).
+     - Built. prasize/design/nodal.py solves the network of GATE, NCC, NRC and VOUT, and predictions.csv
+       carries its UGF, PM and z1 with the letter's figures beside them. tests/test_nodal.py holds the
+       solution to an ngspice run of the same G, R and C network with Tian's probe. At gm_pass R_OUT = 0.3
+       the UGF is 67.68 kHz against 67.68 kHz and the PM 91.773 against 91.773 degrees, where the letter's
+       H(s) gives 302.3 kHz. At 14 the UGF is 280.49 against 280.49 kHz. Every term doubled or negated
+       fails the test. In the signoff run of commit 855fcee ugf_ratio lies from 0.70 to 1.25 at 39 of 40
+       points, and 1.08 to 1.14 at VIN 2.0 V and 2 mA. It misses at ff_cold, VIN 3.6 V, 10 uA with 0.585,
+       where the sizer's VCTRL is 0.12 to 0.14 V low (pending ``ldo_sky130:spec:ugf_ratio*``).
    * - S6. The EA noise budget left out the folding sinks
      - A 0.30 V floor holds the fold node near 0.15 V, so the 8 uA sinks run near gm/ID 16 and their
        flicker noise exceeds the pair's. The EA is then 26.5 uVrms input-referred, 87.9 uVrms at VOUT
@@ -425,11 +431,15 @@ Review of the error-amplifier change
      - Thermal and flicker noise densities in the tables. The sizer predicts the output noise from every
        device at every corner and stops when the budget misses. VREF and the floor are chosen with the
        sinks' noise in view.
-     - Built in part. The gm/ID tables hold no noise densities, and the sizer has no noise budget. The
-       EA's sinks are 16 fingers of 6/4 um at 8 uA. The noise bench on the schematic gives 54.9 to
-       76.5 uVrms over the corners at 1 mA, worst at sf_hot, VIN 3.6 V, in the signoff run of commit
-       676554c. The sinks XMS1 and XMS2 carry 55 to 62% of the noise power, as the finding expects, and
-       the divider 23 to 30%. The row after extraction waits for the block's layout (pending
+     - Built. The gm/ID tables of both kits hold each device's thermal noise, flicker noise at 1 Hz and
+       flicker exponent, and ``prasize table-check`` holds them to a direct .noise run (sky130 0.985 and
+       0.994, sg13g2 0.994 and 0.990 of the direct figures). The sizer predicts VOUT's noise at 1 mA at
+       every corner and VIN 2.0 and 3.6 V and stops over 90 uVrms, the row less 10% for extraction.
+       tests/test_noise_prediction.py holds the budget with a case just past it and the prediction to the
+       schematic noise bench at tt within 1.2 times. ``prasize size`` predicts 55.9 to 80.2 uVrms, worst
+       at sf_hot, VIN 3.6 V, and the bench measures 55.5 to 77.4 uVrms in the signoff run of commit
+       855fcee. The sinks MS1 and MS2 carry 53% of the noise power there, as the finding expects, and the
+       divider 28%. The row after extraction waits for the block's layout (pending
        ``ldo_sky130:spec:noise``).
    * - S7. A capacitor across R1 saves little noise and breaks ugf_ratio
      - 10 pF across 240 kOhm cuts the divider's share only from 34.4 to 27.8 uVrms. Above 199 kHz it
@@ -445,19 +455,21 @@ Review of the error-amplifier change
      - minor
      - EA 16 uA, A1 with A2 and the replica at most 13 uA, divider 5.7 uA, bias 5 uA and margin 10 uA.
        Iq is checked at every corner with res at its corner.
-     - Built in part. The sizer's iq budget predicts 36.97 uA at worst (fs_cold, VIN 3.6 V) against
-       40 uA, and tests/test_size.py holds it with a case just past it. With the resistor body's
-       temperature coefficient, the divider draws 4.18 to 4.32 uA at 125 C, not 5.7 uA. The dc bench
-       measures 33.4 to 35.8 uA at 0 A, worst at fs_cold, VIN 3.6 V, in the signoff run of commit
-       676554c, with the 1 uA of IBIAS counted. The row after extraction waits for the block's layout
-       (pending ``ldo_sky130:spec:iq``).
+     - Built. The sizer checks the whole, at most 40 uA, and each part against its share at every
+       corner and VIN with res at its corner, and tests/test_size.py holds each with a case just past it.
+       It predicts 36.53 uA at worst (fs_cold, VIN 3.6 V), with the EA at 16.00, A1, A2 and the replica at
+       10.17, the divider at 5.64 and the bias at 4.71 uA. The divider's worst case falls at the cold
+       corners with res low, because of the resistors' temperature coefficient, and its 6.09 uA there
+       missed the share until its unit grew from 38.85 to 42.0 um. The dc bench measures 33.1 to 35.4 uA
+       at 0 A, worst at fs_cold, VIN 3.6 V, in the signoff run of commit 855fcee, with the 1 uA of IBIAS
+       counted. The row after extraction waits for the block's layout (pending ``ldo_sky130:spec:iq``).
    * - S9. EA input headroom checked at the wrong corner and VIN
      - A PMOS tail at 4 uA with its gate at 0.6 V needs a VSG of 1.261 V at ff -40 C (well on VIN), more
        than at fs -40 C. The dropout bench reaches VIN 1.982 V, where 0.12 V is left for the tail.
      - minor
      - The headroom budget at VIN 1.98 V at every corner, with ff -40 C named as the worst corner for a
        PMOS tail.
-     - Built in part. The sizer's ea_headroom budget leaves 105 mV spare on the EA tail at worst
+     - Built. The sizer's ea_headroom budget leaves 105 mV spare on the EA tail at worst
        (ff_cold, VIN 1.98 V), and tests/test_size.py holds it with a case just past it. The dropout bench
-       sweeps VIN down to 1.8 V and gives 110.1 mV at ff_cold in the signoff run of commit 676554c, so
+       sweeps VIN down to 1.8 V and gives 110.1 mV at ff_cold in the signoff run of commit 855fcee, so
        the EA regulates through VIN 1.98 V there.

@@ -221,39 +221,39 @@ dropout by 0.1 mV.
 ## Results on the schematic
 
 signoff runs every bench on the schematic until the block has a layout. The figures come from `signoff run
-signoff/ldo_sky130.toml` on commit 676554c.
+signoff/ldo_sky130.toml` on commit 855fcee, with the nodal predictions.
 
 | row | limit | schematic, worst | where |
 |---|---|---|---|
-| pm_0ua | at least 45 deg | 60.7 deg | fs_cold, VIN 2.0 V |
-| pm_10ua | at least 45 deg | 67.9 deg | fs_cold, VIN 2.0 V |
-| pm_100ua | at least 45 deg | 84.4 deg | fs_cold, VIN 2.0 V |
-| pm_2ma | at least 45 deg | 88.8 deg | fs_cold, VIN 3.6 V |
-| iq | at most 50 uA | 35.80 uA | fs_cold, VIN 3.6 V |
+| pm_0ua | at least 45 deg | 60.6 deg | fs_cold, VIN 2.0 V |
+| pm_10ua | at least 45 deg | 67.4 deg | fs_cold, VIN 2.0 V |
+| pm_100ua | at least 45 deg | 84.2 deg | fs_cold, VIN 2.0 V |
+| pm_2ma | at least 45 deg | 88.6 deg | fs_cold, VIN 3.6 V |
+| iq | at most 50 uA | 35.36 uA | fs_cold, VIN 3.6 V |
 | dropout | at most 200 mV | 182.3 mV | sf_hot |
-| load_reg | at most 10 mV | 0.94 mV | ss_hot, VIN 2.3 V |
+| load_reg | at most 10 mV | 0.95 mV | ss_hot, VIN 2.3 V |
 | line_reg | at most 5 mV/V | 0.18 mV/V | ss_hot, 0 A |
-| noise | at most 100 uVrms | 76.47 uVrms | sf_hot, VIN 3.6 V |
+| noise | at most 100 uVrms | 77.38 uVrms | sf_hot, VIN 3.6 V |
 | vout | 1.764 to 1.836 V | 1.7969 V, highest 1.8010 V | sf_hot, VIN 2.0 V, 2 mA |
-| startup | at most 100 us | 25.16 us | sf_hot, VIN 3.6 V, 0 A |
-| startup_late_bias | at most 1.98 V | 1.8057 V | fs_cold, VIN 2.0 V, 0 A |
+| startup | at most 100 us | 26.23 us | sf_hot, VIN 3.6 V, 0 A |
+| startup_late_bias | at most 1.98 V | 1.8059 V | fs_cold, VIN 2.0 V, 0 A |
 | replica_settle | at most 5 mV | 0.0014 mV | ss_hot, VIN 2.0 V |
-| ugf_ratio | 0.6667 to 1.5 | 5.21, 7 of 40 outside | ss_hot, VIN 2.0 V, 2 mA |
-| z1_ratio | 0.6667 to 1.5 | 4.59, 3 of 40 outside | fs_cold, VIN 3.6 V, 10 uA |
-| load_reg_vin_min (stretch) | at most 10 mV | 3.97 mV | sf_hot, VIN 2.0 V |
-| undershoot (stretch) | at most 150 mV | 354.0 mV, 10 of 10 outside | ss_hot, VIN 2.3 V |
-| startup_overshoot (stretch) | at most 100 mV | 387.0 mV, 15 of 20 outside | ss_hot, VIN 3.6 V, 0 A |
+| ugf_ratio | 0.6667 to 1.5 | 0.585, 1 of 40 outside | ff_cold, VIN 3.6 V, 10 uA |
+| z1_ratio | 0.6667 to 1.5 | 4.56, 3 of 40 outside | fs_cold, VIN 3.6 V, 10 uA |
+| load_reg_vin_min (stretch) | at most 10 mV | 3.98 mV | sf_hot, VIN 2.0 V |
+| undershoot (stretch) | at most 150 mV | 358.0 mV, 10 of 10 outside | ss_hot, VIN 2.3 V |
+| startup_overshoot (stretch) | at most 100 mV | 392.7 mV, 15 of 20 outside | ss_hot, VIN 3.6 V, 0 A |
 
-ugf_ratio misses at VIN 2.0 V and 2 mA at every corner, 2.65 to 5.21, because the letter's p1 assumes
-gm_pass R_OUT much larger than 1 while the pass device is in triode there. It also misses at VIN 3.6 V and
-10 uA at ff_cold and tt, 0.57 and 0.63. z1_ratio misses at VIN 3.6 V and 10 uA at tt, ff_cold and fs_cold,
-1.71 to 4.59. There the sizer's VCTRL is 0.12 to 0.14 V under the simulated one, so its R_VAR and R_C are
-too low and its z1 too high. Elsewhere z1_ratio lies from 0.76 to 1.47, and within 3% at 0 A and 2 mA at
-most corners. signoff/pending lists both rows with these figures.
+With the nodal prediction ugf_ratio lies from 0.70 to 1.25 at 39 of 40 points. It misses only at ff_cold,
+VIN 3.6 V, 10 uA. z1_ratio misses at VIN 3.6 V and 10 uA at tt, ff_cold and fs_cold, 1.66 to 4.56, and lies
+from 0.77 to 1.39 elsewhere. At those points the sizer's A2 model puts VCTRL 0.12 to 0.14 V under the
+simulated one, so its R_VAR and R_C are too low and its z1 too high. signoff/pending lists both rows with
+these figures.
 
-The noise comes 70 to 77% from the error amplifier and the rest from the divider. The error amplifier's
-folding sinks XMS1 and XMS2 alone carry 55 to 62% of the noise power. At tt and VIN 2.0 V the output
-density is 3.0 uV/rtHz at 10 Hz, 0.43 uV/rtHz at 1 kHz and 0.15 uV/rtHz at 100 kHz.
+The noise comes about 70% from the error amplifier and the rest from the divider. The error amplifier's
+folding sinks XMS1 and XMS2 alone carry 53 to 62% of the noise power. At tt and VIN 2.0 V the output
+density is 3.0 uV/rtHz at 10 Hz, 0.43 uV/rtHz at 1 kHz and 0.15 uV/rtHz at 100 kHz (the run of commit
+c410c80, before the divider's unit grew by 8%).
 
 Two stretch rows miss by far. In the start-up bench VOUT follows VIN through the pass device while GATE
 trails VIN by 0.5 to 1.4 V, and peaks at 1.98 to 2.19 V near the end of the ramp. At 0 A only the divider
