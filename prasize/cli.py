@@ -46,6 +46,12 @@ def _confirm(args: argparse.Namespace) -> None:
     main_cli(args)
 
 
+def _compare(args: argparse.Namespace) -> None:
+    from prasize.bench.compare import main_cli
+
+    main_cli(args)
+
+
 def _layout(args: argparse.Namespace) -> None:
     from prasize.layout.ldo_pass import main_cli
 
@@ -115,6 +121,14 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--build", default="build", help="build folder; runs go to BUILD/confirm/KIT/")
     p.add_argument("--doc", default="doc", help="folder for confirm_KIT.md and confirm/*.png")
     p.set_defaults(func=_confirm)
+
+    p = sub.add_parser("compare", help="loop decks on ldo and ldo_fixed_rc, every corner, VIN and load; "
+                                       "writes doc/compare_KIT.md and doc/compare/pm_KIT.png")
+    p.add_argument("--kit", required=True)
+    p.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores given)")
+    p.add_argument("--build", default="build", help="build folder; runs go to BUILD/compare/KIT/")
+    p.add_argument("--doc", default="doc", help="folder for compare_KIT.md and compare/pm_KIT.png")
+    p.set_defaults(func=_compare)
 
     p = sub.add_parser("layout", help="place, ring, wire and label the pass device into build/gds/KIT/")
     p.add_argument("--kit", required=True)
