@@ -121,22 +121,26 @@ Design review of the architecture
      - The pass W is the least that meets the dropout row with the EA's real gate floor at the weakest
        corner, and the sizer predicts dropout at W and at W/2. Regulation rows are measured from
        VOUT + 0.5 V, at least 2.0 V, as the locked limits files state. The limits are unchanged.
-     - Built in part. The sizer picks 40 fingers with the EA's floor at each corner and predicts 189.0 mV
+     - Built. The sizer picks 40 fingers with the EA's floor at each corner and predicts 189.0 mV
        at sf_hot, and 219.6 to 352.2 mV at 20 fingers. ``prasize pass-check`` on commit 898876a holds
        this to ngspice at every corner: 188.5 mV at sf_hot, within 0.4 mV of the prediction, and 218.9 to
        350.8 mV at 20 fingers. Its tests are in tests/test_pass_check.py. The dropout bench with the real
        EA gives 106.4 to 182.3 mV over the corners, 182.3 mV at sf_hot, in the signoff run of commit
-       855fcee. The fault itself is not built yet (pending ``unbuilt:fault:pass_w_half``).
+       855fcee. The ``[[fault]]`` pass_w_half is built. It patches the committed sizes to 20 fingers,
+       rebuilds the views and is caught by dropout/schematic, 207.8 to 346.9 mV over the corners against
+       the sizer's 219.7 to 351.4 mV (``signoff run --only faults`` on commit a2cfc6c).
    * - R6. Faults planted in the description were refused or undone by the sizer
      - Halving W in designs/ldo.toml re-runs sizing, which stops on its own budget, and a crash is no
        catch. Cutting C_C there either builds nothing new or lets the sizer re-pick R_C1 and undo it.
      - major
      - netlist/KIT/sizes.json is a committed, generated view that both faults patch. Their build is
        ``make views layout``, with no sizing and no tables (the architecture, section Sign-off).
-     - Built in part. netlist/sky130/sizes.json is committed and generated, and ``make views`` writes
-       every netlist and schematic from it alone, with no sizing and no tables. signoff's ``[[rebuilt]]``
-       holds it to a fresh sizing in every run. The ``[[fault]]`` entries are not built yet (pending
-       ``unbuilt:fault:pass_w_half``, ``unbuilt:fault:cc_quarter``).
+     - Built. netlist/sky130/sizes.json is committed and generated, and ``make views`` writes every
+       netlist and schematic from it alone, with no sizing and no tables. signoff's ``[[rebuilt]]`` holds
+       it to a fresh sizing in every run. The ``[[fault]]`` entries pass_w_half and cc_quarter patch it,
+       build with ``make views KIT=sky130`` and run in every signoff run. The block has no layout yet, so
+       their build leaves the layout out and their rows' schematic items must fail. Both are caught in
+       ``signoff run --only faults`` on commit a2cfc6c.
    * - R7. cc_quarter may not fail pm_0ua
      - Quartering C_C multiplies UGF and z1 by 4 and leaves a alone. With z1 = UGF and UGF a = 1 the PM
        falls from 90 to 53 degrees and the fault is not caught. With z1 = 2 UGF it falls from 73 to
@@ -144,11 +148,13 @@ Design review of the architecture
      - major
      - The sizer predicts PM at 0 A with C_C/4 at every corner, recorded before layout. A predicted miss
        stays listed, and z1 is not moved to make the fault catchable.
-     - Built in part. The sky130 design note records the prediction before any layout of the loop. At
+     - Built. The sky130 design note records the prediction before any layout of the loop. At
        0 A the nodal margin falls from 64.6 to 82.2 degrees to 33.7 to 44.6 degrees with C_C/4, so the
        fault is predicted to be caught at every corner, by 0.4 degrees only at ff_cold, VIN 3.6 V. The
-       letter's H(s) gave 30.1 to 39.0 degrees. The ``[[fault]]`` is not built yet (pending
-       ``unbuilt:fault:cc_quarter``).
+       letter's H(s) gave 30.1 to 39.0 degrees. The ``[[fault]]`` cc_quarter is built and caught by
+       pm_0ua/schematic with 26.5 to 37.9 degrees over the corners at 0 A (``signoff run --only faults``
+       on commit a2cfc6c). The schematic falls lower than the prediction, whose margins read 2 to 5
+       degrees high (the sky130 design note, "Known limits").
    * - R8. Wildcard pending rows hid schematic regressions
      - ``ldo_sky130:spec:pm_0ua*`` covers pm_0ua/schematic as well. Once the schematic met 45 degrees, a
        later drop to 30 degrees stayed OPEN and CI passed.
@@ -394,6 +400,16 @@ First landing of the other benches
      - None yet. The stretch row undershoot prints the figure in every signoff run.
      - The step bench at every corner. In the signoff run of commit 855fcee undershoot misses at 10 of
        10 points, 186.1 to 358.0 mV against 150 mV, worst at ss_hot, VIN 2.3 V.
+   * - The supply rejection at 100 kHz is 6 to 12 dB against 30 dB
+     - The loop's UGF is 220 to 300 kHz, so its gain at 100 kHz is only a few times, and the magnitude of 1 + T there
+       sets the rejection. The pass stage adds about 2 dB at 0 A. The stretch row psrr asks for 30 dB,
+       which needs a loop gain of about 30 at 100 kHz or a supply path that the loop does not carry.
+     - minor
+     - None yet. Raising the UGF costs ground current, which the wake-up receiver's budget holds. The
+       stretch row psrr prints the figure in every signoff run.
+     - The psrr bench at every corner, VIN 2.3 and 3.6 V, 0 and 2 mA. In ``signoff sim`` on commit
+       a994b13 psrr misses at 20 of 20 points, 5.68 dB at worst (ss_hot, VIN 2.3 V, 2 mA). At tt it
+       matches the magnitude of 1 + T from the loop bench within 0.01 dB at 2 mA.
 
 Review of the error-amplifier change
 ------------------------------------

@@ -19,6 +19,8 @@ way on the schematic netlists and writes doc/confirm_sky130.md.
 | startup.sp | signoff | t_settle_us, overshoot_mv |
 | startup_late.sp | signoff | vout_peak_v |
 | step.sp | signoff | undershoot_mv, overshoot_mv, ctrl_swing_mv |
+| psrr.sp | signoff | psrr_100k_db |
+| mc.sp | signoff, 30 mismatch samples | vout_v |
 
 Every deck writes its vectors to files in the run folder and prints nothing itself. Its post script,
 `prasize post BENCH --kit sky130`, reads the files and prints the figures as `name = number`. A missing,
@@ -182,6 +184,22 @@ A control loop that rings on or oscillates shows as a large ctrl_swing_mv and fa
 replica_settle. A settled loop swings by microvolts, so the step bench's as_printed names ctrl_swing_mv
 and overshoot_mv, which signoff would otherwise take for figures without their unit's prefix.
 
+## The supply-rejection bench
+
+The deck drives VIN with dc {vdd} and AC 1 at the load {iload}, and sweeps from 10 Hz to 10 MHz at 20
+points a decade. The post script checks that VOUT regulates, and prints psrr_100k_db, which is
+-20 log10 |v(VOUT)/v(VIN)| at 100 kHz. The post script interpolates the gain in dB linearly in log
+frequency, so that another sweep gives the same figure. A sweep that does not cover 100 kHz fails the run.
+
+## The mismatch bench
+
+The deck finds the operating point at VIN {vdd} and a 1 mA load, and the post script prints vout_v. The row
+vout_mc names no load, so the deck sets the 1 mA itself. signoff runs the deck 30 times at tt, each run with
+.option seed from 1 to 30 and the kit's mismatch switched on, and judges sigma/mean. The draw depends on
+signoff's ngspice start-up file, which sets the hsa mode, so the same deck run without it draws other
+samples. An operating point that fails leaves the deck's file empty and fails the post script, and signoff
+then marks the row as not measured.
+
 ## Known answers
 
 Each measurement is held to a stand-in whose answer is calculated by hand. The stand-ins are test
@@ -208,6 +226,9 @@ circuits under tests/cases/ and never enter a netlist of the block. The loop fig
 | tests/test_step_bench.py | step/rc_load.spice, 50 Ohm, tau 40 us | undershoot 98.8751 mV | 98.8751 mV |
 | tests/test_step_bench.py | step/second_order.spice, zeta 0.3 | undershoot 137.236 mV, overshoot 13.865 mV | 137.138 mV, 13.829 mV |
 | tests/test_step_bench.py | step/rc_load.spice with sines of 3 and 1 mV, both orders | ctrl_swing_mv 6.000 mV | 5.997 mV |
+| tests/test_psrr_bench.py | psrr/divider.spice, 1 kOhm over 20 Ohm | psrr_100k_db 34.1514 dB | 34.1510 dB |
+| tests/test_psrr_bench.py | psrr/rc.spice, 1 Ohm with 20 nF in and 620 nF out | 38.6668 dB | 38.6670 dB |
+| tests/test_mc_bench.py | mc/amplifier.spice, gain 1000, 1 kOhm out, 1 mA | vout_v 1.811778 V | 1.811778 V |
 
 The tests also check that the loop's voltage injection alone, or the two current shares swapped, misses
 the hand answer, and that z1 differs from 1/(R_C C_C). Each other known answer lies far from its
@@ -217,6 +238,13 @@ and is refused at the 2% bound. The dropout's linear interpolation across the 5 
 the stand-in's knee, within its test's bound of 0.05 mV. The stand-in is solved with a reltol of 1e-7,
 because at ngspice's default its VOUT lies 15 uV off the closed form at the crossing, which moves the
 dropout by 0.1 mV.
+
+Two benches are also held to a second simulation of the block. At tt, |1 + T| at 100 kHz from the loop
+bench matches psrr_100k_db within 0.01 dB at 2 mA, and psrr_100k_db is 1.8 dB higher at 0 A, where the
+open pass stage rejects some of the supply by itself. For the mismatch, 300 ngspice runs outside signoff,
+with seeds 1 to 300 and signoff's header and start-up file, give a VOUT sigma of 7.48 mV. The kit's
+threshold mismatch on the EA's pair, sinks and mirror, with the divider's resistor mismatch, gives 7.02 mV
+by hand.
 
 ## Results on the schematic
 
@@ -243,12 +271,19 @@ signoff/ldo_sky130.toml` on commit 855fcee, with the nodal predictions.
 | load_reg_vin_min (stretch) | at most 10 mV | 3.98 mV | sf_hot, VIN 2.0 V |
 | undershoot (stretch) | at most 150 mV | 358.0 mV, 10 of 10 outside | ss_hot, VIN 2.3 V |
 | startup_overshoot (stretch) | at most 100 mV | 392.7 mV, 15 of 20 outside | ss_hot, VIN 3.6 V, 0 A |
+| psrr (stretch) | at least 30 dB | 5.68 dB, 20 of 20 outside | ss_hot, VIN 2.3 V, 2 mA |
+| vout_mc (stretch) | sigma/mean at most 0.5% | 0.473%, mean 1.7995 V, sigma 8.51 mV | tt, 30 samples |
 
 With the nodal prediction ugf_ratio lies from 0.70 to 1.25 at 39 of 40 points. It misses only at ff_cold,
 VIN 3.6 V, 10 uA. z1_ratio misses at VIN 3.6 V and 10 uA at tt, ff_cold and fs_cold, 1.66 to 4.56, and lies
 from 0.77 to 1.39 elsewhere. At those points the sizer's A2 model puts VCTRL 0.12 to 0.14 V under the
 simulated one, so its R_VAR and R_C are too low and its z1 too high. signoff/pending lists both rows with
 these figures.
+
+The psrr and vout_mc rows come from `signoff sim` on commit a994b13. The supply rejection is 68.5 dB at
+10 Hz at tt and falls 20 dB a decade from a few hundred Hz, as the loop gain falls towards its UGF of 220 to
+300 kHz, so at 100 kHz it is only 5.7 to 11.9 dB. Ten windows of 30 runs from the 300 above give
+sigma/mean from 0.340% to 0.493%, so signoff's 30 samples sit high, and another seed set could miss 0.5%.
 
 The noise comes about 70% from the error amplifier and the rest from the divider. The error amplifier's
 folding sinks XMS1 and XMS2 alone carry 53 to 62% of the noise power. At tt and VIN 2.0 V the output
