@@ -218,6 +218,21 @@ device's width must fail the dropout row, and cutting C_C to a quarter must fail
 Both faults are predicted to be caught at every corner: W/2 exceeds 200 mV, and C_C/4 falls under 45 deg.
 The margin of the C_C/4 case is thin at ff_cold, VIN 3.6 V, where the nodal prediction gives 44.6 deg.
 
+signoff plants both faults in every run. Each patches the committed sizes.json, rebuilds the views with
+`make views` and simulates its row on the schematic. The table below holds the prediction to what
+`signoff run --only faults` on commit a2cfc6c measured. Both faults are caught at every corner.
+
+| corner | dropout at W/2, predicted | measured | PM with C_C/4, 0 A, VIN 2.0 V, predicted | measured | the same at VIN 3.6 V, predicted | measured |
+|---|---|---|---|---|---|---|
+| tt | 281.6 mV | 271.6 mV | 41.3 deg | 35.2 deg | 41.4 deg | 35.5 deg |
+| ss_hot | 346.7 mV | 341.5 mV | 36.9 deg | 32.0 deg | 36.9 deg | 32.1 deg |
+| ff_cold | 225.9 mV | 213.8 mV | 42.7 deg | 34.7 deg | 44.6 deg | 37.9 deg |
+| sf_hot | 351.4 mV | 346.9 mV | 37.1 deg | 32.4 deg | 36.9 deg | 32.0 deg |
+| fs_cold | 219.7 mV | 207.8 mV | 33.7 deg | 26.5 deg | 39.8 deg | 37.9 deg |
+
+The measured margins lie 5 to 8 deg under the prediction. With C_C/4 the UGF rises towards z1 and the
+poles at GATE that the nodal network leaves out, and the predicted UGF reads 1.7 to 1.9 times the measured.
+
 ## Known limits
 
 - The A2 model and the EA's output resistance come from the tables at each node's own bias. At VIN 3.6 V and
