@@ -230,8 +230,9 @@ signoff plants both faults in every run. Each patches the committed sizes.json, 
 | sf_hot | 351.4 mV | 346.9 mV | 37.1 deg | 32.4 deg | 36.9 deg | 32.0 deg |
 | fs_cold | 219.7 mV | 207.8 mV | 33.7 deg | 26.5 deg | 39.8 deg | 37.9 deg |
 
-The measured margins lie 5 to 8 deg under the prediction. With C_C/4 the UGF rises towards z1 and the
-poles at GATE that the nodal network leaves out, and the predicted UGF reads 1.7 to 1.9 times the measured.
+The measured margins lie 1.9 to 8.0 deg under the prediction. The nodal margins of the design itself read
+2 to 5 deg high (see "Known limits"), and with C_C/4 the UGF moves up towards the poles at GATE that the
+nodal network leaves out.
 
 ## Known limits
 
