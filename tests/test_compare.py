@@ -99,6 +99,16 @@ def test_lead_counts_each_design():
     print("\n".join(table))
     assert cells(table[2]) == ["variable R_C", "1 of 2", "45.2 deg", "ss_hot, VIN 3.6 V, 2 mA"]
     assert cells(table[3]) == ["fixed R_C", "1 of 2", "6.0 deg", "tt, VIN 3.6 V, 2 mA"]
+    assert cells(table[4]) == ["neither", "0 of 2", "", ""]
+
+
+def test_lead_counts_close_margins_as_even():
+    results = two_corners(89.0 - compare.EVEN_DEG * 0.99, 88.0 + compare.EVEN_DEG)
+    table = compare.lead_table(results)
+    print("\n".join(table))
+    assert cells(table[2]) == ["variable R_C", "0 of 2", "", ""]
+    assert cells(table[3])[:2] == ["fixed R_C", "1 of 2"]
+    assert cells(table[4]) == ["neither", "1 of 2", "", ""]
 
 
 def test_met_row():

@@ -25,6 +25,9 @@ from prasize.views.render import write_whole
 FIXED_ROWS = ("fixed_pm_0ua", "fixed_pm_10ua", "fixed_pm_100ua", "fixed_pm_2ma")
 # A load between the rows' 100 uA and 2 mA, where no row runs
 EXTRA_LOADS = ("1m",)
+# Margins closer than this count as even. Where M_P2 is off, the designs differ only by A2's load on GATE,
+# which moves the margin by a few tenths of a degree.
+EVEN_DEG = 1.0
 
 
 @dataclass(frozen=True)
@@ -198,18 +201,20 @@ def load_table(results: list[Result]) -> list[str]:
 
 
 def lead_table(results: list[Result]) -> list[str]:
-    """How many points each design leads at, and its largest lead, where both runs were measured."""
+    """How many points each design leads at by EVEN_DEG or more, and its largest lead."""
     head = ["ahead", "points", "largest lead", "at"]
     measured = [(point, variable.crossing.pm_deg - fixed.crossing.pm_deg) for point, variable, fixed
                 in by_point(results) if variable.crossing is not None and fixed.crossing is not None]
     body = []
     for design, sign in ((VARIABLE, 1), (FIXED, -1)):
-        ahead = [(point, sign * difference) for point, difference in measured if sign * difference > 0]
+        ahead = [(point, sign * difference) for point, difference in measured if sign * difference >= EVEN_DEG]
         if not ahead:
             body.append([f"{design.name} R_C", f"0 of {len(measured)}", "", ""])
             continue
         point, lead = max(ahead, key=lambda item: item[1])
         body.append([f"{design.name} R_C", f"{len(ahead)} of {len(measured)}", degrees(lead), point.label])
+    even = sum(1 for _, difference in measured if abs(difference) < EVEN_DEG)
+    body.append(["neither", f"{even} of {len(measured)}", "", ""])
     return markdown(head, body)
 
 
@@ -283,8 +288,9 @@ def page_text(kit_name: str, origin: str, limits_path: Path, results: list[Resul
         "",
         *load_table(results),
         "",
-        "At each point where both runs were measured, one design has the larger margin. The table counts",
-        "those points and gives each design's largest lead.",
+        "The next table counts the points where one design's margin exceeds the other's by",
+        f"{EVEN_DEG:g} deg or more, and gives each design's largest lead. Points where both runs were measured",
+        "and the margins lie closer count as neither.",
         "",
         *lead_table(results),
         "",
