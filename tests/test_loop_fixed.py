@@ -71,8 +71,7 @@ def test_post_script_prints_the_figures(tmp_path, capsys):
     capsys.readouterr()
     assert main(["post", "loop_fixed", "--kit", "sky130", "--dir", str(folder), "--sizes", str(sizes)]) == 0
     out = capsys.readouterr().out
-    with capsys.disabled():
-        print(out)
+    print(out)
     assert [line.split(" = ")[0] for line in out.splitlines()] == ["pm_deg", "ugf_hz"]
 
 
