@@ -11,7 +11,7 @@ KIT ?= sky130
 JOBS ?= $(shell nproc)
 KITS := sky130 sg13g2
 
-.PHONY: run test size views benches confirm build-views layout pass-check check-guard-ring pytest signoff-run \
+.PHONY: run test size views benches confirm compare build-views layout pass-check check-guard-ring pytest signoff-run \
 	pending lock clean tables tables-all table-check table-check-all plot-tables gmid-fixture noise-fixture
 
 $(VENV)/stamp: pyproject.toml
@@ -68,6 +68,11 @@ benches: $(VENV)/stamp
 confirm: benches
 	$(PY) -m prasize confirm --kit $(KIT) --jobs $(JOBS)
 
+# The loop decks on ldo and on ldo_fixed_rc at every corner, VIN 2.0 and 3.6 V and five loads. It writes
+# doc/compare_KIT.md and doc/compare/pm_KIT.png and prints the tables; signoff judges the fixed_pm rows.
+compare: benches
+	$(PY) -m prasize compare --kit $(KIT) --jobs $(JOBS)
+
 # The same views sized and rebuilt under build/views/, which signoff's [[rebuilt]] holds the committed ones to.
 build-views: tables
 	$(PY) -m prasize size --kit $(KIT) --jobs $(JOBS) --out build/views
@@ -99,7 +104,7 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # The main job on the default description.
-run: size views confirm layout pass-check
+run: size views confirm compare layout pass-check
 
 # The tests, every layout and netlist built from source, and sign-off; each stage's wall time printed.
 STAGES := $(VENV)/stamp pytest tables-all table-check-all build-views layout pass-check signoff-run

@@ -25,7 +25,8 @@ On a fresh machine, from the project's root:
   builds the sky130 gm/ID tables, sizes the LDO (netlist/sky130/sizes.json, the loop predictions
   netlist/sky130/predictions.csv, and the fault and dropout predictions under build/sky130/), writes the
   netlists and schematics, and writes the bench decks. It then runs the loop and replica-loop decks on the
-  netlists in ngspice at every corner and holds them to the predictions (doc/confirm_sky130.md). Last, it
+  netlists in ngspice at every corner and holds them to the predictions (doc/confirm_sky130.md). It runs the
+  loop decks on the design and on its fixed-R_C variant and prints the comparison (doc/compare_sky130.md). Last, it
   draws the layout into build/gds/ and checks the pass device at the dropout point in ngspice at every
   corner of the specification.
 - `make test`: the tests. Installs as above, runs pytest, builds both kits' gm/ID tables and holds them to

@@ -5,12 +5,14 @@ them from the templates in prasize/bench/templates/ and from netlist/sky130/size
 deck by hand. signoff runs each deck at every corner of the specification. It puts the models, the
 temperature, the parameters {vdd} and {iload} and the cell netlists ahead of the deck, runs it in a folder
 of its own, and then runs the deck's post script there. `prasize confirm` runs the same decks in the same
-way on the schematic netlists and writes doc/confirm_sky130.md.
+way on the schematic netlists and writes doc/confirm_sky130.md. `prasize compare` runs loop.sp and
+loop_fixed.sp in the same way and writes doc/compare_sky130.md.
 
 | deck | run by | prints |
 |---|---|---|
 | loop.sp | signoff and `prasize confirm` | pm_deg, ugf_hz, z1_hz, ugf_ratio, z1_ratio |
 | replica_loop.sp | `prasize confirm` only | phase margin and UGF of the replica loop |
+| loop_fixed.sp | signoff and `prasize compare` | pm_deg, ugf_hz of ldo_fixed_rc |
 | dc.sp | signoff | vout_v, iq_ua |
 | load.sp | signoff | load_reg_mv |
 | line.sp | signoff | line_reg_mv_per_v |
@@ -106,6 +108,40 @@ cannot be cut in an extracted netlist, so its phase margin is a schematic-level 
 from the same cell templates, in which A1's input gate is a port of its own, FBA. Tian's probe sits
 between the replica tap FBR and FBA. The committed netlists never hold the variant. After extraction the
 row replica_settle, from the step bench, holds the replica loop.
+
+## The fixed-R_C loop bench
+
+ldo_fixed_rc is the LDO with R_C fixed at R_C1 + R_C2. It has no M_P2 and no control loop, and every other
+cell is the LDO's own. The deck loop_fixed.sp drives it as the loop deck drives the LDO, with the probe
+between VOUT and SENSE, and makes the voltage and current runs of the loop deck. It has no z1 run, and it
+reads neither VCTRL nor VREF_GATE, which the variant does not have. The post script checks that VOUT
+regulates and prints pm_deg and ugf_hz, taken as in the loop bench. It prints no ratio, because the sizer
+predicts nothing for the fixed design.
+
+## The fixed-R_C comparison
+
+`make compare`, or `prasize compare --kit sky130 --jobs N`, runs loop.sp on ldo and loop_fixed.sp on
+ldo_fixed_rc on the schematic netlists at every corner, at VIN 2.0 and 3.6 V, and at 0, 10 uA, 100 uA,
+1 mA and 2 mA. Each run has its own folder under build/compare/sky130/ and one ngspice thread. The command
+writes doc/compare_sky130.md and doc/compare/pm_sky130.png, the phase margin against load, and prints the
+tables. A run that fails shows as failed with its message, and the command then exits with an error after
+it writes both files.
+
+| load | least PM, variable R_C | least PM, fixed R_C |
+|---|---|---|
+| 0 A | 60.6 deg, fs_cold, VIN 2.0 V | 67.6 deg, sf_hot, VIN 3.6 V |
+| 10 uA | 67.4 deg, fs_cold, VIN 2.0 V | 99.1 deg, ff_cold, VIN 3.6 V |
+| 100 uA | 84.2 deg, fs_cold, VIN 2.0 V | 72.3 deg, ff_cold, VIN 3.6 V |
+| 1 mA | 88.3 deg, fs_cold, VIN 3.6 V | 40.9 deg, sf_hot, VIN 3.6 V |
+| 2 mA | 88.6 deg, fs_cold, VIN 3.6 V | 42.8 deg, sf_hot, VIN 3.6 V |
+
+The figures come from `prasize compare --kit sky130 --jobs 3` on commit 5757f19, and all 100 runs
+measured. The fixed design meets fixed_pm_0ua, fixed_pm_10ua and fixed_pm_100ua, and misses fixed_pm_2ma
+with 42.8 deg at sf_hot, VIN 3.6 V. At VIN 3.6 V and 1 or 2 mA its UGF rises to 5 to 8 MHz, while the
+variable design keeps 88 to 90 deg at 200 to 370 kHz and leads by up to 48.9 deg. At VIN 2.0 V the fixed
+design has the larger margin at every load. At the cold corners M_P2 already conducts at zero load, with
+VCTRL 0.88 to 0.92 V, so the variable design's least margin, 60.6 deg at fs_cold, lies 20.1 deg under the
+fixed design's there.
 
 ## The operating-point bench
 
@@ -212,6 +248,7 @@ circuits under tests/cases/ and never enter a netlist of the block. The loop fig
 | tests/test_loop_bench.py | loop/miller_lhp.spice, R_C 5 kOhm above 1/gm_pass | z1 +3.9764 MHz | +3.9764 MHz |
 | tests/test_loop_bench.py | loop/miller_rhp.spice, R_C 500 Ohm below 1/gm_pass | z1 -30.629 MHz | -30.629 MHz |
 | tests/test_replica_loop.py | replica/two_pole.spice | UGF 10.67 kHz, PM 63.34 deg | 10.66 kHz, 63.33 deg |
+| tests/test_loop_fixed.py | loop_fixed/two_pole.spice, the loop stand-in as ldo_fixed_rc | UGF 31.169 kHz, PM 62.605 deg | 31.162 kHz, 62.600 deg |
 | tests/test_regulation_benches.py | regulation/knee.spice, VIN 3.3 V, 0 and 2 mA | vout_v 1.80060 V, 1.79660 V | 1.80060 V, 1.79660 V |
 | tests/test_regulation_benches.py | regulation/iq_resistor.spice, half from VIN, half from VOUT, plus IBIAS | iq_ua 2.0000 uA | 2.0000 uA |
 | tests/test_regulation_benches.py | regulation/knee.spice, VIN 2.3 and 3.6 V | load_reg_mv 4.0000 mV | 4.0000 mV |
