@@ -400,6 +400,17 @@ First landing of the other benches
      - None yet. The stretch row undershoot prints the figure in every signoff run.
      - The step bench at every corner. In the signoff run of commit 855fcee undershoot misses at 10 of
        10 points, 186.1 to 358.0 mV against 150 mV, worst at ss_hot, VIN 2.3 V.
+   * - M_P2 conducts at zero load at the cold corners, VIN 2.0 V
+     - At fs_cold and ff_cold, VIN 2.0 V and 0 A, VCTRL rests at 0.88 to 0.92 V, about 0.9 V under VOUT,
+       where the design note expects 1.1 to 1.3 V. M_P2 then lowers R_C at zero load, and the phase
+       margin there is 60.6 degrees against 80.7 degrees for the fixed-R_C variant.
+     - minor
+     - None yet. The pm_0ua row holds with 15.6 degrees to spare, and the A2 model that misplaces VCTRL
+       is the same that gives the z1_ratio misses.
+     - The comparison of ``prasize compare --kit sky130`` on commit 5757f19, which runs the loop bench on
+       both designs at every corner, VIN 2.0 and 3.6 V and five loads. The fixed design misses its
+       stretch row fixed_pm_2ma with 42.8 degrees at sf_hot, VIN 3.6 V, where the variable design keeps
+       90.0 degrees.
    * - The supply rejection at 100 kHz is 6 to 12 dB against 30 dB
      - The loop's UGF is 220 to 300 kHz, so its gain at 100 kHz is only a few times, and the magnitude of 1 + T there
        sets the rejection. The pass stage adds about 2 dB at 0 A. The stretch row psrr asks for 30 dB,
