@@ -11,7 +11,7 @@ and xschem schematics (Jinja2) and layouts (Magic device generators placed and w
 checks them in batch ngspice.
 
 Built so far: the gm/ID tables of both kits (doc/gmid_tables.md), the sky130 sizing and every cell's netlist
-and schematic (doc/ldo_sky130_design.md), the benches of every binding row with their known answers
+and schematic (doc/design_sky130.rst), the benches of every binding row with their known answers
 (doc/benches.md), and the pass device (ldo_pass) through layout, DRC, LVS and extraction. signoff runs the
 benches on the schematic until the block has a layout. The review table, doc/design_review.rst, gives every
 finding of the design reviews with its cover and present result. Every other item is listed in
