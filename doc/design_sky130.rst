@@ -560,6 +560,144 @@ The measured margins lie 1.9 to 8.0 deg under the prediction. The nodal margins 
 2 to 5 deg high (see "Known limits"), and with C_C/4 the UGF moves up towards the poles at GATE that the
 nodal network leaves out.
 
+Results on the schematic
+------------------------
+
+signoff runs every bench on the schematic at the five corners until the block has a layout. The table gives
+each binding row's worst figure and its margin to the limit, from ``signoff run signoff/ldo_sky130.toml`` on
+commit 58345c4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - where
+     - margin
+   * - pm_0ua
+     - at least 45 deg
+     - 60.6 deg
+     - fs_cold, VIN 2.0 V
+     - 15.6 deg
+   * - pm_10ua
+     - at least 45 deg
+     - 67.4 deg
+     - fs_cold, VIN 2.0 V
+     - 22.4 deg
+   * - pm_100ua
+     - at least 45 deg
+     - 84.2 deg
+     - fs_cold, VIN 2.0 V
+     - 39.2 deg
+   * - pm_2ma
+     - at least 45 deg
+     - 88.6 deg
+     - fs_cold, VIN 3.6 V
+     - 43.6 deg
+   * - iq
+     - at most 50 uA
+     - 35.36 uA
+     - fs_cold, VIN 3.6 V
+     - 14.64 uA
+   * - dropout
+     - at most 200 mV
+     - 182.3 mV
+     - sf_hot
+     - 17.7 mV
+   * - load_reg
+     - at most 10 mV
+     - 0.95 mV
+     - ss_hot, VIN 2.3 V
+     - 9.05 mV
+   * - line_reg
+     - at most 5 mV/V
+     - 0.18 mV/V
+     - ss_hot, 0 A
+     - 4.82 mV/V
+   * - noise
+     - at most 100 uVrms
+     - 77.38 uVrms
+     - sf_hot, VIN 3.6 V
+     - 22.62 uVrms
+   * - vout
+     - 1.764 to 1.836 V
+     - 1.7969 V
+     - sf_hot, VIN 2.0 V, 2 mA
+     - 32.9 mV
+   * - startup
+     - at most 100 us
+     - 26.23 us
+     - sf_hot, VIN 3.6 V, 0 A
+     - 73.8 us
+   * - startup_late_bias
+     - at most 1.98 V
+     - 1.8059 V
+     - fs_cold, VIN 2.0 V, 0 A
+     - 174 mV
+   * - replica_settle
+     - at most 5 mV
+     - 0.0014 mV
+     - ss_hot, VIN 2.0 V
+     - 5.0 mV
+   * - ugf_ratio
+     - 0.6667 to 1.5
+     - 0.585
+     - ff_cold, VIN 3.6 V, 10 uA
+     - missed
+   * - z1_ratio
+     - 0.6667 to 1.5
+     - 4.56
+     - fs_cold, VIN 3.6 V, 10 uA
+     - missed
+
+The noise bench gives the breakdown below by device of the block, the units of each resistor summed, from
+the same run at 1 mA. The share is of the noise power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - tt, VIN 2.0 V
+     - share
+     - sf_hot, VIN 3.6 V
+     - share
+   * - ldo_ea MS2, folding sink
+     - 34.43 uVrms
+     - 28.4%
+     - 40.04 uVrms
+     - 26.8%
+   * - ldo_ea MS1, folding sink
+     - 34.40 uVrms
+     - 28.3%
+     - 40.01 uVrms
+     - 26.7%
+   * - ldo_div R2
+     - 27.45 uVrms
+     - 18.0%
+     - 35.56 uVrms
+     - 21.1%
+   * - ldo_div R1
+     - 19.41 uVrms
+     - 9.0%
+     - 25.14 uVrms
+     - 10.6%
+   * - ldo_ea MIN1 and MIN2, input pair, each
+     - 12.63 uVrms
+     - 3.8%
+     - 15.85 uVrms
+     - 4.2%
+   * - ldo_ea MT1 and MT2, top mirror, each
+     - 9.48 uVrms
+     - 2.2%
+     - 11.79 uVrms
+     - 2.3%
+   * - total
+     - 64.62 uVrms
+     -
+     - 77.38 uVrms
+     -
+
 Known limits
 ------------
 
