@@ -46,6 +46,12 @@ def _confirm(args: argparse.Namespace) -> None:
     main_cli(args)
 
 
+def _op_report(args: argparse.Namespace) -> None:
+    from prasize.design.op_report import main_cli
+
+    main_cli(args)
+
+
 def _compare(args: argparse.Namespace) -> None:
     from prasize.bench.compare import main_cli
 
@@ -121,6 +127,14 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--build", default="build", help="build folder; runs go to BUILD/confirm/KIT/")
     p.add_argument("--doc", default="doc", help="folder for confirm_KIT.md and confirm/*.png")
     p.set_defaults(func=_confirm)
+
+    p = sub.add_parser("op-report", help="operating point of every device on the schematic netlists at tt and "
+                                         "sf_hot; writes doc/operating_points_KIT.rst")
+    p.add_argument("--kit", required=True)
+    p.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores given)")
+    p.add_argument("--build", default="build", help="build folder; runs go to BUILD/op_report/KIT/")
+    p.add_argument("--doc", default="doc", help="folder for operating_points_KIT.rst")
+    p.set_defaults(func=_op_report)
 
     p = sub.add_parser("compare", help="loop decks on ldo and ldo_fixed_rc, every corner, VIN and load; "
                                        "writes doc/compare_KIT.md and doc/compare/pm_KIT.png")
