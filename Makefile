@@ -11,7 +11,7 @@ KIT ?= sky130
 JOBS ?= $(shell nproc)
 KITS := sky130 sg13g2
 
-.PHONY: run test size views benches confirm compare build-views layout pass-check check-guard-ring pytest signoff-run \
+.PHONY: run test size views benches confirm compare op-report build-views layout pass-check check-guard-ring pytest signoff-run \
 	pending lock clean tables tables-all table-check table-check-all plot-tables gmid-fixture noise-fixture
 
 $(VENV)/stamp: pyproject.toml
@@ -72,6 +72,11 @@ confirm: benches
 # doc/compare_KIT.md and doc/compare/pm_KIT.png and prints the tables; signoff judges the fixed_pm rows.
 compare: benches
 	$(PY) -m prasize compare --kit $(KIT) --jobs $(JOBS)
+
+# Developers only: every device's operating point and the ground current by branch at tt and sf_hot,
+# on the committed netlists; writes doc/operating_points_KIT.rst.
+op-report: $(VENV)/stamp
+	$(PY) -m prasize op-report --kit $(KIT) --jobs $(JOBS)
 
 # The same views sized and rebuilt under build/views/, which signoff's [[rebuilt]] holds the committed ones to.
 build-views: tables

@@ -560,6 +560,44 @@ The measured margins lie 1.9 to 8.0 deg under the prediction. The nodal margins 
 2 to 5 deg high (see "Known limits"), and with C_C/4 the UGF moves up towards the poles at GATE that the
 nodal network leaves out.
 
+Operating points
+----------------
+
+``make op-report`` runs an operating point of the whole block on the committed netlists at tt, VIN 3.3 V
+and 1 mA, and at sf_hot, VIN 2.0 V and 2 mA, the corner of the dropout and noise rows. It writes every
+device's operating point and the ground current by branch to the sky130 operating-point page, which is
+generated and committed. No device leaves saturation where the design needs it. The closest is the EA's
+output cascode XMC2 at sf_hot, with 156 mV across it against 129 mV of saturation voltage. At sf_hot the
+pass device works in triode, with 199 mV across it against 608 mV of saturation voltage, as the dropout
+row needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - tt, VIN 3.3 V, 1 mA
+     - sf_hot, VIN 2.0 V, 2 mA
+   * - ldo_ea from VIN
+     - 15.21 uA
+     - 15.18 uA
+   * - ldo_ctrl from VIN, A1, A2 and the replica
+     - 9.30 uA
+     - 9.18 uA
+   * - ldo_bias from VIN
+     - 3.60 uA
+     - 3.27 uA
+   * - ldo_div through SENSE
+     - 4.68 uA
+     - 3.87 uA
+   * - IBIAS
+     - 1.00 uA
+     - 1.00 uA
+   * - ground current
+     - 33.78 uA
+     - 32.50 uA
+
+The figures come from ``prasize op-report --kit sky130`` on commit 0acc058.
+
 Results on the schematic
 ------------------------
 
