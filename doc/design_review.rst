@@ -174,12 +174,11 @@ Design review of the architecture
      - The budget is measured as ``taskset -c 0,1 make test`` with the pool at 2 and counts tables, both
        kits and every fault's rebuild. Tables depend on the kit only and sweep every L in one run.
      - The CI budget note from one ``taskset -c 0,1`` run of ``.ci/run`` in a fresh clone. Built for
-       what exists. On commit abd3585 the whole run took 489 s on 2 cores. The gm/ID tables of both kits
-       took 76.0 s, built once a kit from the kit file, its limits file and the sweep code only. signoff's
-       155 bench runs on the schematic took 340 s, most of it in the DC sweeps. The psrr, mc and
-       loop_fixed benches, the planted circuit faults, the extracted runs and SG13G2 beyond its tables are
-       not built yet (pending ``unbuilt:bench:psrr``, ``unbuilt:fault:pass_w_half``,
-       ``unbuilt:kit:sg13g2`` and the rest).
+       what exists. On commit 58345c4 the whole run took 770 s on 2 cores. The gm/ID tables of both kits
+       with their noise points took 183 s, built once a kit from the kit file, its limits file and the
+       sweep code only. signoff's 245 bench runs on the schematic took 347 s, most of it in the DC
+       sweeps, and its three planted faults 168 s. The extracted runs and SG13G2 beyond its tables are not
+       built yet (pending ``unbuilt:kit:sg13g2`` and the layout rows).
    * - R10. Start-up with an ideal 2 mA sink
      - At t = 0 with VIN at 0 V an ideal sink pulls 2 mA out of VOUT, whose only DC path is the divider
        of about 360 kOhm. The operating point starts near -720 V, and the run fails or means nothing.
