@@ -13,6 +13,8 @@ from prasize.gmid.table import DeviceTable
 # fully on anyway (VGS below 0 or VDS at 0), never to stretch the table.
 VGS_TOP_V = 3.6
 VDS_TOP_V = 3.6
+# Carry the threshold this far above the table's top VSB row, as A2's pair sits up to 20 mV above it at sf_hot
+VSB_REACH_V = 0.1
 
 
 def current(table: DeviceTable, width_um: float, l_um: float, vgs_v: float, vds_v: float, vsb_v: float = 0.0) -> float:
@@ -22,6 +24,64 @@ def current(table: DeviceTable, width_um: float, l_um: float, vgs_v: float, vds_
     vgs = min(max(vgs_v, 0.0), VGS_TOP_V)
     return width_um * table.value("id", l_um=l_um, vgs_v=vgs, vds_v=min(vds_v, VDS_TOP_V),
                                   vsb_v=min(max(vsb_v, 0.0), 1.8))
+
+
+def vsb_reach_v(table: DeviceTable) -> float:
+    """The highest VSB at which the threshold is known."""
+    return float(table.axes["vsb_v"][-1]) + VSB_REACH_V
+
+
+def row_threshold(table: DeviceTable, l_um: float, vgs_v: float, vds_v: float, vsb_v: float) -> float:
+    """The table's threshold at one of its VSB rows."""
+    return table.value("vth", l_um=l_um, vgs_v=min(max(vgs_v, 0.0), VGS_TOP_V),
+                       vds_v=min(max(vds_v, 0.0), VDS_TOP_V), vsb_v=vsb_v)
+
+
+def threshold(table: DeviceTable, l_um: float, vgs_v: float, vds_v: float, vsb_v: float) -> float:
+    """The threshold at any VSB, from a parabola through the three nearest VSB rows of the table."""
+    rows = [float(v) for v in table.axes["vsb_v"]]
+    if not rows[0] <= vsb_v <= vsb_reach_v(table):
+        raise PrasizeError(f"VSB {vsb_v:.3f} V lies outside the table's {rows[0]:g} to {rows[-1]:g} V and "
+                           f"the {VSB_REACH_V:g} V that the threshold is carried above it")
+    nearest = sorted(range(len(rows)), key=lambda k: abs(rows[k] - vsb_v))[:3]
+    total = 0.0
+    for k in nearest:
+        weight = math.prod((vsb_v - rows[j]) / (rows[k] - rows[j]) for j in nearest if j != k)
+        total += weight * row_threshold(table, l_um, vgs_v, vds_v, rows[k])
+    return total
+
+
+def body_current(table: DeviceTable, width_um: float, l_um: float, vgs_v: float, vds_v: float,
+                 vsb_v: float) -> float:
+    """Drain current at any VSB: the neighbouring VSB rows' currents, each at VGS moved by the threshold's change.
+
+    A straight line between VSB rows overstates the current of a device in moderate inversion up to fourfold at
+    A2's pair, since it changes by decades from row to row. The threshold's parabola is good to about 1 mV.
+    """
+    if vds_v <= 0.0:
+        return 0.0
+    rows = [float(v) for v in table.axes["vsb_v"]]
+    vsb = max(vsb_v, rows[0])
+    target = threshold(table, l_um, vgs_v, vds_v, vsb)
+
+    # Take the rows on either side, or the top row past the grid
+    upper = next((k for k, row in enumerate(rows) if row >= vsb), len(rows) - 1)
+    lower = max(upper - 1, 0)
+    if rows[upper] == vsb or upper == lower or vsb > rows[-1]:
+        neighbours = [(upper, 1.0)]
+    else:
+        fraction = (vsb - rows[lower]) / (rows[upper] - rows[lower])
+        neighbours = [(lower, 1.0 - fraction), (upper, fraction)]
+
+    # Blend the rows' currents on a log scale
+    log_current = 0.0
+    for k, weight in neighbours:
+        shift = target - row_threshold(table, l_um, vgs_v, vds_v, rows[k])
+        row_current = current(table, width_um, l_um, vgs_v - shift, vds_v, rows[k])
+        if row_current <= 0.0:
+            return 0.0
+        log_current += weight * math.log(row_current)
+    return math.exp(log_current)
 
 
 def small_signal(table: DeviceTable, width_um: float, l_um: float, vgs_v: float, vds_v: float,

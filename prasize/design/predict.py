@@ -8,13 +8,13 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import fsolve
+from scipy.optimize import brentq, fsolve
 
 from prasize.design import letter, nodal
 from prasize.design import operating as op
 from prasize.design.size import Sized
 from prasize.errors import PrasizeError
-from prasize.gmid.table import TableSet
+from prasize.gmid.table import DeviceTable, TableSet
 
 VIN_V = (2.0, 2.3, 3.3, 3.6)
 LOAD_A = (0.0, 10e-6, 100e-6, 1e-3, 2e-3)
@@ -87,15 +87,19 @@ def a2_output(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, gate
     pair_w, tail_w = pair["w_um"] * pair["m"], tail["w_um"] * tail["m"]
     r_s = resistance(sized, corner, "ldo_ctrl", "R2S", "a2")
     r_l = resistance(sized, corner, "ldo_ctrl", "R2L", "a2")
-    mirror = ctrl["M2O"]["m"] / diode["m"]
     half = sized.desc["ctrl"]["a2_tail_ua"] * 1e-6 / 2
     diode_vsg = op.diode_vgs(pmos, diode["w_um"] * diode["m"], diode["l_um"], half)
 
+    # Hold the trial sources' VSB within the tables' reach; the solution is checked against it below
+    reach_v = op.vsb_reach_v(nmos)
+
     def currents(x):
         source_ref, source_gate = float(x[0]), float(x[1])
-        i_ref = op.current(nmos, pair_w, pair["l_um"], ref_v - source_ref, vin_v - source_ref, source_ref)
+        body_ref, body_gate = (min(max(v, 0.0), reach_v) for v in (source_ref, source_gate))
+        i_ref = op.body_current(nmos, pair_w, pair["l_um"], ref_v - source_ref, vin_v - source_ref, body_ref)
         drain_gate = max(vin_v - diode_vsg, source_gate + 0.05)
-        i_gate = op.current(nmos, pair_w, pair["l_um"], gate_v - source_gate, drain_gate - source_gate, source_gate)
+        i_gate = op.body_current(nmos, pair_w, pair["l_um"], gate_v - source_gate, drain_gate - source_gate,
+                                 body_gate)
         i_tail_ref = op.current(nmos, tail_w, bias_l, corner.bn_v, source_ref)
         i_tail_gate = op.current(nmos, tail_w, bias_l, corner.bn_v, source_gate)
         through = (source_gate - source_ref) / r_s
@@ -105,12 +109,52 @@ def a2_output(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, gate
         i_ref, i_gate, i_tail_ref, i_tail_gate, through = currents(x)
         return [(i_ref + through - i_tail_ref) * 1e6, (i_gate - through - i_tail_gate) * 1e6]
 
-    start = [max(ref_v - 0.8, 0.05), max(gate_v - 0.8, 0.05)]
+    # Start each source where its device alone carries half the tail current
+    def follower(input_v: float) -> float:
+        def excess(source_v: float) -> float:
+            return op.body_current(nmos, pair_w, pair["l_um"], input_v - source_v, vin_v - source_v, source_v) - half
+
+        top_v = min(input_v, reach_v)
+        if excess(0.0) <= 0:
+            return 0.0
+        return top_v if excess(top_v) >= 0 else brentq(excess, 0.0, top_v, xtol=1e-6)
+
+    start = [follower(ref_v), follower(gate_v)]
     solution, info, status, message = fsolve(residual, start, full_output=True, xtol=1e-9)
     if status != 1 or max(abs(v) for v in residual(solution)) > 1e-4:
         raise PrasizeError(f"corner {corner.name}, VIN {vin_v:g} V: A2's operating point did not converge ({message})")
+    if max(solution) > reach_v:
+        raise PrasizeError(f"corner {corner.name}, VIN {vin_v:g} V: A2's pair sources sit at {solution[0]:.3f} and "
+                           f"{solution[1]:.3f} V, above the {reach_v:g} V of VSB that the tables reach")
     i_gate = currents(solution)[1]
-    return min(mirror * i_gate * r_l, vin_v - 0.05)
+    return mirror_output(sized, tables, corner, vin_v, i_gate, r_l)
+
+
+def mirror_output(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, diode_a: float, r_load: float) -> float:
+    """VCTRL where the mirror's output device, at its own VSD, carries VCTRL/R2L."""
+    pmos = tables.get("hv_pmos", corner.name)
+    ctrl = sized.cells["ldo_ctrl"]
+    diode, output = ctrl["M2D"], ctrl["M2O"]
+    diode_w, output_w = diode["w_um"] * diode["m"], output["w_um"] * output["m"]
+
+    # Scale a diode current within the device's leakage at VSG 0, for which the table holds no VSG
+    if diode_a <= mirror_leakage_a(pmos, diode):
+        return output_w / diode_w * diode_a * r_load
+
+    # Solve VCTRL on the output device's current at VSD = VIN - VCTRL
+    # Its VSD exceeds the diode's by up to 1.6 V at VIN 3.6 V, which adds about 14% of current at L 2 um.
+    vsg = op.diode_vgs(pmos, diode_w, diode["l_um"], diode_a)
+
+    def excess(vctrl_v: float) -> float:
+        return op.current(pmos, output_w, output["l_um"], vsg, vin_v - vctrl_v) * r_load - vctrl_v
+
+    return brentq(excess, 0.0, vin_v, xtol=1e-7)
+
+
+def mirror_leakage_a(pmos: DeviceTable, diode: dict) -> float:
+    """The diode's current at VSG 0 with the most VSD the table holds, its largest leakage."""
+    return diode["w_um"] * diode["m"] * pmos.value("id", l_um=diode["l_um"], vgs_v=0.0,
+                                                   vds_v=float(pmos.axes["vds_v"][-1]))
 
 
 def r_var(sized: Sized, tables: TableSet, corner: Corner, vctrl_v: float) -> float:
