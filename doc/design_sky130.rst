@@ -3,7 +3,7 @@ The sky130 LDO: design and sizing
 
 This note describes the LDO as prasize sizes it on sky130, the choices in designs/ldo.toml and the reasons
 for them, and what the sizer predicts. Every figure here comes from ``prasize size --kit sky130`` on commit
-855fcee, unless a row says otherwise. The benches note gives what ngspice measures on the whole block, and
+edcf5be, unless a row says otherwise. The benches note gives what ngspice measures on the whole block, and
 the loop confirmation page holds the loop predictions to it.
 
 The block
@@ -158,8 +158,8 @@ compares GATE with VREF_GATE. As the load grows, GATE falls below VREF_GATE, A2 
 on and R_C falls, which moves z1 up with the load.
 
 A2 is an NMOS pair with separate 0.5 uA tails and 369 kOhm between the sources. Its GATE side feeds a unity
-PMOS mirror, which drives a load resistor to VSS. The resistor sets a gain of 4, so VCTRL rests near 1.1 to
-1.3 V at zero load, where M_P2 is off, and falls to 0 V at 2 mA.
+PMOS mirror, which drives a load resistor to VSS. The resistor sets a gain of 4, so VCTRL rests near 0.9 to
+1.5 V at zero load, where M_P2 is nearly off, and falls to 0 V at 2 mA.
 
 While IBIAS carries no current, the bias line BP rises to VIN, the 6.1 MOhm pull-down takes node SU to VSS,
 and the hold device MPH pulls GATE to VIN. The pass device then stays off until the EA is biased.
@@ -226,7 +226,7 @@ worst case over the corners and VIN values the budget covers.
      - worst case
      - bound
    * - iq, zero load, res at its corner
-     - 36.53 uA at fs_cold, VIN 3.6 V
+     - 36.60 uA at fs_cold, VIN 3.6 V
      - at most 40 uA (50 less 10 of margin)
    * - iq_bias, IBIAS, three branches and the start-up pull-down
      - 4.71 uA at fs_cold, VIN 3.6 V
@@ -235,7 +235,7 @@ worst case over the corners and VIN values the budget covers.
      - 16.00 uA at every corner
      - at most 16 uA
    * - iq_ctrl, A1, A2 and the replica divider
-     - 10.17 uA at fs_cold, VIN 3.6 V
+     - 10.24 uA at fs_cold, VIN 3.6 V
      - at most 13 uA
    * - iq_divider
      - 5.64 uA at fs_cold
@@ -253,7 +253,7 @@ worst case over the corners and VIN values the budget covers.
      - 5.04 V reach at fs_cold
      - above 1.2 times 3.6 V
    * - lhp_zero
-     - R_C 3.12 times (1 + C_gd/C_C)/gm_pass at fs_cold, VIN 2.0 V, 10 uA
+     - R_C 3.14 times (1 + C_gd/C_C)/gm_pass at fs_cold, VIN 2.0 V, 10 uA
      - at least 1.2
    * - mp2, ff_cold, VIN 2.0 V, 2 mA, VCTRL at A2's floor
      - PM 91.7 deg with R_VAR 937 Ohm
@@ -275,24 +275,24 @@ The sizer also prints the ground current at zero load of each corner, and the di
      - iq at VIN 3.6 V
      - divider
    * - tt
-     - 35.05 uA
-     - 35.33 uA
+     - 35.04 uA
+     - 35.39 uA
      - 4.68 uA
    * - ss_hot
-     - 34.26 uA
-     - 34.49 uA
+     - 34.25 uA
+     - 34.54 uA
      - 4.01 uA
    * - ff_cold
      - 35.96 uA
-     - 36.29 uA
+     - 36.37 uA
      - 5.46 uA
    * - sf_hot
-     - 34.10 uA
-     - 34.33 uA
+     - 34.09 uA
+     - 34.38 uA
      - 3.88 uA
    * - fs_cold
      - 36.18 uA
-     - 36.53 uA
+     - 36.60 uA
      - 5.64 uA
 
 The resistors' temperature coefficient sets the divider's worst case at the cold corners, where res is
@@ -364,7 +364,7 @@ The copy of the letter lacks its Fig. 1, so expression (2)'s R_2 cannot be read 
 as the lower resistor of the feedback divider, as the classic LDO figure names it. At 128 kOhm this makes the
 R_C/R_2 term of a count at zero load, where R_C is 31 to 99 kOhm.
 
-The least predicted margin is 64.6 deg, at 0 A, fs_cold and VIN 2.0 V. C_C and R_C1 were chosen by a scan of
+The least predicted margin is 62.8 deg, at 0 A, fs_cold and VIN 2.0 V. C_C and R_C1 were chosen by a scan of
 C_C at 5, 10 and 15 pF against R_C1 from 20 to 120 kOhm, run outside the project with the letter's H(s).
 
 The letter's p1 takes the Miller factor as gm_pass R_OUT. At VIN 2.0 V and 2 mA that product is below 1, so
@@ -384,23 +384,23 @@ the letter puts the UGF up to 3.2 times above the nodal one. ``prasize size`` pr
      - 0
      - 13.08
      - 170.6 kHz
-     - 217.9 kHz
-     - 63.8 deg
-     - 77.1 deg
+     - 217.3 kHz
+     - 63.7 deg
+     - 76.9 deg
    * - 2.0 V
      - 10 uA
      - 17.23
-     - 285.1 kHz
-     - 312.3 kHz
-     - 86.9 deg
-     - 96.5 deg
+     - 269.6 kHz
+     - 281.3 kHz
+     - 81.6 deg
+     - 89.4 deg
    * - 2.0 V
      - 100 uA
      - 15.49
-     - 298.6 kHz
-     - 279.2 kHz
-     - 89.5 deg
-     - 90.2 deg
+     - 298.3 kHz
+     - 278.8 kHz
+     - 88.9 deg
+     - 89.6 deg
    * - 2.0 V
      - 1 mA
      - 1.43
@@ -418,28 +418,28 @@ the letter puts the UGF up to 3.2 times above the nodal one. ``prasize size`` pr
    * - 3.6 V
      - 0
      - 19.02
-     - 170.9 kHz
-     - 221.5 kHz
-     - 64.3 deg
-     - 77.2 deg
+     - 171.1 kHz
+     - 223.5 kHz
+     - 64.7 deg
+     - 77.8 deg
    * - 3.6 V
      - 10 uA
      - 30.20
-     - 279.7 kHz
-     - 307.9 kHz
-     - 85.4 deg
-     - 93.9 deg
+     - 341.8 kHz
+     - 471.5 kHz
+     - 95.4 deg
+     - 105.8 deg
    * - 3.6 V
      - 100 uA
      - 40.83
-     - 298.5 kHz
-     - 290.1 kHz
-     - 89.3 deg
-     - 89.7 deg
+     - 299.4 kHz
+     - 291.0 kHz
+     - 90.7 deg
+     - 91.1 deg
    * - 3.6 V
      - 1 mA
      - 33.85
-     - 299.9 kHz
+     - 300.0 kHz
      - 289.7 kHz
      - 93.4 deg
      - 93.3 deg
@@ -470,45 +470,46 @@ device's width must fail the dropout row, and cutting C_C to a quarter must fail
    * - tt
      - 150.4 mV
      - 281.6 mV
-     - 77.1 deg
-     - 41.3 deg
-     - 77.2 deg
-     - 41.4 deg
+     - 76.9 deg
+     - 41.2 deg
+     - 77.8 deg
+     - 41.8 deg
    * - ss_hot
      - 185.2 mV
      - 346.7 mV
-     - 69.7 deg
-     - 36.9 deg
      - 69.3 deg
-     - 36.9 deg
+     - 36.6 deg
+     - 70.0 deg
+     - 37.4 deg
    * - ff_cold
      - 120.8 mV
      - 225.9 mV
-     - 79.5 deg
-     - 42.7 deg
-     - 82.2 deg
-     - 44.6 deg
+     - 78.2 deg
+     - 41.8 deg
+     - 83.8 deg
+     - 45.8 deg
    * - sf_hot
      - 188.5 mV
      - 351.4 mV
-     - 70.4 deg
-     - 37.1 deg
-     - 69.9 deg
-     - 36.9 deg
+     - 70.2 deg
+     - 37.0 deg
+     - 70.0 deg
+     - 37.0 deg
    * - fs_cold
      - 117.2 mV
      - 219.7 mV
-     - 64.6 deg
-     - 33.7 deg
-     - 75.0 deg
-     - 39.8 deg
+     - 62.8 deg
+     - 32.7 deg
+     - 83.6 deg
+     - 45.8 deg
 
-Both faults are predicted to be caught at every corner: W/2 exceeds 200 mV, and C_C/4 falls under 45 deg.
-The margin of the C_C/4 case is thin at ff_cold, VIN 3.6 V, where the nodal prediction gives 44.6 deg.
+Both faults are predicted to be caught. W/2 exceeds 200 mV at every corner. C_C/4 falls under 45 deg at every
+corner at VIN 2.0 V, and at VIN 3.6 V everywhere but ff_cold and fs_cold, where the prediction gives
+45.8 deg. The pm_0ua row covers both VIN, so the fault fails it at every corner.
 
 signoff plants both faults in every run. Each patches the committed sizes.json, rebuilds the views with
-``make views`` and simulates its row on the schematic. The table below holds the prediction to what
-``signoff run --only faults`` on commit a2cfc6c measured. Both faults are caught at every corner.
+``make views`` and simulates its row on the schematic. The table below holds the prediction of commit 855fcee, made before
+the A2 model changed, to what ``signoff run --only faults`` on commit a2cfc6c measured. Both faults are caught at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -557,7 +558,7 @@ signoff plants both faults in every run. Each patches the committed sizes.json, 
      - 37.9 deg
 
 The measured margins lie 1.9 to 8.0 deg under the prediction. The nodal margins of the design itself read
-2 to 5 deg high (see "Known limits"), and with C_C/4 the UGF moves up towards the poles at GATE that the
+1.5 to 7.4 deg high (see "Known limits"), and with C_C/4 the UGF moves up towards the pole at FB that the
 nodal network leaves out.
 
 Operating points
@@ -736,17 +737,60 @@ the same run at 1 mA. The share is of the noise power.
      - 77.38 uVrms
      -
 
+Design attempts
+---------------
+
+Each attempt below changed the description or the sizer, never a bench, a row or a limit. After each the
+sizing was run again with ``prasize size --kit sky130``, the views rebuilt, and the loop bench run on the
+schematic with ``signoff sim signoff/ldo_sky130.toml loop --schematic --at vdd=2.0,3.6 --at
+iload=0,10u,100u,2m``. The ratios are the sizer's prediction over ngspice's figure, and the rows hold
+them within 0.6667 to 1.5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - what changed, and why
+     - figures after it
+   * - 1, commit 4350498
+     - UGF, PM and z1 from the nodal equations of GATE, NCC, NRC and VOUT in place of the letter's H(s).
+       The letter's p1 assumes gm_pass R_OUT much larger than 1, which fails at VIN 2.0 V and 2 mA.
+     - ugf_ratio at VIN 2.0 V and 2 mA 1.08 to 1.14, where it was 2.65 to 5.21. One of 40 ugf_ratio
+       points and 3 of 40 z1_ratio points still miss, all at VIN 3.6 V and 10 uA (0.585, and 1.66 to
+       4.56), where VCTRL is predicted 0.12 to 0.14 V low.
+   * - 2, commit b1d7158
+     - The divider's unit from 38.85 to 42.0 um. Its current reached 6.09 uA at fs_cold, where res is low
+       and the resistors are cold, over its 5.7 uA share of the ground current.
+     - Divider 5.64 uA at fs_cold, ground current 36.53 uA at worst. Predicted noise 80.2 uVrms at worst,
+       measured 77.4 uVrms at sf_hot, VIN 3.6 V, with the loop figures within 0.5 deg of attempt 1.
+   * - 3, not committed
+     - A2's mirror output M2O at its own VSD, solved with R2L, and the diode's VSG at the pair's current.
+       At VIN 3.6 V M2O sits at 2.54 V against the diode's 1.01 V and carries 14% more current, where
+       the model took a unity mirror.
+     - VCTRL error -0.070 to +0.189 V. ugf_ratio 1.032 to 1.260. z1_ratio misses at 1 of 80 points, 0.415
+       at sf_hot, VIN 3.6 V, 100 uA, where the pair's current at its source voltage was now the largest
+       error.
+   * - 4, commit edcf5be
+     - As attempt 3, with the pair's current at its own VSB. The tables interpolate current in a straight
+       line between VSB rows 1.0 and 1.8 V, which overstated it 2.7 to 4.1 times at the pair's bias. The
+       model moves VGS by the threshold's change instead, with the threshold from a parabola through the
+       three nearest rows.
+     - VCTRL error -0.071 to +0.001 V. ugf_ratio 0.942 to 1.139 and z1_ratio 0.972 to 1.211, all 80 points
+       within the rows.
+
 Known limits
 ------------
 
-- The A2 model and the EA's output resistance come from the tables at each node's own bias. At VIN 3.6 V and
-  10 uA the A2 model puts VCTRL 0.12 to 0.14 V under the schematic's (0.939 against 1.056 V at tt), so the
-  predicted R_VAR and R_C are low and z1 high. This gives the z1_ratio misses of 1.71 to 4.58 there, and the
-  ugf_ratio miss of 0.58 at ff_cold. With the schematic's VCTRL put in its place, the nodal prediction gives
-  ugf_ratio 1.07 to 1.08 and z1_ratio 0.99 at those points (a trial run outside the project).
-- The nodal network leaves out the capacitance of the EA's output drains, A2's input and the start-up hold
-  at GATE. The predicted UGF reads 3 to 14% above the schematic's and the PM 2 to 5 deg above it at most
-  points.
+- The A2 model puts VCTRL within 8 mV of the schematic's at every corner, VIN and load but ss_hot at VIN
+  3.6 V, where it reads 60 to 71 mV low. There the mirror output M2O carries a substrate current of 30 nA
+  from impact ionisation, 6.7% of its current, which the tables, holding only the channel current, leave out.
+- The A2 model carries the pair's threshold up to 0.1 V above the tables' top VSB row of 1.8 V, where the
+  pair's sources reach 1.82 V at sf_hot, VIN 3.6 V. The threshold there is within 0.17 mV of ngspice's.
+- The predicted UGF reads 9 to 14% above the schematic's at VIN 2.0 V and the PM 1.5 to 7.4 deg above it.
+  About 4% of the UGF comes from the EA tail, which carries 7.75 uA rather than 8 uA at a VSD of 0.29 V. The
+  capacitance at GATE that the nodal network leaves out moves the PM by 1 deg at most. A pole at FB, where
+  the EA pair's gate capacitance meets R1 parallel R2 of 85 kOhm, is the likely rest, and a trial with
+  200 fF there brought the PM error to 0.0 to 4.9 deg. The network does not hold it yet.
 - Before commit 2a541ed every resistor was res_xhigh_po_0p35, and ngspice's operating point of the whole
   block could land in states that no circuit can hold. Signoff runs of the loop-gain deck at the five
   corners, VIN 2.0 and 3.6 V and loads of 0, 10 uA, 100 uA and 2 mA landed in 6 of 40 cases on VOUT at 2.6 to
