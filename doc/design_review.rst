@@ -67,13 +67,13 @@ Design review of the architecture
      - The branch runs VOUT, R_C2, R_C1 with M_P2, NCC, C_C, GATE, so M_P2 sits at VOUT in its own
        n-well tied to its VOUT-side terminal. The sizer checks R_VAR at VIN 2.0 V, 2 mA, ff_cold with
        VCTRL at A2's floor (the architecture, sections The block and Sizing).
-     - Built in part. The sizer's mp2 budget passes with a predicted 92.4 degrees at ff_cold, VIN 2.0 V,
+     - Built in part. The sizer's mp2 budget passes with a predicted 91.7 degrees at ff_cold, VIN 2.0 V,
        2 mA, VCTRL 0 V and R_VAR 937 Ohm (the sky130 design note). tests/test_size.py holds the budget
        with a case just past it. tests/test_views.py checks that ldo_comp puts R_C on the VOUT side and
-       M_P2's well on NRC. The loop bench on the schematic, in the signoff run of the CI run of commit
-       98c9504, gives pm_2ma of 88.8 degrees at worst and z1_ratio at VIN 2.0 V, 2 mA of 0.97 to 0.98 at
-       every corner. The row after extraction waits for the block's layout (pending
-       ``ldo_sky130:spec:pm_2ma``, ``ldo_sky130:spec:z1_ratio*``).
+       M_P2's well on NRC. The loop bench on the schematic, in the signoff run of commit cc1c88f, gives
+       pm_2ma of 88.6 degrees at worst and z1_ratio at VIN 2.0 V, 2 mA of 0.97 to 0.98 at every corner.
+       The rows after extraction wait for the block's layout (pending ``ldo_sky130:spec:pm_2ma``,
+       ``ldo_sky130:spec:z1_ratio``).
    * - R2. The table grid cannot hold M_P2's operating point
      - M_P2 carries no DC current, so its VDS is 0, while the grid started at 50 mV and a lookup off
        the grid is an error. Sizing stops at every load. Read at 50 mV, R is 1.2 (ss 125 C) to 2.3
@@ -97,9 +97,9 @@ Design review of the architecture
        tests/test_letter.py holds it to the hand root sqrt(k) A0 p1 at k = 3 and 10 within 1e-6, and a
        factor of 2 or a swapped sign in any term fails a test. The loop bench measures the UGF with
        Tian's probe, held to a two-pole stand-in by hand in tests/test_loop_bench.py (31.162 kHz against
-       31.169 kHz). On the schematic ugf_ratio misses at 7 of 40 points, 2.65 to 5.21 at VIN 2.0 V and
-       2 mA (finding S5) and 0.57 to 0.63 at VIN 3.6 V and 10 uA, in the CI run of commit 98c9504
-       (pending ``ldo_sky130:spec:ugf_ratio*``).
+       31.169 kHz). The predictions now come from the nodal equations (finding S5), and on the schematic
+       ugf_ratio lies from 0.942 to 1.139 at all 40 points in the signoff run of commit cc1c88f. The row
+       after extraction waits for the block's layout (pending ``ldo_sky130:spec:ugf_ratio``).
    * - R4. Predictions have no VIN axis
      - ugf_ratio and z1_ratio run at VIN 2.0 and 3.6 V, where the pass device moves from VSD 0.2 V to
        1.8 V and R_VAR changes by up to 90 times. One prediction per load and corner cannot match both.
@@ -111,8 +111,9 @@ Design review of the architecture
        load, with R and C from an ngspice run of each unit at the corner's res and cap. It is committed
        beside sizes.json and held by ``[[rebuilt]]``. The loop bench's post script reads it by
        SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_ILOAD. tests/test_loop_bench.py fails it on a missing file,
-       a VIN, load or corner not predicted, and a garbled value. The rows it feeds are still open
-       (pending ``ldo_sky130:spec:ugf_ratio*``, ``ldo_sky130:spec:z1_ratio*``).
+       a VIN, load or corner not predicted, and a garbled value. The rows it feeds hold on the schematic
+       at every corner, VIN and load in the signoff run of commit cc1c88f, and wait for the block's layout
+       (pending ``ldo_sky130:spec:ugf_ratio``, ``ldo_sky130:spec:z1_ratio``).
    * - R5. pass_w_half could not fail dropout
      - A pass device kept in saturation at 200 mV is about 1,700 to 2,000 um wide. Its dropout is 20 to
        60 mV, and 33 to 112 mV at W/2, so the planted fault that the specification requires is never
@@ -286,15 +287,18 @@ run, because the replica loop is not built.
        bench measures the signed zero from the complex GATE-to-VOUT response, and a right-half-plane zero
        fails (the architecture, section Benches).
      - The z1 measurement on a pass stage with a known answer of either sign, and z1_ratio at every load.
-       Built in part. The sizer predicts the signed z1 and its lhp_zero budget holds R_C at least 3.47
-       times the bound at every corner, VIN and load (worst at fs_cold, VIN 2.0 V, 10 uA).
+       Built in part. The sizer predicts the signed z1 and its lhp_zero budget holds R_C at least 3.14
+       times the bound at every corner, VIN and load of the specification (worst at fs_cold, VIN 2.0 V,
+       10 uA). The crossings study found the bound nearly met at fs_hot_low, a corner the specification
+       leaves out (the finding on the crossings below).
        tests/test_letter.py holds the signed zero either side of the bound. The loop bench fits the
        short-circuit transadmittance from GATE to VOUT, whose numerator is that of V(VOUT)/V(GATE), and
        prints the zero with its sign. tests/test_loop_bench.py holds it to stand-ins by hand, +3.9764 MHz
        and -30.629 MHz, and checks that it differs from 1/(R_C C_C). A right-half-plane zero gives a
-       negative z1_ratio. On the schematic z1_ratio lies from 0.76 to 1.47 except at VIN 3.6 V and 10 uA,
-       1.71 to 4.59 at tt, ff_cold and fs_cold, in the CI run of commit 98c9504 (pending
-       ``ldo_sky130:spec:z1_ratio*``). The study deck
+       negative z1_ratio. On the schematic z1_ratio lies from 0.972 to 1.211 at all 40 points in the
+       signoff run of commit cc1c88f, since the A2 model holds VCTRL within 71 mV (the sky130 design note,
+       "Design attempts"). The row after extraction waits for the block's layout (pending
+       ``ldo_sky130:spec:z1_ratio``). The study deck
        doc/studies/case3_pz_known_answer.sp checks ngspice's pz alone. Run again for this table, it
        prints zeros at -8.01026 MHz and +105.06 MHz, equal to the closed form.
    * - S4. A five-transistor EA cannot reach the pass device's gate floor
@@ -404,8 +408,8 @@ First landing of the other benches
        where the design note expects 1.1 to 1.3 V. M_P2 then lowers R_C at zero load, and the phase
        margin there is 60.6 degrees against 80.7 degrees for the fixed-R_C variant.
      - minor
-     - None yet. The pm_0ua row holds with 15.6 degrees to spare, and the A2 model that misplaces VCTRL
-       is the same that gives the z1_ratio misses.
+     - None yet. The pm_0ua row holds with 15.6 degrees to spare at the five corners. The A2 model now
+       predicts this VCTRL within 1 mV (0.882 and 0.921 V).
      - The comparison of ``prasize compare --kit sky130`` on commit 5757f19, which runs the loop bench on
        both designs at every corner, VIN 2.0 and 3.6 V and five loads. The fixed design misses its
        stretch row fixed_pm_2ma with 42.8 degrees at sf_hot, VIN 3.6 V, where the variable design keeps
@@ -445,9 +449,11 @@ Review of the error-amplifier change
        solution to an ngspice run of the same G, R and C network with Tian's probe. At gm_pass R_OUT = 0.3
        the UGF is 67.68 kHz against 67.68 kHz and the PM 91.773 against 91.773 degrees, where the letter's
        H(s) gives 302.3 kHz. At 14 the UGF is 280.49 against 280.49 kHz. Every term doubled or negated
-       fails the test. In the signoff run of commit 855fcee ugf_ratio lies from 0.70 to 1.25 at 39 of 40
-       points, and 1.08 to 1.14 at VIN 2.0 V and 2 mA. It misses at ff_cold, VIN 3.6 V, 10 uA with 0.585,
-       where the sizer's VCTRL is 0.12 to 0.14 V low (pending ``ldo_sky130:spec:ugf_ratio*``).
+       fails the test. In the signoff run of commit 855fcee ugf_ratio lay from 0.70 to 1.25 at 39 of 40
+       points, and 1.08 to 1.14 at VIN 2.0 V and 2 mA, with one miss at ff_cold, VIN 3.6 V, 10 uA, where
+       the sizer's VCTRL was 0.12 to 0.14 V low. With the A2 model mended, the signoff run of commit
+       cc1c88f gives 0.942 to 1.139 at all 40 points (pending ``ldo_sky130:spec:ugf_ratio`` for the
+       extracted run).
    * - S6. The EA noise budget left out the folding sinks
      - A 0.30 V floor holds the fold node near 0.15 V, so the 8 uA sinks run near gm/ID 16 and their
        flicker noise exceeds the pair's. The EA is then 26.5 uVrms input-referred, 87.9 uVrms at VOUT
