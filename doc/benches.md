@@ -303,19 +303,18 @@ signoff/ldo_sky130.toml` on commit 855fcee, with the nodal predictions.
 | startup | at most 100 us | 26.23 us | sf_hot, VIN 3.6 V, 0 A |
 | startup_late_bias | at most 1.98 V | 1.8059 V | fs_cold, VIN 2.0 V, 0 A |
 | replica_settle | at most 5 mV | 0.0014 mV | ss_hot, VIN 2.0 V |
-| ugf_ratio | 0.6667 to 1.5 | 0.585, 1 of 40 outside | ff_cold, VIN 3.6 V, 10 uA |
-| z1_ratio | 0.6667 to 1.5 | 4.56, 3 of 40 outside | fs_cold, VIN 3.6 V, 10 uA |
+| ugf_ratio | 0.6667 to 1.5 | 0.942, highest 1.139 | ss_hot, VIN 3.6 V, 10 uA |
+| z1_ratio | 0.6667 to 1.5 | 1.211, lowest 0.972 | ss_hot, VIN 3.6 V, 100 uA |
 | load_reg_vin_min (stretch) | at most 10 mV | 3.98 mV | sf_hot, VIN 2.0 V |
 | undershoot (stretch) | at most 150 mV | 358.0 mV, 10 of 10 outside | ss_hot, VIN 2.3 V |
 | startup_overshoot (stretch) | at most 100 mV | 392.7 mV, 15 of 20 outside | ss_hot, VIN 3.6 V, 0 A |
 | psrr (stretch) | at least 30 dB | 5.68 dB, 20 of 20 outside | ss_hot, VIN 2.3 V, 2 mA |
 | vout_mc (stretch) | sigma/mean at most 0.5% | 0.473%, mean 1.7995 V, sigma 8.51 mV | tt, 30 samples |
 
-With the nodal prediction ugf_ratio lies from 0.70 to 1.25 at 39 of 40 points. It misses only at ff_cold,
-VIN 3.6 V, 10 uA. z1_ratio misses at VIN 3.6 V and 10 uA at tt, ff_cold and fs_cold, 1.66 to 4.56, and lies
-from 0.77 to 1.39 elsewhere. At those points the sizer's A2 model puts VCTRL 0.12 to 0.14 V under the
-simulated one, so its R_VAR and R_C are too low and its z1 too high. signoff/pending lists both rows with
-these figures.
+The ugf_ratio and z1_ratio rows come from the signoff run of commit cc1c88f, after the A2 model change.
+All 80 points lie within the rows. Before it, ugf_ratio missed at ff_cold, VIN 3.6 V, 10 uA with 0.585,
+and z1_ratio at VIN 3.6 V, 10 uA at tt, ff_cold and fs_cold with 1.66 to 4.56, where the sizer's VCTRL was
+0.12 to 0.14 V low (the sky130 design note, "Design attempts").
 
 The psrr and vout_mc rows come from `signoff sim` on commit a994b13. The supply rejection is 68.5 dB at
 10 Hz at tt and falls 20 dB a decade from a few hundred Hz, as the loop gain falls towards its UGF of 220 to
