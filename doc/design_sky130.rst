@@ -604,7 +604,7 @@ Results on the schematic
 
 signoff runs every bench on the schematic at the five corners until the block has a layout. The table gives
 each binding row's worst figure and its margin to the limit, from ``signoff run signoff/ldo_sky130.toml`` on
-commit 58345c4.
+commit 58345c4, and the two ratio rows from the same command on commit cc1c88f, after the A2 model change.
 
 .. list-table::
    :header-rows: 1
@@ -681,14 +681,14 @@ commit 58345c4.
      - 5.0 mV
    * - ugf_ratio
      - 0.6667 to 1.5
-     - 0.585
-     - ff_cold, VIN 3.6 V, 10 uA
-     - missed
+     - 0.942 and 1.139
+     - ss_hot, VIN 3.6 V, 10 uA, and fs_cold, VIN 2.0 V, 2 mA
+     - 0.275 and 0.361
    * - z1_ratio
      - 0.6667 to 1.5
-     - 4.56
-     - fs_cold, VIN 3.6 V, 10 uA
-     - missed
+     - 0.972 and 1.211
+     - fs_cold, VIN 2.0 V, 2 mA, and ss_hot, VIN 3.6 V, 100 uA
+     - 0.305 and 0.289
 
 The noise bench gives the breakdown below by device of the block, the units of each resistor summed, from
 the same run at 1 mA. The share is of the noise power.
