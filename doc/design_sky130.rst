@@ -3,7 +3,7 @@ The sky130 LDO: design and sizing
 
 This note describes the LDO as prasize sizes it on sky130, the choices in designs/ldo.toml and the reasons
 for them, and what the sizer predicts. Every figure here comes from ``prasize size --kit sky130`` on commit
-edcf5be, unless a row says otherwise. The benches note gives what ngspice measures on the whole block, and
+26df664, unless a row says otherwise. The benches note gives what ngspice measures on the whole block, and
 the loop confirmation page holds the loop predictions to it.
 
 The block
@@ -157,9 +157,11 @@ main one, and A1 compares its tap with VREF, so VREF_GATE settles where GATE wou
 compares GATE with VREF_GATE. As the load grows, GATE falls below VREF_GATE, A2 pulls VCTRL down, M_P2 turns
 on and R_C falls, which moves z1 up with the load.
 
-A2 is an NMOS pair with separate 0.5 uA tails and 369 kOhm between the sources. Its GATE side feeds a unity
-PMOS mirror, which drives a load resistor to VSS. The resistor sets a gain of 4, so VCTRL rests near 0.9 to
-1.5 V at zero load, where M_P2 is nearly off, and falls to 0 V at 2 mA.
+A2 is an NMOS pair with separate 0.5 uA tails and one 184 kOhm unit between the sources. Its GATE side feeds
+a PMOS mirror, which drives a load resistor of 16 units to VSS. The load holds VCTRL near 1.35 V at zero load
+at 125 C with res low, where M_P2's threshold falls to 0.65 V, so M_P2 stays off there. The single unit of
+degeneration narrows A2's input range, so that VCTRL still falls far enough by 100 uA to turn M_P2 on at
+-40 C and VIN 3.6 V, and reaches 0 V by 2 mA.
 
 While IBIAS carries no current, the bias line BP rises to VIN, the 6.1 MOhm pull-down takes node SU to VSS,
 and the hold device MPH pulls GATE to VIN. The pass device then stays off until the EA is biased.
@@ -226,7 +228,7 @@ worst case over the corners and VIN values the budget covers.
      - worst case
      - bound
    * - iq, zero load, res at its corner
-     - 36.60 uA at fs_cold, VIN 3.6 V
+     - 36.59 uA at fs_cold, VIN 3.6 V
      - at most 40 uA (50 less 10 of margin)
    * - iq_bias, IBIAS, three branches and the start-up pull-down
      - 4.71 uA at fs_cold, VIN 3.6 V
@@ -235,7 +237,7 @@ worst case over the corners and VIN values the budget covers.
      - 16.00 uA at every corner
      - at most 16 uA
    * - iq_ctrl, A1, A2 and the replica divider
-     - 10.24 uA at fs_cold, VIN 3.6 V
+     - 10.23 uA at fs_cold, VIN 3.6 V
      - at most 13 uA
    * - iq_divider
      - 5.64 uA at fs_cold
@@ -253,7 +255,7 @@ worst case over the corners and VIN values the budget covers.
      - 5.04 V reach at fs_cold
      - above 1.2 times 3.6 V
    * - lhp_zero
-     - R_C 3.14 times (1 + C_gd/C_C)/gm_pass at fs_cold, VIN 2.0 V, 10 uA
+     - R_C 5.71 times (1 + C_gd/C_C)/gm_pass at sf_hot, VIN 2.0 V, 0 A
      - at least 1.2
    * - mp2, ff_cold, VIN 2.0 V, 2 mA, VCTRL at A2's floor
      - PM 91.7 deg with R_VAR 937 Ohm
@@ -275,24 +277,24 @@ The sizer also prints the ground current at zero load of each corner, and the di
      - iq at VIN 3.6 V
      - divider
    * - tt
-     - 35.04 uA
-     - 35.39 uA
+     - 35.03 uA
+     - 35.38 uA
      - 4.68 uA
    * - ss_hot
-     - 34.25 uA
-     - 34.54 uA
+     - 34.24 uA
+     - 34.53 uA
      - 4.01 uA
    * - ff_cold
-     - 35.96 uA
-     - 36.37 uA
+     - 35.95 uA
+     - 36.36 uA
      - 5.46 uA
    * - sf_hot
-     - 34.09 uA
-     - 34.38 uA
+     - 34.08 uA
+     - 34.37 uA
      - 3.88 uA
    * - fs_cold
-     - 36.18 uA
-     - 36.60 uA
+     - 36.17 uA
+     - 36.59 uA
      - 5.64 uA
 
 The resistors' temperature coefficient sets the divider's worst case at the cold corners, where res is
@@ -364,7 +366,7 @@ The copy of the letter lacks its Fig. 1, so expression (2)'s R_2 cannot be read 
 as the lower resistor of the feedback divider, as the classic LDO figure names it. At 128 kOhm this makes the
 R_C/R_2 term of a count at zero load, where R_C is 31 to 99 kOhm.
 
-The least predicted margin is 62.8 deg, at 0 A, fs_cold and VIN 2.0 V. C_C and R_C1 were chosen by a scan of
+The least predicted margin is 70.0 deg, at 0 A, sf_hot and VIN 3.6 V. C_C and R_C1 were chosen by a scan of
 C_C at 5, 10 and 15 pF against R_C1 from 20 to 120 kOhm, run outside the project with the letter's H(s).
 
 The letter's p1 takes the Miller factor as gm_pass R_OUT. At VIN 2.0 V and 2 mA that product is below 1, so
@@ -383,28 +385,28 @@ the letter puts the UGF up to 3.2 times above the nodal one. ``prasize size`` pr
    * - 2.0 V
      - 0
      - 13.08
-     - 170.6 kHz
-     - 217.3 kHz
-     - 63.7 deg
-     - 76.9 deg
+     - 171.2 kHz
+     - 222.2 kHz
+     - 64.8 deg
+     - 78.4 deg
    * - 2.0 V
      - 10 uA
      - 17.23
-     - 269.6 kHz
-     - 281.3 kHz
-     - 81.6 deg
-     - 89.4 deg
+     - 351.7 kHz
+     - 490.9 kHz
+     - 96.2 deg
+     - 107.1 deg
    * - 2.0 V
      - 100 uA
      - 15.49
-     - 298.3 kHz
-     - 278.8 kHz
-     - 88.9 deg
-     - 89.6 deg
+     - 297.8 kHz
+     - 278.4 kHz
+     - 88.1 deg
+     - 88.8 deg
    * - 2.0 V
      - 1 mA
      - 1.43
-     - 299.7 kHz
+     - 299.6 kHz
      - 173.3 kHz
      - 92.1 deg
      - 91.9 deg
@@ -419,30 +421,30 @@ the letter puts the UGF up to 3.2 times above the nodal one. ``prasize size`` pr
      - 0
      - 19.02
      - 171.1 kHz
-     - 223.5 kHz
-     - 64.7 deg
+     - 223.6 kHz
+     - 64.8 deg
      - 77.8 deg
    * - 3.6 V
      - 10 uA
      - 30.20
-     - 341.8 kHz
-     - 471.5 kHz
-     - 95.4 deg
-     - 105.8 deg
+     - 359.5 kHz
+     - 527.3 kHz
+     - 96.7 deg
+     - 106.2 deg
    * - 3.6 V
      - 100 uA
      - 40.83
-     - 299.4 kHz
-     - 291.0 kHz
-     - 90.7 deg
-     - 91.1 deg
+     - 298.2 kHz
+     - 289.9 kHz
+     - 88.9 deg
+     - 89.2 deg
    * - 3.6 V
      - 1 mA
      - 33.85
-     - 300.0 kHz
+     - 299.9 kHz
      - 289.7 kHz
-     - 93.4 deg
      - 93.3 deg
+     - 93.2 deg
    * - 3.6 V
      - 2 mA
      - 27.37
@@ -470,46 +472,49 @@ device's width must fail the dropout row, and cutting C_C to a quarter must fail
    * - tt
      - 150.4 mV
      - 281.6 mV
-     - 76.9 deg
-     - 41.2 deg
+     - 78.4 deg
+     - 42.2 deg
      - 77.8 deg
      - 41.8 deg
    * - ss_hot
      - 185.2 mV
      - 346.7 mV
-     - 69.3 deg
-     - 36.6 deg
-     - 70.0 deg
+     - 70.7 deg
+     - 37.5 deg
+     - 70.1 deg
      - 37.4 deg
    * - ff_cold
      - 120.8 mV
      - 225.9 mV
-     - 78.2 deg
-     - 41.8 deg
+     - 84.2 deg
+     - 46.1 deg
      - 83.8 deg
-     - 45.8 deg
+     - 45.9 deg
    * - sf_hot
      - 188.5 mV
      - 351.4 mV
-     - 70.2 deg
-     - 37.0 deg
+     - 70.6 deg
+     - 37.3 deg
      - 70.0 deg
      - 37.0 deg
    * - fs_cold
      - 117.2 mV
      - 219.7 mV
-     - 62.8 deg
-     - 32.7 deg
-     - 83.6 deg
-     - 45.8 deg
+     - 84.4 deg
+     - 46.3 deg
+     - 84.0 deg
+     - 46.0 deg
 
-Both faults are predicted to be caught. W/2 exceeds 200 mV at every corner. C_C/4 falls under 45 deg at every
-corner at VIN 2.0 V, and at VIN 3.6 V everywhere but ff_cold and fs_cold, where the prediction gives
-45.8 deg. The pm_0ua row covers both VIN, so the fault fails it at every corner.
+W/2 exceeds 200 mV at every corner, so pass_w_half is predicted to be caught everywhere. C_C/4 is predicted
+under 45 deg at tt, ss_hot and sf_hot and at 45.9 to 46.3 deg at ff_cold and fs_cold, so cc_quarter is
+predicted to fail the pm_0ua row at three corners, which catches it, and to miss at two. The two predicted
+misses are listed here, and the design is not changed to catch the fault at every corner.
 
 signoff plants both faults in every run. Each patches the committed sizes.json, rebuilds the views with
 ``make views`` and simulates its row on the schematic. The table below holds the prediction of commit 855fcee, made before
-the A2 model changed, to what ``signoff run --only faults`` on commit a2cfc6c measured. Both faults are caught at every corner.
+the A2 model and A2's sizes changed, to what ``signoff run --only faults`` on commit a2cfc6c measured.
+On commit 26df664 signoff measures 32.0 to 38.7 deg with C_C/4 at all ten points, under 45 deg at every
+corner, so the fault is caught where the present prediction expects 46 deg. Both faults are caught at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -604,7 +609,7 @@ Results on the schematic
 
 signoff runs every bench on the schematic at the five corners until the block has a layout. The table gives
 each binding row's worst figure and its margin to the limit, from ``signoff run signoff/ldo_sky130.toml`` on
-commit 58345c4, and the two ratio rows from the same command on commit cc1c88f, after the A2 model change.
+commit 26df664.
 
 .. list-table::
    :header-rows: 1
@@ -616,19 +621,19 @@ commit 58345c4, and the two ratio rows from the same command on commit cc1c88f, 
      - margin
    * - pm_0ua
      - at least 45 deg
-     - 60.6 deg
-     - fs_cold, VIN 2.0 V
-     - 15.6 deg
+     - 67.4 deg
+     - sf_hot, VIN 3.6 V
+     - 22.4 deg
    * - pm_10ua
      - at least 45 deg
-     - 67.4 deg
+     - 88.5 deg
      - fs_cold, VIN 2.0 V
-     - 22.4 deg
+     - 43.5 deg
    * - pm_100ua
      - at least 45 deg
-     - 84.2 deg
+     - 84.1 deg
      - fs_cold, VIN 2.0 V
-     - 39.2 deg
+     - 39.1 deg
    * - pm_2ma
      - at least 45 deg
      - 88.6 deg
@@ -636,9 +641,9 @@ commit 58345c4, and the two ratio rows from the same command on commit cc1c88f, 
      - 43.6 deg
    * - iq
      - at most 50 uA
-     - 35.36 uA
+     - 35.34 uA
      - fs_cold, VIN 3.6 V
-     - 14.64 uA
+     - 14.66 uA
    * - dropout
      - at most 200 mV
      - 182.3 mV
@@ -656,9 +661,9 @@ commit 58345c4, and the two ratio rows from the same command on commit cc1c88f, 
      - 4.82 mV/V
    * - noise
      - at most 100 uVrms
-     - 77.38 uVrms
+     - 77.39 uVrms
      - sf_hot, VIN 3.6 V
-     - 22.62 uVrms
+     - 22.61 uVrms
    * - vout
      - 1.764 to 1.836 V
      - 1.7969 V
@@ -666,32 +671,33 @@ commit 58345c4, and the two ratio rows from the same command on commit cc1c88f, 
      - 32.9 mV
    * - startup
      - at most 100 us
-     - 26.23 us
+     - 26.25 us
      - sf_hot, VIN 3.6 V, 0 A
-     - 73.8 us
+     - 73.7 us
    * - startup_late_bias
      - at most 1.98 V
-     - 1.8059 V
-     - fs_cold, VIN 2.0 V, 0 A
-     - 174 mV
+     - 1.8020 V
+     - ss_hot, VIN 2.0 V, 0 A
+     - 178 mV
    * - replica_settle
      - at most 5 mV
-     - 0.0014 mV
+     - 0.0044 mV
      - ss_hot, VIN 2.0 V
      - 5.0 mV
    * - ugf_ratio
      - 0.6667 to 1.5
-     - 0.942 and 1.139
-     - ss_hot, VIN 3.6 V, 10 uA, and fs_cold, VIN 2.0 V, 2 mA
-     - 0.275 and 0.361
+     - 1.032 and 1.212
+     - sf_hot, VIN 3.6 V, 0 A, and ff_cold, VIN 2.0 V, 10 uA
+     - 0.365 and 0.288
    * - z1_ratio
      - 0.6667 to 1.5
-     - 0.972 and 1.211
+     - 0.972 and 1.111
      - fs_cold, VIN 2.0 V, 2 mA, and ss_hot, VIN 3.6 V, 100 uA
-     - 0.305 and 0.289
+     - 0.305 and 0.389
 
 The noise bench gives the breakdown below by device of the block, the units of each resistor summed, from
-the same run at 1 mA. The share is of the noise power.
+the run of commit 58345c4 at 1 mA, which A2's later change moves by under 0.01 uVrms. The share is of the
+noise power.
 
 .. list-table::
    :header-rows: 1
@@ -737,6 +743,65 @@ the same run at 1 mA. The share is of the noise power.
      - 77.38 uVrms
      -
 
+Crossing corners
+----------------
+
+The specification's five corners pair the slow transistors with heat and high passives, and the fast ones
+with cold and low passives. The crossings study, a configuration under doc/studies/ run outside CI, adds
+the twelve other combinations of process, -40 or 125 C and res and cap low or high, and runs the benches
+on the schematic there. Its page, "Crossing corners of the sky130 LDO", gives every figure.
+
+On commit da4b6e5 every row held at the crossings but pm_0ua at fs_hot_low (fs, 125 C, res and cap low),
+VIN 2.0 V, 0 A. There the loop crossed 0 dB at 140.7 kHz with 44.2 deg, and the loop bench's z1 fit found
+a complex pair of zeros, so signoff would have reported the row as not measured. With res low, R2L left
+VCTRL at 1.04 V at zero load, and at 125 C M_P2's threshold is 0.65 V, so M_P2 conducted and R_C fell to
+1.03 times 1/gm_pass. pm_100ua also fell to 49.6 deg at sf_cold_high, VIN 3.6 V, where M_P2 stayed off in
+the cold. Attempt 5 below mended both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst at the crossings, commit 26df664
+     - where
+   * - pm, every load
+     - 65.7 deg
+     - fs_hot_low, VIN 2.0 V, 0 A
+   * - iq
+     - 35.49 uA
+     - ss_cold_low, VIN 3.6 V
+   * - vout
+     - 1.7949 V, highest 1.8026 V
+     - sf_hot_low, VIN 2.0 V, 2 mA
+   * - startup
+     - 25.88 us
+     - ff_hot_high, VIN 3.6 V, 0 A
+   * - startup_late_bias
+     - 1.8148 V
+     - fs_hot_low, VIN 2.0 V, 0 A
+   * - replica_settle
+     - 0.0044 mV
+     - ff_hot_high, VIN 2.0 V
+   * - dropout, on commit da4b6e5
+     - 183.2 mV
+     - sf_hot_low
+   * - noise, on commit da4b6e5
+     - 79.78 uVrms
+     - ss_hot_low, VIN 2.0 V
+   * - load_reg, on commit da4b6e5
+     - 2.81 mV
+     - ss_hot_low, VIN 2.3 V
+   * - line_reg, on commit da4b6e5
+     - 0.47 mV/V
+     - sf_hot_low, 0 A
+
+The loop, dc, startup, startup_late and step benches ran again at all twelve crossings after attempt 5,
+with ``signoff sim doc/studies/crossings_sky130.toml BENCH --schematic`` and the twelve corners. The
+dropout, noise, load and line figures come from the run on commit da4b6e5. A2 sets only VCTRL, which
+carries no DC current, so they do not depend on it. ugf_ratio and z1_ratio are not measured there,
+because the sizer predicts only at the specification's corners, and the sizer's budgets cannot check the
+crossings for the same reason.
+
 Design attempts
 ---------------
 
@@ -777,12 +842,23 @@ them within 0.6667 to 1.5.
        three nearest rows.
      - VCTRL error -0.071 to +0.001 V. ugf_ratio 0.942 to 1.139 and z1_ratio 0.972 to 1.211, all 80 points
        within the rows.
+   * - 5, commit 26df664
+     - A2's degeneration from two units to one, and R2L from 12 to 16 units (a2_gain 7.6). The crossings
+       study found pm_0ua at 44.2 deg at fs_hot_low, VIN 2.0 V, 0 A, where VCTRL rested at 1.04 V and
+       M_P2 conducted, with R_C at 1.03 times 1/gm_pass. A trial of R2L at 16 units alone mended it but
+       raised VCTRL at 100 uA too, and pm_100ua fell to 42.2 deg at sf_cold_high, VIN 3.6 V.
+     - fs_hot_low, VIN 2.0 V, 0 A 65.7 deg with VCTRL 1.362 V. All 96 loop points at the twelve crossings
+       lie between 65.7 and 116.0 deg. At the five corners pm_0ua is 67.4 deg at worst and pm_10ua
+       88.5 deg. ugf_ratio is 1.032 to 1.212 and z1_ratio 0.972 to 1.111. Every other binding row moved
+       by under 0.01 of its figure.
 
 Known limits
 ------------
 
-- The A2 model puts VCTRL within 8 mV of the schematic's at every corner, VIN and load but ss_hot at VIN
-  3.6 V, where it reads 60 to 71 mV low. There the mirror output M2O carries a substrate current of 30 nA
+- The gm/ID tables hold the specification's five corners only, so no budget of the sizer checks the
+  crossing corners. Only a run of the crossings study shows a change there.
+- On commit edcf5be the A2 model put VCTRL within 8 mV of the schematic's at every corner, VIN and load but ss_hot at VIN
+  3.6 V, where it read 60 to 71 mV low. There the mirror output M2O carries a substrate current of 30 nA
   from impact ionisation, 6.7% of its current, which the tables, holding only the channel current, leave out.
 - The A2 model carries the pair's threshold up to 0.1 V above the tables' top VSB row of 1.8 V, where the
   pair's sources reach 1.82 V at sf_hot, VIN 3.6 V. The threshold there is within 0.17 mV of ngspice's.
