@@ -70,7 +70,7 @@ Design review of the architecture
      - Built in part. The sizer's mp2 budget passes with a predicted 91.7 degrees at ff_cold, VIN 2.0 V,
        2 mA, VCTRL 0 V and R_VAR 937 Ohm (the sky130 design note). tests/test_size.py holds the budget
        with a case just past it. tests/test_views.py checks that ldo_comp puts R_C on the VOUT side and
-       M_P2's well on NRC. The loop bench on the schematic, in the signoff run of commit cc1c88f, gives
+       M_P2's well on NRC. The loop bench on the schematic, in the signoff run of commit 26df664, gives
        pm_2ma of 88.6 degrees at worst and z1_ratio at VIN 2.0 V, 2 mA of 0.97 to 0.98 at every corner.
        The rows after extraction wait for the block's layout (pending ``ldo_sky130:spec:pm_2ma``,
        ``ldo_sky130:spec:z1_ratio``).
@@ -98,7 +98,7 @@ Design review of the architecture
        factor of 2 or a swapped sign in any term fails a test. The loop bench measures the UGF with
        Tian's probe, held to a two-pole stand-in by hand in tests/test_loop_bench.py (31.162 kHz against
        31.169 kHz). The predictions now come from the nodal equations (finding S5), and on the schematic
-       ugf_ratio lies from 0.942 to 1.139 at all 40 points in the signoff run of commit cc1c88f. The row
+       ugf_ratio lies from 1.032 to 1.212 at all 40 points in the signoff run of commit 26df664. The row
        after extraction waits for the block's layout (pending ``ldo_sky130:spec:ugf_ratio``).
    * - R4. Predictions have no VIN axis
      - ugf_ratio and z1_ratio run at VIN 2.0 and 3.6 V, where the pass device moves from VSD 0.2 V to
@@ -112,7 +112,7 @@ Design review of the architecture
        beside sizes.json and held by ``[[rebuilt]]``. The loop bench's post script reads it by
        SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_ILOAD. tests/test_loop_bench.py fails it on a missing file,
        a VIN, load or corner not predicted, and a garbled value. The rows it feeds hold on the schematic
-       at every corner, VIN and load in the signoff run of commit cc1c88f, and wait for the block's layout
+       at every corner, VIN and load in the signoff run of commit 26df664, and wait for the block's layout
        (pending ``ldo_sky130:spec:ugf_ratio``, ``ldo_sky130:spec:z1_ratio``).
    * - R5. pass_w_half could not fail dropout
      - A pass device kept in saturation at 200 mV is about 1,700 to 2,000 um wide. Its dropout is 20 to
@@ -212,10 +212,10 @@ Noted, not shown as faults
        step and start-up benches show its ringing after extraction.
      - Built for the schematic. benches/sky130/replica_loop.sp cuts the loop between the replica tap and
        A1's gate in a bench-only variant of the cells, and ``prasize confirm`` runs it at every corner,
-       VIN 2.0 and 3.6 V, 0 A and 2 mA. The margin is 46.3 degrees at worst (ff_cold, VIN 3.6 V, 0 A),
-       over the 45 degrees aimed at (the loop confirmation page, run on commit e4b91b9).
+       VIN 2.0 and 3.6 V, 0 A and 2 mA. The margin is 46.0 degrees at worst (ff_cold, VIN 3.6 V, 0 A),
+       over the 45 degrees aimed at (the loop confirmation page, run on commit 26df664).
        tests/test_replica_loop.py holds the probe to a stand-in by hand. The step bench is built, and
-       on the schematic its ctrl_swing_mv is 0.0014 mV at worst in the signoff run of commit 855fcee.
+       on the schematic its ctrl_swing_mv is 0.0044 mV at worst in the signoff run of commit 26df664.
        After extraction it waits for the block's layout (pending ``ldo_sky130:spec:replica_settle``).
    * - Start-up overshoot against the settle row
      - Only the divider discharges VOUT, with a time constant of about 36 us, so a large start-up
@@ -260,7 +260,8 @@ run, because the replica loop is not built.
        peak in the same study. The locked row startup_late_bias holds the peak of VOUT to VOUT + 10% with
        IBIAS and VREF arriving 20 us after the ramp.
      - The startup_late bench at every corner, VIN 2.0 and 3.6 V, 0 and 2 mA. Built. In the signoff run
-       of commit 855fcee VOUT peaks at 1.806 V at worst (fs_cold, VIN 2.0 V, 0 A) against 1.98 V. GATE
+       of commit 26df664 VOUT peaks at 1.802 V at worst (ss_hot, VIN 2.0 V, 0 A) against 1.98 V, and at
+       the crossing corners at 1.815 V. GATE
        stays at VIN until the bias arrives, and VOUT creeps to 0.27 to 0.40 V at 0 A before it.
        tests/test_startup_bench.py holds the peak to a second-order stand-in by hand. The row after
        extraction waits for the block's layout (pending ``ldo_sky130:spec:startup_late_bias``).
@@ -272,10 +273,10 @@ run, because the replica loop is not built.
      - The locked row replica_settle. The step bench prints the largest peak-to-peak swing of VREF_GATE
        and VCTRL over the last 10 us of a 200 us run, at most 5 mV.
      - The step bench after extraction at every corner, VIN 2.0 and 3.6 V. Built for the schematic. In
-       the signoff run of commit 855fcee ctrl_swing_mv is 0.0014 mV at worst (ss_hot, VIN 2.0 V) against
+       the signoff run of commit 26df664 ctrl_swing_mv is 0.0044 mV at worst (ss_hot, VIN 2.0 V) against
        5 mV. tests/test_step_bench.py holds it to sines of known amplitude in both orders and fails a
-       ringing case. The replica loop's own margin is 46.3 to 54.4 degrees (``prasize confirm`` on commit
-       e4b91b9). The row after extraction waits for the block's layout (pending
+       ringing case. The replica loop's own margin is 46.0 to 50.7 degrees (``prasize confirm`` on commit
+       26df664). The row after extraction waits for the block's layout (pending
        ``ldo_sky130:spec:replica_settle``).
    * - S3. The z1 bench measured R_C C_C, not the loop's zero
      - The zero of the pass stage with its Miller branch is 1/(C_C (R_C - (1 + C_gd/C_C)/gm_pass)). At
@@ -289,14 +290,14 @@ run, because the replica loop is not built.
      - The z1 measurement on a pass stage with a known answer of either sign, and z1_ratio at every load.
        Built in part. The sizer predicts the signed z1 and its lhp_zero budget holds R_C at least 3.14
        times the bound at every corner, VIN and load of the specification (worst at fs_cold, VIN 2.0 V,
-       10 uA). The crossings study found the bound nearly met at fs_hot_low, a corner the specification
-       leaves out (the finding on the crossings below).
+       10 uA). The crossings study found R_C at 1.03 times the bound at fs_hot_low, a corner the
+       specification leaves out, before A2's sizes changed (the finding on the crossings below).
        tests/test_letter.py holds the signed zero either side of the bound. The loop bench fits the
        short-circuit transadmittance from GATE to VOUT, whose numerator is that of V(VOUT)/V(GATE), and
        prints the zero with its sign. tests/test_loop_bench.py holds it to stand-ins by hand, +3.9764 MHz
        and -30.629 MHz, and checks that it differs from 1/(R_C C_C). A right-half-plane zero gives a
-       negative z1_ratio. On the schematic z1_ratio lies from 0.972 to 1.211 at all 40 points in the
-       signoff run of commit cc1c88f, since the A2 model holds VCTRL within 71 mV (the sky130 design note,
+       negative z1_ratio. On the schematic z1_ratio lies from 0.972 to 1.111 at all 40 points in the
+       signoff run of commit 26df664, since the A2 model holds VCTRL within 71 mV (the sky130 design note,
        "Design attempts"). The row after extraction waits for the block's layout (pending
        ``ldo_sky130:spec:z1_ratio``). The study deck
        doc/studies/case3_pz_known_answer.sp checks ngspice's pz alone. Run again for this table, it
@@ -404,16 +405,32 @@ First landing of the other benches
      - The step bench at every corner. In the signoff run of commit 855fcee undershoot misses at 10 of
        10 points, 186.1 to 358.0 mV against 150 mV, worst at ss_hot, VIN 2.3 V.
    * - M_P2 conducts at zero load at the cold corners, VIN 2.0 V
-     - At fs_cold and ff_cold, VIN 2.0 V and 0 A, VCTRL rests at 0.88 to 0.92 V, about 0.9 V under VOUT,
-       where the design note expects 1.1 to 1.3 V. M_P2 then lowers R_C at zero load, and the phase
-       margin there is 60.6 degrees against 80.7 degrees for the fixed-R_C variant.
+     - At fs_cold and ff_cold, VIN 2.0 V and 0 A, VCTRL rested at 0.88 to 0.92 V, about 0.9 V under VOUT.
+       M_P2 then lowered R_C at zero load, and the phase margin there was 60.6 degrees against 80.7
+       degrees for the fixed-R_C variant (``prasize compare`` on commit 5757f19).
      - minor
-     - None yet. The pm_0ua row holds with 15.6 degrees to spare at the five corners. The A2 model now
-       predicts this VCTRL within 1 mV (0.882 and 0.921 V).
-     - The comparison of ``prasize compare --kit sky130`` on commit 5757f19, which runs the loop bench on
-       both designs at every corner, VIN 2.0 and 3.6 V and five loads. The fixed design misses its
-       stretch row fixed_pm_2ma with 42.8 degrees at sf_hot, VIN 3.6 V, where the variable design keeps
-       90.0 degrees.
+     - A2's load R2L from 12 to 16 units and its degeneration from two units to one, which the crossing
+       corners also needed (the finding on the crossings below).
+     - Fixed. ``prasize compare --kit sky130`` on commit 26df664 gives 80.5 degrees at fs_cold, VIN
+       2.0 V, 0 A, and the least margin at 0 A is now 67.4 degrees at sf_hot, VIN 3.6 V, against
+       67.6 degrees for the fixed design there. The fixed design misses its stretch row fixed_pm_2ma
+       with 42.8 degrees at sf_hot, VIN 3.6 V, where the variable design keeps 90.0 degrees.
+   * - pm_0ua fails at a crossing corner, fs_hot_low, VIN 2.0 V
+     - The crossings study runs the benches at the twelve combinations of process, temperature and
+       passives that the specification's five corners leave out. On commit da4b6e5 the loop at fs_hot_low
+       (fs, 125 C, res and cap low), VIN 2.0 V, 0 A crossed at 140.7 kHz with 44.2 degrees, and the z1
+       fit found a complex pair of zeros, so signoff would have reported the row as not measured. R2L
+       left VCTRL at 1.04 V, M_P2's threshold is 0.65 V at 125 C, so M_P2 conducted and R_C fell to 1.03
+       times 1/gm_pass. pm_100ua also fell to 49.6 degrees at sf_cold_high, VIN 3.6 V.
+     - major
+     - A2's load R2L from 12 to 16 units holds VCTRL near 1.35 V at zero load there, so M_P2 stays off,
+       and one unit of degeneration in place of two keeps VCTRL falling fast enough by 100 uA (the
+       sky130 design note, "Design attempts", attempt 5). R2L alone raised VCTRL at 100 uA too, and
+       pm_100ua fell to 42.2 degrees at sf_cold_high.
+     - Fixed for the schematic. On commit 26df664 all 96 loop points at the twelve crossings lie from
+       65.7 to 116.0 degrees, and dc, startup, startup_late and step hold their rows there (the sky130
+       design note, "Crossing corners"). The sizer's budgets cannot check the crossings, since the
+       gm/ID tables hold the five corners only.
    * - The supply rejection at 100 kHz is 6 to 12 dB against 30 dB
      - The loop's UGF is 220 to 300 kHz, so its gain at 100 kHz is only a few times, and the magnitude of 1 + T there
        sets the rejection. The pass stage adds about 2 dB at 0 A. The stretch row psrr asks for 30 dB,
@@ -452,7 +469,8 @@ Review of the error-amplifier change
        fails the test. In the signoff run of commit 855fcee ugf_ratio lay from 0.70 to 1.25 at 39 of 40
        points, and 1.08 to 1.14 at VIN 2.0 V and 2 mA, with one miss at ff_cold, VIN 3.6 V, 10 uA, where
        the sizer's VCTRL was 0.12 to 0.14 V low. With the A2 model mended, the signoff run of commit
-       cc1c88f gives 0.942 to 1.139 at all 40 points (pending ``ldo_sky130:spec:ugf_ratio`` for the
+       cc1c88f gave 0.942 to 1.139 at all 40 points, and that of 26df664, after A2's sizes changed, 1.032 to
+       1.212 (pending ``ldo_sky130:spec:ugf_ratio`` for the
        extracted run).
    * - S6. The EA noise budget left out the folding sinks
      - A 0.30 V floor holds the fold node near 0.15 V, so the 8 uA sinks run near gm/ID 16 and their

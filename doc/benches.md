@@ -129,19 +129,17 @@ it writes both files.
 
 | load | least PM, variable R_C | least PM, fixed R_C |
 |---|---|---|
-| 0 A | 60.6 deg, fs_cold, VIN 2.0 V | 67.6 deg, sf_hot, VIN 3.6 V |
-| 10 uA | 67.4 deg, fs_cold, VIN 2.0 V | 99.1 deg, ff_cold, VIN 3.6 V |
-| 100 uA | 84.2 deg, fs_cold, VIN 2.0 V | 72.3 deg, ff_cold, VIN 3.6 V |
-| 1 mA | 88.3 deg, fs_cold, VIN 3.6 V | 40.9 deg, sf_hot, VIN 3.6 V |
+| 0 A | 67.4 deg, sf_hot, VIN 3.6 V | 67.6 deg, sf_hot, VIN 3.6 V |
+| 10 uA | 88.5 deg, fs_cold, VIN 2.0 V | 99.1 deg, ff_cold, VIN 3.6 V |
+| 100 uA | 84.1 deg, fs_cold, VIN 2.0 V | 72.3 deg, ff_cold, VIN 3.6 V |
+| 1 mA | 88.2 deg, fs_cold, VIN 3.6 V | 40.9 deg, sf_hot, VIN 3.6 V |
 | 2 mA | 88.6 deg, fs_cold, VIN 3.6 V | 42.8 deg, sf_hot, VIN 3.6 V |
 
-The figures come from `prasize compare --kit sky130 --jobs 3` on commit 5757f19, and all 100 runs
+The figures come from `prasize compare --kit sky130 --jobs 2` on commit 26df664, and all 100 runs
 measured. The fixed design meets fixed_pm_0ua, fixed_pm_10ua and fixed_pm_100ua, and misses fixed_pm_2ma
 with 42.8 deg at sf_hot, VIN 3.6 V. At VIN 3.6 V and 1 or 2 mA its UGF rises to 5 to 8 MHz, while the
-variable design keeps 88 to 90 deg at 200 to 370 kHz and leads by up to 48.9 deg. At VIN 2.0 V the fixed
-design has the larger margin at every load. At the cold corners M_P2 already conducts at zero load, with
-VCTRL 0.88 to 0.92 V, so the variable design's least margin, 60.6 deg at fs_cold, lies 20.1 deg under the
-fixed design's there.
+variable design keeps 88 to 90 deg and leads by up to 48.8 deg. The fixed design leads at 18 of 50
+points, by up to 56.5 deg at fs_cold, VIN 2.0 V, 1 mA, and 18 points lie within 1 deg.
 
 ## The operating-point bench
 
@@ -286,40 +284,42 @@ by hand.
 ## Results on the schematic
 
 signoff runs every bench on the schematic until the block has a layout. The figures come from `signoff run
-signoff/ldo_sky130.toml` on commit 855fcee, with the nodal predictions.
+signoff/ldo_sky130.toml` on commit 26df664.
 
 | row | limit | schematic, worst | where |
 |---|---|---|---|
-| pm_0ua | at least 45 deg | 60.6 deg | fs_cold, VIN 2.0 V |
-| pm_10ua | at least 45 deg | 67.4 deg | fs_cold, VIN 2.0 V |
-| pm_100ua | at least 45 deg | 84.2 deg | fs_cold, VIN 2.0 V |
+| pm_0ua | at least 45 deg | 67.4 deg | sf_hot, VIN 3.6 V |
+| pm_10ua | at least 45 deg | 88.5 deg | fs_cold, VIN 2.0 V |
+| pm_100ua | at least 45 deg | 84.1 deg | fs_cold, VIN 2.0 V |
 | pm_2ma | at least 45 deg | 88.6 deg | fs_cold, VIN 3.6 V |
-| iq | at most 50 uA | 35.36 uA | fs_cold, VIN 3.6 V |
+| iq | at most 50 uA | 35.34 uA | fs_cold, VIN 3.6 V |
 | dropout | at most 200 mV | 182.3 mV | sf_hot |
 | load_reg | at most 10 mV | 0.95 mV | ss_hot, VIN 2.3 V |
 | line_reg | at most 5 mV/V | 0.18 mV/V | ss_hot, 0 A |
-| noise | at most 100 uVrms | 77.38 uVrms | sf_hot, VIN 3.6 V |
+| noise | at most 100 uVrms | 77.39 uVrms | sf_hot, VIN 3.6 V |
 | vout | 1.764 to 1.836 V | 1.7969 V, highest 1.8010 V | sf_hot, VIN 2.0 V, 2 mA |
-| startup | at most 100 us | 26.23 us | sf_hot, VIN 3.6 V, 0 A |
-| startup_late_bias | at most 1.98 V | 1.8059 V | fs_cold, VIN 2.0 V, 0 A |
-| replica_settle | at most 5 mV | 0.0014 mV | ss_hot, VIN 2.0 V |
-| ugf_ratio | 0.6667 to 1.5 | 0.942, highest 1.139 | ss_hot, VIN 3.6 V, 10 uA |
-| z1_ratio | 0.6667 to 1.5 | 1.211, lowest 0.972 | ss_hot, VIN 3.6 V, 100 uA |
+| startup | at most 100 us | 26.25 us | sf_hot, VIN 3.6 V, 0 A |
+| startup_late_bias | at most 1.98 V | 1.8020 V | ss_hot, VIN 2.0 V, 0 A |
+| replica_settle | at most 5 mV | 0.0044 mV | ss_hot, VIN 2.0 V |
+| ugf_ratio | 0.6667 to 1.5 | 1.212, lowest 1.032 | ff_cold, VIN 2.0 V, 10 uA |
+| z1_ratio | 0.6667 to 1.5 | 1.111, lowest 0.972 | ss_hot, VIN 3.6 V, 100 uA |
 | load_reg_vin_min (stretch) | at most 10 mV | 3.98 mV | sf_hot, VIN 2.0 V |
-| undershoot (stretch) | at most 150 mV | 358.0 mV, 10 of 10 outside | ss_hot, VIN 2.3 V |
-| startup_overshoot (stretch) | at most 100 mV | 392.7 mV, 15 of 20 outside | ss_hot, VIN 3.6 V, 0 A |
+| undershoot (stretch) | at most 150 mV | 365.8 mV, 10 of 10 outside | ss_hot, VIN 2.3 V |
+| startup_overshoot (stretch) | at most 100 mV | 393.8 mV, 15 of 20 outside | ss_hot, VIN 3.6 V, 0 A |
 | psrr (stretch) | at least 30 dB | 5.68 dB, 20 of 20 outside | ss_hot, VIN 2.3 V, 2 mA |
-| vout_mc (stretch) | sigma/mean at most 0.5% | 0.473%, mean 1.7995 V, sigma 8.51 mV | tt, 30 samples |
+| vout_mc (stretch) | sigma/mean at most 0.5% | 0.417% | tt, 30 samples |
+| fixed_pm_2ma (stretch) | at least 45 deg | 42.8 deg, 1 of 10 outside | sf_hot, VIN 3.6 V |
 
-The ugf_ratio and z1_ratio rows come from the signoff run of commit cc1c88f, after the A2 model change.
-All 80 points lie within the rows. Before it, ugf_ratio missed at ff_cold, VIN 3.6 V, 10 uA with 0.585,
-and z1_ratio at VIN 3.6 V, 10 uA at tt, ff_cold and fs_cold with 1.66 to 4.56, where the sizer's VCTRL was
-0.12 to 0.14 V low (the sky130 design note, "Design attempts").
+Every binding row holds on the schematic at every corner, VIN and load. Before the A2 model change of
+commit edcf5be, ugf_ratio missed at ff_cold, VIN 3.6 V, 10 uA with 0.585, and z1_ratio at VIN 3.6 V, 10 uA
+at tt, ff_cold and fs_cold with 1.66 to 4.56, where the sizer's VCTRL was 0.12 to 0.14 V low (the sky130
+design note, "Design attempts").
 
-The psrr and vout_mc rows come from `signoff sim` on commit a994b13. The supply rejection is 68.5 dB at
+The supply rejection is 68.5 dB at
 10 Hz at tt and falls 20 dB a decade from a few hundred Hz, as the loop gain falls towards its UGF of 220 to
 300 kHz, so at 100 kHz it is only 5.7 to 11.9 dB. Ten windows of 30 runs from the 300 above give
-sigma/mean from 0.340% to 0.493%, so signoff's 30 samples sit high, and another seed set could miss 0.5%.
+sigma/mean from 0.340% to 0.493% on commit a994b13, where signoff's 30 samples gave 0.473%, so another
+seed set could miss 0.5%.
 
 The noise comes about 70% from the error amplifier and the rest from the divider. The error amplifier's
 folding sinks XMS1 and XMS2 alone carry 53 to 62% of the noise power. At tt and VIN 2.0 V the output
