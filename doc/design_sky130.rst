@@ -587,8 +587,8 @@ row needs.
      - 15.21 uA
      - 15.18 uA
    * - ldo_ctrl from VIN, A1, A2 and the replica
-     - 9.30 uA
-     - 9.18 uA
+     - 9.26 uA
+     - 9.19 uA
    * - ldo_bias from VIN
      - 3.60 uA
      - 3.27 uA
@@ -599,10 +599,10 @@ row needs.
      - 1.00 uA
      - 1.00 uA
    * - ground current
-     - 33.78 uA
-     - 32.50 uA
+     - 33.74 uA
+     - 32.51 uA
 
-The figures come from ``prasize op-report --kit sky130`` on commit 0acc058.
+The figures come from ``prasize op-report --kit sky130`` on commit dd11d94.
 
 Results on the schematic
 ------------------------
