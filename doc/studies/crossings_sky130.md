@@ -292,6 +292,30 @@ VCTRL 0.5 to 0.7 V higher at VIN 3.6 V.
 | ff_cold_high | 3.6 V | 120.0 deg | 1.34 MHz | 277 kHz | 0.872 V | 0.928 V | 1.020 V | 100 kOhm | 51.6 kOhm |
 | ss_cold_high | 2.0 V | 85.3 deg | 261 kHz | 3.02 MHz | 0.169 V | 1.631 V | 1.122 V | 1.4 kOhm | 5.2 kOhm |
 
+## After A2's change
+
+The two cases above led to a change of A2 on commit 26df664: its load R2L from 12 to 16 units and its
+degeneration from two units to one. The sky130 design note gives the reason under "Design attempts". The
+loop, dc, startup, startup_late and step benches then ran again at all twelve crossings, with the same
+commands and the netlists of 26df664. The dropout, noise, load and line benches did not run again, since
+A2 sets only VCTRL, which carries no DC current.
+
+| row | limit | worst at the crossings, 26df664 | where |
+|---|---|---|---|
+| pm_0ua, pm_10ua, pm_100ua, pm_2ma | at least 45 deg | 65.7 deg, 96 points from 65.7 to 116.0 deg | fs_hot_low, VIN 2.0 V, 0 A |
+| iq | at most 50 uA | 35.49 uA | ss_cold_low, VIN 3.6 V |
+| vout | 1.764 to 1.836 V | 1.7949 V, highest 1.8026 V | sf_hot_low, VIN 2.0 V, 2 mA |
+| startup | at most 100 us | 25.88 us | ff_hot_high, VIN 3.6 V, 0 A |
+| startup_late_bias | at most 1.98 V | 1.8148 V | fs_hot_low, VIN 2.0 V, 0 A |
+| replica_settle | at most 5 mV | 0.0044 mV | ff_hot_high, VIN 2.0 V |
+| undershoot (stretch) | at most 150 mV | 357.4 mV, 24 of 24 outside | fs_hot_high, VIN 2.3 V |
+| startup_overshoot (stretch) | at most 100 mV | 445.1 mV, 32 of 48 outside | fs_hot_high, VIN 3.6 V, 0 A |
+
+At fs_hot_low, VIN 2.0 V, 0 A VCTRL now rests at 1.362 V, M_P2's VSG is 0.441 V against its 0.646 V
+threshold, and R_C is 66.5 kOhm, 5.08 times 1/gm_pass. The margin there is 65.7 deg with z1 at 339 kHz. At
+sf_cold_high, VIN 3.6 V, 100 uA VCTRL falls to 0.669 V, M_P2 conducts with R_VAR 40 kOhm, and the margin
+is 116.0 deg. Every binding row holds at every crossing.
+
 ## What the study leaves out
 
 The study runs the schematic only, because the block has no layout yet. It leaves out the mismatch row,
