@@ -1,7 +1,4 @@
-* two-pole stand-in for the fixed-R_C loop bench, its feedback reversed at VIN above 3 V
-* A test circuit only: ideal transconductors, resistors and capacitors in place of the block.
-* It has no VCTRL and no VREF_GATE, as the fixed-R_C variant has none. Its feedback turns positive
-* above VIN 3 V, so that the runs there fail.
+* two-pole stand-in for the fixed-R_C loop bench, feedback reversed above VIN 3 V
 .param gm_ea = 100u r_ea = 10meg c_ea = 4n
 .param gm_pass = 1m r_out = 100k c_load = 100p
 .param r_top = 24k r_bottom = 12k
@@ -13,6 +10,7 @@ RTOP SENSE FB {r_top}
 RBOTTOM FB VSS {r_bottom}
 
 * error amplifier into GATE
+* Reverse the feedback above VIN 3 V, so that the runs there fail as a broken loop would.
 GEA VSS GATE FB VREF {gm_ea * (1 - 2 * (vdd > 3))}
 REA GATE BIAS {r_ea}
 CEA GATE VSS {c_ea}
