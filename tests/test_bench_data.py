@@ -118,3 +118,15 @@ def test_print_post(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR")
     with pytest.raises(PrasizeError, match="SIGNOFF_DIR"):
         data.print_post(post, SimpleNamespace(dir=None, sizes=None, kit="sky130"))
+
+
+def test_table_keeps_nan_for_the_caller(tmp_path):
+    print("table with a nan density, then a short line")
+    path = write(tmp_path, " frequency onoise_spectrum\n 10 1e-16\n 20 nan\n")
+    header, values = data.read_table(path, "frequencies", "noise run")
+    assert header == ["frequency", "onoise_spectrum"]
+    assert np.isnan(values[1, 1])
+    with pytest.raises(PrasizeError, match="line 3 has 1 columns"):
+        data.read_table(write(tmp_path, " frequency onoise_spectrum\n 10 1e-16\n 20\n", "short.txt"))
+    with pytest.raises(PrasizeError, match="the noise run did not finish"):
+        data.read_table(tmp_path / "none.txt", "frequencies", "noise run")

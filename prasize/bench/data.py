@@ -12,34 +12,43 @@ import numpy as np
 from prasize.errors import PrasizeError
 
 
+def read_table(path: Path, unit: str = "points", run: str = "analysis") -> tuple[list[str], np.ndarray]:
+    """Header and numbers of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A missing or empty file, a line that is not numbers, a line of the wrong width or fewer than two
+    rows stop with a message naming the file. nan and inf pass, for the caller to judge.
+    """
+    if not path.is_file():
+        raise PrasizeError(f"{path}: not written; the {run} did not finish")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise PrasizeError(f"{path}: empty")
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise PrasizeError(f"{path}: line {number} is not numbers: {line.strip()[:80]!r}") from None
+        if len(values) != len(header):
+            raise PrasizeError(f"{path}: line {number} has {len(values)} columns, expected {len(header)}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise PrasizeError(f"{path}: {len(rows)} {unit}, expected at least 2")
+    return header, np.array(rows)
+
+
 def read_real(path: Path, names: tuple[str, ...], scale: str | None = None) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """Scale and real vectors from an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
     A missing, empty or garbled file, a header other than the one expected, or a value that is not
     finite stops with a message naming the file.
     """
-    if not path.is_file():
-        raise PrasizeError(f"{path}: not written; the analysis did not finish")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise PrasizeError(f"{path}: empty")
-    header = lines[0].split()
+    header, data = read_table(path)
     if len(header) != len(names) + 1 or [name.lower() for name in header[1:]] != [name.lower() for name in names] \
             or (scale is not None and header[0].lower() != scale.lower()):
         expected = " ".join([scale or "SCALE", *names])
         raise PrasizeError(f"{path}: header {' '.join(header)!r}, expected {expected!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise PrasizeError(f"{path}: line {number} is not numbers: {line.strip()!r}") from None
-        if len(values) != len(header):
-            raise PrasizeError(f"{path}: line {number} has {len(values)} columns, expected {len(header)}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise PrasizeError(f"{path}: {len(rows)} points, expected at least 2")
-    data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise PrasizeError(f"{path}: holds nan or inf")
     return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from prasize.bench.data import check_span, nominal_vout, print_post
+from prasize.bench.data import check_span, nominal_vout, print_post, read_table
 from prasize.bench.loop import check_regulation, read_operating_point
 from prasize.errors import PrasizeError
 
@@ -76,26 +76,10 @@ def read_spectrum(path: Path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
 
     nan stays in the vectors so that check_contributions can name its device.
     """
-    if not path.is_file():
-        raise PrasizeError(f"{path}: not written; the noise run did not finish")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise PrasizeError(f"{path}: empty")
-    header = [name.lower() for name in lines[0].split()]
+    names, data = read_table(path, "frequencies", "noise run")
+    header = [name.lower() for name in names]
     if header[0] != "frequency" or TOTAL_NAME not in header:
         raise PrasizeError(f"{path}: header opens {' '.join(header[:3])!r}, expected frequency and {TOTAL_NAME}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise PrasizeError(f"{path}: line {number} is not numbers: {line.strip()[:80]!r}") from None
-        if len(values) != len(header):
-            raise PrasizeError(f"{path}: line {number} has {len(values)} columns, expected {len(header)}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise PrasizeError(f"{path}: {len(rows)} frequencies, expected at least 2")
-    data = np.array(rows)
     frequency = data[:, 0]
     if not np.all(np.isfinite(frequency)):
         raise PrasizeError(f"{path}: a frequency is nan or inf")
