@@ -122,6 +122,43 @@ def test_overshoot_on_second_order_stand_in(tmp_path):
     assert values["vout_nominal"] * peak_share(halved)[0] > 2 * by_hand
 
 
+# ---- peak -------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", ["second_order.spice", "peak_past_limit.spice"])
+def test_peak_on_second_order_stand_in(tmp_path, case):
+    folder = stand_in.run_bench(tmp_path, "startup", CASES / case, iload="0", vdd="3.6")
+    values = case_values(case)
+    share, _ = peak_share(values)
+    by_hand = values["vout_nominal"] * (1 + share)
+    figures = startup.measure(folder, 1.8)
+    print(f"{case}: peak {figures.vout_peak_v:.5f} V against 1.8 V (1 + exp(-pi zeta/sqrt(1 - zeta^2))) = "
+          f"{by_hand:.5f} V")
+    assert figures.vout_peak_v == pytest.approx(by_hand, abs=0.2e-3)
+    assert figures.vout_peak_v == pytest.approx(figures.final_v + figures.overshoot_v)
+
+
+def test_peak_just_past_the_limit(tmp_path):
+    # The stand-in peaks about 2 mV over VOUT + 10%, so the figure must read over 1.98 V
+    folder = stand_in.run_bench(tmp_path, "startup", CASES / "peak_past_limit.spice", iload="0", vdd="3.6")
+    lines = startup.post(folder, write_sizes(tmp_path))
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    print(f"vout_peak_v {figures['vout_peak_v']:.5f} V against the limit 1.98 V")
+    assert 1.98 < figures["vout_peak_v"] < 1.985
+
+
+def test_peak_early_in_the_run(tmp_path):
+    # A peak during the ramp counts as well as one after it
+    time = np.linspace(0, startup.STOP_S, 3001)
+    vout = np.minimum(time / startup.RAMP_S, 1) * 1.8
+    for where, height in [(50, 1.95), (200, 1.99)]:
+        bumped = vout.copy()
+        bumped[where] = height
+        write_run(tmp_path / startup.RUN, time, startup_columns(time, bumped))
+        lines = startup.post(tmp_path, write_sizes(tmp_path))
+        print(f"peak of {height} V at {time[where] * 1e6:.1f} us: {lines[-1]}")
+        assert lines[-1] == f"vout_peak_v = {height:.5f}"
+
+
 # ---- settledness -------------------------------------------------------------------------------
 
 def test_settled_bound():
@@ -190,8 +227,9 @@ def test_post_prints_both_figures(tmp_path):
     lines = startup.post(folder, write_sizes(tmp_path))
     print("\n".join(lines))
     figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
-    assert list(figures) == ["t_settle_us", "overshoot_mv"]
+    assert list(figures) == ["t_settle_us", "overshoot_mv", "vout_peak_v"]
     assert 18 < figures["t_settle_us"] < 19
+    assert figures["vout_peak_v"] == pytest.approx(1.8, abs=1e-3)
 
 
 @pytest.mark.parametrize("module", [startup, startup_late])

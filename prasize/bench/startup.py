@@ -31,9 +31,10 @@ SETTLED_SHARE = 0.002
 
 @dataclass(frozen=True)
 class StartupFigures:
-    """What the start-up bench prints, and the final value that both refer to."""
+    """What the start-up bench prints, and the final value that the first two refer to."""
     t_settle_s: float
     overshoot_v: float
+    vout_peak_v: float
     final_v: float
 
 
@@ -97,14 +98,16 @@ def measure(folder: Path, nominal_vout_v: float) -> StartupFigures:
     vout = values["v(vout)"]
     final = check_settled(time, vout, str(path))
     check_regulation(final, nominal_vout_v, str(path))
-    return StartupFigures(t_settle_s=settle_time(time, vout, final), overshoot_v=overshoot(vout, final), final_v=final)
+    return StartupFigures(t_settle_s=settle_time(time, vout, final), overshoot_v=overshoot(vout, final),
+                          vout_peak_v=float(np.max(vout)), final_v=final)
 
 
 def post(folder: Path, sizes_path: Path) -> list[str]:
     """The lines that the start-up bench's post script prints."""
     figures = measure(folder, nominal_vout(sizes_path))
     return [f"t_settle_us = {figures.t_settle_s * 1e6:.4f}",
-            f"overshoot_mv = {figures.overshoot_v * 1e3:.4f}"]
+            f"overshoot_mv = {figures.overshoot_v * 1e3:.4f}",
+            f"vout_peak_v = {figures.vout_peak_v:.5f}"]
 
 
 def main_cli(args) -> None:
