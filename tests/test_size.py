@@ -241,6 +241,10 @@ def test_choose_pass_of_an_unknown_role_fails(kit, desc):
 
 # ---- budgets --------------------------------------------------------------------------------
 
+# Soft-start current in the budget worlds, A
+SOFT_START_A = 0.15e-6
+
+
 def _units(count: int) -> dict:
     return {"model": "sky130_fd_pr__res_high_po_0p35", "w_um": 0.35, "l_um": 38.85, "units": count}
 
@@ -298,6 +302,7 @@ class World:
         self.r_c_ohm = {}
         self.gm_pass_s = {}
         self.pm_top_deg = 90.0
+        self.soft_start_v = {"tt": 1.2, "ff_cold": 1.0}
         self.calls = []
         monkeypatch.setattr(predict, "pass_point", self.pass_point)
         monkeypatch.setattr(predict, "replica_gate", lambda sized, tables, corner, vin_v: vin_v - 1.05)
@@ -306,6 +311,10 @@ class World:
         monkeypatch.setattr(predict, "predict_point", self.predict_point)
         monkeypatch.setattr(op, "vgs_for", self.vgs_for)
         monkeypatch.setattr(op, "diode_vgs", self.diode_vgs)
+        monkeypatch.setattr(size, "soft_start_point", self.soft_start_point)
+
+    def soft_start_point(self, sized, tables, corner, vin_v):
+        return self.soft_start_v[corner.name], SOFT_START_A
 
     def tables(self, kit, names) -> TableSet:
         return TableSet(kit, {n: {"hv_pmos": FakeDevice(self, n), "hv_nmos": FakeDevice(self, n)} for n in names})
@@ -340,11 +349,11 @@ def _check(world, kit, desc, passives=None, order=("tt", "ff_cold")):
 
 def test_budget_iq_is_the_sum_of_the_branches(kit, desc):
     sized = _budget_sized(kit, desc)
-    parts = size.budget_iq(sized, _corner("tt", PASSIVES_TT), 3.6, 1.0)
+    parts = size.budget_iq(sized, _corner("tt", PASSIVES_TT), 3.6, 1.0, 0.25e-6)
     print(f"Iq by branch at tt, VIN 3.6 V: {parts}")
-    # Add IBIAS, three branches and 3.6 V across 32 units of 184.3 kOhm
-    assert parts["bias"] == pytest.approx(1 + 3 + 3.6 / (32 * 184.3e3) * 1e6, rel=1e-9)
-    assert parts["bias"] == pytest.approx(4.6104, abs=1e-4)
+    # Add IBIAS, three branches, 3.6 V across 32 units of 184.3 kOhm and the soft start's 0.25 uA
+    assert parts["bias"] == pytest.approx(1 + 3 + 3.6 / (32 * 184.3e3) * 1e6 + 0.25, rel=1e-9)
+    assert parts["bias"] == pytest.approx(4.8604, abs=1e-4)
     # Add the EA's tail and both folding branches
     assert parts["ea"] == pytest.approx(16.0)
     # Add A1, A2's tail, its load and the replica divider
@@ -352,14 +361,14 @@ def test_budget_iq_is_the_sum_of_the_branches(kit, desc):
     # Put VOUT across 9 divider units
     assert parts["divider"] == pytest.approx(1.8 / (9 * 39.6e3) * 1e6, rel=1e-9)
     assert parts["divider"] == pytest.approx(5.0505, abs=1e-4)
-    low = size.budget_iq(sized, _corner("tt", PASSIVES_TT), 2.0, 1.0)
-    assert low["bias"] == pytest.approx(4 + 2.0 / (32 * 184.3e3) * 1e6, rel=1e-9)
+    low = size.budget_iq(sized, _corner("tt", PASSIVES_TT), 2.0, 1.0, 0.25e-6)
+    assert low["bias"] == pytest.approx(4 + 2.0 / (32 * 184.3e3) * 1e6 + 0.25, rel=1e-9)
 
 
 def test_budget_iq_start_up_branch_stops_at_the_branch_current(kit, desc):
     passives = dict(PASSIVES_TT, startup=100e3)
-    parts = size.budget_iq(_budget_sized(kit, desc), _corner("tt", passives), 3.6, 1.0)
-    assert parts["bias"] == pytest.approx(5.0)
+    parts = size.budget_iq(_budget_sized(kit, desc), _corner("tt", passives), 3.6, 1.0, 0.25e-6)
+    assert parts["bias"] == pytest.approx(5.25)
 
 
 def test_budgets_met_report_each_figure(monkeypatch, kit, desc):
@@ -384,7 +393,7 @@ def test_budgets_met_report_each_figure(monkeypatch, kit, desc):
 
 def _worst_iq(kit, desc):
     sized = _budget_sized(kit, desc)
-    totals = {(name, vin_v): sum(size.budget_iq(sized, _corner(name, passives), vin_v, 1.0).values())
+    totals = {(name, vin_v): sum(size.budget_iq(sized, _corner(name, passives), vin_v, 1.0, SOFT_START_A).values())
               for name, passives in (("tt", PASSIVES_TT), ("ff_cold", PASSIVES_FF)) for vin_v in (2.0, 3.6)}
     return max(totals.items(), key=lambda item: item[1])
 
@@ -407,7 +416,7 @@ def test_budget_iq_limit(monkeypatch, kit, desc, past):
 def test_budget_iq_part_limit(monkeypatch, kit, desc, part, past):
     world = World(monkeypatch)
     sized = _budget_sized(kit, desc)
-    shares = {(name, vin_v): size.budget_iq(sized, _corner(name, passives), vin_v, 1.0)[part]
+    shares = {(name, vin_v): size.budget_iq(sized, _corner(name, passives), vin_v, 1.0, SOFT_START_A)[part]
               for name, passives in (("tt", PASSIVES_TT), ("ff_cold", PASSIVES_FF)) for vin_v in (2.0, 3.6)}
     (name, vin_v), worst = max(shares.items(), key=lambda item: item[1])
     print(f"iq part {part}: {worst:.3f} uA at {name}, VIN {vin_v:g} V, budget just {'under' if past else 'over'}")
@@ -467,6 +476,39 @@ def test_budget_startup_hold(monkeypatch, kit, desc, past):
             _check(world, kit, desc, passives)
     else:
         _check(world, kit, desc, passives)
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+@pytest.mark.parametrize("order", [("tt", "ff_cold"), ("ff_cold", "tt")], ids=["tt_first", "ff_cold_first"])
+def test_budget_soft_start(monkeypatch, kit, desc, past, order):
+    world = World(monkeypatch)
+    # Leave SS 0.3 V above VREF 0.6 V less or more 1 mV at ff_cold, and 0.6 V above at tt
+    world.soft_start_v = {"tt": 1.2, "ff_cold": 0.9 + (-0.001 if past else 0.001)}
+    if past:
+        with pytest.raises(BudgetMiss, match=re.escape("budget 'soft_start': at ff_cold, VIN 1.98 V SS ends at "
+                                                       "0.899 V, 299 mV above VREF 0.6 V")):
+            _check(world, kit, desc, order=order)
+    else:
+        report = _check(world, kit, desc, order=order)
+        text = size.budget_table(report, desc)
+        print(text)
+        assert "soft_start       301.0 mV   SS's final value above VREF at ff_cold" in text
+
+
+@pytest.mark.parametrize("source_a, by_hand_v", [(0.2e-6, 0.2e-6 * 30 * 150e3), (1e-6, 3.6)],
+                         ids=["saturated", "clamped at VIN"])
+def test_soft_start_point_by_hand(monkeypatch, kit, desc, source_a, by_hand_v):
+    # A source of constant current into 30 units of 150 kOhm ends at I R, or at VIN where I R lies above it
+    monkeypatch.setattr(op, "diode_vgs", lambda *args, **kwargs: 1.1)
+    monkeypatch.setattr(op, "current", lambda table, width_um, l_um, vgs_v, vds_v, vsb_v=0.0:
+                        source_a if vds_v > 0 else 0.0)
+    sized = _budget_sized(kit, desc)
+    sized.cells["ldo_bias"].update(MPSS=_pmos(8.0, 1), RSS=_units(30))
+    tables = TableSet(kit, {"tt": {"hv_pmos": None, "hv_nmos": None}})
+    ss_v, current_a = size.soft_start_point(sized, tables, _corner("tt", dict(PASSIVES_TT, startup=150e3)), 3.6)
+    print(f"source {source_a * 1e6:g} uA: SS {ss_v:.4f} V against {by_hand_v:.4f} V by hand")
+    assert ss_v == pytest.approx(by_hand_v, abs=1e-5)
+    assert current_a == pytest.approx(ss_v / (30 * 150e3), rel=1e-9)
 
 
 @pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
@@ -679,7 +721,7 @@ def test_budget_table_gives_each_iq_part_at_its_worst(desc, order):
         points.reverse()
     report = {"iq": {key: sum(parts.values()) for key, parts in points}, "iq_parts": dict(points),
               "headroom": {"tt": 0.1}, "range": {("tt", 3.6): 0.05}, "a1_gain": {("tt", 2.0): 900.0},
-              "startup_hold": {"tt": 4.0}, "lhp": (3.5, "tt", 2.0, 0.0), "mp2": (900.0, 4000.0, 4000.0, 50.0, 0.1)}
+              "startup_hold": {"tt": 4.0}, "soft_start": {"tt": 0.5}, "lhp": (3.5, "tt", 2.0, 0.0), "mp2": (900.0, 4000.0, 4000.0, 50.0, 0.1)}
     text = size.budget_table(report, desc)
     print(text)
     assert "iq_bias           4.70 uA   at ff_cold, VIN 3.6 V; at most 5 uA" in text

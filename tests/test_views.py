@@ -83,6 +83,25 @@ def test_rc_sits_on_the_vout_side_and_mp2_well_on_its_vout_terminal(written):
     assert comp["XCC"][:2] == ["GATE", "NCC"]
 
 
+def test_soft_start_joins_bias_and_ea(written):
+    ea = instances(cell(written, "ldo_ea"))
+    bias = instances(cell(written, "ldo_bias"))
+    # Put the soft-start input beside the VREF device, on the reference side
+    assert ea["XMSS"][:4] == ["X2", "SS", "TAIL", "TAIL"]
+    assert ea["XMIN2"][:4] == ["X2", "VREF", "TAIL", "TAIL"]
+    # Charge SS from BP, hold it with the capacitor and empty it through the resistor string
+    assert bias["XMPSS"][:4] == ["SS", "BP", "VIN", "VIN"]
+    assert bias["XCSS"][:2] == ["SS", "VSS"]
+    string = [w for n, w in bias.items() if n.startswith("XRSS_")]
+    assert string[0][0] == "SS" and string[-1][1] == "VSS"
+    sizes = json.loads(SIZES.read_text())["cells"]["ldo_bias"]
+    assert len(string) == sizes["RSS"]["units"]
+    for name in ("ldo", "ldo_fixed_rc"):
+        top = instances(cell(written, name))
+        print(f"{name}: XEA {' '.join(top['XEA'])}; XBIAS {' '.join(top['XBIAS'])}")
+        assert top["XEA"][8] == "SS" and top["XBIAS"][6] == "SS"
+
+
 def test_sizes_reach_the_netlist(written):
     sizes = json.loads(SIZES.read_text())
     fingers = sizes["cells"]["ldo_pass"]["M1"]["m"]

@@ -23,6 +23,8 @@ SCHEMA = {
         "cascode_margin_v": (float, 0.0, 0.5),
         "startup": {"hold_fingers": (int, 1, 50), "hold_l_um": (float, 0.1, 20.0),
                     "pull_down_kohm": (float, 10.0, 1e5)},
+        "soft_start": {"source_fingers": (int, 1, 50), "source_l_um": (float, 0.1, 20.0),
+                       "cap_pf": (float, 0.1, 100.0), "pull_down_kohm": (float, 10.0, 1e5)},
     },
     "ea": {
         "tail_ua": (float, 0.5, 100.0),
@@ -32,6 +34,7 @@ SCHEMA = {
         "top_cascode": GM_ID_CHOICE,
         "sink_cascode": GM_ID_CHOICE,
         "floor_current_fraction": (float, 0.5, 0.99),
+        "soft_start_l_um": (float, 0.1, 20.0),
     },
     "pass": {
         "role": (str, None, None),
@@ -70,6 +73,7 @@ SCHEMA = {
         "iq_ctrl_ua": (float, 0.0, 1000.0),
         "iq_divider_ua": (float, 0.0, 1000.0),
         "iq_bias_ua": (float, 0.0, 1000.0),
+        "soft_start_margin_v": (float, 0.0, 2.0),
         "headroom_vin_v": (float, 0.5, 10.0),
         "mp2_vin_v": (float, 0.5, 10.0),
         "mp2_corner": (str, None, None),

@@ -166,7 +166,8 @@ def predict_point(sized: Sized, tables: TableSet, corner: predict.Corner, temp_c
     # EA devices, each through its share into GATE
     contributors = []
     for name in sorted(sized.cells["ldo_ea"]):
-        if name == "MTAIL":
+        # Skip the tail, a common-mode source, and the soft-start input, off once SS has risen
+        if name in ("MTAIL", "MSS"):
             continue
         entry = devices[name]
         power = device_power(tables, corner.name, sized.cells["ldo_ea"][name], *entry["bias"])

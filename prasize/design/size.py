@@ -140,6 +140,7 @@ def size_devices(desc: dict, kit: dict, tables: TableSet, passives_tt: dict[str,
         "MP1": _mos(kit, "hv_pmos", pl, pd, tables),
         "MPS": _mos(kit, "hv_pmos", pl, pd, tables),
         "MPH": _mos(kit, "hv_pmos", bias["startup"]["hold_l_um"], bias["startup"]["hold_fingers"], tables),
+        "MPSS": _mos(kit, "hv_pmos", bias["soft_start"]["source_l_um"], bias["soft_start"]["source_fingers"], tables),
     }
 
     # Error amplifier
@@ -158,6 +159,10 @@ def size_devices(desc: dict, kit: dict, tables: TableSet, passives_tt: dict[str,
     ea_cell["MS2"] = dict(ea_cell["MS1"])
     ea_cell["MIN1"] = _mos(kit, "hv_pmos", ea["pair"]["l_um"], pair, tables)
     ea_cell["MIN2"] = dict(ea_cell["MIN1"])
+    # Give the soft-start input the pair's W/L at a shorter L. Its gate area then loads TAIL little, and FB
+    # still follows SS with little offset of size.
+    soft_l = ea["soft_start_l_um"]
+    ea_cell["MSS"] = _mos(kit, "hv_pmos", soft_l, max(1, round(pair * soft_l / ea["pair"]["l_um"])), tables)
     ea_cell["MC1"] = _mos(kit, "hv_nmos", ea["sink_cascode"]["l_um"], sink_cascode, tables)
     ea_cell["MC2"] = dict(ea_cell["MC1"])
     ea_cell["MT1"] = _mos(kit, "hv_pmos", ea["top"]["l_um"], top, tables)
@@ -187,10 +192,19 @@ def size_devices(desc: dict, kit: dict, tables: TableSet, passives_tt: dict[str,
     cells["ldo_bias"]["RS"] = _resistor(kit, desc, "startup", bias["startup"]["pull_down_kohm"] * 1e3,
                                         passives_tt, "bias.startup.pull_down_kohm")
 
+    # Soft start
+    cells["ldo_bias"]["RSS"] = _resistor(kit, desc, "startup", bias["soft_start"]["pull_down_kohm"] * 1e3,
+                                         passives_tt, "bias.soft_start.pull_down_kohm")
+    cells["ldo_bias"]["CSS"] = _capacitor(kit, desc, "cc", bias["soft_start"]["cap_pf"] * 1e-12, passives_tt,
+                                          "bias.soft_start.cap_pf")
+
     # Control: A1 as the EA's folded cascode at a share of its currents
     share = ctrl["a1_current_share"]
     ctrl_cell = {}
     for name, device in ea_cell.items():
+        # Leave out the soft-start input: the replica loop drives no load that a start-up could over-volt.
+        if name == "MSS":
+            continue
         fingers = device["m"] * share
         if name not in ("MTAIL", "MS1", "MS2"):
             # Round the gm/ID-sized devices; only the mirror outputs must keep the bias ratio exactly.
@@ -420,7 +434,23 @@ def add_replica(sized: Sized, tables: TableSet) -> None:
 IQ_PARTS = ("bias", "ea", "ctrl", "divider")
 
 
-def budget_iq(sized: Sized, corner, vin_v: float, vctrl_v: float) -> dict[str, float]:
+def soft_start_point(sized: Sized, tables: TableSet, corner, vin_v: float) -> tuple[float, float]:
+    """SS's final voltage and the current its source drives through the pull-down, V and A."""
+    pmos = tables.get("hv_pmos", corner.name)
+    bias = sized.cells["ldo_bias"]
+    branch = sized.desc["bias"]["branch_ua"] * 1e-6
+    bp_vsg = op.diode_vgs(pmos, sized.width("ldo_bias", "MP0"), bias["MP0"]["l_um"], branch)
+    pull_down_ohm = bias["RSS"]["units"] * corner.passives["startup"]
+
+    def excess(ss_v: float) -> float:
+        return op.current(pmos, sized.width("ldo_bias", "MPSS"), bias["MPSS"]["l_um"], bp_vsg, vin_v - ss_v) \
+            - ss_v / pull_down_ohm
+
+    ss_v = brentq(excess, 0.0, vin_v, xtol=1e-6)
+    return ss_v, ss_v / pull_down_ohm
+
+
+def budget_iq(sized: Sized, corner, vin_v: float, vctrl_v: float, soft_start_a: float) -> dict[str, float]:
     """Ground current at zero load by branch, uA."""
     desc = sized.desc
     ibias = desc["bias"]["ibias_ua"]
@@ -432,7 +462,7 @@ def budget_iq(sized: Sized, corner, vin_v: float, vctrl_v: float) -> dict[str, f
     divider_ohm = sum(sized.cells["ldo_div"][n]["units"] for n in ("R1", "R2")) * corner.passives["divider"]
     ea = desc["ea"]["tail_ua"] + 2 * desc["ea"]["fold_ua"]
     return {
-        "bias": ibias + 3 * branch + min(branch, vin_v / startup_ohm * 1e6),
+        "bias": ibias + 3 * branch + min(branch, vin_v / startup_ohm * 1e6) + soft_start_a * 1e6,
         "ea": ea,
         "ctrl": ea * desc["ctrl"]["a1_current_share"] + desc["ctrl"]["a2_tail_ua"] + vctrl_v / r_load * 1e6
         + sized.vout_v / replica_ohm * 1e6,
@@ -455,7 +485,7 @@ def check_budgets(sized: Sized, tables: TableSet, corners: dict, vin_top_v: floa
             point = predict.pass_point(sized, tables, corner, vin_v, 0.0)
             ref = predict.replica_gate(sized, tables, corner, vin_v)
             vctrl = predict.a2_output(sized, tables, corner, vin_v, point["gate_v"], ref)
-            parts = budget_iq(sized, corner, vin_v, vctrl)
+            parts = budget_iq(sized, corner, vin_v, vctrl, soft_start_point(sized, tables, corner, vin_v)[1])
             total = sum(parts.values())
             report["iq"][(name, vin_v)] = total
             report["iq_parts"][(name, vin_v)] = parts
@@ -514,6 +544,16 @@ def check_budgets(sized: Sized, tables: TableSet, corners: dict, vin_top_v: floa
         if reach < 1.2 * vin_top_v:
             raise BudgetMiss(f"budget 'startup_hold': at {name} the pull-down's {reach:.2f} V at the branch current "
                              f"does not exceed 1.2 times VIN {vin_top_v:g} V, so the hold device stays on")
+
+    # Soft start ends above VREF
+    margin = budget["soft_start_margin_v"]
+    for name, corner in corners.items():
+        ss_v = soft_start_point(sized, tables, corner, vin_low)[0]
+        report.setdefault("soft_start", {})[name] = ss_v - sized.vref_v
+        if ss_v - sized.vref_v < margin:
+            raise BudgetMiss(f"budget 'soft_start': at {name}, VIN {vin_low:g} V SS ends at {ss_v:.3f} V, "
+                             f"{(ss_v - sized.vref_v) * 1e3:.0f} mV above VREF {sized.vref_v:g} V, under "
+                             f"budget.soft_start_margin_v = {margin:g} V")
 
     # Left-half-plane zero at every point
     margin = desc["comp"]["lhp_margin"]
@@ -661,6 +701,7 @@ def budget_table(report: dict, desc: dict) -> str:
     top = min(report["range"].items(), key=lambda item: item[1])
     gain = min(report["a1_gain"].items(), key=lambda item: item[1])
     hold = min(report["startup_hold"].items(), key=lambda item: item[1])
+    soft = min(report["soft_start"].items(), key=lambda item: item[1])
     lhp = report["lhp"]
     r_var, r_c, needed, pm, vctrl = report["mp2"]
     lines = [
@@ -678,6 +719,8 @@ def budget_table(report: dict, desc: dict) -> str:
         f"VIN {top[0][1]:g} V",
         f"  a1_gain       {gain[1]:8.0f}      at {gain[0][0]}, VIN {gain[0][1]:g} V; at least {desc['ctrl']['a1_gain_min']:g}",
         f"  startup_hold  {hold[1]:8.2f} V    the pull-down's reach at {hold[0]}; above 1.2 times VIN",
+        f"  soft_start    {soft[1] * 1e3:8.1f} mV   SS's final value above VREF at {soft[0]}, VIN "
+        f"{budget['headroom_vin_v']:g} V; at least {budget['soft_start_margin_v'] * 1e3:g} mV",
         f"  lhp_zero      {lhp[0]:8.2f}      R_C over (1 + C_gd/C_C)/gm_pass at {lhp[1]}, VIN {lhp[2]:g} V, "
         f"{lhp[3] * 1e3:g} mA; at least {desc['comp']['lhp_margin']:g}",
         f"  mp2           {pm:8.1f} deg  at {budget['mp2_corner']}, VIN {budget['mp2_vin_v']:g} V, 2 mA with VCTRL "

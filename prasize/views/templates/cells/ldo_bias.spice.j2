@@ -1,7 +1,7 @@
 {% import "cells/macros.j2" as x with context -%}
-{{ x.header("ldo_bias", "bias mirrors and start-up hold") }}
+{{ x.header("ldo_bias", "bias mirrors, start-up hold and soft start") }}
 
-.subckt ldo_bias VIN IBIAS BP BPC BNC GATE VSS
+.subckt ldo_bias VIN IBIAS BP BPC BNC GATE SS VSS
 * mirror IBIAS
 {{ x.mos("MN0", "IBIAS", "IBIAS", "VSS", "VSS", c.MN0) }}
 
@@ -24,4 +24,9 @@
 {{ x.mos("MPS", "SU", "BP", "VIN", "VIN", c.MPS) }}
 {{ x.res("RS", "SU", "VSS", "VSS", c.RS) -}}
 {{ x.mos("MPH", "GATE", "SU", "VIN", "VIN", c.MPH) }}
+
+* ramp SS for the soft start
+{{ x.mos("MPSS", "SS", "BP", "VIN", "VIN", c.MPSS) }}
+{{ x.res("RSS", "SS", "VSS", "VSS", c.RSS) -}}
+{{ x.cap("CSS", "SS", "VSS", c.CSS) }}
 .ends ldo_bias

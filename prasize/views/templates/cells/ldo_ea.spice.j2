@@ -1,12 +1,15 @@
 {% import "cells/macros.j2" as x with context -%}
 {{ x.header("ldo_ea", "PMOS-input folded-cascode error amplifier") }}
 
-.subckt ldo_ea VIN VREF FB GATE IBIAS BP BPC BNC VSS
+.subckt ldo_ea VIN VREF FB GATE IBIAS BP BPC BNC SS VSS
 * tail and input pair
 * The pair sits in its own n-well tied to its sources, so its threshold carries no body effect.
 {{ x.mos("MTAIL", "TAIL", "BP", "VIN", "VIN", c.MTAIL) }}
 {{ x.mos("MIN1", "X1", "FB", "TAIL", "TAIL", c.MIN1) }}
 {{ x.mos("MIN2", "X2", "VREF", "TAIL", "TAIL", c.MIN2) }}
+
+* follow SS while it lies under VREF
+{{ x.mos("MSS", "X2", "SS", "TAIL", "TAIL", c.MSS) }}
 
 * fold into the sinks
 {{ x.mos("MS1", "X1", "IBIAS", "VSS", "VSS", c.MS1) }}

@@ -4,9 +4,9 @@
 
 .subckt ldo_fixed_rc VIN VOUT SENSE VREF IBIAS VSS
 XPASS VIN GATE VOUT VSS ldo_pass
-XEA VIN VREF FB GATE IBIAS BP BPC BNC VSS ldo_ea
+XEA VIN VREF FB GATE IBIAS BP BPC BNC SS VSS ldo_ea
 XDIV SENSE FB VSS ldo_div
-XBIAS VIN IBIAS BP BPC BNC GATE VSS ldo_bias
+XBIAS VIN IBIAS BP BPC BNC GATE SS VSS ldo_bias
 XCLOAD VOUT VSS ldo_cload
 
 * fix R_C
