@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from prasize.errors import PrasizeError
-from prasize.gmid.sweep import FORMAT, MANIFEST, QUANTITIES, kit_corners
+from prasize.gmid.sweep import FORMAT, MANIFEST, QUANTITIES, VDS_V, kit_corners
 from prasize.gmid.table import DeviceTable, TableSet, load_corner, load_tables, worst_corner
 from prasize.kits import load_kit
 
@@ -125,6 +125,76 @@ def test_conductance_needs_vds_steps_0_h_2h():
                        for name, values in t.data.items()})
     with pytest.raises(PrasizeError, match="VDS axis must start 0, h, 2h .* it starts 0, 0.01, 0.05"):
         cut.conductance_at_zero_vds(l_um=0.5, vgs_v=1.8)
+
+
+# ---- gds along VDS ----------------------------------------------------------------------------
+
+SYNTHETIC_AXES = {"l_um": np.array([1.0, 2.0]), "vsb_v": np.array([0.0, 0.3]), "vds_v": np.array(VDS_V),
+                  "vgs_v": np.array([0.8, 0.9, 1.0])}
+MIDDLES = [(low + high) / 2 for low, high in zip(VDS_V, VDS_V[1:])]
+
+
+def _synthetic(rolloff) -> DeviceTable:
+    """gds = (2 + L)(1 + VGS) rolloff(VDS), stored in single precision as the tables are."""
+    l, _, vds, vgs = np.meshgrid(*SYNTHETIC_AXES.values(), indexing="ij")
+    gds = ((2 + l) * (1 + vgs) * rolloff(vds)).astype(np.float32)
+    return DeviceTable(Path("synthetic.npz"), "hv_nmos", "model", "tt", 6.0, SYNTHETIC_AXES, {"gds": gds})
+
+
+def _exponential(vds):
+    return 1e-6 * np.exp(-vds / 0.25)
+
+
+def _saturating(vds):
+    # The slope of id = I (1 - 0.1 V / (VDS + 0.05 V)), a current that saturates as the drain rises.
+    return 1e-7 / (vds + 0.05) ** 2
+
+
+@pytest.mark.parametrize("rolloff, bound", [(_exponential, 1e-6), (_saturating, 5e-3)],
+                         ids=["exponential", "saturating"])
+def test_gds_between_vds_rows_follows_the_analytic_form(rolloff, bound):
+    table = _synthetic(rolloff)
+    worst = 0.0
+    for vds in MIDDLES:
+        got = table.value("gds", l_um=1.5, vgs_v=0.85, vds_v=vds, vsb_v=0.1)
+        worst = max(worst, abs(got / (3.5 * 1.85 * rolloff(vds)) - 1))
+    print(f"{rolloff.__name__}: greatest relative error at the middles {worst:.2g}, bound {bound:g}")
+    assert worst <= bound
+
+
+@pytest.mark.parametrize("rolloff", [_exponential, _saturating], ids=["exponential", "saturating"])
+def test_straight_line_between_vds_rows_misses_the_analytic_form(rolloff):
+    # Hold the analytic forms to a line between the rows, so that the test above can tell the two apart.
+    straight = [(rolloff(low) + rolloff(high)) / 2 / rolloff((low + high) / 2) for low, high in zip(VDS_V, VDS_V[1:])]
+    print(f"{rolloff.__name__}: a straight line reads up to {max(straight):.3f} times the value")
+    assert max(straight) > 1.05
+
+
+def test_gds_at_a_vds_row_is_linear_in_vgs():
+    t = _table()
+    low, high = (float(t.data["gds"][SATURATED_INDEX + (k,)]) for k in (110, 111))
+    assert t.value("gds", vgs_v=1.105, **SATURATED) == pytest.approx((low + high) / 2, rel=1e-9)
+
+
+def test_other_quantities_stay_linear_between_vds_rows():
+    t = _table()
+    for name in ("id", "gm", "cgg"):
+        rows = t.data[name][1, 1, 3:5, 110].astype(np.float64)
+        got = t.value(name, l_um=1.0, vgs_v=1.1, vds_v=0.525, vsb_v=0.3)
+        assert got == pytest.approx((rows[0] + rows[1]) / 2, rel=1e-9)
+
+
+def test_gds_not_positive_beside_the_point_fails_naming_it():
+    table = _synthetic(_exponential)
+    table.data["gds"][:, :, 10, :] = 0.0
+    with pytest.raises(PrasizeError, match=r"gds is not positive on the grid beside L 1\.5 um, VSB 0\.1 V, "
+                                           r"VDS 0\.7 V, VGS 0\.85 V"):
+        table.value("gds", l_um=1.5, vgs_v=0.85, vds_v=0.7, vsb_v=0.1)
+
+
+def test_gds_off_the_vds_grid_fails():
+    with pytest.raises(PrasizeError, match=r"VDS = 3\.601 lies outside the table \(0 to 3\.6\)"):
+        _synthetic(_exponential).value("gds", l_um=1.5, vgs_v=0.85, vds_v=3.601, vsb_v=0.1)
 
 
 # ---- bad files --------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ import zipfile
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
+from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 
 from prasize.errors import PrasizeError
 from prasize.gmid.sweep import FORMAT, MANIFEST, NOISE_QUANTITIES, QUANTITIES, devices, kit_corners
@@ -62,7 +62,32 @@ class DeviceTable:
         return self._interpolators[quantity]
 
     def _base(self, quantity: str, points: np.ndarray) -> np.ndarray:
+        if quantity == "gds":
+            return self._gds(points)
         return self._interpolator(quantity)(points)
+
+    def _gds(self, points: np.ndarray) -> np.ndarray:
+        """gds linear in L, VSB and VGS, and along VDS a monotone cubic (PCHIP) in its logarithm.
+
+        Just above vdsat gds falls by a decade between two VDS rows, where a straight line read it up to 30%
+        high. The logarithm takes out most of the curvature, and PCHIP the rest without overshooting at a bend.
+        The slope of id is no substitute, because it parts from the model's gds by the series resistance in
+        sky130 and by up to half above 2 V in SG13G2.
+        """
+        vds = self.axes["vds_v"]
+        out = np.empty(len(points))
+        for k, point in enumerate(points):
+            # Take the rows that the cubic on the whole axis uses in this interval
+            interval = int(np.clip(np.searchsorted(vds, point[2], side="right") - 1, 0, len(vds) - 2))
+            rows = np.arange(max(interval - 1, 0), min(interval + 3, len(vds)))
+            column = np.repeat(point[np.newaxis, :], len(rows), axis=0)
+            column[:, 2] = vds[rows]
+            values = self._interpolator("gds")(column)
+            if np.any(values <= 0):
+                raise PrasizeError(f"{self._where()}: gds is not positive on the grid beside L {point[0]:g} um, "
+                                   f"VSB {point[1]:g} V, VDS {point[2]:g} V, VGS {point[3]:g} V")
+            out[k] = np.exp(PchipInterpolator(vds[rows], np.log(values))(point[2]))
+        return out
 
     def _points(self, l_um: float, vsb_v: float, vds_v: float, vgs_v, noise: bool = False) -> np.ndarray:
         for axis, value in (("l_um", l_um), ("vsb_v", vsb_v)) + (() if noise else (("vds_v", vds_v),)):
@@ -131,7 +156,7 @@ class DeviceTable:
                            f"{', '.join(QUANTITIES + NOISE_QUANTITIES + DERIVED)}")
 
     def value(self, quantity: str, *, l_um: float, vgs_v: float, vds_v: float, vsb_v: float = 0.0) -> float:
-        """A quantity per um of W at a bias, linear between grid points; off the grid is an error."""
+        """A quantity per um of W at a bias, linear between grid points but gds along VDS; off the grid is an error."""
         if quantity in ("gm_id",) and vds_v == 0:
             raise PrasizeError(f"{self._where()}: gm/id is not defined at VDS 0, where no current flows")
         points = self._points(l_um, vsb_v, vds_v, vgs_v, noise=quantity in NOISE_QUANTITIES)
