@@ -30,7 +30,8 @@ tables: build/gmid/$(KIT)/manifest.json
 
 tables-all: $(foreach kit,$(KITS),build/gmid/$(kit)/manifest.json)
 
-# The tables against direct ngspice runs at two points, and lengths in one run against one alone.
+# The tables against direct ngspice runs at two points, gds between VDS rows at every corner, and lengths in
+# one run against one alone.
 table-check: tables
 	$(PY) -m prasize table-check --kit $(KIT) --jobs $(JOBS)
 

@@ -10,8 +10,9 @@ import pytest
 from prasize import spice
 from prasize.errors import PrasizeError
 from prasize.gmid import check
-from prasize.gmid.sweep import NOISE_QUANTITIES, QUANTITIES
-from prasize.gmid.table import load_corner
+from prasize.gmid.sweep import NOISE_QUANTITIES, QUANTITIES, VDS_V, device, kit_corners
+from prasize.gmid.table import DeviceTable, load_corner
+from prasize.kits import load_kit
 
 FIXTURE = Path(__file__).resolve().parent / "fixtures" / "gmid_sky130_tt.npz"
 LOG = Path("check/direct/ngspice.log")
@@ -156,3 +157,134 @@ def test_garbled_results_block_fails(old, new, message):
     assert old in text
     with pytest.raises(PrasizeError, match=re.escape(f"{LOG}: ") + message):
         spice.parse_results(text.replace(old, new), LOG, check.RESULT_NAMES)
+
+
+# ---- gds between VDS rows ---------------------------------------------------------------------
+
+def _point(ratio: float, vds_v: float = 0.5, direct: float = 1e-7) -> check.GdsPoint:
+    return check.GdsPoint("hv_nmos", "tt", 0.97, vds_v, direct * ratio, direct)
+
+
+@pytest.mark.parametrize("ratio, passed", [
+    (1.0501, False), (0.9499, False), (1.0499, True), (0.9501, True),
+])
+def test_gds_point_at_the_edges_of_five_percent(ratio, passed):
+    assert _point(ratio).passed is passed
+
+
+def test_gds_verdict_fails_just_past_five_percent():
+    points = [_point(1.0), _point(1.0501, vds_v=0.7)]
+    with pytest.raises(PrasizeError, match=r"sky130: gds between VDS rows misses the direct run by more than 5%: "
+                                           r"hv_nmos tt VDS 0\.7 V ratio 1\.0501$"):
+        check.gds_verdict(points, "sky130")
+
+
+def test_gds_verdict_passes_just_inside_five_percent():
+    check.gds_verdict([_point(1.0499), _point(0.9501, vds_v=0.7)], "sky130")
+
+
+@pytest.mark.parametrize("direct", [math.nan, 0.0, -1e-7], ids=["nan", "zero", "negative"])
+def test_gds_verdict_fails_on_a_bad_direct_value(direct):
+    point = check.GdsPoint("hv_pmos", "ss_hot", 1.03, 0.35, 1e-7, direct)
+    assert point.passed is False
+    with pytest.raises(PrasizeError, match="hv_pmos ss_hot VDS 0.35 V ratio"):
+        check.gds_verdict([_point(1.0), point], "sky130")
+
+
+def test_gds_verdict_without_points_fails():
+    with pytest.raises(PrasizeError, match="sg13g2: no gds point was checked"):
+        check.gds_verdict([], "sg13g2")
+
+
+@pytest.mark.parametrize("first, second, pick", [
+    (0.97, 1.02, 0.97), (1.02, 0.97, 0.97), (1.03, 0.98, 1.03), (0.98, 1.03, 1.03),
+])
+def test_worst_gds_is_the_furthest_in_either_order(first, second, pick):
+    worst = check.worst_gds([_point(first, vds_v=0.35), _point(second, vds_v=0.5)])
+    assert worst.ratio == pytest.approx(pick, rel=1e-12)
+
+
+def test_worst_gds_on_a_tie_is_the_first():
+    assert check.worst_gds([_point(1.02, vds_v=0.35), _point(0.98, vds_v=0.5)]).vds_v == 0.35
+
+
+@pytest.mark.parametrize("direct", [math.nan, 0.0], ids=["nan", "zero"])
+def test_worst_gds_is_a_bad_direct_value_in_either_order(direct):
+    bad = check.GdsPoint("hv_pmos", "tt", 1.18, 0.35, 1e-7, direct)
+    for points in ([_point(1.04), bad], [bad, _point(1.04)]):
+        assert check.worst_gds(points) is bad
+
+
+def _gds_values(polarity: int, middles: list[float]) -> dict[str, float]:
+    out = {}
+    for k, vds in enumerate(middles):
+        out[f"vds_{k}"] = polarity * vds
+        out[f"gds_{k}"] = 1e-6 / (k + 1)
+    return out
+
+
+@pytest.mark.parametrize("polarity", [1, -1], ids=["nmos", "pmos"])
+def test_direct_gds_reads_each_finger(polarity):
+    middles = [0.35, 0.5, 0.7]
+    got = check.direct_gds(_gds_values(polarity, middles), polarity, middles, LOG)
+    assert got == [1e-6, 5e-7, pytest.approx(1e-6 / 3)]
+
+
+def test_direct_gds_at_another_vds_fails():
+    middles = [0.35, 0.5]
+    values = {**_gds_values(1, middles), "vds_1": 0.6}
+    with pytest.raises(PrasizeError, match=re.escape(f"{LOG}: finger 1 sits at VDS 0.6 V, expected 0.5 V")):
+        check.direct_gds(values, 1, middles, LOG)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("gds_1 = 1.0000000000e-07\n", "", r"missing line\(s\) in results: gds_1"),
+    ("gds_1 = 1.0000000000e-07", "gds_1 = 1.0x00000000e-07", "unparsed line in results: 'gds_1"),
+    ("gds_1 = 1.0000000000e-07", "gds_1 = nan", "'gds_1' is nan, not a finite number"),
+], ids=["missing", "garbled", "nan"])
+def test_garbled_gds_results_fail(old, new, message):
+    names = check.gds_names(2)
+    text = "results begin\n" + "".join(f"{name} = 1.0000000000e-07\n" for name in names) + "results end\n"
+    assert old in text
+    with pytest.raises(PrasizeError, match=re.escape(f"{LOG}: ") + message):
+        spice.parse_results(text.replace(old, new), LOG, names)
+
+
+def _saturated_table() -> DeviceTable:
+    """A table whose gm/id is 10 /V at VGS 0.97 V and whose vdsat is 0.15 V, on the whole VDS axis."""
+    axes = {"l_um": np.array([0.5, 1.0]), "vsb_v": np.array([0.0, 0.3]), "vds_v": np.array(VDS_V),
+            "vgs_v": np.round(np.arange(0.9, 1.05, 0.01), 10)}
+    shape = tuple(len(a) for a in axes.values())
+    vgs = np.broadcast_to(axes["vgs_v"], shape)
+    current = np.exp(10 * (vgs - 0.97)) * 1e-6 * np.exp(-(vgs - 0.97) ** 2)
+    data = {"id": current.astype(np.float32), "gm": (current * (10 - 2 * (vgs - 0.97))).astype(np.float32),
+            "vdsat": np.full(shape, 0.15, dtype=np.float32)}
+    return DeviceTable(Path("saturated.npz"), "hv_nmos", "model", "tt", 6.0, axes, data)
+
+
+def test_gds_bias_takes_every_interval_from_vdsat_plus_the_margin():
+    vgs, vdsat, middles = check.gds_bias(_saturated_table())
+    print(f"VGS {vgs:g} V, vdsat {vdsat:g} V, middles {middles}")
+    assert vgs == pytest.approx(0.97, abs=1e-9)
+    assert vdsat == pytest.approx(0.15)
+    assert middles[0] == pytest.approx(0.35)
+    assert len(middles) == len([v for v in VDS_V if v >= 0.25]) - 1
+
+
+def test_gds_bias_without_an_interval_in_saturation_fails():
+    # The fixture's VDS rows jump from 0.05 to 1 V, so no interval starts above vdsat.
+    with pytest.raises(PrasizeError, match="no VDS interval lies above vdsat"):
+        check.gds_bias(load_corner(FIXTURE)["hv_nmos"])
+
+
+def test_gds_deck_holds_one_finger_at_each_middle():
+    kit = load_kit("sky130")
+    deck = check.gds_deck(kit, device(kit, "hv_pmos"), kit_corners(kit)[0], 1.18, [0.35, 0.5])
+    print(deck)
+    assert "set num_threads=1" in deck
+    assert "VG g 0 -1.18" in deck
+    assert "VD1 d1 0 -0.5" in deck
+    assert "XG1 d1 g 0 b sky130_fd_pr__pfet_g5v0d10v5 W=6 L=1 nf=1" in deck
+    assert "let gds_1 = @m.xg1.msky130_fd_pr__pfet_g5v0d10v5[gds]" in deck
+    printed = re.findall(r"^print (\w+)$", deck, re.M)
+    assert printed == list(check.gds_names(2))

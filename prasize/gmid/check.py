@@ -34,6 +34,13 @@ OHMIC_STEP_V = 0.001
 FREQUENCY_HZ = 1e6
 # Table against direct run, as a ratio.
 TOLERANCE = 0.02
+# gds between VDS rows at one length and a VGS of moderate inversion per device and corner, at the middle of
+# every VDS interval whose lower row lies a margin above vdsat, table against direct run as a ratio.
+GDS_L_UM = 1.0
+GDS_GM_ID = 10.0
+GDS_VDS_V = 1.0
+GDS_MARGIN_V = 0.1
+GDS_TOLERANCE = 0.05
 # Lengths swept together against one length alone, as the greatest relative difference.
 # The tables store single precision (about 6e-8); Newton's iterates settle far closer than this bound.
 SAME_RUN_BOUND = 1e-4
@@ -64,6 +71,30 @@ class Row:
     @property
     def passed(self) -> bool:
         return within(self.table, self.direct, TOLERANCE)
+
+
+@dataclass
+class GdsPoint:
+    """gds of one finger at the middle of a VDS interval, from the table and from the direct run."""
+    role: str
+    corner: str
+    vgs_v: float
+    vds_v: float
+    table: float
+    direct: float
+
+    @property
+    def ratio(self) -> float:
+        return self.table / self.direct if self.direct != 0 else math.inf
+
+    @property
+    def passed(self) -> bool:
+        return within(self.table, self.direct, GDS_TOLERANCE)
+
+    @property
+    def deviation(self) -> float:
+        ratio = self.ratio
+        return abs(ratio - 1.0) if math.isfinite(ratio) else math.inf
 
 
 def within(table: float, direct: float, tolerance: float) -> bool:
@@ -179,6 +210,79 @@ def same_run_difference(table: DeviceTable, separate: dict[str, np.ndarray]) -> 
     return worst, where
 
 
+def gds_bias(table: DeviceTable) -> tuple[float, float, list[float]]:
+    """The gds check's VGS, its vdsat, and the middle of every VDS interval in saturation there.
+
+    VGS sits on the table's grid, so that the check covers interpolation along VDS alone.
+    """
+    grid = table.axes["vgs_v"]
+    wanted = table.vgs_at_gm_id(GDS_GM_ID, l_um=GDS_L_UM, vds_v=GDS_VDS_V, vsb_v=0.0)
+    vgs = float(grid[int(np.argmin(np.abs(grid - wanted)))])
+    vdsat = table.value("vdsat", l_um=GDS_L_UM, vgs_v=vgs, vds_v=GDS_VDS_V, vsb_v=0.0)
+    vds = table.axes["vds_v"]
+    middles = [float(low + high) / 2 for low, high in zip(vds, vds[1:]) if low >= vdsat + GDS_MARGIN_V]
+    if not middles:
+        raise PrasizeError(f"{table.path} ({table.role}, {table.corner}): no VDS interval lies above vdsat "
+                           f"{vdsat:g} V + {GDS_MARGIN_V:g} V at L {GDS_L_UM:g} um, VGS {vgs:g} V")
+    return vgs, vdsat, middles
+
+
+def gds_names(count: int) -> tuple[str, ...]:
+    return tuple(name for k in range(count) for name in (f"vds_{k}", f"gds_{k}"))
+
+
+def direct_gds(values: dict[str, float], polarity: int, middles: list[float], log: Path) -> list[float]:
+    """Each finger's gds from the direct run, after its drain shows the middle VDS that it was set to."""
+    out = []
+    for k, middle in enumerate(middles):
+        vds = polarity * values[f"vds_{k}"]
+        if not math.isclose(vds, middle, rel_tol=0, abs_tol=1e-6):
+            raise PrasizeError(f"{log}: finger {k} sits at VDS {vds:g} V, expected {middle:g} V")
+        out.append(values[f"gds_{k}"])
+    return out
+
+
+def table_gds(table: DeviceTable, vgs_v: float, middles: list[float]) -> list[float]:
+    """The table's gds of one finger at each middle VDS."""
+    return [table.value("gds", l_um=GDS_L_UM, vgs_v=vgs_v, vds_v=vds, vsb_v=0.0) * table.finger_w_um
+            for vds in middles]
+
+
+def worst_gds(points: list[GdsPoint]) -> GdsPoint:
+    """The point furthest from its direct run; on a tie, the first given."""
+    if not points:
+        raise PrasizeError("no gds points to pick the worst from")
+    worst = points[0]
+    for point in points[1:]:
+        if point.deviation > worst.deviation:
+            worst = point
+    return worst
+
+
+def gds_text(kit_name: str, points: list[GdsPoint]) -> str:
+    head = ["device", "corner", "VGS (V)", "VDS (V)", "table (S)", "direct (S)", "ratio", "within"]
+    lines = [[p.role, p.corner, f"{p.vgs_v:g}", f"{p.vds_v:g}", f"{p.table:.6g}", f"{p.direct:.6g}",
+              f"{p.ratio:.4f}", "yes" if p.passed else "NO"] for p in points]
+    widths = [max(len(x) for x in col) for col in zip(head, *lines)]
+    text = [f"prasize table-check: {kit_name}, gds at the middle of every VDS interval from vdsat + "
+            f"{GDS_MARGIN_V:g} V up; L {GDS_L_UM:g} um, VSB 0, VGS the grid point nearest gm/id {GDS_GM_ID:g} /V "
+            f"at VDS {GDS_VDS_V:g} V; one finger each"]
+    text += ["  ".join(x.ljust(w) for x, w in zip(line, widths)).rstrip() for line in [head, *lines]]
+    worst = worst_gds(points)
+    text.append(f"worst gds ratio {worst.ratio:.4f} ({worst.role}, {worst.corner}, VDS {worst.vds_v:g} V), "
+                f"bound {GDS_TOLERANCE * 100:g}%")
+    return "\n".join(text) + "\n"
+
+
+def gds_verdict(points: list[GdsPoint], kit_name: str) -> None:
+    if not points:
+        raise PrasizeError(f"gm/ID tables of {kit_name}: no gds point was checked")
+    missed = [f"{p.role} {p.corner} VDS {p.vds_v:g} V ratio {p.ratio:.4f}" for p in points if not p.passed]
+    if missed:
+        raise PrasizeError(f"gm/ID tables of {kit_name}: gds between VDS rows misses the direct run by more than "
+                           f"{GDS_TOLERANCE * 100:g}%: {', '.join(missed)}")
+
+
 # ---- the runs -----------------------------------------------------------------------------------
 
 def _bias(dev: sweep.Device, point: dict, suffix: str, inner: str | None) -> dict:
@@ -217,6 +321,22 @@ def check_deck(kit: dict, corner: sweep.Corner) -> str:
         "noise_start_hz": f"{NOISE_FREQUENCIES_HZ[0]:g}", "noise_stop_hz": f"{NOISE_FREQUENCIES_HZ[-1]:g}",
     }
     return render("op_check.sp.j2", context, sweep.TEMPLATE_DIR)
+
+
+def gds_deck(kit: dict, dev: sweep.Device, corner: sweep.Corner, vgs_v: float, middles: list[float]) -> str:
+    """One finger at each middle VDS, all on one gate, in one deck."""
+    settings = sweep.kit_settings(kit)
+    suffix = settings["size_suffix"]
+    context = {
+        "kit_name": kit["name"], "model": dev.model, "corner": {"name": corner.name, "temp": f"{corner.temp:g}"},
+        "model_lib": spice.model_library(kit), "section": kit["model_sections"][corner.process],
+        "fingers_key": settings["fingers_key"], "gds_name": sweep.parameters(kit)["gds"],
+        "vg": f"{dev.polarity * vgs_v:.9g}", "vb": "0",
+        "w": f"{dev.finger_w_um:g}{suffix}", "l": f"{GDS_L_UM:g}{suffix}",
+        "points": [{"vd": f"{dev.polarity * vds:.9g}", "instance": f"XG{k}",
+                    "inner": dev.inner.format(instance=f"xg{k}")} for k, vds in enumerate(middles)],
+    }
+    return render("gds_check.sp.j2", context, sweep.TEMPLATE_DIR)
 
 
 def table_text(kit_name: str, corner: str, rows: list[Row], same_run: tuple[float, str]) -> str:
@@ -260,6 +380,17 @@ def main_cli(args: argparse.Namespace) -> None:
     write_whole(runs[0].folder / "op_check.sp", check_deck(kit, corner))
     one = dict(l_um=(SATURATION["l_um"],), vsb_v=(SATURATION["vsb_v"],), vds_v=(SATURATION["vds_v"],))
     write_whole(runs[1].folder / "sweep.sp", sweep.sweep_deck(kit, saturated, corner, noise_vds_v=one["vds_v"], **one))
+
+    # Run the middle VDS points, one deck per device and corner
+    gds_runs = {}
+    for gds_corner in sweep.kit_corners(kit):
+        for dev in sweep.devices(kit):
+            vgs, _, middles = gds_bias(tables.get(dev.role, gds_corner.name))
+            run = spice.Run(name=f"gds {dev.role} {gds_corner.name}", folder=folder / "gds" / f"{dev.role}-{gds_corner.name}",
+                            deck="gds_check.sp")
+            write_whole(run.folder / "gds_check.sp", gds_deck(kit, dev, gds_corner, vgs, middles))
+            gds_runs[run.name] = (dev, gds_corner.name, vgs, middles)
+            runs.append(run)
     for run in runs:
         write_whole(run.folder / ".spiceinit", init)
         (run.folder / "table.txt").unlink(missing_ok=True)
@@ -271,6 +402,10 @@ def main_cli(args: argparse.Namespace) -> None:
     def read(run: spice.Run, log: Path):
         if run.name == "direct":
             return spice.parse_results(log.read_text(errors="replace"), log, RESULT_NAMES)
+        if run.name in gds_runs:
+            dev, _, _, middles = gds_runs[run.name]
+            values = spice.parse_results(log.read_text(errors="replace"), log, gds_names(len(middles)))
+            return direct_gds(values, dev.polarity, middles, log)
         output = run.folder / "table.txt"
         if not output.is_file():
             raise PrasizeError(f"{log}: the run wrote no {output.name}")
@@ -278,10 +413,18 @@ def main_cli(args: argparse.Namespace) -> None:
                               noise_vds_v=one["vds_v"], lengths=1)
 
     jobs = args.jobs or spice.default_jobs()
-    values, separate = spice.run_pool(spice.find_ngspice(), runs, jobs, read, label="prasize table-check")
+    values, separate, *gds_values = spice.run_pool(spice.find_ngspice(), runs, jobs, read, label="prasize table-check")
     direct = direct_figures(values, saturated.polarity, runs[0].folder / "ngspice.log")
     rows = compare(table_figures(tables.get(SATURATION["role"], corner.name), tables.get(OHMIC["role"], corner.name),
                                  tables.get(NOISE["role"], corner.name)), direct)
     same_run = same_run_difference(tables.get(SATURATION["role"], corner.name), separate)
+    points = []
+    for name, direct_values in zip(gds_runs, gds_values):
+        dev, corner_name, vgs, middles = gds_runs[name]
+        from_table = table_gds(tables.get(dev.role, corner_name), vgs, middles)
+        points += [GdsPoint(dev.role, corner_name, vgs, vds, table_value, direct_value)
+                   for vds, table_value, direct_value in zip(middles, from_table, direct_values)]
     print(table_text(kit["name"], corner.name, rows, same_run), end="")
+    print(gds_text(kit["name"], points), end="")
     verdict(rows, same_run, kit["name"])
+    gds_verdict(points, kit["name"])
