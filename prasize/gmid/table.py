@@ -69,10 +69,11 @@ class DeviceTable:
     def _gds(self, points: np.ndarray) -> np.ndarray:
         """gds linear in L, VSB and VGS, and along VDS a monotone cubic (PCHIP) in its logarithm.
 
-        Just above vdsat gds falls by a decade between two VDS rows, where a straight line read it up to 30%
-        high. The logarithm takes out most of the curvature, and PCHIP the rest without overshooting at a bend.
+        Just above vdsat gds falls by a decade between two VDS rows, where a straight line reads it up to
+        twice too high. The logarithm takes out most of the curvature, and PCHIP the rest without overshooting
+        at a bend.
         The slope of id is no substitute, because it parts from the model's gds by the series resistance in
-        sky130 and by up to half above 2 V in SG13G2.
+        sky130 and reads as little as a quarter of it near 3.4 V in SG13G2.
         """
         vds = self.axes["vds_v"]
         out = np.empty(len(points))

@@ -115,10 +115,18 @@ r_var_ohm = 1 / (pmos.conductance_at_zero_vds(l_um=0.5, vgs_v=1.8) * 20)
 corner, vth = tables.worst("hv_pmos", "vth", "greatest", l_um=1.0, vgs_v=1.2, vds_v=1.0)
 ```
 
-Lookups interpolate linearly between grid points on every axis. A point off the grid is an error that
-names the axis and the value. A lookup by gm/id searches the curve above its peak only, where gm/id falls
-as VGS rises, and refuses VDS 0, where no current flows. `worst` picks the corner with the least or
-greatest value and, on a tie, the first corner of the limits file.
+Lookups interpolate linearly between grid points on every axis, except gds along VDS. A point off the grid
+is an error that names the axis and the value. A lookup by gm/id searches the curve above its peak only,
+where gm/id falls as VGS rises, and refuses VDS 0, where no current flows. `worst` picks the corner with the
+least or greatest value and, on a tie, the first corner of the limits file.
+
+gds falls steeply with VDS just above vdsat, by a decade or more between two VDS rows. A straight line
+between the rows reads it high, by up to 14% at the check points below and up to 1.85 times the model's
+value at the EA's top source (L 8 um, VSD 0.26 V). A gds lookup therefore reads the rows around the point,
+each linear in L, VSB and VGS, and passes a monotone cubic (PCHIP) through their logarithms along VDS. At a
+VDS row it returns the stored value. The slope of id along VDS would not serve instead, because it parts
+from the model's gds by the series resistance in sky130 and reads as little as a quarter of it near 3.4 V
+in SG13G2.
 
 `conductance_at_zero_vds` takes its value from the drain current at VDS 0, 5 and 10 mV (a three-point
 derivative), not from gds. sky130's device subcircuits add source and drain sheet resistance outside
@@ -140,6 +148,17 @@ The check also runs .noise on an hv_nmos finger at L 4 um, VGS 0.925 V, VDS 0.5 
 folding sink, off the noise grid in VGS and VDS. The density at 10 MHz stands for the white part, where
 flicker is under 1% of it. Flicker at 1 Hz is the density there less the white part, and its exponent comes
 from the same difference at 1 Hz and 1 kHz.
+
+The check then holds gds between VDS rows to a direct operating point, at every corner and for both
+devices. Each device sits at L 1 um and VSB 0, at the VGS grid point nearest gm/id 10 /V at VDS 1 V. One
+deck per device and corner holds a finger at the middle of every VDS interval whose lower row lies at least
+0.1 V above vdsat, so from the 0.3 to 0.4 V interval up in both kits. It reads the model's gds of each
+finger. A point that misses the direct run by more than 5% fails the check.
+
+| kit | points | worst ratio | at |
+|---|---|---|---|
+| sky130 | 110 | 1.0058 | hv_nmos, tt, VDS 0.5 V |
+| sg13g2 | 110 | 0.9859 | hv_pmos, ss_hot, VDS 3.4 V |
 
 The same check sweeps L 1 um alone in a separate run and compares it with the table's sweep at VSB 0.3 V
 and VDS 1 V. The greatest relative difference must stay under 1e-4.
@@ -166,6 +185,13 @@ The figures below are the ratios of table to direct run from `prasize table-chec
 Sweeping every length in one run gives the same figures as a run of one length, to the single precision
 of the stored table, for the noise quantities as well. The white part reads 1.5% low in sky130, of which
 0.6% is the flicker left in the direct run's density at 10 MHz.
+
+gds keeps three known errors that the check leaves out. Between the VSB rows 0 and 0.3 V it is still linear,
+and it falls steeply with VSB too. A sky130 hv_nmos finger at L 1 um, VGS 0.95 V and VDS 0.6 V at ff_cold
+reads 1.43 times the model's gds at VSB 0.15 V, near where the EA's NMOS cascode sits. In the interval from
+0.2 to 0.3 V, which starts within 0.1 V of vdsat at gm/id 10 /V, the cubic reads up to 5% high in sky130 and
+up to 20% high for SG13G2's hv_pmos at L 4 um. That device's gds also has a minimum between the rows at 2.2
+and 2.7 V, which no interpolation through the rows can see, and reads 6% high there.
 
 gm, gds and gmb are the model's intrinsic values. Where the series resistance matters they differ slightly
 from the terminal derivatives, by at most 0.6% at the check points. SG13G2's PSP model reports no gate-bulk
