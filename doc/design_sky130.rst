@@ -43,8 +43,8 @@ series, and every capacitor of cap_mim_m3_1 units in parallel.
      - pass device
      - 40 fingers of 6/0.5 um
    * - ldo_ea
-     - PMOS-input folded cascode, 8 uA tail, two 4 uA folding branches
-     - pair 11 fingers of 6/4, sinks 16 of 6/4, tail 16 of 6/4, top 4 of 6/8
+     - PMOS-input folded cascode, 8 uA tail, two 4 uA folding branches, soft-start input
+     - pair 11 fingers of 6/4, sinks 16 of 6/4, tail 16 of 6/4, top 4 of 6/8, MSS 3 of 6/1
    * - ldo_comp
      - R_C2, R_C1 with M_P2 across it, C_C
      - R_C2 3.5 kOhm, R_C1 79.2 kOhm, C_C 10.1 pF, M_P2 2 fingers of 6/0.5
@@ -55,8 +55,8 @@ series, and every capacitor of cap_mim_m3_1 units in parallel.
      - feedback divider
      - 6 and 3 units of 42.8 kOhm
    * - ldo_bias
-     - mirrors of IBIAS, cascode biases, start-up hold
-     - 
+     - mirrors of IBIAS, cascode biases, start-up hold, soft start
+     - MPSS 1 finger of 6/8, CSS 10.1 pF, RSS 5.5 MOhm
    * - ldo_cload
      - on-chip load
      - 55 units of 30 x 30 um, 100 pF
@@ -165,6 +165,88 @@ degeneration narrows A2's input range, so that VCTRL still falls far enough by 1
 
 While IBIAS carries no current, the bias line BP rises to VIN, the 6.1 MOhm pull-down takes node SU to VSS,
 and the hold device MPH pulls GATE to VIN. The pass device then stays off until the EA is biased.
+
+Start-up
+--------
+
+The block starts with a soft start, so that VOUT never runs above its regulated value while VIN ramps up.
+ldo_bias charges node SS from the bias line BP through MPSS, one finger of 6/8 um, into CSS, 8 units or
+10.1 pF. RSS, 30 units or 5.5 MOhm, ends SS at its source current times RSS and empties SS whenever the
+bias stops. In the EA the soft-start input MSS sits beside the VREF device MIN2 on the reference side of
+the pair. While SS lies under VREF, MSS takes the reference side's current, FB follows SS, and VOUT rises
+at three times SS's rate, 60 mV/us at first. SS ends 0.35 V above VREF at worst, so MSS is then off and
+adds no offset, noise or load to the loop.
+
+Without the soft start VOUT peaked at 2.19 V at ss_hot, VIN 3.6 V, 0 A. The pass device carries VOUT up with
+VIN until VOUT reaches 1.8 V, 5.28 us into the 10 us ramp, with GATE 0.80 V under VIN. From then on GATE
+must rise at VIN's 0.36 V/us, and the EA must charge C_C at that rate, which takes 11.4 pF times
+0.36 V/us, 4.1 uA. The pair gives that current only with FB well above VREF, because the EA's output
+current grows with the error at its input. So VOUT overshoots until the error is large enough, and GATE lags
+VIN by 0.84 V at 6 us and 0.55 V at 9 us while the EA pushes 1.7 and 5.0 uA into GATE. At 0 A only the
+divider pulls VOUT back after the ramp.
+
+The figures come from the start-up peak study, ``ngspice -b doc/studies/startup_peak_ss_hot.sp``, which
+runs two copies of the block on one ramp, one with MSS held off by its gate at VIN and one as drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, ss_hot, VIN 3.6 V, 0 A
+     - MSS held off
+     - as drawn
+   * - VOUT at the end of the ramp, 10 us
+     - 2.187 V
+     - 0.680 V
+   * - highest VOUT in the first 60 us
+     - 2.193 V
+     - 1.791 V, still rising
+   * - GATE under VIN when VOUT first reaches 1.8 V
+     - 0.802 V
+     - 
+   * - EA current into GATE at 6 us and 9 us
+     - 1.7 and 5.0 uA
+     - 
+
+You can size the soft start by three figures. MPSS's current over CSS sets the ramp, which must stay
+slower than VIN's so that FB follows SS rather than VIN. RSS times that current sets SS's final value, which
+the sizer holds at least 0.3 V above VREF at every corner at VIN 1.98 V (the soft_start budget). The same
+current, 0.2 to 0.3 uA, counts in the bias part of the ground current. MSS takes the pair's W/L at
+L = 1 um, 3 fingers of 6/1 um. At the pair's own 11 fingers of 6/4 um its gate area on TAIL cut the
+fixed-R_C variant's margin at 2 mA from 42.8 to 27.5 deg ("Design attempts").
+
+A slower VIN ramp asks the EA for less current, 0.41 uA at 100 us, but it does not remove the peak. Near
+VIN 2.0 V the EA has little headroom, and without the soft start VOUT still peaks at 2.02 V with a 100 us
+ramp. Where the ramp outlasts the soft start, VOUT rises a little over its final value near the ramp's
+end. The study's slow deck, ``ngspice -b doc/studies/startup_peak_ss_hot_slow.sp``, ramps VIN in 100 us,
+and the other ramps below ran with its ramp parameter changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VIN ramp, ss_hot, VIN 3.6 V, 0 A
+     - highest VOUT, MSS held off
+     - highest VOUT, as drawn
+   * - 10 us
+     - 2.193 V
+     - 1.791 V in the first 60 us
+   * - 20 us
+     - 2.138 V
+     - 1.8005 V
+   * - 40 us
+     - 2.148 V
+     - 1.8005 V
+   * - 60 us
+     - 2.084 V
+     - 1.8005 V
+   * - 100 us
+     - 2.017 V
+     - 1.827 V
+   * - 200 us
+     - 1.949 V
+     - 1.815 V
+
+The planted fault soft_start_removed deletes MSS from the EA's template and rebuilds the views. signoff
+holds it to the startup_peak row on the schematic, which it must fail.
 
 Sizing, in order
 ----------------
