@@ -2,7 +2,8 @@ Design review table
 ===================
 
 This table lists every finding of the design review of the architecture, of the second review of the
-plan and of the review of the error-amplifier change. For each finding you find the case that fails, its
+plan, of the review of the error-amplifier change and of the third turn on the start-up peak and the
+layout plan. For each finding you find the case that fails, its
 severity, the fix or the reason for none, and the test or run that covers it with its present result. The
 fixes themselves are written into the architecture. The figures in the failing cases are the review's own,
 unless a row names another run.
@@ -41,7 +42,9 @@ commit 98c9504, whose signoff run measured the loop on the schematic. Rows that 
 dropout, noise, start-up and step benches cover name ``signoff run signoff/ldo_sky130.toml`` on commit
 855fcee, which ran every bench on the schematic at every corner with the nodal predictions and the
 divider's 42.0 um unit (the benches note, "Results on the schematic"). Rows that the sizer covers name
-``prasize size --kit sky130`` on the same commit, whose figures the sky130 design note records.
+``prasize size --kit sky130`` on the same commit, whose figures the sky130 design note records. Rows that
+the soft start changed name ``signoff run signoff/ldo_sky130.toml`` on commit dc9c16f, which ran every bench
+on the schematic at every corner and planted four faults.
 
 "Not built yet" names the row in signoff/pending that holds the cover until it is built. Rows are named for
 sky130. Each ``ldo_sky130:spec:`` row has an ``ldo_sg13g2:spec:`` twin. The planted faults that sky130
@@ -187,8 +190,8 @@ Design review of the architecture
      - The start-up bench's 2 mA load is a resistor of VOUT / 2 mA, 900 Ohm on sky130 and 600 Ohm on
        SG13G2. The locked rows startup and startup_late_bias say so in both limits files.
      - The start-up bench at 0 A and 2 mA at every corner, VIN 2.0 and 3.6 V. Built. Its 2 mA load is a
-       conductance of 2 mA over 1.8 V, and none at 0 A. In the signoff run of commit 855fcee VOUT settles
-       in 9.7 to 12.1 us at 2 mA and in 26.2 us at worst (sf_hot, VIN 3.6 V, 0 A).
+       conductance of 2 mA over 1.8 V, and none at 0 A. In the signoff run of commit dc9c16f VOUT settles
+       in 46.7 to 59.3 us, worst at ss_hot, VIN 2.0 V, 2 mA, since the soft start now sets the pace.
        tests/test_startup_bench.py holds the settle time to an RC step by hand, tau ln 50, at 0 A and
        2 mA. The row after extraction waits for the block's layout (pending ``ldo_sky130:spec:startup``).
 
@@ -223,9 +226,11 @@ Noted, not shown as faults
      - note
      - None, as no fault was shown. The startup row measures the settle time, and the stretch row
        startup_overshoot prints the overshoot.
-     - The start-up bench at every corner. Built. The settle time is 26.2 us at worst against 100 us, in
-       the signoff run of commit 855fcee, while the overshoot reaches 393 mV (ss_hot, VIN 3.6 V, 0 A).
-       The finding on the first landing of the other benches, below, takes up the overshoot.
+     - The start-up bench at every corner. Built. With the soft start VOUT no longer overshoots, and the
+       settle time is 59.3 us at worst against 100 us (ss_hot, VIN 2.0 V, 2 mA, signoff run of commit
+       dc9c16f), set by the soft start's ramp rather than by the divider. Before it the settle time was
+       26.2 us with an overshoot of 393 mV (commit 855fcee). At the twelve crossing corners it is 60.4 us
+       at worst (fs_cold_high, VIN 2.0 V, 2 mA).
    * - Negative thermal noise in signoff
      - A fully-on nfet_g5v0d10v5 gives negative thermal noise in the .noise analysis that signoff runs.
      - note
@@ -391,11 +396,11 @@ First landing of the other benches
        above the 1.98 V that the specification allows when the bias arrives late, and the startup row
        passes because it measures only the settle time.
      - major
-     - None yet. The stretch row startup_overshoot prints the figure in every signoff run, and the
-       design's start-up path is the place to mend it.
-     - The start-up bench at every corner. In the signoff run of commit 855fcee startup_overshoot misses
-       at 15 of 20 points, 392.7 mV at worst (ss_hot, VIN 3.6 V, 0 A). At VIN 2.0 V and 2 mA the pass
-       device is near dropout and the overshoot is 0 to 54 mV.
+     - A soft start (finding R11 below). The specification now holds the peak as the binding row
+       startup_peak.
+     - Fixed for the schematic. In the signoff run of commit 855fcee startup_overshoot missed at 15 of 20
+       points, 392.7 mV at worst (ss_hot, VIN 3.6 V, 0 A). In that of commit dc9c16f it is 0 mV at all
+       20 points, and its stretch row is met.
    * - A 2 mA load step with a 1 us edge dips VOUT by up to 358 mV
      - GATE slews at about 0.8 V/us when the load steps, and VOUT bottoms out 0.3 to 0.7 us into the
        1 us edge, at 1.438 to 1.617 V. VCTRL falls towards 0 V and VREF_GATE moves by less than 4 mV.
@@ -414,7 +419,9 @@ First landing of the other benches
      - Fixed. ``prasize compare --kit sky130`` on commit 26df664 gives 80.5 degrees at fs_cold, VIN
        2.0 V, 0 A, and the least margin at 0 A is now 67.4 degrees at sf_hot, VIN 3.6 V, against
        67.6 degrees for the fixed design there. The fixed design misses its stretch row fixed_pm_2ma
-       with 42.8 degrees at sf_hot, VIN 3.6 V, where the variable design keeps 90.0 degrees.
+       with 42.8 degrees at sf_hot, VIN 3.6 V, where the variable design keeps 90.0 degrees. The EA's
+       soft-start input adds gate area on its TAIL node, and the fixed design, which crosses at 5 to
+       8 MHz there, falls to 41.3 degrees (signoff run of commit dc9c16f).
    * - pm_0ua fails at a crossing corner, fs_hot_low, VIN 2.0 V
      - The crossings study runs the benches at the twelve combinations of process, temperature and
        passives that the specification's five corners leave out. On commit da4b6e5 the loop at fs_hot_low
@@ -523,3 +530,69 @@ Review of the error-amplifier change
        (ff_cold, VIN 1.98 V), and tests/test_size.py holds it with a case just past it. The dropout bench
        sweeps VIN down to 1.8 V and gives 110.1 mV at ff_cold in the signoff run of commit 855fcee, so
        the EA regulates through VIN 1.98 V there.
+
+Third turn: the start-up peak, and the layout plan
+--------------------------------------------------
+
+The third turn of the design review added finding R11 on the start-up peak, and one reviewer read the
+layout plan (L1 to L4). The layout findings wait for the cells they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 29 7 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and present result
+   * - R11. A normal start-up lifts VOUT over the load's rating
+     - In the signoff run of commit 26df664 on the schematic, with IBIAS and VREF present, VOUT follows
+       VIN through the pass device while GATE trails VIN by 0.5 to 1.4 V, and peaks at 1.98 to 2.19 V
+       (2.19 V at ss_hot, VIN 3.6 V, 0 A). The load is built from 1.8 V devices, and only the stretch
+       row startup_overshoot saw it. The EA must charge C_C at VIN's rate once VOUT reaches 1.8 V, which
+       takes 4.1 uA at ss_hot, and it gives that current only with FB well above VREF.
+     - major
+     - A soft start. ldo_bias charges SS from BP into 10.1 pF and ends it through 5.5 MOhm, 0.35 V or
+       more above VREF. The EA's soft-start input MSS, beside its VREF device, holds FB to SS while SS
+       lies under VREF, so VOUT rises with SS rather than with VIN (the sky130 design note, "Start-up").
+       The sizer checks SS's final value at every corner and counts its current in the ground current.
+     - Fixed for the schematic. The binding row startup_peak holds at every corner, VIN and load,
+       1.801 V at worst (ss_hot, VIN 2.0 V, 0 A, signoff run of commit dc9c16f), and startup_late_bias
+       too, 1.801 V. At the twelve crossing corners the peak is 1.8025 V at worst (ss_hot_low, VIN
+       2.0 V, 0 A). The planted fault soft_start_removed deletes MSS and is caught by startup_peak at
+       2.194 V (ss_hot, VIN 3.6 V, 0 A). tests/test_startup_bench.py holds vout_peak_v to a
+       second-order stand-in by hand, one case 2 mV past 1.98 V. The row after extraction waits for
+       the block's layout (pending ``ldo_sky130:spec:startup_peak``).
+   * - L1. The replica loop loses its margin to layout capacitance
+     - At ff_cold, VIN 3.6 V, 0 A the schematic margin is 46.3 to 46.6 degrees. 30 fF on REP gives 43.9
+       degrees, 30 fF on VREF_GATE 43.3 and 30 fF on each 40.3. M_P1 placed beside the pass device,
+       100 to 200 um from A1, adds about 13 fF a node. replica_settle passes a loop that rings for
+       microseconds.
+     - major
+     - M_P1 stays in ldo_ctrl beside A1, matched by finger, orientation and end dummies. ldo_ctrl brings
+       FBR and FBA out on two pins that the top cell joins, and the binding row replica_pm holds the
+       margin at 45 degrees after extraction, with 55 aimed at on the schematic.
+     - Not built yet. The replica-loop bench runs only under ``prasize confirm`` (pending
+       ``ldo_sky130:spec:replica_pm*``).
+   * - L2. The common-centroid rule cannot hold for the committed counts
+     - sizes.json gives the EA pair 11 fingers a side and the cascodes 1. ABBA needs an even count a
+       side, and one unit a side cannot form ABBA at all.
+     - major
+     - The sizer gives every pair under the rule a count that its array holds, and the layout stops
+       with a message naming the device and count. Single-finger cascodes are named outside the rule.
+     - Not built yet (pending ``unbuilt:layout:common-centroid-pair``).
+   * - L3. The metal check had no limit for li1 and licon, and no rule for a missing input
+     - The technology LEF gives DCCURRENTDENSITY for mcon, met1 to met5 and the vias, and none for li1 or
+       licon, through which the pass device's current enters every finger.
+     - major
+     - The kit file lists every conductor and cut on the path with its limit, temperature and source. A
+       conductor without a limit, a missing LEF or a missing pin label fails the check.
+     - Not built yet (pending ``unbuilt:layout:metal-2ma``).
+   * - L4. A derated limit makes the pass_w_half rebuild stop in the layout build
+     - At 20 fingers each 0.23 um met1 column carries 0.874 mA/um, over the LEF's limit derated to
+       125 C, so a build that stops on the limit reports a build failure rather than a dropout miss.
+     - major
+     - Straps follow the current per column at the drawn finger count, the build always writes the GDS,
+       and the metal check gives the verdict.
+     - Not built yet (pending ``unbuilt:layout:metal-2ma``).

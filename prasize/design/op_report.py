@@ -46,6 +46,7 @@ MEANT_OUT = {
     "ldo_comp XMP2": "M_P2, a resistor in series with C_C, which carries no DC current",
     "ldo_bias XMPS": "the start-up sense, which pulls SU to VIN against RS",
     "ldo_bias XMPH": "the start-up hold, off while IBIAS flows",
+    "ldo_ea XMSS": "the soft-start input, off once SS has risen above VREF",
     "ldo_ctrl XM2ING": "A2's GATE side, off while GATE lies far under VREF_GATE",
     "ldo_ctrl XM2D": "A2's mirror diode, off with A2's GATE side",
     "ldo_ctrl XM2O": "A2's mirror output, off with A2's GATE side",
