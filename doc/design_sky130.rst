@@ -301,7 +301,8 @@ Budgets
 -------
 
 The sizer stops with a message naming the budget when one misses, and writes nothing. Each row below is the
-worst case over the corners and VIN values the budget covers.
+worst case over the corners and VIN values the budget covers, from ``prasize size --kit sky130`` on commit
+c682379, with the soft start and the gds lookup of "What the gds lookup moved".
 
 .. list-table::
    :header-rows: 1
@@ -310,10 +311,10 @@ worst case over the corners and VIN values the budget covers.
      - worst case
      - bound
    * - iq, zero load, res at its corner
-     - 36.59 uA at fs_cold, VIN 3.6 V
+     - 36.82 uA at fs_cold, VIN 3.6 V
      - at most 40 uA (50 less 10 of margin)
-   * - iq_bias, IBIAS, three branches and the start-up pull-down
-     - 4.71 uA at fs_cold, VIN 3.6 V
+   * - iq_bias, IBIAS, three branches, the start-up pull-down and the soft start
+     - 4.94 uA at fs_cold, VIN 3.6 V
      - at most 5 uA
    * - iq_ea, tail and both folding branches
      - 16.00 uA at every corner
@@ -331,11 +332,14 @@ worst case over the corners and VIN values the budget covers.
      - 36 mV below the EA's top at ss_hot, VIN 3.6 V
      - at least 0
    * - a1_gain
-     - 605 at ss_hot, VIN 3.6 V
+     - 1108 at ss_hot, VIN 3.6 V
      - at least 300
    * - startup_hold
      - 5.04 V reach at fs_cold
      - above 1.2 times 3.6 V
+   * - soft_start, VIN 1.98 V
+     - SS ends 355 mV above VREF at fs_cold
+     - at least 300 mV
    * - lhp_zero
      - R_C 5.71 times (1 + C_gd/C_C)/gm_pass at sf_hot, VIN 2.0 V, 0 A
      - at least 1.2
@@ -343,7 +347,7 @@ worst case over the corners and VIN values the budget covers.
      - PM 91.7 deg with R_VAR 937 Ohm
      - at least 45 deg
    * - noise, 1 mA, 10 Hz to 100 kHz
-     - 80.2 uVrms at sf_hot, VIN 3.6 V
+     - 80.1 uVrms at sf_hot, VIN 3.6 V
      - at most 90 uVrms
 
 The EA's input headroom is checked at 1.98 V because the dropout bench reaches 0.99 x 1.8 + 0.2 V. The
@@ -359,24 +363,24 @@ The sizer also prints the ground current at zero load of each corner, and the di
      - iq at VIN 3.6 V
      - divider
    * - tt
-     - 35.03 uA
-     - 35.38 uA
+     - 35.26 uA
+     - 35.61 uA
      - 4.68 uA
    * - ss_hot
-     - 34.24 uA
-     - 34.53 uA
+     - 34.47 uA
+     - 34.78 uA
      - 4.01 uA
    * - ff_cold
-     - 35.95 uA
-     - 36.36 uA
+     - 36.16 uA
+     - 36.58 uA
      - 5.46 uA
    * - sf_hot
-     - 34.08 uA
-     - 34.37 uA
+     - 34.31 uA
+     - 34.61 uA
      - 3.88 uA
    * - fs_cold
-     - 36.17 uA
-     - 36.59 uA
+     - 36.38 uA
+     - 36.82 uA
      - 5.64 uA
 
 The resistors' temperature coefficient sets the divider's worst case at the cold corners, where res is
@@ -398,24 +402,24 @@ band. netlist/sky130/noise.csv lists every device at every corner and VIN, commi
      - VIN 3.6 V
      - largest contributors at VIN 3.6 V
    * - tt
+     - 65.6 uVrms
      - 65.8 uVrms
-     - 65.9 uVrms
      - MS1 and MS2 34.9 uVrms each, R2 29.2
    * - ss_hot
-     - 79.8 uVrms
-     - 79.9 uVrms
+     - 79.5 uVrms
+     - 79.6 uVrms
      - MS1 and MS2 40.8 each, R2 36.3
    * - ff_cold
      - 56.2 uVrms
-     - 56.4 uVrms
+     - 56.3 uVrms
      - MS1 and MS2 30.9 each, R2 23.8
    * - sf_hot
+     - 79.9 uVrms
      - 80.1 uVrms
-     - 80.2 uVrms
      - MS1 and MS2 41.2 each, R2 36.9
    * - fs_cold
+     - 55.7 uVrms
      - 55.9 uVrms
-     - 56.1 uVrms
      - MS1 and MS2 30.6 each, R2 23.4
 
 The EA's folding sinks MS1 and MS2 and the divider carry about 85% of the noise power. VREF of 0.6 V
@@ -423,7 +427,7 @@ multiplies the EA's input-referred noise and the divider's by VOUT/VREF = 3. The
 device, R_C1, R_C2, M_P2, A1, A2, the replica and the cascode-bias branches, which the noise bench puts
 under 0.8 uVrms each.
 
-At tt the prediction is 65.8 uVrms against 64.6 uVrms from the schematic noise bench. At the hot corners it
+At tt the prediction is 65.6 uVrms against 64.6 uVrms from the schematic noise bench. At the hot corners it
 reads 4 to 11% high, because the loop's gain falls at the top of the band and the model assumes it does not.
 
 Predictions
@@ -468,21 +472,21 @@ the letter puts the UGF up to 3.2 times above the nodal one. ``prasize size`` pr
      - 0
      - 13.08
      - 171.2 kHz
-     - 222.2 kHz
+     - 222.3 kHz
      - 64.8 deg
      - 78.4 deg
    * - 2.0 V
      - 10 uA
      - 17.23
      - 351.7 kHz
-     - 490.9 kHz
+     - 491.0 kHz
      - 96.2 deg
      - 107.1 deg
    * - 2.0 V
      - 100 uA
      - 15.49
      - 297.8 kHz
-     - 278.4 kHz
+     - 278.5 kHz
      - 88.1 deg
      - 88.8 deg
    * - 2.0 V
@@ -497,20 +501,20 @@ the letter puts the UGF up to 3.2 times above the nodal one. ``prasize size`` pr
      - 0.47
      - 299.5 kHz
      - 93.3 kHz
-     - 92.3 deg
-     - 91.8 deg
+     - 92.2 deg
+     - 91.7 deg
    * - 3.6 V
      - 0
      - 19.02
      - 171.1 kHz
-     - 223.6 kHz
+     - 223.7 kHz
      - 64.8 deg
      - 77.8 deg
    * - 3.6 V
      - 10 uA
      - 30.20
      - 359.5 kHz
-     - 527.3 kHz
+     - 527.4 kHz
      - 96.7 deg
      - 106.2 deg
    * - 3.6 V
@@ -534,6 +538,52 @@ the letter puts the UGF up to 3.2 times above the nodal one. ``prasize size`` pr
      - 287.7 kHz
      - 93.7 deg
      - 93.6 deg
+
+What the gds lookup moved
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gm/ID tables read gds between two VDS rows as a monotone cubic in its logarithm, where they read a
+straight line before (the gm/ID tables note, "Reading the tables"). The straight line read the EA's top
+PMOS source MT2, at a VSD of 0.26 to 0.39 V just above saturation, at 1.21 to 1.85 times the model's gds,
+and the cubic reads 0.97 to 1.04 times it. The sizes do not move, so the netlists, schematics and bench
+decks stay as they were. ``prasize size --kit sky130`` on commit 0892229 and on the same tables with the
+cubic gives the moves below. GATE, VCTRL, R_VAR, R_C, gm_pass, z1, the dropout and every other budget do
+not move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - move
+     - largest at
+   * - a1_gain budget
+     - 605 to 1108
+     - ss_hot, VIN 3.6 V
+   * - EA output resistance and the letter's A0
+     - up 12 to 85%
+     - ss_hot, VIN 3.6 V, 0 A, 11.29 to 20.85 MOhm
+   * - the letter's p1
+     - down 11 to 46%
+     - ss_hot, VIN 3.6 V, 0 A, 75.9 to 41.1 Hz
+   * - pass device's R_OUT, VIN 2.3 V only
+     - up to 14%
+     - ss_hot, 2 mA, 724.5 to 825.3 Ohm
+   * - UGF
+     - up to 2.5%
+     - ss_hot, VIN 2.3 V, 2 mA, 175.2 to 179.5 kHz
+   * - PM
+     - down 1.43 to up 0.04 deg
+     - sf_hot, VIN 2.0 V, 2 mA, 102.22 to 100.79 deg
+   * - PM at C_C/4
+     - down up to 0.38 deg
+     - ss_hot, VIN 3.6 V, 37.43 to 37.05 deg
+   * - output noise at 1 mA
+     - down 0.01 to 0.34 uVrms
+     - ss_hot, VIN 2.0 V, 79.81 to 79.47 uVrms
+
+The pass device's R_OUT moves only at VIN 2.3 V, where its VSD of 0.5 V lies between two rows. The EA's
+NMOS cascode MC2 sits between the VSB rows 0 and 0.3 V, where gds is still read along a straight line, 1.10
+to 1.43 times the model's. So the EA's output resistance, A0 and a1_gain still read low ("Known limits").
 
 Planted faults, predicted
 -------------------------
@@ -561,10 +611,10 @@ device's width must fail the dropout row, and cutting C_C to a quarter must fail
    * - ss_hot
      - 185.2 mV
      - 346.7 mV
-     - 70.7 deg
-     - 37.5 deg
-     - 70.1 deg
+     - 70.6 deg
      - 37.4 deg
+     - 70.0 deg
+     - 37.1 deg
    * - ff_cold
      - 120.8 mV
      - 225.9 mV
@@ -576,9 +626,9 @@ device's width must fail the dropout row, and cutting C_C to a quarter must fail
      - 188.5 mV
      - 351.4 mV
      - 70.6 deg
-     - 37.3 deg
+     - 37.2 deg
      - 70.0 deg
-     - 37.0 deg
+     - 36.9 deg
    * - fs_cold
      - 117.2 mV
      - 219.7 mV
@@ -691,7 +741,8 @@ Results on the schematic
 
 signoff runs every bench on the schematic at the five corners until the block has a layout. The table gives
 each binding row's worst figure and its margin to the limit, from ``signoff run signoff/ldo_sky130.toml`` on
-commit 26df664.
+commit dc9c16f, the soft start's. ugf_ratio and z1_ratio come from ``signoff sim signoff/ldo_sky130.toml loop
+--schematic`` on commit c682379, whose predictions carry the gds lookup.
 
 .. list-table::
    :header-rows: 1
@@ -708,9 +759,9 @@ commit 26df664.
      - 22.4 deg
    * - pm_10ua
      - at least 45 deg
-     - 88.5 deg
+     - 88.6 deg
      - fs_cold, VIN 2.0 V
-     - 43.5 deg
+     - 43.6 deg
    * - pm_100ua
      - at least 45 deg
      - 84.1 deg
@@ -723,9 +774,9 @@ commit 26df664.
      - 43.6 deg
    * - iq
      - at most 50 uA
-     - 35.34 uA
+     - 35.57 uA
      - fs_cold, VIN 3.6 V
-     - 14.66 uA
+     - 14.43 uA
    * - dropout
      - at most 200 mV
      - 182.3 mV
@@ -753,14 +804,19 @@ commit 26df664.
      - 32.9 mV
    * - startup
      - at most 100 us
-     - 26.25 us
-     - sf_hot, VIN 3.6 V, 0 A
-     - 73.7 us
+     - 59.28 us
+     - ss_hot, VIN 2.0 V, 2 mA
+     - 40.7 us
+   * - startup_peak
+     - at most 1.98 V
+     - 1.8010 V
+     - ss_hot, VIN 2.0 V, 0 A
+     - 179 mV
    * - startup_late_bias
      - at most 1.98 V
-     - 1.8020 V
+     - 1.8010 V
      - ss_hot, VIN 2.0 V, 0 A
-     - 178 mV
+     - 179 mV
    * - replica_settle
      - at most 5 mV
      - 0.0044 mV
@@ -768,14 +824,19 @@ commit 26df664.
      - 5.0 mV
    * - ugf_ratio
      - 0.6667 to 1.5
-     - 1.032 and 1.212
+     - 1.033 and 1.212
      - sf_hot, VIN 3.6 V, 0 A, and ff_cold, VIN 2.0 V, 10 uA
-     - 0.365 and 0.288
+     - 0.366 and 0.288
    * - z1_ratio
      - 0.6667 to 1.5
      - 0.972 and 1.111
-     - fs_cold, VIN 2.0 V, 2 mA, and ss_hot, VIN 3.6 V, 100 uA
+     - sf_hot, VIN 3.6 V, 0 A, and ss_hot, VIN 3.6 V, 100 uA
      - 0.305 and 0.389
+
+startup_overshoot, a stretch row, is 0 mV at all 20 points, where it was 393.8 mV before the soft start.
+The soft start costs settle time. VOUT now enters its 2% band 46.7 to 59.3 us after the ramp starts, where
+it settled in 26.3 us at worst before. replica_pm has no bench under signoff yet. ``prasize confirm`` on
+commit 933f169 gives its least margin as 46.0 deg at ff_cold, VIN 3.6 V, 0 A, unchanged by the soft start.
 
 The noise bench gives the breakdown below by device of the block, the units of each resistor summed, from
 the run of commit 58345c4 at 1 mA, which A2's later change moves by under 0.01 uVrms. The share is of the
@@ -849,18 +910,21 @@ the cold. Attempt 5 below mended both.
    * - pm, every load
      - 65.7 deg
      - fs_hot_low, VIN 2.0 V, 0 A
-   * - iq
-     - 35.49 uA
+   * - iq, on commit dc9c16f
+     - 35.72 uA
      - ss_cold_low, VIN 3.6 V
-   * - vout
-     - 1.7949 V, highest 1.8026 V
+   * - vout, on commit dc9c16f
+     - 1.7948 V, highest 1.8025 V
      - sf_hot_low, VIN 2.0 V, 2 mA
-   * - startup
-     - 25.88 us
-     - ff_hot_high, VIN 3.6 V, 0 A
-   * - startup_late_bias
-     - 1.8148 V
-     - fs_hot_low, VIN 2.0 V, 0 A
+   * - startup, on commit dc9c16f
+     - 60.43 us
+     - fs_cold_high, VIN 2.0 V, 2 mA
+   * - startup_peak, on commit dc9c16f
+     - 1.8025 V
+     - ss_hot_low, VIN 2.0 V, 0 A
+   * - startup_late_bias, on commit dc9c16f
+     - 1.8024 V
+     - ss_hot_low, VIN 2.0 V, 0 A
    * - replica_settle
      - 0.0044 mV
      - ff_hot_high, VIN 2.0 V
@@ -883,6 +947,11 @@ dropout, noise, load and line figures come from the run on commit da4b6e5. A2 se
 carries no DC current, so they do not depend on it. ugf_ratio and z1_ratio are not measured there,
 because the sizer predicts only at the specification's corners, and the sizer's budgets cannot check the
 crossings for the same reason.
+
+After the soft start the startup, startup_late and dc benches ran again at all twelve crossings on commit
+dc9c16f, in the same way. Before it startup_overshoot reached 445.1 mV there (fs_hot_high, VIN 3.6 V, 0 A). Now VOUT never overshoots at any of the 48 start-up points, and startup_overshoot
+is 0 mV at all of them. The loop, step, dropout, noise, load and line benches did not run again, because the
+soft-start input is off once SS has risen and the loop bench at the five corners moved by under 0.1 deg.
 
 Design attempts
 ---------------
@@ -934,9 +1003,55 @@ them within 0.6667 to 1.5.
        88.5 deg. ugf_ratio is 1.032 to 1.212 and z1_ratio 0.972 to 1.111. Every other binding row moved
        by under 0.01 of its figure.
 
+Start-up attempts
+~~~~~~~~~~~~~~~~~
+
+Three attempts went at the start-up peak, the binding row startup_peak and the stretch row
+startup_overshoot. Each ran ``signoff sim signoff/ldo_sky130.toml startup --schematic`` at the five corners,
+VIN 2.0 and 3.6 V, 0 A and 2 mA. Before them the peak was 2.194 V and the overshoot 393.8 mV (ss_hot, VIN
+3.6 V, 0 A), with the settle time 26.3 us at worst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - what changed, and why
+     - figures after it
+   * - 6, not committed
+     - The soft start, with RSS 24 units (4.4 MOhm), CSS 10.1 pF, and MSS one finger of 6/4 um beside
+       MIN2. A small input keeps its capacitance off TAIL.
+     - Peak 1.801 V and overshoot 0 mV at all 20 points, settle 34.9 to 44.9 us. But MSS, at 1/11 of
+       MIN2's width, needs 0.43 V more VSG for the reference side's current, so FB sat at SS + 0.43 V and
+       VOUT rose to 1.77 V by the end of the ramp at ss_hot, VIN 3.6 V. The sizer's soft_start budget
+       missed at ff_cold, where SS ended only 201 mV above VREF.
+   * - 7, not committed
+     - RSS 30 units (5.5 MOhm), so that SS ends 355 mV above VREF at worst, and MSS a copy of MIN2, 11
+       fingers of 6/4 um, so that FB follows SS with no offset of size.
+     - Peak 1.801 V and overshoot 0 mV, settle 43.4 to 54.0 us. VOUT reaches only 0.77 V by the end of
+       the ramp. But MSS's 264 um2 of gate on TAIL cut the fixed-R_C variant's margin at 2 mA from 42.8
+       to 27.5 deg (sf_hot, VIN 3.6 V), where that variant crosses at 6 MHz.
+   * - 8, commit dc9c16f
+     - MSS at the pair's W/L and L = 1 um, 3 fingers of 6/1 um, a fifteenth of the gate area. One finger
+       of 6/0.5 um gave the fixed variant 42.4 deg but stretched the settle time to 77.1 us.
+     - Peak 1.801 V and overshoot 0 mV at all 20 points, settle 46.7 to 59.3 us, fixed_pm_2ma 41.3 deg.
+       At the twelve crossings the peak is 1.8025 V and the overshoot 0 mV at all 48 points. Every
+       binding row holds (signoff run of commit dc9c16f), and the ground current rises by 0.2 to 0.3 uA.
+
+startup_overshoot is met at every corner from attempt 6 on, and its stretch row is dropped from the pending
+list.
+
 Known limits
 ------------
 
+- The soft start sets the settle time, 59.3 us at worst against 100 us. A larger CSS would hold VOUT lower
+  during a fast ramp but would spend that margin. No budget of the sizer predicts the settle time, so only
+  the start-up bench watches it.
+- With a VIN ramp longer than the soft start, VOUT rises up to 27 mV over its final value near the ramp's
+  end (1.827 V with a 100 us ramp, "Start-up"). The benches ramp in 10 us only.
+- The gm/ID tables read gds along VSB on a straight line. At the EA's NMOS cascode MC2, between the VSB rows
+  0 and 0.3 V, the table reads 1.10 to 1.43 times the model's gds, so the EA's output resistance, A0 and
+  a1_gain still read low. Between the first two VDS rows above saturation gds can still read up to 5% high
+  in sky130, and ``make table-check-all`` does not check that interval.
 - The gm/ID tables hold the specification's five corners only, so no budget of the sizer checks the
   crossing corners. Only a run of the crossings study shows a change there.
 - On commit edcf5be the A2 model put VCTRL within 8 mV of the schematic's at every corner, VIN and load but ss_hot at VIN
