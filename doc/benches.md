@@ -18,7 +18,7 @@ loop_fixed.sp in the same way and writes doc/compare_sky130.md.
 | line.sp | signoff | line_reg_mv_per_v |
 | dropout.sp | signoff | dropout_mv |
 | noise.sp | signoff | vout_noise_uvrms, and noise_contributors.csv in the run folder |
-| startup.sp | signoff | t_settle_us, overshoot_mv |
+| startup.sp | signoff | t_settle_us, overshoot_mv, vout_peak_v |
 | startup_late.sp | signoff | vout_peak_v |
 | step.sp | signoff | undershoot_mv, overshoot_mv, ctrl_swing_mv |
 | psrr.sp | signoff | psrr_100k_db |
@@ -196,7 +196,9 @@ start, and runs to 300 us with a step of at most 20 ns. The load is a conductanc
 The post script takes VOUT's last point as its final value. VOUT must stay within 0.2% of it over the last
 50 us, a tenth of the band, or the run fails as unsettled. t_settle_us is the time at which VOUT enters the
 2% band for the last time, interpolated at the band's edge. overshoot_mv is VOUT's peak above its final
-value.
+value. vout_peak_v is VOUT's highest point over the whole run, which the row startup_peak holds at
+VOUT + 10%. A run that stops early, holds nan, lacks its file or never settles prints neither figure and
+fails with a message that names its file.
 
 The late-bias deck ramps VIN in the same way while VREF and IBIAS stay at 0. Both arrive at 30 us, 20 us
 after the ramp ends, with a 100 ns edge, and the run lasts 200 us. The post script prints vout_peak_v, the
@@ -257,6 +259,8 @@ circuits under tests/cases/ and never enter a netlist of the block. The loop fig
 | tests/test_startup_bench.py | startup/rc_step.spice, 1 kOhm and 10 nF, 0 A | tau ln 50 = 39.1202 us | 39.1207 us |
 | tests/test_startup_bench.py | startup/rc_step.spice, 2 mA | 18.5306 us | 18.5311 us |
 | tests/test_startup_bench.py | startup/second_order.spice, zeta 0.5 | overshoot 293.255 mV | 293.265 mV |
+| tests/test_startup_bench.py | startup/second_order.spice, zeta 0.5 | vout_peak_v 2.09326 V | 2.09327 V |
+| tests/test_startup_bench.py | startup/peak_past_limit.spice, zeta 0.589, just past 1.98 V | vout_peak_v 1.98193 V | 1.98194 V |
 | tests/test_startup_bench.py | startup/late_second_order.spice | peak 2.09326 V | 2.09322 V |
 | tests/test_step_bench.py | step/rc_load.spice, 50 Ohm, tau 40 us | undershoot 98.8751 mV | 98.8751 mV |
 | tests/test_step_bench.py | step/second_order.spice, zeta 0.3 | undershoot 137.236 mV, overshoot 13.865 mV | 137.138 mV, 13.829 mV |
@@ -284,31 +288,33 @@ by hand.
 ## Results on the schematic
 
 signoff runs every bench on the schematic until the block has a layout. The figures come from `signoff run
-signoff/ldo_sky130.toml` on commit 26df664.
+signoff/ldo_sky130.toml` on commit dc9c16f, and ugf_ratio and z1_ratio from `signoff sim
+signoff/ldo_sky130.toml loop --schematic` on commit c682379.
 
 | row | limit | schematic, worst | where |
 |---|---|---|---|
 | pm_0ua | at least 45 deg | 67.4 deg | sf_hot, VIN 3.6 V |
-| pm_10ua | at least 45 deg | 88.5 deg | fs_cold, VIN 2.0 V |
+| pm_10ua | at least 45 deg | 88.6 deg | fs_cold, VIN 2.0 V |
 | pm_100ua | at least 45 deg | 84.1 deg | fs_cold, VIN 2.0 V |
 | pm_2ma | at least 45 deg | 88.6 deg | fs_cold, VIN 3.6 V |
-| iq | at most 50 uA | 35.34 uA | fs_cold, VIN 3.6 V |
+| iq | at most 50 uA | 35.57 uA | fs_cold, VIN 3.6 V |
 | dropout | at most 200 mV | 182.3 mV | sf_hot |
 | load_reg | at most 10 mV | 0.95 mV | ss_hot, VIN 2.3 V |
 | line_reg | at most 5 mV/V | 0.18 mV/V | ss_hot, 0 A |
 | noise | at most 100 uVrms | 77.39 uVrms | sf_hot, VIN 3.6 V |
 | vout | 1.764 to 1.836 V | 1.7969 V, highest 1.8010 V | sf_hot, VIN 2.0 V, 2 mA |
-| startup | at most 100 us | 26.25 us | sf_hot, VIN 3.6 V, 0 A |
-| startup_late_bias | at most 1.98 V | 1.8020 V | ss_hot, VIN 2.0 V, 0 A |
+| startup | at most 100 us | 59.28 us | ss_hot, VIN 2.0 V, 2 mA |
+| startup_peak | at most 1.98 V | 1.8010 V | ss_hot, VIN 2.0 V, 0 A |
+| startup_late_bias | at most 1.98 V | 1.8010 V | ss_hot, VIN 2.0 V, 0 A |
 | replica_settle | at most 5 mV | 0.0044 mV | ss_hot, VIN 2.0 V |
-| ugf_ratio | 0.6667 to 1.5 | 1.212, lowest 1.032 | ff_cold, VIN 2.0 V, 10 uA |
+| ugf_ratio | 0.6667 to 1.5 | 1.212, lowest 1.033 | ff_cold, VIN 2.0 V, 10 uA |
 | z1_ratio | 0.6667 to 1.5 | 1.111, lowest 0.972 | ss_hot, VIN 3.6 V, 100 uA |
 | load_reg_vin_min (stretch) | at most 10 mV | 3.98 mV | sf_hot, VIN 2.0 V |
 | undershoot (stretch) | at most 150 mV | 365.8 mV, 10 of 10 outside | ss_hot, VIN 2.3 V |
-| startup_overshoot (stretch) | at most 100 mV | 393.8 mV, 15 of 20 outside | ss_hot, VIN 3.6 V, 0 A |
+| startup_overshoot (stretch) | at most 100 mV | 0 mV at every point | |
 | psrr (stretch) | at least 30 dB | 5.68 dB, 20 of 20 outside | ss_hot, VIN 2.3 V, 2 mA |
-| vout_mc (stretch) | sigma/mean at most 0.5% | 0.417% | tt, 30 samples |
-| fixed_pm_2ma (stretch) | at least 45 deg | 42.8 deg, 1 of 10 outside | sf_hot, VIN 3.6 V |
+| vout_mc (stretch) | sigma/mean at most 0.5% | 0.404% | tt, 30 samples |
+| fixed_pm_2ma (stretch) | at least 45 deg | 41.3 deg, 2 of 10 outside | sf_hot, VIN 3.6 V |
 
 Every binding row holds on the schematic at every corner, VIN and load. Before the A2 model change of
 commit edcf5be, ugf_ratio missed at ff_cold, VIN 3.6 V, 10 uA with 0.585, and z1_ratio at VIN 3.6 V, 10 uA
@@ -326,7 +332,11 @@ folding sinks XMS1 and XMS2 alone carry 53 to 62% of the noise power. At tt and 
 density is 3.0 uV/rtHz at 10 Hz, 0.43 uV/rtHz at 1 kHz and 0.15 uV/rtHz at 100 kHz (the run of commit
 c410c80, before the divider's unit grew by 8%).
 
-Two stretch rows miss by far. In the start-up bench VOUT follows VIN through the pass device while GATE
-trails VIN by 0.5 to 1.4 V, and peaks at 1.98 to 2.19 V near the end of the ramp. At 0 A only the divider
-pulls it back. In the step bench GATE slews at about 0.8 V/us, and VOUT bottoms out 0.3 to 0.7 us into the
-1 us edge. The design review table lists both as a finding.
+Two stretch rows miss by far, psrr above and undershoot. In the step bench GATE slews at about 0.8 V/us,
+and VOUT bottoms out 0.3 to 0.7 us into the 1 us edge. The design review table lists both as a finding.
+
+Before the soft start, VOUT followed VIN through the pass device in the start-up bench while GATE trailed
+VIN by 0.5 to 1.4 V, and peaked at 1.98 to 2.19 V near the end of the ramp (commit 26df664). With it VOUT
+rises with SS and never passes its final value, and the settle time grows from 26.3 to 59.3 us at worst
+(the sky130 design note, "Start-up"). The EA's soft-start input adds gate area on its TAIL node, which
+moves the fixed-R_C variant at 2 mA, crossing at 5 to 8 MHz, from 42.8 to 41.3 deg.

@@ -48,7 +48,7 @@ taskset -c 4,5,6 signoff sim doc/studies/crossings_sky130.toml loop --schematic 
 ```
 
 The study ran dc, loop, dropout, startup_late, noise, startup, load, line, step and psrr in this way on
-the netlists of commit da4b6e5. Commit edcf5be leaves those netlists and benches unchanged. Each bench took
+the netlists of commit da4b6e5, and later benches again after each change below. Commit edcf5be leaves those netlists and benches unchanged. Each bench took
 under three minutes on three cores. The same configuration run at the five corners of the specification
 gives the figures of the benches note for dc, loop, dropout, startup_late and noise.
 
@@ -315,6 +315,25 @@ At fs_hot_low, VIN 2.0 V, 0 A VCTRL now rests at 1.362 V, M_P2's VSG is 0.441 V 
 threshold, and R_C is 66.5 kOhm, 5.08 times 1/gm_pass. The margin there is 65.7 deg with z1 at 339 kHz. At
 sf_cold_high, VIN 3.6 V, 100 uA VCTRL falls to 0.669 V, M_P2 conducts with R_VAR 40 kOhm, and the margin
 is 116.0 deg. Every binding row holds at every crossing.
+
+## After the soft start
+
+Commit dc9c16f added a soft start to the block (the sky130 design note, "Start-up"). The startup,
+startup_late and dc benches then ran again at all twelve crossings, with the same commands and the
+netlists of dc9c16f. The other benches did not run again, because the soft-start input is off once SS has
+risen, and the loop bench at the five corners moved by under 0.1 deg.
+
+| row | limit | worst at the crossings, dc9c16f | where |
+|---|---|---|---|
+| startup | at most 100 us | 60.43 us, 48 points from 45.12 us | fs_cold_high, VIN 2.0 V, 2 mA |
+| startup_peak | at most 1.98 V | 1.8025 V | ss_hot_low, VIN 2.0 V, 0 A |
+| startup_late_bias | at most 1.98 V | 1.8024 V | ss_hot_low, VIN 2.0 V, 0 A |
+| iq | at most 50 uA | 35.72 uA | ss_cold_low, VIN 3.6 V |
+| vout | 1.764 to 1.836 V | 1.7948 V, highest 1.8025 V | sf_hot_low, VIN 2.0 V, 2 mA |
+| startup_overshoot (stretch) | at most 100 mV | 0 mV at all 48 points | |
+
+VOUT no longer passes its final value during a start-up at any crossing. The soft start paces the
+start-up, so the settle time roughly doubles, and it stays 39.6 us inside its row at worst.
 
 ## What the study leaves out
 
