@@ -210,7 +210,10 @@ runs two copies of the block on one ramp, one with MSS held off by its gate at V
 You can size the soft start by three figures. MPSS's current over CSS sets the ramp, which must stay
 slower than VIN's so that FB follows SS rather than VIN. RSS times that current sets SS's final value, which
 the sizer holds at least 0.3 V above VREF at every corner at VIN 1.98 V (the soft_start budget). The same
-current, 0.2 to 0.3 uA, counts in the bias part of the ground current. MSS takes the pair's W/L at
+current, 0.2 to 0.3 uA, counts in the bias part of the ground current. tests/test_soft_start.py holds the
+sizer's SS to an ngspice operating point of BP's diode, MPSS and RSS at tt. At VIN 1.98 V the tables give
+1.2322 V against ngspice's 1.2321 V, and at 3.6 V 1.3004 against 1.3003 V. A source of half or twice the
+width misses by far. MSS takes the pair's W/L at
 L = 1 um, 3 fingers of 6/1 um. At the pair's own 11 fingers of 6/4 um its gate area on TAIL cut the
 fixed-R_C variant's margin at 2 mA from 42.8 to 27.5 deg ("Design attempts").
 
