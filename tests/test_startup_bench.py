@@ -185,8 +185,9 @@ def test_unsettled_run_fails(tmp_path):
     # An RC with tau of 100 us still rises by 58 mV over the last 50 us
     time = np.linspace(0, startup.STOP_S, 3001)
     write_run(tmp_path / startup.RUN, time, startup_columns(time, 1.8 * (1 - np.exp(-time / 100e-6))))
-    with pytest.raises(PrasizeError, match="has not settled"):
+    with pytest.raises(PrasizeError, match="has not settled") as caught:
         startup.post(tmp_path, write_sizes(tmp_path))
+    assert str(tmp_path / startup.RUN) in str(caught.value)
 
 
 def test_false_operating_point_fails(tmp_path):
@@ -234,8 +235,9 @@ def test_post_prints_both_figures(tmp_path):
 
 @pytest.mark.parametrize("module", [startup, startup_late])
 def test_missing_run_file(tmp_path, module):
-    with pytest.raises(PrasizeError, match="not written"):
+    with pytest.raises(PrasizeError, match="not written") as caught:
         module.post(tmp_path, write_sizes(tmp_path))
+    assert str(tmp_path / module.RUN) in str(caught.value)
 
 
 @pytest.mark.parametrize("module", [startup, startup_late])
@@ -247,16 +249,18 @@ def test_garbled_run_file(tmp_path, module):
     for bad, message in [(" 1e-6 1 x 0 0 0", "not numbers"), (" 1e-6 1 nan 0 0 0", "nan or inf")]:
         path.write_text("\n".join(text[:5] + [bad] + text[5:]) + "\n")
         print(f"{module.RUN} with line {bad.strip()!r}")
-        with pytest.raises(PrasizeError, match=message):
+        with pytest.raises(PrasizeError, match=message) as caught:
             module.post(tmp_path, write_sizes(tmp_path))
+        assert str(path) in str(caught.value)
 
 
 @pytest.mark.parametrize("module", [startup, startup_late])
 def test_run_that_stopped_early(tmp_path, module):
     time = np.linspace(0, module.STOP_S / 2, 101)
     write_run(tmp_path / module.RUN, time, startup_columns(time, np.full_like(time, 1.8)))
-    with pytest.raises(PrasizeError, match="stopped early"):
+    with pytest.raises(PrasizeError, match="stopped early") as caught:
         module.post(tmp_path, write_sizes(tmp_path))
+    assert str(tmp_path / module.RUN) in str(caught.value)
 
 
 def test_spice_time():
