@@ -202,7 +202,7 @@ def size_devices(desc: dict, kit: dict, tables: TableSet, passives_tt: dict[str,
     share = ctrl["a1_current_share"]
     ctrl_cell = {}
     for name, device in ea_cell.items():
-        # Leave out the soft-start input: the replica loop drives no load that a start-up could over-volt.
+        # Leave out the soft-start input. The replica loop drives no load that a start-up could over-volt.
         if name == "MSS":
             continue
         fingers = device["m"] * share
