@@ -66,7 +66,7 @@ class Row:
 
     @property
     def ratio(self) -> float:
-        return self.table / self.direct if self.direct != 0 else math.inf
+        return table_ratio(self.table, self.direct)
 
     @property
     def passed(self) -> bool:
@@ -85,7 +85,7 @@ class GdsPoint:
 
     @property
     def ratio(self) -> float:
-        return self.table / self.direct if self.direct != 0 else math.inf
+        return table_ratio(self.table, self.direct)
 
     @property
     def passed(self) -> bool:
@@ -93,8 +93,11 @@ class GdsPoint:
 
     @property
     def deviation(self) -> float:
-        ratio = self.ratio
-        return abs(ratio - 1.0) if math.isfinite(ratio) else math.inf
+        return abs(self.ratio - 1.0) if math.isfinite(self.ratio) else math.inf
+
+
+def table_ratio(table: float, direct: float) -> float:
+    return table / direct if direct != 0 else math.inf
 
 
 def within(table: float, direct: float, tolerance: float) -> bool:
@@ -252,11 +255,8 @@ def worst_gds(points: list[GdsPoint]) -> GdsPoint:
     """The point furthest from its direct run; on a tie, the first given."""
     if not points:
         raise PrasizeError("no gds points to pick the worst from")
-    worst = points[0]
-    for point in points[1:]:
-        if point.deviation > worst.deviation:
-            worst = point
-    return worst
+    # max keeps the first of equal points
+    return max(points, key=lambda point: point.deviation)
 
 
 def gds_text(kit_name: str, points: list[GdsPoint]) -> str:
