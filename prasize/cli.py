@@ -59,7 +59,7 @@ def _compare(args: argparse.Namespace) -> None:
 
 
 def _layout(args: argparse.Namespace) -> None:
-    from prasize.layout.ldo_pass import main_cli
+    from prasize.layout.build import main_cli
 
     main_cli(args)
 
@@ -144,8 +144,9 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--doc", default="doc", help="folder for compare_KIT.md and compare/pm_KIT.png")
     p.set_defaults(func=_compare)
 
-    p = sub.add_parser("layout", help="place, ring, wire and label the pass device into build/gds/KIT/")
+    p = sub.add_parser("layout", help="draw the laid-out cells from sizes.json into build/gds/KIT/")
     p.add_argument("--kit", required=True)
+    p.add_argument("--cell", action="append", help="draw only this cell (repeat for more; default: every cell)")
     p.add_argument("--sizes", default=None, help="sizes.json to read (default: netlist/KIT/sizes.json)")
     p.add_argument("--build", default="build", help="build folder")
     p.set_defaults(func=_layout)

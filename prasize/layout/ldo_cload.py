@@ -1,0 +1,62 @@
+"""Load capacitor layout"""
+
+from __future__ import annotations
+
+import math
+
+import klayout.db as kdb
+
+from prasize.layout.magic import DeviceSpec
+from prasize.layout.place import RING_W, Drawing, outer_ring, place_device, stack_down
+
+TOP_CELL = "ldo_cload"
+ARRAY_CELL = "ldo_cload_mim"
+BAR_GAP = 1.0           # plate strips' ends to the other plate's bar, um (m4.2 asks 0.3)
+BAR_W = 3.0             # met4 bar joining one plate's strips, um
+
+
+def grid(units: int) -> tuple[int, int]:
+    """(columns, rows) with rows dividing units, closest to square and never taller than wide."""
+    rows = max(r for r in range(1, math.isqrt(units) + 1) if units % r == 0)
+    return units // rows, rows
+
+
+def specs(sizes: dict) -> list[DeviceSpec]:
+    path = sizes.get("_path", "sizes.json")
+    cap = sizes["cells"]["ldo_cload"]["CL"]
+    nx, ny = grid(cap["units"])
+    return [DeviceSpec(ARRAY_CELL, "capacitor", {"w": cap["w_um"], "l": cap["l_um"], "nx": nx, "ny": ny},
+                       f"{path}: cells.ldo_cload.CL")]
+
+
+def draw(dr: Drawing, devices: dict, job) -> dict:
+    """Place the array, join each plate's strips by a bar, ring the cell and label VOUT and VSS."""
+    cap = place_device(dr, devices[ARRAY_CELL], ARRAY_CELL, "capacitor", 0, 0)
+    array = cap.bbox
+    gap, bar_w = dr.d(BAR_GAP), dr.d(BAR_W)
+
+    # Join the top plates above the array and the bottom plates below it
+    top_bar = kdb.Box(array.left, array.top + gap, array.right, array.top + gap + bar_w)
+    bottom_bar = kdb.Box(array.left, array.bottom - gap - bar_w, array.right, array.bottom - gap)
+    dr.box("met4", top_bar)
+    dr.box("met4", bottom_bar)
+    for strip in cap.top_plate:
+        dr.box("met4", kdb.Box(strip.left, strip.bottom, strip.right, top_bar.bottom))
+    for strip in cap.bottom_plate:
+        dr.box("met4", kdb.Box(strip.left, bottom_bar.top, strip.right, strip.top))
+
+    # Ring the cell and tie the bottom plates to the ring's lower side
+    inner = array + top_bar + bottom_bar
+    ring, edge = outer_ring(dr, inner)
+    w = dr.d(RING_W)
+    drop = kdb.Box(bottom_bar.left, ring.bottom, bottom_bar.right, bottom_bar.bottom)
+    dr.box("met4", drop)
+    stack_down(dr, kdb.Box(drop.left, ring.bottom, drop.right, ring.bottom + w), "met4", "met1")
+
+    # Label the plates on met4
+    top_pin = kdb.Box(top_bar.left, top_bar.bottom, top_bar.left + bar_w, top_bar.top)
+    bottom_pin = kdb.Box(bottom_bar.left, bottom_bar.bottom, bottom_bar.left + bar_w, bottom_bar.top)
+    dr.pin("met4", "VOUT", top_pin)
+    dr.pin("met4", "VSS", bottom_pin)
+    nx, ny = grid(job.sizes["cells"]["ldo_cload"]["CL"]["units"])
+    return {"columns": nx, "rows": ny}
