@@ -10,16 +10,17 @@ from pathlib import Path
 from prasize.design.size import load_sizes
 from prasize.errors import PrasizeError
 from prasize.kits import load_kit
-from prasize.layout import ldo_cload, ldo_div, ldo_pass
+from prasize.layout import ldo_bias, ldo_cload, ldo_div, ldo_pass
 from prasize.layout.magic import draw_devices, kit_layout
 from prasize.layout.place import Drawing, layers_of, write_gds
 from prasize.limits import dropout_row, read_limits
 
-# Cells in build order, each a module with specs(sizes) and draw(drawing, devices, job).
+# Cells in build order, each a module with specs(sizes, kit) and draw(drawing, devices, job).
 CELLS = {
     "ldo_pass": ldo_pass,
     "ldo_div": ldo_div,
     "ldo_cload": ldo_cload,
+    "ldo_bias": ldo_bias,
 }
 
 # Held for the met1 columns until the kit's derated limits are read here.
@@ -64,7 +65,7 @@ def build(kit_name: str, sizes_path: Path | str | None, build_dir: Path | str, m
     job = Job(kit, sizes, current_a, MET1_MA_PER_UM)
 
     # Take every device's sizes before Magic runs
-    specs = {name: CELLS[name].specs(sizes) for name in names}
+    specs = {name: CELLS[name].specs(sizes, kit) for name in names}
 
     # Draw every device in one Magic run
     build_dir = Path(build_dir)

@@ -21,7 +21,7 @@ def grid(units: int) -> tuple[int, int]:
     return units // rows, rows
 
 
-def specs(sizes: dict) -> list[DeviceSpec]:
+def specs(sizes: dict, kit: dict) -> list[DeviceSpec]:
     path = sizes.get("_path", "sizes.json")
     cap = sizes["cells"]["ldo_cload"]["CL"]
     nx, ny = grid(cap["units"])

@@ -23,7 +23,7 @@ def order(upper: int, lower: int) -> list[str]:
     return ["D"] + ["R2" if i in lower_at else "R1" for i in range(n)] + ["D"]
 
 
-def specs(sizes: dict) -> list[DeviceSpec]:
+def specs(sizes: dict, kit: dict) -> list[DeviceSpec]:
     """One array of equal units, both chains and the two dummies."""
     path = sizes.get("_path", "sizes.json")
     cell = sizes["cells"]["ldo_div"]

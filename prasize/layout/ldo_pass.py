@@ -51,7 +51,7 @@ def arrangement(fingers: int, w_um: float, l_um: float) -> tuple[int, int]:
     return best[1], best[2]
 
 
-def specs(sizes: dict) -> list[DeviceSpec]:
+def specs(sizes: dict, kit: dict) -> list[DeviceSpec]:
     """The pass device for the generator, in rows of equal fingers with shared diffusion."""
     dev = pass_device(sizes)
     nf, rows = arrangement(dev["fingers"], dev["finger_w_um"], dev["l_um"])

@@ -110,3 +110,34 @@ def _failure(log: Path, text: str, specs: list[DeviceSpec], code: int, missing: 
     sources = [s.source for s in specs if s.source and f"cell {s.cell}:" in text]
     head = f"{sources[0]}: " if sources else ""
     return f"{head}{log}: Magic failed drawing the devices: {why}"
+
+
+# ---------------------------------------------------------------- specs from sizes.json
+
+
+def device_kind(kit: dict, model: str, source: str) -> str:
+    """The kind whose generator draws this model: a transistor role of the kit, its resistor or capacitor."""
+    roles = {name: role for role, name in kit.get("devices", {}).items()}
+    if model in roles:
+        return roles[model]
+    passives = kit.get("passives", {})
+    if model == passives.get("resistor"):
+        return "resistor"
+    if model == passives.get("capacitor"):
+        return "capacitor"
+    raise PrasizeError(f"{source}: model '{model}' has no generator in the kit file")
+
+
+def mos_spec(kit: dict, cell: str, entry: dict, source: str) -> DeviceSpec:
+    """A transistor as one row of fingers with shared diffusion, gates contacted on top."""
+    kind = device_kind(kit, entry["model"], source)
+    fingers = entry.get("nf", 1) * entry["m"]
+    return DeviceSpec(cell, kind, {"w": entry["w_um"], "l": entry["l_um"], "nf": fingers, "m": 1,
+                                   "topc": 1, "botc": 0}, source)
+
+
+def resistor_spec(kit: dict, cell: str, entry: dict, source: str, extra_units: int = 0) -> DeviceSpec:
+    """Equal units side by side, for a series chain."""
+    device_kind(kit, entry["model"], source)
+    return DeviceSpec(cell, "resistor", {"w": entry["w_um"], "l": entry["l_um"],
+                                         "nx": entry["units"] + extra_units}, source)

@@ -55,6 +55,10 @@ TRACK_W = 0.50          # met3 track
 TRACK_SPACE = 0.40      # m3.2 asks 0.3
 WIRE_SPACE = 0.20       # m2.2 asks 0.14
 PIN_LEN = 1.00          # pin shape at a wire's end, along the wire
+STACK_W = 0.38          # met2 to met4 pads of a via stack, and a met4 wire: via3 plus 0.09 each side
+STACK_SPACE = 0.30      # m3.2, m4.2
+# Side of the least square pad per level: m2.6 asks 0.0676 um2, m3.6 0.24 um2.
+MIN_PAD = {"met2": 0.27, "met3": 0.50}
 
 
 def layers_of(kit: dict) -> dict[str, tuple[int, int]]:
@@ -353,7 +357,7 @@ class Channel:
             self.tracks[net] = kdb.Box(x_left, y, x_right, y + dr.d(TRACK_W))
         self.bottom = y_bottom
         self.top = y_bottom + len(nets) * pitch - dr.d(TRACK_SPACE)
-        self.wires: list[tuple[str, kdb.Box]] = []
+        self.wires: list[tuple[str, str, kdb.Box]] = []
 
     def draw_tracks(self) -> None:
         for track in self.tracks.values():
@@ -365,51 +369,65 @@ class Channel:
                                    max(t.right, x_right if x_right is not None else t.right), t.top)
         return self.tracks[net]
 
-    def _wire(self, net: str, box: kdb.Box) -> None:
-        space = self.dr.d(WIRE_SPACE)
-        for other, placed in self.wires:
-            if other != net and placed.enlarged(space, space).overlaps(box):
-                raise PrasizeError(f"wire of {net} at x {self.dr.um(box.center().x):.2f} um runs into a wire of "
-                                   f"{other}")
-        self.wires.append((net, box))
-        self.dr.box("met2", box)
+    def _wire(self, net: str, layer: str, box: kdb.Box) -> None:
+        space = self.dr.d(WIRE_SPACE if layer == "met2" else STACK_SPACE)
+        for other, other_layer, placed in self.wires:
+            if other != net and other_layer == layer and placed.enlarged(space, space).overlaps(box):
+                raise PrasizeError(f"{layer} wire of {net} at x {self.dr.um(box.center().x):.2f} um runs into "
+                                   f"a wire of {other}")
+        self.wires.append((net, layer, box))
+        self.dr.box(layer, box)
 
-    def drop(self, net: str, pad: kdb.Box, x: int | None = None) -> None:
-        """A met2 wire from a met1 terminal (via1 on a landing square) to the net's track (via2)."""
+    def drop(self, net: str, pad: kdb.Box, x: int | None = None, layer: str = "met2") -> None:
+        """A wire from a met1 terminal to the net's track: met2 with via2 onto the track, or met4 with via3.
+
+        Wires from below the channel run on met2 and wires from above on met4, so the two sides never meet.
+        """
         dr = self.dr
         track = self.tracks[net]
         x = dr.snap(pad.center().x if x is None else x)
         y = dr.snap(pad.center().y)
-        half = dr.d(LANDING / 2)
-        landing = dr.box("met1", kdb.Box(x - half, y - half, x + half, y + half))
-        dr.via1(landing)
-        self._wire(net, self._span(x, y, track))
-        self._via_on_track(x, track)
+        if layer == "met2":
+            half = dr.d(LANDING / 2)
+            landing = dr.box("met1", kdb.Box(x - half, y - half, x + half, y + half))
+            dr.via1(landing)
+            self._wire(net, layer, self._span(x, y, track, WIRE_W, VIA2 / 2 + VIA2_M2_ENC))
+            half = dr.d(VIA2 / 2 + VIA2_M3_ENC)
+            self._on_track(kdb.Box(x - half, track.bottom, x + half, track.top), track)
+            dr.cuts("via2", kdb.Box(x - half, track.bottom, x + half, track.top), VIA2, VIA2 + VIA2_SPACE,
+                    VIA2_M3_ENC, (TRACK_W - VIA2) / 2)
+        elif layer == "met4":
+            half = dr.d(STACK_W / 2)
+            stack_down(dr, kdb.Box(x - half, y - half, x + half, y + half), "met4", "met1")
+            self._wire(net, layer, self._span(x, y, track, STACK_W, STACK_W / 2))
+            area = kdb.Box(x - half, track.bottom, x + half, track.top)
+            self._on_track(area, track)
+            dr.cuts("via3", area, VIA3, VIA3 + VIA3_SPACE, (STACK_W - VIA3) / 2, (TRACK_W - VIA3) / 2)
+        else:
+            raise PrasizeError(f"no channel wire on {layer}")
 
     def drop_met4(self, net: str, plate: kdb.Box, x: int) -> None:
         """A met4 strap from a capacitor plate's met4 to the net's track, via3 onto the track."""
         dr = self.dr
         track = self.tracks[net]
-        half = dr.d(WIRE_W)
-        y0, y1 = sorted((plate.center().y, track.center().y))
-        dr.box("met4", kdb.Box(x - half, min(y0, track.bottom), x + half, max(y1, track.top)))
-        dr.via3(kdb.Box(x - half, track.bottom, x + half, track.top))
-
-    def _span(self, x: int, y: int, track: kdb.Box) -> kdb.Box:
-        dr = self.dr
-        half = dr.d(WIRE_W / 2)
-        reach = dr.d(VIA2 / 2 + VIA2_M2_ENC)
-        ty = track.center().y
-        return kdb.Box(x - half, min(y, ty) - (reach if ty < y else half),
-                       x + half, max(y, ty) + (reach if ty > y else half))
-
-    def _via_on_track(self, x: int, track: kdb.Box) -> None:
-        dr = self.dr
-        half = dr.d(VIA2 / 2 + VIA2_M3_ENC)
+        half = dr.d(STACK_W / 2)
+        y = dr.snap(plate.center().y)
+        self._wire(net, "met4", self._span(x, y, track, STACK_W, STACK_W / 2))
         area = kdb.Box(x - half, track.bottom, x + half, track.top)
+        self._on_track(area, track)
+        dr.cuts("via3", area, VIA3, VIA3 + VIA3_SPACE, (STACK_W - VIA3) / 2, (TRACK_W - VIA3) / 2)
+
+    def _span(self, x: int, y: int, track: kdb.Box, width: float, reach: float) -> kdb.Box:
+        """A vertical wire from y to the track's centre, reach past the track's via."""
+        dr = self.dr
+        half = dr.d(width / 2)
+        ty = track.center().y
+        return kdb.Box(x - half, min(y, ty) - (dr.d(reach) if ty < y else half),
+                       x + half, max(y, ty) + (dr.d(reach) if ty > y else half))
+
+    def _on_track(self, area: kdb.Box, track: kdb.Box) -> None:
         if area.left < track.left or area.right > track.right:
-            raise PrasizeError(f"wire at x {dr.um(x):.2f} um lands past its track's end")
-        dr.cuts("via2", area, VIA2, VIA2 + VIA2_SPACE, VIA2_M3_ENC, (TRACK_W - VIA2) / 2)
+            raise PrasizeError(f"wire at x {self.dr.um(area.center().x):.2f} um lands past its track's end")
 
     def pin(self, net: str, side: str, edge: kdb.Box) -> None:
         """Run the net's track out to the cell's left or right edge and label it there."""
@@ -479,6 +497,12 @@ def stack_down(dr: Drawing, area: kdb.Box, top: str, bottom: str) -> None:
         raise PrasizeError(f"no via stack from {top} down to {bottom}")
     vias = {1: dr.via1, 2: dr.via2, 3: dr.via3}
     for level in range(lo, hi + 1):
-        dr.box(levels[level], area)
+        pad = area
+        # Grow a pad between the two ends to its level's least area.
+        side = MIN_PAD.get(levels[level], 0.0)
+        if lo < level < hi and dr.um(min(area.width(), area.height())) < side:
+            grow = dr.d((side - dr.um(min(area.width(), area.height()))) / 2 + GRID_UM)
+            pad = area.enlarged(grow, grow)
+        dr.box(levels[level], pad)
     for level in range(lo + 1, hi + 1):
         vias[level](area)
