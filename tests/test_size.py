@@ -623,10 +623,10 @@ def _drop_entry_key(cell, name, key):
     (_drop("vout_v"), "missing key 'vout_v'"),
     (_drop("vref_v"), "missing key 'vref_v'"),
     (_drop("cells"), "missing key 'cells'"),
-    (_set("ldo_pass", "M1", "m", 0), "ldo_pass.M1 has count 0, expected a whole number of at least 1"),
-    (_set("ldo_pass", "M1", "m", 2.5), "ldo_pass.M1 has count 2.5, expected a whole number"),
-    (_set("ldo_div", "R1", "units", -3), "ldo_div.R1 has count -3, expected a whole number"),
-    (_drop_entry_key("ldo_div", "R1", "units"), "ldo_div.R1 has count None"),
+    (_set("ldo_pass", "M1", "m", 0), "key 'cells.ldo_pass.M1.m' is 0, expected a whole number of at least 1"),
+    (_set("ldo_pass", "M1", "m", 2.5), "key 'cells.ldo_pass.M1.m' is 2.5, expected a whole number"),
+    (_set("ldo_div", "R1", "units", -3), "key 'cells.ldo_div.R1.units' is -3, expected a whole number"),
+    (_drop_entry_key("ldo_div", "R1", "units"), "key 'cells.ldo_div.R1.units' is None"),
     (_set("ldo_pass", "M1", "l_um", -0.5), "ldo_pass.M1 has l_um -0.5, expected a positive number"),
     (_set("ldo_pass", "M1", "w_um", "6"), "ldo_pass.M1 has w_um '6', expected a positive number"),
     (_drop_entry_key("ldo_div", "R2", "l_um"), "ldo_div.R2 has l_um None"),
@@ -640,7 +640,7 @@ def test_load_sizes_of_a_bad_entry_fails_naming_it(tmp_path, kit, desc, change, 
 
 def test_load_sizes_of_a_boolean_count_fails(tmp_path, kit, desc):
     path = _sizes_file(tmp_path, kit, desc, _set("ldo_pass", "M1", "m", True))
-    with pytest.raises(PrasizeError, match="ldo_pass.M1 has count True"):
+    with pytest.raises(PrasizeError, match="key 'cells.ldo_pass.M1.m' is True"):
         size.load_sizes(path)
 
 

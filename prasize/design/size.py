@@ -409,9 +409,11 @@ def load_sizes(path: Path | str) -> dict:
             raise PrasizeError(f"{path}: missing key '{key}'")
     for cell, devices in data["cells"].items():
         for name, entry in devices.items():
-            count = entry.get("m", entry.get("units"))
+            count_key = "m" if "m" in entry else "units"
+            count = entry.get(count_key)
             if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-                raise PrasizeError(f"{path}: {cell}.{name} has count {count!r}, expected a whole number of at least 1")
+                raise PrasizeError(f"{path}: key 'cells.{cell}.{name}.{count_key}' is {count!r}, "
+                                   f"expected a whole number of at least 1")
             for key in ("w_um", "l_um"):
                 value = entry.get(key)
                 if not isinstance(value, (int, float)) or not value > 0:

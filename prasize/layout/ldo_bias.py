@@ -5,10 +5,10 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from prasize.layout.ldo_cload import grid
-from prasize.layout.magic import DeviceSpec, mos_spec, resistor_spec
+from prasize.layout.magic import DeviceSpec, capacitor_spec, mos_spec, resistor_spec
 from prasize.layout.place import (
-    PTAP_CLEAR, PTAP_TO_NWELL, RING_W, TRACK_SPACE, TRACK_W, Channel, Drawing, around, join_gates,
-    nwell_ring, outer_ring, place_device, place_row, series_chain, stack_down, tap_ring, tie_to_ring,
+    PTAP_CLEAR, PTAP_TO_NWELL, RING_W, Channel, Drawing, around, join_gates, nwell_ring, outer_ring,
+    place_device, place_row, series_chain, tap_ring, tie_to_ring,
 )
 
 TOP_CELL = "ldo_bias"
@@ -39,12 +39,10 @@ def cell_name(device: str) -> str:
 def specs(sizes: dict, kit: dict) -> list[DeviceSpec]:
     path = sizes.get("_path", "sizes.json")
     cell = sizes["cells"][TOP_CELL]
-    out = [mos_spec(kit, cell_name(name), cell[name], f"{path}: cells.{TOP_CELL}.{name}") for name in PMOS + NMOS]
-    out += [resistor_spec(kit, cell_name(name), cell[name], f"{path}: cells.{TOP_CELL}.{name}") for name in CHAINS]
-    cap = cell["CSS"]
-    nx, ny = grid(cap["units"])
-    out.append(DeviceSpec(cell_name("CSS"), "capacitor", {"w": cap["w_um"], "l": cap["l_um"], "nx": nx, "ny": ny},
-                          f"{path}: cells.{TOP_CELL}.CSS"))
+    key = f"cells.{TOP_CELL}"
+    out = [mos_spec(kit, cell_name(name), cell[name], path, f"{key}.{name}") for name in PMOS + NMOS]
+    out += [resistor_spec(kit, cell_name(name), cell[name], path, f"{key}.{name}") for name in CHAINS]
+    out.append(capacitor_spec(kit, cell_name("CSS"), cell["CSS"], path, f"{key}.CSS", *grid(cell["CSS"]["units"])))
     return out
 
 

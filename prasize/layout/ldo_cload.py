@@ -6,7 +6,7 @@ import math
 
 import klayout.db as kdb
 
-from prasize.layout.magic import DeviceSpec
+from prasize.layout.magic import DeviceSpec, capacitor_spec
 from prasize.layout.place import RING_W, Drawing, outer_ring, place_device, stack_down
 
 TOP_CELL = "ldo_cload"
@@ -24,9 +24,7 @@ def grid(units: int) -> tuple[int, int]:
 def specs(sizes: dict, kit: dict) -> list[DeviceSpec]:
     path = sizes.get("_path", "sizes.json")
     cap = sizes["cells"]["ldo_cload"]["CL"]
-    nx, ny = grid(cap["units"])
-    return [DeviceSpec(ARRAY_CELL, "capacitor", {"w": cap["w_um"], "l": cap["l_um"], "nx": nx, "ny": ny},
-                       f"{path}: cells.ldo_cload.CL")]
+    return [capacitor_spec(kit, ARRAY_CELL, cap, path, "cells.ldo_cload.CL", *grid(cap["units"]))]
 
 
 def draw(dr: Drawing, devices: dict, job) -> dict:

@@ -2,10 +2,12 @@
 
 from __future__ import annotations
 
+import math
+
 import klayout.db as kdb
 
 from prasize.errors import PrasizeError
-from prasize.layout.magic import DeviceSpec
+from prasize.layout.magic import DeviceSpec, resistor_spec
 from prasize.layout.place import (
     RING_W, TRACK_SPACE, TRACK_W, Channel, Drawing, channel_nets, dummy_drops, outer_ring, place_device,
     series_chain, tie_to_ring,
@@ -19,7 +21,7 @@ CHANNEL_GAP = 1.0       # array's end to its nearest track, um
 def order(upper: int, lower: int) -> list[str]:
     """R1 and R2 interleaved with R2 spread evenly, and a dummy at each end."""
     n = upper + lower
-    lower_at = {round((k + 0.5) * n / lower - 0.5) for k in range(lower)}
+    lower_at = {math.floor((k + 0.5) * n / lower) for k in range(lower)}
     return ["D"] + ["R2" if i in lower_at else "R1" for i in range(n)] + ["D"]
 
 
@@ -32,9 +34,7 @@ def specs(sizes: dict, kit: dict) -> list[DeviceSpec]:
         if r1[key] != r2[key]:
             raise PrasizeError(f"{path}: key 'cells.ldo_div.R2.{key}' is {r2[key]!r}, expected R1's "
                                f"{r1[key]!r}, since the divider interleaves equal units")
-    return [DeviceSpec(UNITS_CELL, "resistor",
-                       {"w": r1["w_um"], "l": r1["l_um"], "nx": r1["units"] + r2["units"] + 2},
-                       f"{path}: cells.ldo_div")]
+    return [resistor_spec(kit, UNITS_CELL, r1, path, "cells.ldo_div.R1", extra_units=r2["units"] + 2)]
 
 
 def channel_height(dr: Drawing, nets: int) -> int:

@@ -8,8 +8,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from prasize.design.size import pass_device
-from prasize.errors import PrasizeError
-from prasize.layout.magic import DeviceSpec
+from prasize.layout.magic import DeviceSpec, device_kind
 from prasize.layout.place import (
     NTAP_CLEAR, NWELL_ENC_NTAP, PIN_LEN, PTAP_TO_NWELL, RING_W, VIA1, VIA1_M1_ENC, VIA1_M2_ENC, VIA1_SPACE,
     VIA2, VIA2_M2_ENC, VIA2_SPACE, VIA2_M3_ENC, Drawing, Placed, around, marker_edge, place_device, tap_ring,
@@ -54,12 +53,13 @@ def arrangement(fingers: int, w_um: float, l_um: float) -> tuple[int, int]:
 def specs(sizes: dict, kit: dict) -> list[DeviceSpec]:
     """The pass device for the generator, in rows of equal fingers with shared diffusion."""
     dev = pass_device(sizes)
+    path, key = sizes.get("_path", "sizes.json"), "cells.ldo_pass.M1"
     nf, rows = arrangement(dev["fingers"], dev["finger_w_um"], dev["l_um"])
-    source = f"{sizes.get('_path', 'sizes.json')}: cells.ldo_pass.M1"
+    kind = device_kind(kit, dev["model"], f"{path}: key '{key}.model'")
     # Contact the gates at both ends of each finger.
-    return [DeviceSpec(DEVICE_CELL, "hv_pmos",
+    return [DeviceSpec(DEVICE_CELL, kind,
                        {"w": dev["finger_w_um"], "l": dev["l_um"], "nf": nf, "m": rows, "topc": 1, "botc": 1},
-                       source)]
+                       path, key)]
 
 
 def column_width_um(current_a: float, fingers: int, met1_ma_per_um: float) -> float:
@@ -85,17 +85,16 @@ def wire_device(dr: Drawing, dev: Placed, column_um: float) -> tuple[kdb.Box, tu
     d = dr.d
     inner = kdb.Box(dev.bbox)
     cols_all = [c for row in dev.rows for c in row.columns]
+    # Widen no column past what the finger pitch leaves; the metal check judges the rest.
     pitch = min(b.center().x - a.center().x for row in dev.rows for a, b in zip(row.columns, row.columns[1:]))
-    if d(column_um + FINGER_GAP) > pitch:
-        raise PrasizeError(f"contact columns of {column_um:g} um do not fit the finger pitch of "
-                           f"{dr.um(pitch):g} um")
+    column_um = min(column_um, dr.um(pitch - d(FINGER_GAP)))
     # met2 strips reach 0.05 um past the outermost widened column, so via1 keeps its 0.085 um of met2.
     left = min(c.center().x for c in cols_all) - d(column_um / 2 + 0.05)
     right = max(c.center().x for c in cols_all) + d(column_um / 2 + 0.05)
     mid_x = dr.snap((left + right) // 2)
     vin_bus_x = (left, mid_x - d(BUS_GAP / 2))
     vout_bus_x = (mid_x + d(BUS_GAP / 2), right)
-    figures = {"via1": 0, "via2": 0, "strip_w_um": [], "rows": len(dev.rows)}
+    figures = {"via1": 0, "via2": 0, "strip_w_um": [], "rows": len(dev.rows), "column_um": column_um}
 
     for row in dev.rows:
         ya, yb = row.diff.bottom, row.diff.top
@@ -186,6 +185,7 @@ def draw(dr: Drawing, devices: dict, job) -> dict:
     dev = place_device(dr, devices[DEVICE_CELL], DEVICE_CELL, "hv_pmos", 0, 0)
     column_um = column_width_um(job.current_a, dev.fingers(), job.met1_ma_per_um)
     inner, vin_x, vout_x, figures = wire_device(dr, dev, column_um)
+    column_um = figures["column_um"]
     ntap = around(dr, inner, NTAP_CLEAR)
     nwell = ntap.enlarged(dr.d(NWELL_ENC_NTAP), dr.d(NWELL_ENC_NTAP))
     ptap = around(dr, nwell, PTAP_TO_NWELL)

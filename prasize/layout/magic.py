@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -18,13 +19,22 @@ MAGIC_DONE = "DEVICES WRITTEN"
 KINDS = ("hv_pmos", "hv_nmos", "resistor", "capacitor")
 
 
+# sizes.json key behind each generator key, for messages.
+SIZES_KEYS = {"w": "w_um", "l": "l_um", "nf": "m", "m": "m", "nx": "units", "ny": "units"}
+
+
 @dataclass(frozen=True)
 class DeviceSpec:
     """One device cell for the generator: its kind, the generator's size keys and where they came from."""
     cell: str
     kind: str
     sizes: dict = field(hash=False)
-    source: str = ""
+    path: str = "sizes.json"
+    key: str = ""
+
+    @property
+    def source(self) -> str:
+        return f"{self.path}: key '{self.key}'" if self.key else self.path
 
 
 def kit_layout(kit: dict) -> dict:
@@ -102,14 +112,21 @@ def draw_devices(specs: list[DeviceSpec], kit: dict, folder: Path | str, log: Pa
 
 
 def _failure(log: Path, text: str, specs: list[DeviceSpec], code: int, missing: list[str]) -> str:
-    """The message of a failed run, naming the sizes behind a refused cell."""
+    """The message of a failed run; a size the generator refuses is named by its sizes.json key."""
+    for line in text.splitlines():
+        refused = re.search(r"cell (\S+): the generator refuses (\w+) (\S+) \(it would draw (\S+)\)", line)
+        if refused:
+            cell, param, given, drawn = refused.groups()
+            spec = next((s for s in specs if s.cell == cell), None)
+            if spec is not None and spec.key:
+                key = f"{spec.key}.{SIZES_KEYS.get(param, param)}"
+                return (f"{spec.path}: key '{key}' gives the generator {param} {given}, which it refuses "
+                        f"(it would draw {drawn}); see {log}")
     errors = [line for line in text.splitlines() if "ERROR" in line or "rror" in line][:3]
     why = "; ".join(errors) or f"exit status {code}, no '{MAGIC_DONE}' line"
     if not errors and missing:
         why += f", no GDS for {', '.join(missing)}"
-    sources = [s.source for s in specs if s.source and f"cell {s.cell}:" in text]
-    head = f"{sources[0]}: " if sources else ""
-    return f"{head}{log}: Magic failed drawing the devices: {why}"
+    return f"{log}: Magic failed drawing the devices: {why}"
 
 
 # ---------------------------------------------------------------- specs from sizes.json
@@ -128,16 +145,22 @@ def device_kind(kit: dict, model: str, source: str) -> str:
     raise PrasizeError(f"{source}: model '{model}' has no generator in the kit file")
 
 
-def mos_spec(kit: dict, cell: str, entry: dict, source: str) -> DeviceSpec:
+def mos_spec(kit: dict, cell: str, entry: dict, path: str, key: str) -> DeviceSpec:
     """A transistor as one row of fingers with shared diffusion, gates contacted on top."""
-    kind = device_kind(kit, entry["model"], source)
+    kind = device_kind(kit, entry["model"], f"{path}: key '{key}.model'")
     fingers = entry.get("nf", 1) * entry["m"]
     return DeviceSpec(cell, kind, {"w": entry["w_um"], "l": entry["l_um"], "nf": fingers, "m": 1,
-                                   "topc": 1, "botc": 0}, source)
+                                   "topc": 1, "botc": 0}, path, key)
 
 
-def resistor_spec(kit: dict, cell: str, entry: dict, source: str, extra_units: int = 0) -> DeviceSpec:
+def resistor_spec(kit: dict, cell: str, entry: dict, path: str, key: str, extra_units: int = 0) -> DeviceSpec:
     """Equal units side by side, for a series chain."""
-    device_kind(kit, entry["model"], source)
+    device_kind(kit, entry["model"], f"{path}: key '{key}.model'")
     return DeviceSpec(cell, "resistor", {"w": entry["w_um"], "l": entry["l_um"],
-                                         "nx": entry["units"] + extra_units}, source)
+                                         "nx": entry["units"] + extra_units}, path, key)
+
+
+def capacitor_spec(kit: dict, cell: str, entry: dict, path: str, key: str, nx: int, ny: int) -> DeviceSpec:
+    """Equal units in nx columns and ny rows, plates joined by the generator."""
+    device_kind(kit, entry["model"], f"{path}: key '{key}.model'")
+    return DeviceSpec(cell, "capacitor", {"w": entry["w_um"], "l": entry["l_um"], "nx": nx, "ny": ny}, path, key)

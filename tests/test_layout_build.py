@@ -1,0 +1,131 @@
+"""Layout build tests"""
+
+import json
+import shutil
+
+import klayout.db as kdb
+import pytest
+
+from prasize.errors import PrasizeError
+from prasize.kits import load_kit
+from prasize.layout.build import CELLS, build
+from prasize.layout.place import layers_of
+
+LAYERS = layers_of(load_kit("sky130"))
+PORTS = {
+    "ldo_pass": {"VIN", "GATE", "VOUT", "VSS"},
+    "ldo_div": {"SENSE", "FB", "VSS"},
+    "ldo_cload": {"VOUT", "VSS"},
+    "ldo_bias": {"VIN", "IBIAS", "BP", "BPC", "BNC", "GATE", "SS", "VSS"},
+}
+
+
+def sizes_copy(tmp_path, edit=None):
+    """The committed sizes.json, edited by edit(data), written under tmp_path."""
+    data = json.loads(open("netlist/sky130/sizes.json").read())
+    if edit:
+        edit(data)
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def texts(path, cell):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    found = set()
+    for key, ld in LAYERS.items():
+        if key.endswith("_label"):
+            index = layout.find_layer(*ld)
+            if index is not None:
+                found |= {s.text.string for s in top.shapes(index).each(kdb.Shapes.STexts)}
+    return found
+
+
+def test_every_cell_is_drawn_with_its_ports(tmp_path):
+    print("building every laid-out cell with Magic and klayout.db")
+    out = build("sky130", sizes_copy(tmp_path), tmp_path / "build")
+    assert list(out) == list(CELLS) == list(PORTS)
+    for cell, (path, figures) in out.items():
+        assert path == tmp_path / "build" / "gds" / "sky130" / f"{cell}.gds"
+        assert texts(path, cell) == PORTS[cell], cell
+        assert figures["size_um"][0] > 0 and figures["size_um"][1] > 0
+
+
+def test_divider_interleaves_with_end_dummies(tmp_path):
+    out = build("sky130", sizes_copy(tmp_path), tmp_path / "build", cells=["ldo_div"])
+    assert out["ldo_div"][1]["order"] == "D R1 R2 R1 R1 R2 R1 R1 R2 R1 D"
+
+
+def no_gds(tmp_path):
+    return not (tmp_path / "build" / "gds").exists() or not list((tmp_path / "build" / "gds").rglob("*.gds"))
+
+
+def test_missing_cell_stops_before_drawing(tmp_path):
+    sizes = sizes_copy(tmp_path, lambda d: d["cells"].pop("ldo_div"))
+    with pytest.raises(PrasizeError, match=rf"{sizes}: missing key 'cells\.ldo_div'"):
+        build("sky130", sizes, tmp_path / "build")
+    assert no_gds(tmp_path)
+
+
+def test_device_count_of_zero_names_the_key(tmp_path):
+    sizes = sizes_copy(tmp_path, lambda d: d["cells"]["ldo_cload"]["CL"].update(units=0))
+    with pytest.raises(PrasizeError, match=rf"{sizes}: key 'cells\.ldo_cload\.CL\.units' is 0"):
+        build("sky130", sizes, tmp_path / "build")
+    assert no_gds(tmp_path)
+
+
+def test_unit_the_generator_refuses_leaves_no_gds(tmp_path):
+    # A MIM unit of 40 um: the generator draws 30 um at most.
+    print("running Magic on a MIM unit the generator refuses")
+    sizes = sizes_copy(tmp_path, lambda d: d["cells"]["ldo_cload"]["CL"].update(w_um=40.0))
+    with pytest.raises(PrasizeError, match=rf"{sizes}: key 'cells\.ldo_cload\.CL\.w_um' gives the generator w 40"):
+        build("sky130", sizes, tmp_path / "build")
+    assert no_gds(tmp_path)
+
+
+def test_failed_build_keeps_the_cells_already_there(tmp_path):
+    good = build("sky130", sizes_copy(tmp_path), tmp_path / "build", cells=["ldo_div"])
+    before = good["ldo_div"][0].read_bytes()
+    sizes = sizes_copy(tmp_path, lambda d: d["cells"]["ldo_cload"]["CL"].update(w_um=40.0))
+    with pytest.raises(PrasizeError):
+        build("sky130", sizes, tmp_path / "build")
+    gds = tmp_path / "build" / "gds" / "sky130"
+    assert sorted(p.name for p in gds.iterdir()) == ["ldo_div.gds"]
+    assert (gds / "ldo_div.gds").read_bytes() == before
+
+
+def test_unknown_cell_is_named(tmp_path):
+    with pytest.raises(PrasizeError, match="no layout code for cell 'ldo_nothing'"):
+        build("sky130", sizes_copy(tmp_path), tmp_path / "build", cells=["ldo_nothing"])
+
+
+def test_unknown_kit_stops(tmp_path):
+    with pytest.raises(PrasizeError, match="no kit file for 'nokit'"):
+        build("nokit", None, tmp_path / "build")
+
+
+def test_sizes_json_of_another_kit_stops(tmp_path):
+    sizes = sizes_copy(tmp_path, lambda d: d.update(kit="nokit"))
+    with pytest.raises(PrasizeError, match=r"sizes\.json: key 'kit' is 'nokit', expected 'sky130'"):
+        build("sky130", sizes, tmp_path / "build")
+
+
+def test_missing_sizes_json_names_the_file(tmp_path):
+    with pytest.raises(PrasizeError, match=rf"{tmp_path / 'sizes.json'}: sizes not found"):
+        build("sky130", tmp_path / "sizes.json", tmp_path / "build")
+
+
+def test_garbled_sizes_json_names_the_file(tmp_path):
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text('{"kit": "sky130", ')
+    with pytest.raises(PrasizeError, match=rf"{sizes}: not readable JSON"):
+        build("sky130", sizes, tmp_path / "build")
+
+
+def test_missing_magic_stops_with_no_gds(tmp_path, monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(PrasizeError, match="Magic not found on PATH"):
+        build("sky130", sizes_copy(tmp_path), tmp_path / "build")
+    assert no_gds(tmp_path)
