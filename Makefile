@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 KITS := sky130 sg13g2
 
 .PHONY: run test size views benches confirm compare op-report build-views layout pass-check check-guard-ring pytest signoff-run \
-	pending lock clean tables tables-all table-check table-check-all plot-tables gmid-fixture noise-fixture
+	pending lock clean tables tables-all table-check table-check-all plot-tables gmid-fixture noise-fixture metal-check
 
 $(VENV)/stamp: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -99,6 +99,11 @@ pass-check: $(VENV)/stamp
 check-guard-ring: $(VENV)/stamp
 	$(PY) -m prasize.layout.guard_ring_check --kit $(KIT) build/gds/$(KIT)/ldo_pass.gds
 
+# The load current's path from the VIN pin through the pass device to the VOUT pin, every conductor and cut on
+# it against the kit's DC current limits derated to 125 C.
+metal-check: $(VENV)/stamp
+	$(PY) -m prasize.layout.metal_check --kit $(KIT) build/gds/$(KIT)/ldo_pass.gds
+
 pytest: $(VENV)/stamp
 	$(PY) -m pytest -q
 
@@ -113,7 +118,7 @@ pending:
 run: size views confirm compare layout pass-check
 
 # The tests, every layout and netlist built from source, and sign-off; each stage's wall time printed.
-STAGES := $(VENV)/stamp pytest tables-all table-check-all build-views layout pass-check signoff-run
+STAGES := $(VENV)/stamp pytest tables-all table-check-all build-views layout metal-check pass-check signoff-run
 test:
 	@set -e; for s in $(STAGES); do \
 	    t0=$$(date +%s.%N); $(MAKE) --no-print-directory $$s; t1=$$(date +%s.%N); \
