@@ -9,7 +9,7 @@ from cases.metal.layouts import StandIn, draw
 from cases.pass_device_stub import write_pass_sizes
 from prasize.errors import PrasizeError
 from prasize.kits import expand, load_kit
-from prasize.layout.ldo_pass import build
+from prasize.layout.build import build
 from prasize.layout.metal_check import check_metal, derated_limits, load_current_a, main
 
 KIT = load_kit("sky130")
@@ -254,7 +254,7 @@ def test_real_pass_cell_at_20_fingers(tmp_path):
     # Run the real Magic on the kit's generator, as the pass device layout tests do at 40 fingers.
     print("build the pass cell at 20 fingers with Magic")
     sizes = write_pass_sizes(tmp_path / "sizes.json", fingers=20)
-    gds, _ = build("sky130", sizes, tmp_path)
+    gds, _ = build("sky130", sizes, tmp_path, cells=["ldo_pass"])["ldo_pass"]
     print("check its load path")
     report = check_metal(gds, "sky130")
     print("\n".join(report.lines()))

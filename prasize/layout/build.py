@@ -7,13 +7,15 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as kdb
+
 from prasize.design.size import load_sizes
 from prasize.errors import PrasizeError
 from prasize.kits import load_kit
 from prasize.layout import ldo_bias, ldo_cload, ldo_div, ldo_pass
 from prasize.layout.magic import draw_devices, kit_layout
+from prasize.layout.metal_check import derated_limits, load_current_a
 from prasize.layout.place import Drawing, layers_of, write_gds
-from prasize.limits import dropout_row, read_limits
 
 # Cells in build order, each a module with specs(sizes, kit) and draw(drawing, devices, job).
 CELLS = {
@@ -22,10 +24,6 @@ CELLS = {
     "ldo_cload": ldo_cload,
     "ldo_bias": ldo_bias,
 }
-
-# Held for the met1 columns until the kit's derated limits are read here.
-MET1_MA_PER_UM = 2.8 * 0.28
-
 
 @dataclass
 class Job:
@@ -60,9 +58,7 @@ def build(kit_name: str, sizes_path: Path | str | None, build_dir: Path | str, m
         if name not in CELLS:
             raise PrasizeError(f"no layout code for cell '{name}'; cells: {', '.join(CELLS)}")
     check_sizes(sizes, names)
-    limits_path = Path(kit["limits"])
-    current_a = dropout_row(read_limits(limits_path), limits_path).iload_a + ldo_pass.DIVIDER_ALLOWANCE_A
-    job = Job(kit, sizes, current_a, MET1_MA_PER_UM)
+    job = Job(kit, sizes, load_current_a(kit), derated_limits(kit)["met1"].value)
 
     # Take every device's sizes before Magic runs
     specs = {name: CELLS[name].specs(sizes, kit) for name in names}
@@ -82,7 +78,9 @@ def build(kit_name: str, sizes_path: Path | str | None, build_dir: Path | str, m
         for name in names:
             dr = Drawing(name, layers)
             figures = CELLS[name].draw(dr, devices, job)
+            # Put the cell's lower-left corner at the origin
             extent = dr.extent()
+            dr.top.transform(kdb.Trans(-extent.left, -extent.bottom))
             figures["size_um"] = (dr.um(extent.width()), dr.um(extent.height()))
             write_gds(dr, scratch / f"{name}.gds")
             results[name] = figures

@@ -26,10 +26,6 @@ GATE_BAR_SPACE = 0.30   # gate bar to the nearest contact column's met1 (m1.2 as
 GATE_WIRE_W = 0.80      # met2 from the gate bar out to the GATE pin
 FINGER_GAP = 0.14       # least met1 between two widened columns (m1.2)
 
-# Add 10 uA for the divider to the dropout row's load. The layout reads no sizer output but sizes.json, which
-# holds the divider as unit counts; the divider draws 4.4 to 5.9 uA over sky130's corners.
-DIVIDER_ALLOWANCE_A = 10e-6
-
 
 def arrangement(fingers: int, w_um: float, l_um: float) -> tuple[int, int]:
     """(fingers per row, rows) with rows dividing fingers, for the block closest to square.
