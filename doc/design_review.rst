@@ -535,7 +535,8 @@ Third turn: the start-up peak, and the layout plan
 --------------------------------------------------
 
 The third turn of the design review added finding R11 on the start-up peak, and one reviewer read the
-layout plan (L1 to L4). The layout findings wait for the cells they concern.
+layout plan (L1 to L4). L3 and L4 are fixed with the first laid-out cells (the layout note), and L1 and L2
+wait for the cells they concern.
 
 .. list-table::
    :header-rows: 1
@@ -586,13 +587,27 @@ layout plan (L1 to L4). The layout findings wait for the cells they concern.
      - The technology LEF gives DCCURRENTDENSITY for mcon, met1 to met5 and the vias, and none for li1 or
        licon, through which the pass device's current enters every finger.
      - major
-     - The kit file lists every conductor and cut on the path with its limit, temperature and source. A
-       conductor without a limit, a missing LEF or a missing pin label fails the check.
-     - Not built yet (pending ``unbuilt:layout:metal-2ma``).
+     - The kit file's [metal] table lists every conductor and cut on the path, licon1 and li1 included,
+       with its limit at 90 C and its source. mcon, met1, via, met2, via2 and met3 come from the
+       technology LEF, read from the LEF itself. licon1 and li1 take the project's own figures, half of
+       mcon's and met1's scaled by thickness and halved. One factor, 0.28, derates all of them to 125 C.
+       The check (the metal check note) reads the GDS, follows the path from the VIN pin through the pass
+       device to the VOUT pin, and prints the worst ratio and its place. A conductor without a limit, a
+       missing LEF, a LEF without the layer's line and a missing pin label each fail it.
+     - Fixed. ``make metal-check`` runs in ``make test`` after the layout build. On commit b94d29e it
+       passes ldo_pass with a worst ratio of 0.265, on VOUT's met2 strip, which is 6 x 0.1005 mA in
+       2.90 um by hand. tests/test_metal_check.py fails a LEF without met1's line, a missing LEF, a GDS
+       without VOUT, a conductor without a limit and a line or via group just past its limit. The top
+       cell's path is not built yet (pending ``unbuilt:layout:metal-2ma``).
    * - L4. A derated limit makes the pass_w_half rebuild stop in the layout build
      - At 20 fingers each 0.23 um met1 column carries 0.874 mA/um, over the LEF's limit derated to
        125 C, so a build that stops on the limit reports a build failure rather than a dropout miss.
      - major
-     - Straps follow the current per column at the drawn finger count, the build always writes the GDS,
-       and the metal check gives the verdict.
-     - Not built yet (pending ``unbuilt:layout:metal-2ma``).
+     - The build widens each contact column's met1 for its share of the current at the drawn finger
+       count, to 0.32 um at least and never past the finger pitch. It always writes the GDS and holds no
+       limit itself, and the metal check gives the verdict.
+     - Fixed for the pass cell. tests/test_metal_check.py builds it at 20 fingers with Magic and the
+       check passes it, worst ratio 0.430 on met1. tests/test_layout_ldo_pass.py draws a cell whose
+       columns would need more than the pitch allows and finds it written. The planted fault pass_w_half
+       still patches only the schematic and fails dropout there (signoff's faults check on commit
+       b94d29e). Its run on the extracted block waits for the top cell.

@@ -12,8 +12,8 @@ checks them in batch ngspice.
 
 Built so far: the gm/ID tables of both kits (doc/gmid_tables.md), the sky130 sizing and every cell's netlist
 and schematic (doc/design_sky130.rst), the benches of every binding row with their known answers
-(doc/benches.md), and the pass device (ldo_pass) through layout, DRC, LVS and extraction. signoff runs the
-benches on the schematic until the block has a layout. The review table, doc/design_review.rst, gives every
+(doc/benches.md), and four cells (ldo_pass, ldo_div, ldo_cload and ldo_bias) through layout, DRC, LVS and
+extraction (doc/layout.md). signoff runs the benches on the schematic until the block has a layout. The review table, doc/design_review.rst, gives every
 finding of the design reviews with its cover and present result. Every other item is listed in
 signoff/pending.
 
@@ -27,11 +27,12 @@ On a fresh machine, from the project's root:
   netlists and schematics, and writes the bench decks. It then runs the loop and replica-loop decks on the
   netlists in ngspice at every corner and holds them to the predictions (doc/confirm_sky130.md). It runs the
   loop decks on the design and on its fixed-R_C variant and prints the comparison (doc/compare_sky130.md). Last, it
-  draws the layout into build/gds/ and checks the pass device at the dropout point in ngspice at every
+  draws the laid-out cells into build/gds/ and checks the pass device at the dropout point in ngspice at every
   corner of the specification.
 - `make test`: the tests. Installs as above, runs pytest, builds both kits' gm/ID tables and holds them to
   direct ngspice runs, sizes the design afresh and builds every netlist, schematic and layout from source,
-  runs the pass-device check, runs `signoff run signoff/ldo_sky130.toml` (every bench at every corner),
+  runs the metal check on the pass device's load path and the pass-device check, runs
+  `signoff run signoff/ldo_sky130.toml` (every bench at every corner),
   and prints signoff/pending. Each
   stage prints its wall time.
 
@@ -63,10 +64,10 @@ from the project's lock with `make lock` (developers only).
 - xschem/KIT/: schematics and symbols with the kit's device symbols (committed, marked generated).
 - benches/KIT/: bench decks (committed, marked generated). signoff runs every deck but replica_loop.sp, and
   `prasize confirm` runs loop.sp and replica_loop.sp.
-- layout/KIT/: Magic Tcl that draws devices with the kit's generators.
+- layout/KIT/: Magic Tcl that draws every device of the laid-out cells with the kit's generators.
 - signoff/: sign-off configurations, the locked limits, pending.
 - tests/: test_*.py; cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (patches).
-- doc/: design notes (the sky130 design and its sizing, gm/ID tables, pass device and its layout, CI budget,
+- doc/: design notes (the sky130 design and its sizing, gm/ID tables, pass device, the layout and its metal check, CI budget,
   second-review studies), the benches and how they measure (benches.md), and the loop confirmation that `make confirm` writes (confirm_sky130.md).
 - doc/design_review.rst: the review table, with every finding of the design review, its severity, its fix
   and what covers it.

@@ -68,10 +68,10 @@ From each diffusion the current climbs the stack to its pin.
 4. On the pin's metal the piece that holds the label takes all of it to the label.
 
 The third rule follows the layout. A met1 column collects its current from the mcon along the whole finger
-and passes it to via1 over the half of the column under its met2 strip, so the narrow half carries about
-half the column's current, not all of it. A li1 column under staggered licon1 and mcon carries about one
-cut's share. The equal share per cut ignores the resistance of the metal between cuts. In the current cell
-that resistance is small against the cuts' own.
+and passes it to via1 over the half of the column under its met2 strip, so the column carries at most about
+half its current past any cross-section, not all of it. A li1 column under staggered licon1 and mcon
+carries about one cut's share. The equal share per cut ignores the resistance of the metal between cuts. In
+the current cell that resistance is small against the cuts' own.
 
 ## Running it
 
@@ -90,7 +90,7 @@ PASS or FAIL. A line gives the current, the width or the cut count, the figure, 
 figure to limit.
 
 ```
-metal check: VOUT met1 at (5.030, 6.335) um: 0.05043 mA in 0.230 um, 0.2193 mA/um, limit 0.784 mA/um, ratio 0.280
+metal check: VOUT met1 at (5.030, 6.240) um: 0.05394 mA in 0.320 um, 0.1686 mA/um, limit 0.784 mA/um, ratio 0.215
 metal check: VOUT via2 at (16.485, 4.885) um: 1.005 mA over 63 cuts, 0.01595 mA a cut, limit 0.1344 mA a cut, ratio 0.119
 ```
 
@@ -121,27 +121,27 @@ file at fault.
 
 ## The current ldo_pass
 
-At commit c2d3de6, `make layout` drew the 40 fingers of sizes.json in 2 rows of 20, and `make metal-check`
-passed with a worst ratio of 0.280 on met1. The table gives the worst place of each layer on VOUT. VIN's
-worst places have the same ratios, except met2 at 0.243.
+At commit b94d29e, `make layout` drew the 40 fingers of sizes.json in 2 rows of 20, with every contact
+column's met1 0.32 um wide, and `make metal-check` passed with a worst ratio of 0.265 on met2. The table
+gives the worst place of each layer on VOUT. VIN's worst places have the same ratios, except met2 at 0.243.
 
 | layer | place, um | current | width or cuts | figure | ratio |
 |---|---|---|---|---|---|
 | licon1 | (5.030, 6.435) | 0.1005 mA | 17 cuts | 0.005912 mA a cut | 0.117 |
 | li1 | (5.030, 6.170) | 0.002978 mA | 0.170 um | 0.01752 mA/um | 0.156 |
 | mcon | (5.030, 6.435) | 0.1005 mA | 16 cuts | 0.006281 mA a cut | 0.062 |
-| met1 | (5.030, 6.335) | 0.05043 mA | 0.230 um | 0.2193 mA/um | 0.280 |
+| met1 | (5.030, 6.240) | 0.05394 mA | 0.320 um | 0.1686 mA/um | 0.215 |
 | via | (5.030, 4.885) | 0.1005 mA | 9 cuts | 0.01117 mA a cut | 0.138 |
 | met2 | (13.005, 4.885) | 0.603 mA | 2.900 um | 0.2079 mA/um | 0.265 |
 | via2 | (16.485, 4.885) | 1.005 mA | 63 cuts | 0.01595 mA a cut | 0.119 |
 | met3 | (16.445, 0.500) | 2.01 mA | 7.610 um | 0.2641 mA/um | 0.139 |
 
-You can check the met1 figure by hand. The drain column at x = 5.03 um carries two fingers' share, 2.01 mA
-x 2 / 40 = 0.1005 mA. Its met1 narrows from 0.32 um to 0.23 um at y = 6.335 um, the top of its via1. Of its
-16 mcon, 8 lie wholly above that line and the one from 6.17 to 6.34 um has 0.005 / 0.17 of itself above it.
-So 0.1005 mA x 8.029 / 16 = 0.05043 mA crosses 0.23 um, which is 0.2193 mA/um and 0.280 of 0.784 mA/um.
+You can check the met2 figure by hand. A row of 20 fingers has 10 drain columns, each between two fingers,
+so each carries 2.01 mA x 2 / 40 = 0.1005 mA. The VOUT bus and its via2 lie over the right half of the row,
+and 6 drain columns lie left of its edge at x = 13.005 um. The strip there carries 6 x 0.1005 = 0.603 mA
+in 2.90 um, which is 0.2079 mA/um and 0.265 of 0.784 mA/um.
 
-The test that builds the cell at half the fingers, 20 in 2 rows of 10, finds a worst ratio of 0.559 on the
-same met1 line, and the cell passes. Charging a column's whole current to its 0.23 um met1 would give
-2.01 mA x 2 / 20 / 0.23 um = 0.874 mA/um, a ratio of 1.115. The check does not charge it so, since the half
-of the column's mcon next to its via1 feeds them without crossing the narrow part.
+The test that builds the cell at half the fingers, 20 in 2 rows of 10, finds a worst ratio of 0.430 on
+met1, and the cell passes. The build keeps each column's met1 at 0.32 um there too, since a column's 0.201 mA
+needs only 0.256 um at 0.784 mA/um. Charging a column's whole current to the generator's own 0.23 um of met1,
+as the design review's case did, would give 2.01 mA x 2 / 20 / 0.23 um = 0.874 mA/um, a ratio of 1.115.
