@@ -85,8 +85,8 @@ build-views: tables
 	$(PY) -m prasize views --kit $(KIT) --out build/views
 	$(PY) -m prasize benches --kit $(KIT) --out build/views
 
-# Magic draws the device with the kit's generator; klayout.db places, rings, wires and labels it.
-# The layout takes the pass device from netlist/KIT/sizes.json, never from a netlist, so LVS compares two
+# Magic draws every device with the kit's generators; klayout.db places, rings, wires and labels each cell.
+# The layout takes the devices from netlist/KIT/sizes.json, never from a netlist, so LVS compares two
 # independent paths from the same sizes.
 layout: $(VENV)/stamp
 	$(PY) -m prasize layout --kit $(KIT)
@@ -115,7 +115,7 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # The main job on the default description.
-run: size views confirm compare layout pass-check
+run: size views confirm compare layout metal-check pass-check
 
 # The tests, every layout and netlist built from source, and sign-off; each stage's wall time printed.
 STAGES := $(VENV)/stamp pytest tables-all table-check-all build-views layout metal-check pass-check signoff-run

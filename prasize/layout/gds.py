@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import argparse
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -41,3 +43,20 @@ def read_cell(gds: Path | str, cell_name: str, what: str = "GDS file") -> tuple[
         there = ", ".join(sorted(c.name for c in layout.each_cell())) or "none"
         raise PrasizeError(f"{gds}: no cell '{cell_name}'; cells there: {there}")
     return layout, cell
+
+
+def check_main(prog: str, label: str, title: str, check, argv: list[str] | None) -> int:
+    """The command line of a layout check: 0 when it passes, 1 when it fails, 2 for bad input."""
+    parser = argparse.ArgumentParser(prog=prog, description=title)
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--cell", default="ldo_pass")
+    parser.add_argument("gds")
+    args = parser.parse_args(argv)
+    try:
+        report = check(args.gds, args.kit, args.cell)
+    except PrasizeError as exc:
+        print(f"{label}: error: {exc}", file=sys.stderr)
+        return 2
+    for line in report.lines():
+        print(line)
+    return 0 if report.passed else 1

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import argparse
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from prasize.errors import PrasizeError
-from prasize.layout.gds import kit_layers, read_cell
+from prasize.layout.gds import check_main, kit_layers, read_cell
 from prasize.kits import load_kit
 
 # Take layer numbers only from the kit file's [layers] table, so that the check follows the kit.
@@ -384,19 +383,7 @@ def check_guard_rings(gds_path: str | Path, kit: str | dict, cell: str = "ldo_pa
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m prasize.layout.guard_ring_check", description=__doc__.split("\n")[0])
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("--cell", default="ldo_pass")
-    parser.add_argument("gds")
-    args = parser.parse_args(argv)
-    try:
-        report = check_guard_rings(args.gds, args.kit, args.cell)
-    except PrasizeError as exc:
-        print(f"guard ring check: error: {exc}", file=sys.stderr)
-        return 2
-    for line in report.lines():
-        print(line)
-    return 0 if report.passed else 1
+    return check_main(f"python -m prasize.layout.guard_ring_check", "guard ring check", __doc__.split("\n")[0], check_guard_rings, argv)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import klayout.db as kdb
 from prasize.layout.ldo_cload import grid
 from prasize.layout.magic import DeviceSpec, capacitor_spec, mos_spec, resistor_spec
 from prasize.layout.place import (
-    PTAP_CLEAR, PTAP_TO_NWELL, RING_W, Channel, Drawing, around, join_gates, nwell_ring, outer_ring,
+    PTAP_CLEAR, PTAP_TO_NWELL, RING_W, Channel, Drawing, around, join_gates, join_plates, nwell_ring, outer_ring,
     place_device, place_row, series_chain, tap_ring, tie_to_ring,
 )
 
@@ -101,15 +101,7 @@ def draw(dr: Drawing, devices: dict, job) -> dict:
             channel.drop(net, end, layer="met4")
 
     # Join each capacitor plate's strips, the bottom plates next to the channel
-    top_bar = kdb.Box(cap.bbox.left, cap.bbox.top + d(BAR_GAP), cap.bbox.right, cap.bbox.top + d(BAR_GAP + BAR_W))
-    bottom_bar = kdb.Box(cap.bbox.left, cap.bbox.bottom - d(BAR_GAP + BAR_W), cap.bbox.right,
-                         cap.bbox.bottom - d(BAR_GAP))
-    dr.box("met4", top_bar)
-    dr.box("met4", bottom_bar)
-    for strip in cap.top_plate:
-        dr.box("met4", kdb.Box(strip.left, strip.bottom, strip.right, top_bar.bottom))
-    for strip in cap.bottom_plate:
-        dr.box("met4", kdb.Box(strip.left, bottom_bar.top, strip.right, strip.top))
+    top_bar, bottom_bar = join_plates(dr, cap, BAR_GAP, BAR_W)
     channel.drop_met4("VSS", bottom_bar, dr.snap(bottom_bar.center().x))
     # Bring the top plate down left of the array, clear of the bottom plates' bar.
     strap_x = cap.bbox.left - d(CAP_GAP / 2)

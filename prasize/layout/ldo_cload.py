@@ -7,7 +7,7 @@ import math
 import klayout.db as kdb
 
 from prasize.layout.magic import DeviceSpec, capacitor_spec
-from prasize.layout.place import RING_W, Drawing, outer_ring, place_device, stack_down
+from prasize.layout.place import RING_W, Drawing, join_plates, outer_ring, place_device, stack_down
 
 TOP_CELL = "ldo_cload"
 ARRAY_CELL = "ldo_cload_mim"
@@ -28,20 +28,10 @@ def specs(sizes: dict, kit: dict) -> list[DeviceSpec]:
 
 
 def draw(dr: Drawing, devices: dict, job) -> dict:
-    """Place the array, join each plate's strips by a bar, ring the cell and label VOUT and VSS."""
+    """Place the array, join each plate's strips, ring the cell and label VOUT and VSS."""
     cap = place_device(dr, devices[ARRAY_CELL], ARRAY_CELL, "capacitor", 0, 0)
     array = cap.bbox
-    gap, bar_w = dr.d(BAR_GAP), dr.d(BAR_W)
-
-    # Join the top plates above the array and the bottom plates below it
-    top_bar = kdb.Box(array.left, array.top + gap, array.right, array.top + gap + bar_w)
-    bottom_bar = kdb.Box(array.left, array.bottom - gap - bar_w, array.right, array.bottom - gap)
-    dr.box("met4", top_bar)
-    dr.box("met4", bottom_bar)
-    for strip in cap.top_plate:
-        dr.box("met4", kdb.Box(strip.left, strip.bottom, strip.right, top_bar.bottom))
-    for strip in cap.bottom_plate:
-        dr.box("met4", kdb.Box(strip.left, bottom_bar.top, strip.right, strip.top))
+    top_bar, bottom_bar = join_plates(dr, cap, BAR_GAP, BAR_W)
 
     # Ring the cell and tie the bottom plates to the ring's lower side
     inner = array + top_bar + bottom_bar
@@ -52,6 +42,7 @@ def draw(dr: Drawing, devices: dict, job) -> dict:
     stack_down(dr, kdb.Box(drop.left, ring.bottom, drop.right, ring.bottom + w), "met4", "met1")
 
     # Label the plates on met4
+    bar_w = dr.d(BAR_W)
     top_pin = kdb.Box(top_bar.left, top_bar.bottom, top_bar.left + bar_w, top_bar.top)
     bottom_pin = kdb.Box(bottom_bar.left, bottom_bar.bottom, bottom_bar.left + bar_w, bottom_bar.top)
     dr.pin("met4", "VOUT", top_pin)

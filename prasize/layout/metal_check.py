@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import argparse
 import re
 import sys
 from dataclasses import dataclass, field
@@ -13,7 +12,7 @@ import numpy as np
 
 from prasize.errors import PrasizeError
 from prasize.kits import expand, load_kit
-from prasize.layout.gds import kit_layers, read_cell
+from prasize.layout.gds import check_main, kit_layers, read_cell
 from prasize.limits import dropout_row, read_limits
 
 # Add 10 uA for the divider to the dropout row's load. The divider draws 4.4 to 5.9 uA over sky130's corners,
@@ -577,19 +576,7 @@ def check_metal(gds_path: str | Path, kit: str | dict, cell: str = "ldo_pass",
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m prasize.layout.metal_check", description=__doc__.split("\n")[0])
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("--cell", default="ldo_pass")
-    parser.add_argument("gds")
-    args = parser.parse_args(argv)
-    try:
-        report = check_metal(args.gds, args.kit, args.cell)
-    except PrasizeError as exc:
-        print(f"metal check: error: {exc}", file=sys.stderr)
-        return 2
-    for line in report.lines():
-        print(line)
-    return 0 if report.passed else 1
+    return check_main(f"python -m prasize.layout.metal_check", "metal check", __doc__.split("\n")[0], check_metal, argv)
 
 
 if __name__ == "__main__":
