@@ -9,7 +9,7 @@ pins. This note tells you what the build writes, how each cell is made and what 
 ## Cells
 
 The figures come from `make layout` and `signoff run signoff/ldo_sky130.toml --only drc,lvs,pex` on commit
-b94d29e. Size is the cell's extent, thick-oxide marker included. signoff's figures are its area and the
+2de1799. Size is the cell's extent, thick-oxide marker included. signoff's figures are its area and the
 wiring capacitance of its extraction.
 
 | cell | devices drawn | size, um | area, um2 | wiring | extraction |
@@ -133,7 +133,7 @@ table gives it beside the same deck on the schematics.
 | BP | 2.166271 V | 2.166242 V |
 | BNC | 1.104408 V | 1.104692 V |
 | BPC | 1.727080 V | 1.726827 V |
-| SS | 1.303050 V | 1.303388 V |
+| SS | 1.303050 V | 1.303387 V |
 | GATE | 1.989037 V | 1.983787 V |
 | ground current | 33.973 uA | 34.026 uA |
 
