@@ -53,6 +53,20 @@ def test_every_cell_is_drawn_with_its_ports(tmp_path):
         assert figures["size_um"][0] > 0 and figures["size_um"][1] > 0
 
 
+def test_bias_rows_end_in_dummies_of_their_neighbours(tmp_path):
+    out = build("sky130", sizes_copy(tmp_path), tmp_path / "build", cells=["ldo_bias"])
+    path, figures = out["ldo_bias"]
+    assert (figures["transistors"], figures["dummies"]) == (10, 4)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    placed = [inst.cell.name for inst in layout.cell("ldo_bias").each_inst()]
+    # Each dummy is one finger, drawn from the device beside it.
+    for dummy, like in (("DPL", "MP0"), ("DPR", "MPH"), ("DNL", "MN0"), ("DNR", "MN3")):
+        assert placed.count(f"ldo_bias_{dummy}") == 1
+        box = layout.cell(f"ldo_bias_{dummy}").dbbox()
+        assert box.height() == pytest.approx(layout.cell(f"ldo_bias_{like}").dbbox().height())
+
+
 def test_divider_interleaves_with_end_dummies(tmp_path):
     out = build("sky130", sizes_copy(tmp_path), tmp_path / "build", cells=["ldo_div"])
     assert out["ldo_div"][1]["order"] == "D R1 R2 R1 R1 R2 R1 R1 R2 R1 D"

@@ -12,8 +12,10 @@ from prasize.layout.place import (
 )
 
 TOP_CELL = "ldo_bias"
-PMOS = ["MP0", "MP1", "MPS", "MPSS", "MP3", "MPH"]
-NMOS = ["MN0", "MN1", "MN2", "MN3"]
+# Each row ends in a dummy finger like its neighbour, every terminal of it on the row's supply.
+PMOS = ["DPL", "MP0", "MP1", "MPS", "MPSS", "MP3", "MPH", "DPR"]
+NMOS = ["DNL", "MN0", "MN1", "MN2", "MN3", "DNR"]
+DUMMIES = {"DPL": "MP0", "DPR": "MPH", "DNL": "MN0", "DNR": "MN3"}
 # Each chain runs from its first net to its last.
 CHAINS = {"RBN": ("BNC", "QN"), "RBP": ("QP", "BPC"), "RS": ("SU", "VSS"), "RSS": ("SS", "VSS")}
 # Drain, gate and source of each transistor.
@@ -22,6 +24,8 @@ TERMINALS = {
     "MN3": ("QN", "QN", "VSS"), "MP0": ("BP", "BP", "VIN"), "MP1": ("BNC", "BP", "VIN"),
     "MP3": ("QP", "QP", "VIN"), "MPS": ("SU", "BP", "VIN"), "MPH": ("GATE", "SU", "VIN"),
     "MPSS": ("SS", "BP", "VIN"),
+    "DPL": ("VIN", "VIN", "VIN"), "DPR": ("VIN", "VIN", "VIN"),
+    "DNL": ("VSS", "VSS", "VSS"), "DNR": ("VSS", "VSS", "VSS"),
 }
 NETS = ["VSS", "VIN", "IBIAS", "BP", "BPC", "BNC", "GATE", "SS", "QN", "QP", "SU"]
 PORTS = ["VIN", "IBIAS", "BP", "BPC", "BNC", "GATE", "SS"]
@@ -40,7 +44,11 @@ def specs(sizes: dict, kit: dict) -> list[DeviceSpec]:
     path = sizes.get("_path", "sizes.json")
     cell = sizes["cells"][TOP_CELL]
     key = f"cells.{TOP_CELL}"
-    out = [mos_spec(kit, cell_name(name), cell[name], path, f"{key}.{name}") for name in PMOS + NMOS]
+    out = []
+    for name in PMOS + NMOS:
+        like = DUMMIES.get(name, name)
+        entry = dict(cell[like], nf=1, m=1) if name in DUMMIES else cell[name]
+        out.append(mos_spec(kit, cell_name(name), entry, path, f"{key}.{like}"))
     out += [resistor_spec(kit, cell_name(name), cell[name], path, f"{key}.{name}") for name in CHAINS]
     out.append(capacitor_spec(kit, cell_name("CSS"), cell["CSS"], path, f"{key}.CSS", *grid(cell["CSS"]["units"])))
     return out
@@ -120,4 +128,5 @@ def draw(dr: Drawing, devices: dict, job) -> dict:
     channel.draw_tracks()
     cx = dr.snap(ring.center().x)
     dr.pin("met1", "VSS", kdb.Box(cx - w, ring.bottom, cx + w, ring.bottom + w))
-    return {"transistors": len(pmos) + len(nmos), "resistor_units": sum(len(a.units) for a in arrays)}
+    return {"transistors": len(pmos) + len(nmos) - len(DUMMIES), "dummies": len(DUMMIES),
+            "resistor_units": sum(len(a.units) for a in arrays)}

@@ -193,17 +193,18 @@ def _region(layout: kdb.Layout, cell: kdb.Cell, ld: tuple[int, int]) -> kdb.Regi
     return kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def place_device(dr: Drawing, gds: Path, cell_name: str, kind: str, x: int, y: int,
-                 mirror_y: bool = False) -> Placed:
-    """Copy a device cell into the drawing with its lower-left corner at (x, y); read its terminals."""
-    layout, cell = read_cell(gds, cell_name, what="device GDS")
-    copy = dr.layout.create_cell(cell_name)
-    copy.copy_tree(cell)
+def place_device(dr: Drawing, gds: Path, cell_name: str, kind: str, x: int, y: int) -> Placed:
+    """Place a device cell in the drawing with its lower-left corner at (x, y); read its terminals.
+
+    The first placement copies the cell in from its GDS, and later ones place the same cell again.
+    """
+    copy = dr.layout.cell(cell_name)
+    if copy is None:
+        _, cell = read_cell(gds, cell_name, what="device GDS")
+        copy = dr.layout.create_cell(cell_name)
+        copy.copy_tree(cell)
     local = copy.bbox()
-    if mirror_y:
-        trans = kdb.Trans(kdb.Trans.M0, kdb.Vector(x - local.left, y + local.top))
-    else:
-        trans = kdb.Trans(kdb.Vector(x - local.left, y - local.bottom))
+    trans = kdb.Trans(kdb.Vector(x - local.left, y - local.bottom))
     dr.top.insert(kdb.CellInstArray(copy.cell_index(), trans))
     placed = Placed(cell_name, local.transformed(trans))
 

@@ -17,10 +17,11 @@ wiring capacitance of its extraction.
 | ldo_pass | 40 fingers of pfet_g5v0d10v5, 6/0.5 um, in 2 rows of 20 | 23.30 x 20.05 | 467 | 141.1 fF | rc |
 | ldo_div | 11 units of res_high_po_0p35, 0.35/42 um, 9 and 2 dummies | 12.43 x 58.72 | 730 | 23.9 fF | c |
 | ldo_cload | 55 units of cap_mim_m3_1, 30/30 um, 11 columns of 5 | 365.32 x 168.86 | 61688 | 4628 fF | c |
-| ldo_bias | 10 transistors, 74 resistor units in 4 chains, 8 MIM units of 25/25 um | 183.08 x 214.99 | 39359 | 876.6 fF | rc |
+| ldo_bias | 10 transistors and 4 dummies, 74 resistor units in 4 chains, 8 MIM units of 25/25 um | 183.08 x 214.99 | 39359 | 887.3 fF | rc |
 
 All four pass signoff's drc (KLayout's deck and Magic's full rules), lvs and pex. LVS matches every
-device's size and every port. ldo_div's two dummies are shorted and LVS drops them, so it matches 9 units.
+device's size and every port. The dummies have every terminal on one net, and LVS drops them. So ldo_div
+matches 9 units, and ldo_bias 85 devices.
 
 ## Building the layout
 
@@ -65,7 +66,8 @@ prasize/layout/place.py holds what every cell shares. A cell's own code only cho
 
 | part | what it does |
 |---|---|
-| place_device, place_row | copy a device cell in and read its terminals back: contact columns and gate pads of a transistor, both ends of each resistor unit, the met4 of each capacitor plate |
+| place_device, place_row | place a device cell and read its terminals back: contact columns and gate pads of a transistor, both ends of each resistor unit, the met4 of each capacitor plate |
+| dummy_drops | tie both ends of a dummy resistor unit to one net |
 | join_gates | join a transistor's gate pads on met1 |
 | tap_ring, nwell_ring, outer_ring | a closed tap ring with licon1, li1, mcon and met1 on every side, an n-well around an n-tap ring, and the cell's p-tap ring under the thick-oxide marker |
 | Channel | one met3 track a net, with vertical wires from the terminals to their tracks |
@@ -115,7 +117,8 @@ steps down to the p-tap ring through a via stack.
 
 The transistors sit in one row under a channel of 11 tracks. The six p-channel devices share an n-well with
 an n-tap ring on VIN, and the four n-channel devices a p-tap ring on VSS. Each device is one row of fingers
-with its gates contacted on top. Over the channel sit the four resistor chains, each an array of its own
+with its gates contacted on top. Each row ends in a dummy finger at each side, drawn like the device next to
+it, with every terminal on the row's supply. Over the channel sit the four resistor chains, each an array of its own
 units wound as a serpentine, and the soft-start capacitor in 4 columns of 2 units. A chain that ends at the
 far side of its array brings that end down on met4 over its own last unit. The capacitor's top plate SS
 comes down on met4 left of the array, and its bottom plate VSS straight down to the channel. The ports leave
