@@ -9,7 +9,7 @@ pins. This note tells you what the build writes, how each cell is made and what 
 ## Cells
 
 The figures come from `make layout` and `signoff run signoff/ldo_sky130.toml --only drc,lvs,pex` on commit
-2de1799. Size is the cell's extent, thick-oxide marker included. signoff's figures are its area and the
+c9c25c0. Size is the cell's extent, thick-oxide marker included. signoff's figures are its area and the
 wiring capacitance of its extraction.
 
 | cell | devices drawn | size, um | area, um2 | wiring | extraction |
@@ -133,12 +133,12 @@ table gives it beside the same deck on the schematics.
 | node | schematic | extracted |
 |---|---|---|
 | VOUT | 1.799979 V | 1.799976 V |
-| BP | 2.166271 V | 2.166242 V |
-| BNC | 1.104408 V | 1.104692 V |
-| BPC | 1.727080 V | 1.726827 V |
-| SS | 1.303050 V | 1.303387 V |
+| BP | 2.166271 V | 2.166238 V |
+| BNC | 1.104408 V | 1.104687 V |
+| BPC | 1.727080 V | 1.726819 V |
+| SS | 1.303050 V | 1.303381 V |
 | GATE | 1.989037 V | 1.983787 V |
-| ground current | 33.973 uA | 34.026 uA |
+| ground current | 33.973 uA | 34.024 uA |
 
 GATE moves by 5.3 mV because the pass device's wiring resistance adds to its drop. Every other node moves by
 under 0.4 mV.
