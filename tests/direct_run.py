@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from prasize import limits as lim
 from prasize import spice
 
 QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd")
@@ -47,3 +48,14 @@ def run_op(kit: dict, deck: str, folder: Path, name: str) -> dict[str, float]:
     text = log.read_text(errors="replace")
     block = text[text.index("results begin"):text.index("results end")]
     return {key: float(raw) for key, raw in re.findall(r"^(\S+) = (\S+)$", block, re.M)}
+
+
+def netlist_lines(cell: str, pattern: str) -> list[str]:
+    """Lines of a committed sky130 netlist that match pattern at their start."""
+    text = Path(f"netlist/sky130/{cell}.spice").read_text()
+    return [line for line in text.splitlines() if re.match(pattern, line)]
+
+
+def tt_corner(limits: Path):
+    """The tt corner of a limits file."""
+    return next(c for c in lim.corners(lim.read_limits(limits), limits) if c.name == "tt")

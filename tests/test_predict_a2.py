@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from prasize import limits as lim
 from prasize import spice
 from prasize.design import operating as op
 from prasize.design import predict
@@ -49,10 +48,6 @@ def write_fixture(source: Path = SOURCE, target: Path = FIXTURE) -> None:
                          f"{kit_name}`): A2's lengths, id and vth only, the other quantities zero; do not edit.")
 
 
-def _netlist_lines(cell: str, pattern: str) -> list[str]:
-    text = Path(f"netlist/sky130/{cell}.spice").read_text()
-    return [line for line in text.splitlines() if re.match(pattern, line)]
-
 
 @pytest.fixture(scope="module")
 def kit():
@@ -68,10 +63,10 @@ def tables(kit):
 @pytest.fixture(scope="module")
 def simulated(kit, tmp_path_factory):
     """ngspice's operating point of A2 and its bias, with GATE and VREF_GATE at the schematic's values."""
-    corner = next(c for c in lim.corners(lim.read_limits(LIMITS), LIMITS) if c.name == "tt")
+    corner = direct_run.tt_corner(LIMITS)
     pair = "\n".join(f"print @m.x{name.lower()}.msky130_fd_pr__nfet_g5v0d10v5[{q}]"
                      for name in PAIR for q in ("id", "vgs", "vds", "vbs", "vth"))
-    unit_l = re.search(r"L=(\S+)", _netlist_lines("ldo_ctrl", r"XR2L_1 ")[0])[1]
+    unit_l = re.search(r"L=(\S+)", direct_run.netlist_lines("ldo_ctrl", r"XR2L_1 ")[0])[1]
     deck = "\n".join([
         "* A2 and its bias at tt, VIN 3.6 V",
         *spice.model_lines(kit, corner.process, corner.res, corner.cap),
@@ -85,10 +80,10 @@ def simulated(kit, tmp_path_factory):
         "IBIAS VIN IBIAS 1u",
         "",
         "* mirror IBIAS",
-        *_netlist_lines("ldo_bias", r"XMN0 "),
+        *direct_run.netlist_lines("ldo_bias", r"XMN0 "),
         "",
         "* A2 as the netlist draws it",
-        *_netlist_lines("ldo_ctrl", r"X(M2|R2S|R2L)"),
+        *direct_run.netlist_lines("ldo_ctrl", r"X(M2|R2S|R2L)"),
         "",
         "* measure one resistor unit",
         "VUNIT UNIT 0 1",

@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from prasize import limits as lim
 from prasize import spice
 from prasize.design import predict
 from prasize.design import size
@@ -40,10 +39,6 @@ def write_fixture(source: Path = SOURCE, target: Path = FIXTURE) -> None:
                          f"zero; do not edit.", vsb_rows=2)
 
 
-def _netlist_lines(pattern: str) -> list[str]:
-    text = Path("netlist/sky130/ldo_bias.spice").read_text()
-    return [line for line in text.splitlines() if re.match(pattern, line)]
-
 
 @pytest.fixture(scope="module")
 def kit():
@@ -59,8 +54,8 @@ def tables(kit):
 @pytest.fixture(scope="module")
 def simulated(kit, tmp_path_factory):
     """ngspice's SS and the resistor unit at tt, BP's diode fed its branch current, at each VIN."""
-    corner = next(c for c in lim.corners(lim.read_limits(LIMITS), LIMITS) if c.name == "tt")
-    unit_l = re.search(r"L=(\S+)", _netlist_lines(r"XRSS_1 ")[0])[1]
+    corner = direct_run.tt_corner(LIMITS)
+    unit_l = re.search(r"L=(\S+)", direct_run.netlist_lines("ldo_bias", r"XRSS_1 ")[0])[1]
     values = {}
     for vin_v in VIN_V:
         deck = "\n".join([
@@ -72,10 +67,10 @@ def simulated(kit, tmp_path_factory):
             "VVSS VSS 0 0",
             f"VIN VIN 0 {vin_v:g}",
             "IBP BP VSS 1u",
-            *_netlist_lines(r"XMP0 "),
+            *direct_run.netlist_lines("ldo_bias", r"XMP0 "),
             "",
             "* soft start as the netlist draws it",
-            *_netlist_lines(r"X(MPSS|RSS_)"),
+            *direct_run.netlist_lines("ldo_bias", r"X(MPSS|RSS_)"),
             "",
             "* measure one resistor unit",
             "VUNIT UNIT 0 1",
