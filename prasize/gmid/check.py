@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import math
 from dataclasses import dataclass
+from typing import ClassVar
 from pathlib import Path
 
 import numpy as np
@@ -56,13 +57,9 @@ RESULT_NAMES = (
 )
 
 
-@dataclass
-class Row:
-    """One figure, from the table and from the direct run."""
-    figure: str
-    unit: str
-    table: float
-    direct: float
+class Compared:
+    """A table figure beside its direct run, held to the class's tolerance."""
+    tolerance: ClassVar[float]
 
     @property
     def ratio(self) -> float:
@@ -70,26 +67,29 @@ class Row:
 
     @property
     def passed(self) -> bool:
-        return within(self.table, self.direct, TOLERANCE)
+        return within(self.table, self.direct, self.tolerance)
 
 
 @dataclass
-class GdsPoint:
+class Row(Compared):
+    """One figure, from the table and from the direct run."""
+    tolerance: ClassVar[float] = TOLERANCE
+    figure: str
+    unit: str
+    table: float
+    direct: float
+
+
+@dataclass
+class GdsPoint(Compared):
     """gds of one finger at the middle of a VDS interval, from the table and from the direct run."""
+    tolerance: ClassVar[float] = GDS_TOLERANCE
     role: str
     corner: str
     vgs_v: float
     vds_v: float
     table: float
     direct: float
-
-    @property
-    def ratio(self) -> float:
-        return table_ratio(self.table, self.direct)
-
-    @property
-    def passed(self) -> bool:
-        return within(self.table, self.direct, GDS_TOLERANCE)
 
     @property
     def deviation(self) -> float:
