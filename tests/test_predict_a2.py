@@ -48,7 +48,6 @@ def write_fixture(source: Path = SOURCE, target: Path = FIXTURE) -> None:
                          f"{kit_name}`): A2's lengths, id and vth only, the other quantities zero; do not edit.")
 
 
-
 @pytest.fixture(scope="module")
 def kit():
     return load_kit("sky130")

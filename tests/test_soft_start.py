@@ -39,7 +39,6 @@ def write_fixture(source: Path = SOURCE, target: Path = FIXTURE) -> None:
                          f"zero; do not edit.", vsb_rows=2)
 
 
-
 @pytest.fixture(scope="module")
 def kit():
     return load_kit("sky130")
