@@ -97,7 +97,8 @@ def build(kit_name: str, sizes_path: Path | str | None, build_dir: Path | str, m
 
 def main_cli(args) -> None:
     cells = args.cell or None
-    print(f"prasize layout: drawing {', '.join(cells or CELLS)} from {args.sizes or 'netlist/' + args.kit + '/sizes.json'}")
+    sizes = args.sizes or f"netlist/{args.kit}/sizes.json"
+    print(f"prasize layout: drawing {', '.join(cells or CELLS)} from {sizes}")
     for name, (path, f) in build(args.kit, args.sizes, args.build, cells=cells).items():
         w, h = f["size_um"]
         print(f"prasize layout: {name}: {w:.2f} x {h:.2f} um = {w * h:.0f} um2, wrote {path}")

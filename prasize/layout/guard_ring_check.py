@@ -383,7 +383,8 @@ def check_guard_rings(gds_path: str | Path, kit: str | dict, cell: str = "ldo_pa
 
 
 def main(argv: list[str] | None = None) -> int:
-    return check_main(f"python -m prasize.layout.guard_ring_check", "guard ring check", __doc__.split("\n")[0], check_guard_rings, argv)
+    title = __doc__.split("\n")[0]
+    return check_main("python -m prasize.layout.guard_ring_check", "guard ring check", title, check_guard_rings, argv)
 
 
 if __name__ == "__main__":

@@ -86,7 +86,6 @@ def draw(dr: Drawing, devices: dict, job) -> dict:
     cap_x = arrays[-1].bbox.right + d(CAP_GAP)
     cap = place_device(dr, devices[cell_name("CSS")], cell_name("CSS"), "capacitor", cap_x,
                        above + d(BAR_GAP + BAR_W))
-    channel.extend("VSS", x_right=cap.bbox.right)
     for net in NETS:
         channel.extend(net, x_left=well.left, x_right=max(ptap.right, cap.bbox.right))
 

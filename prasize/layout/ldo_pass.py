@@ -11,7 +11,8 @@ from prasize.design.size import pass_device
 from prasize.layout.magic import DeviceSpec, device_kind
 from prasize.layout.place import (
     NTAP_CLEAR, NWELL_ENC_NTAP, PIN_LEN, PTAP_TO_NWELL, RING_W, VIA1, VIA1_M1_ENC, VIA1_M2_ENC, VIA1_SPACE,
-    VIA2, VIA2_M2_ENC, VIA2_SPACE, VIA2_M3_ENC, Drawing, Placed, around, marker_edge, place_device, tap_ring,
+    VIA2, VIA2_M2_ENC, VIA2_SPACE, VIA2_M3_ENC, Drawing, Placed, around, gate_rows, marker_edge, place_device,
+    tap_ring,
 )
 
 TOP_CELL = "ldo_pass"
@@ -125,10 +126,7 @@ def wire_device(dr: Drawing, dev: Placed, column_um: float) -> tuple[kdb.Box, tu
         inner += kdb.Box(left, ya, right, yb)
 
     # Join the gate pads by a bar left of the device
-    gate_rows = {}
-    for pad in dev.gate_pads:
-        gate_rows[(pad.bottom, pad.top)] = gate_rows.get((pad.bottom, pad.top), kdb.Box()) + pad
-    rows_y = sorted(gate_rows.values(), key=lambda b: b.bottom)
+    rows_y = gate_rows(dev)
     gx1 = left - d(GATE_BAR_SPACE)
     bar = kdb.Box(gx1 - d(GATE_BAR_W), rows_y[0].bottom, gx1, rows_y[-1].top)
     dr.box("met1", bar)

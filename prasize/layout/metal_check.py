@@ -560,7 +560,8 @@ def check_metal(gds_path: str | Path, kit: str | dict, cell: str = "ldo_pass",
             conducting.append(sides)
     if not conducting:
         raise PrasizeError(f"{where}: no path found: no gate lies between a VIN and a VOUT diffusion "
-                           f"({len(gates)} gates, {len(diffusions['VIN'])} diffusions on VIN, {len(diffusions['VOUT'])} on VOUT)")
+                           f"({len(gates)} gates, {len(diffusions['VIN'])} diffusions on VIN, "
+                           f"{len(diffusions['VOUT'])} on VOUT)")
     finger_a = current_a / len(conducting)
     sources = {name: [0.0] * len(diffusions[name]) for name in NETS}
     for sides in conducting:
@@ -576,7 +577,8 @@ def check_metal(gds_path: str | Path, kit: str | dict, cell: str = "ldo_pass",
 
 
 def main(argv: list[str] | None = None) -> int:
-    return check_main(f"python -m prasize.layout.metal_check", "metal check", __doc__.split("\n")[0], check_metal, argv)
+    title = __doc__.split("\n")[0]
+    return check_main("python -m prasize.layout.metal_check", "metal check", title, check_metal, argv)
 
 
 if __name__ == "__main__":

@@ -263,14 +263,18 @@ def place_row(dr: Drawing, devices: list[tuple[Path, str, str]], x: int, y: int,
     return placed
 
 
-def join_gates(dr: Drawing, device: Placed) -> kdb.Box:
-    """Join the gate pads of each side of the device on met1; returns the upper side's bar."""
+def gate_rows(device: Placed) -> list[kdb.Box]:
+    """The extent of each row of gate pads at one height, bottom to top."""
     by_y: dict[tuple[int, int], kdb.Box] = {}
     for pad in device.gate_pads:
         key = (pad.bottom, pad.top)
         by_y[key] = by_y.get(key, kdb.Box()) + pad
-    bars = [dr.box("met1", bar) for bar in sorted(by_y.values(), key=lambda b: b.bottom)]
-    return bars[-1]
+    return sorted(by_y.values(), key=lambda b: b.bottom)
+
+
+def join_gates(dr: Drawing, device: Placed) -> kdb.Box:
+    """Join the gate pads of each row on met1; returns the top row's bar."""
+    return [dr.box("met1", bar) for bar in gate_rows(device)][-1]
 
 
 def join_plates(dr: Drawing, cap: Placed, gap: float, width: float) -> tuple[kdb.Box, kdb.Box]:
