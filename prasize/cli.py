@@ -71,7 +71,7 @@ def _pass_check(args: argparse.Namespace) -> None:
 
 
 def _size(args: argparse.Namespace) -> None:
-    from prasize.design.size import main_cli
+    from prasize.design.command import main_cli
 
     main_cli(args)
 

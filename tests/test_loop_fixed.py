@@ -44,8 +44,8 @@ def test_deck_holds_the_variant_and_no_control_node():
 
 
 def test_committed_deck_is_the_rendered_one():
-    from prasize.design.size import load_sizes
     from prasize.kits import load_kit
+    from prasize.sizes import load_sizes
 
     sizes = load_sizes(Path("netlist/sky130/sizes.json"))
     rendered = render_benches(load_kit("sky130"), sizes)["loop_fixed"]

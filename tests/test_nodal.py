@@ -13,7 +13,8 @@ from scipy.optimize import brentq
 
 from prasize.bench import loop
 from prasize.design import letter, nodal, predict
-from prasize.design.size import Sized, letter_table, prediction_table
+from prasize.design.report import letter_table, prediction_table
+from prasize.design.size import Sized
 from prasize.errors import PrasizeError
 
 CASES = Path(__file__).resolve().parent / "cases" / "nodal"

@@ -8,9 +8,9 @@ import stand_in
 
 from prasize.bench import loop, replica
 from prasize.bench.render import render_benches
-from prasize.design.size import load_sizes
 from prasize.errors import PrasizeError
 from prasize.kits import load_kit
+from prasize.sizes import load_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "replica"

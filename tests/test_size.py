@@ -14,6 +14,7 @@ from prasize.design import operating as op
 from prasize.design import predict
 from prasize.design import size
 from prasize.design.description import load_description
+from prasize.design.report import budget_table, iq_table, sizes_json, units_table
 from prasize.design.size import BudgetMiss, Sized
 from prasize.errors import PrasizeError
 from prasize.gmid.table import TableSet, load_corner
@@ -22,6 +23,7 @@ from prasize.limits import Corner as LimitsCorner
 from prasize.limits import DropoutRow
 from prasize.limits import corners as limit_corners
 from prasize.limits import read_limits
+from prasize.sizes import load_sizes, pass_device
 
 FIXTURE = Path(__file__).resolve().parent / "fixtures" / "gmid_sky130_tt.npz"
 DESC = Path("designs/ldo.toml")
@@ -490,7 +492,7 @@ def test_budget_soft_start(monkeypatch, kit, desc, past, order):
             _check(world, kit, desc, order=order)
     else:
         report = _check(world, kit, desc, order=order)
-        text = size.budget_table(report, desc)
+        text = budget_table(report, desc)
         print(text)
         assert "soft_start       301.0 mV   SS's final value above VREF at ff_cold" in text
 
@@ -579,8 +581,8 @@ def _sized_for_json(kit, desc) -> Sized:
 def test_sizes_json_round_trip(tmp_path, kit, desc):
     sized = _sized_for_json(kit, desc)
     path = tmp_path / "sizes.json"
-    path.write_text(size.sizes_json(sized, "prasize size --kit sky130"))
-    data = size.load_sizes(path)
+    path.write_text(sizes_json(sized, "prasize size --kit sky130"))
+    data = load_sizes(path)
     assert data["generated"] == f"by `prasize size --kit sky130` from {PATH}; do not edit"
     assert (data["kit"], data["vout_v"], data["vref_v"], data["ibias_ua"]) == ("sky130", 1.8, 0.6, 1.0)
     assert data["_path"] == str(path)
@@ -588,12 +590,12 @@ def test_sizes_json_round_trip(tmp_path, kit, desc):
                 for cell, devices in sized.cells.items()}
     assert data["cells"] == expected
     assert list(data["cells"]) == sorted(expected)
-    assert size.pass_device(data) == {"model": "sky130_fd_pr__pfet_g5v0d10v5", "finger_w_um": 6.0, "l_um": 0.5,
+    assert pass_device(data) == {"model": "sky130_fd_pr__pfet_g5v0d10v5", "finger_w_um": 6.0, "l_um": 0.5,
                                       "fingers": 40, "w_um": 240.0}
 
 
 def _sizes_file(tmp_path, kit, desc, change) -> Path:
-    data = json.loads(size.sizes_json(_sized_for_json(kit, desc), "prasize size --kit sky130"))
+    data = json.loads(sizes_json(_sized_for_json(kit, desc), "prasize size --kit sky130"))
     change(data)
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps(data))
@@ -635,41 +637,41 @@ def _drop_entry_key(cell, name, key):
 def test_load_sizes_of_a_bad_entry_fails_naming_it(tmp_path, kit, desc, change, message):
     path = _sizes_file(tmp_path, kit, desc, change)
     with pytest.raises(PrasizeError, match=re.escape(f"{path}: {message}")):
-        size.load_sizes(path)
+        load_sizes(path)
 
 
 def test_load_sizes_of_a_boolean_count_fails(tmp_path, kit, desc):
     path = _sizes_file(tmp_path, kit, desc, _set("ldo_pass", "M1", "m", True))
     with pytest.raises(PrasizeError, match="key 'cells.ldo_pass.M1.m' is True"):
-        size.load_sizes(path)
+        load_sizes(path)
 
 
 def test_load_sizes_of_a_missing_file_fails(tmp_path):
     path = tmp_path / "sizes.json"
     with pytest.raises(PrasizeError, match=re.escape(f"{path}: sizes not found; run `make size`")):
-        size.load_sizes(path)
+        load_sizes(path)
 
 
 def test_load_sizes_of_garbled_json_fails(tmp_path):
     path = tmp_path / "sizes.json"
     path.write_text('{"kit": "sky130", "cells": {')
     with pytest.raises(PrasizeError, match=re.escape(f"{path}: not readable JSON")):
-        size.load_sizes(path)
+        load_sizes(path)
 
 
 def test_pass_device_of_sizes_without_one_fails(tmp_path, kit, desc):
     def change(data):
         del data["cells"]["ldo_pass"]
 
-    data = size.load_sizes(_sizes_file(tmp_path, kit, desc, change))
+    data = load_sizes(_sizes_file(tmp_path, kit, desc, change))
     with pytest.raises(PrasizeError, match=re.escape(f"{data['_path']}: no pass device (cells.ldo_pass.M1)")):
-        size.pass_device(data)
+        pass_device(data)
 
 
 def test_units_table_gives_each_unit_at_each_corner():
     units = {"divider": {"kind": "resistor"}, "cc": {"kind": "capacitor"}}
     passives = {"tt": {"divider": 39616.8, "cc": 1.2656e-12}, "ss_hot": {"divider": 46262.9, "cc": 1.4151e-12}}
-    text = size.units_table(passives, units)
+    text = units_table(passives, units)
     print(text, end="")
     assert text.splitlines()[1:] == ["  unit             tt   ss_hot",
                                      "  divider       39.62    46.26",
@@ -678,7 +680,7 @@ def test_units_table_gives_each_unit_at_each_corner():
 
 def test_iq_table_gives_each_corner_and_vin():
     report = {"iq": {("tt", 2.0): 35.41, ("tt", 3.6): 35.694, ("ss_hot", 3.6): 34.8, ("ss_hot", 2.0): 34.57}}
-    text = size.iq_table(report, {"tt": 5.0484e-6, "ss_hot": 4.3231e-6})
+    text = iq_table(report, {"tt": 5.0484e-6, "ss_hot": 4.3231e-6})
     print(text, end="")
     assert text.splitlines()[2:] == ["  corner      VIN 2 V  VIN 3.6 V  divider",
                                      "  tt            35.41      35.69     5.05",
@@ -698,8 +700,8 @@ def test_committed_predictions_sit_beside_the_sizes(kit):
 
 
 def test_committed_sizes_hold_a_pass_device_that_halves(kit, committed_desc):
-    data = size.load_sizes(SIZES)
-    device = size.pass_device(data)
+    data = load_sizes(SIZES)
+    device = pass_device(data)
     print(f"{SIZES}: pass device {device['fingers']} fingers of {device['finger_w_um']:g}/{device['l_um']:g} um")
     assert data["kit"] == "sky130"
     assert device["model"] == kit["devices"][committed_desc["pass"]["role"]]
@@ -722,7 +724,7 @@ def test_budget_table_gives_each_iq_part_at_its_worst(desc, order):
     report = {"iq": {key: sum(parts.values()) for key, parts in points}, "iq_parts": dict(points),
               "headroom": {"tt": 0.1}, "range": {("tt", 3.6): 0.05}, "a1_gain": {("tt", 2.0): 900.0},
               "startup_hold": {"tt": 4.0}, "soft_start": {"tt": 0.5}, "lhp": (3.5, "tt", 2.0, 0.0), "mp2": (900.0, 4000.0, 4000.0, 50.0, 0.1)}
-    text = size.budget_table(report, desc)
+    text = budget_table(report, desc)
     print(text)
     assert "iq_bias           4.70 uA   at ff_cold, VIN 3.6 V; at most 5 uA" in text
     assert "iq_ctrl           9.00 uA   at tt, VIN 2 V; at most 13 uA" in text

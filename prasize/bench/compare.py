@@ -15,11 +15,11 @@ from prasize import spice
 from prasize.bench import loop, loop_fixed
 from prasize.bench.confirm import (Point, amperes, bench_deck, check_log, corner_header, hertz, markdown, netlists,
                                    points, row_points, source, spoken, write_run)
-from prasize.design.size import load_sizes
 from prasize.errors import PrasizeError
 from prasize.kits import load_kit
 from prasize.limits import corners, parse_si, read_limits
-from prasize.views.render import write_whole
+from prasize.sizes import load_sizes
+from prasize.templates import write_whole
 
 # Rows of the limits file that hold the fixed design; their loads and VIN values are run
 FIXED_ROWS = ("fixed_pm_0ua", "fixed_pm_10ua", "fixed_pm_100ua", "fixed_pm_2ma")

@@ -13,11 +13,12 @@ from typing import Callable
 from prasize import spice
 from prasize.bench import loop, replica
 from prasize.bench.run import compose
-from prasize.design.size import load_sizes
 from prasize.errors import PrasizeError
 from prasize.kits import load_kit
 from prasize.limits import Corner, corners, parse_si, read_limits
-from prasize.views.render import CELLS, write_whole
+from prasize.sizes import load_sizes
+from prasize.templates import write_whole
+from prasize.views.render import CELLS
 
 # Rows of the limits file whose loads and VIN values the loop deck runs at
 LOOP_ROWS = ("pm_0ua", "pm_10ua", "pm_100ua", "pm_2ma")

@@ -5,7 +5,8 @@ from __future__ import annotations
 import importlib
 from pathlib import Path
 
-from prasize.views.render import render, write_whole
+from prasize.sizes import load_sizes, sizes_path
+from prasize.templates import render, write_whole
 
 TEMPLATE_DIR = Path(__file__).resolve().parent / "templates"
 # Every template is a bench; its figures come from the module of the same name, unless named here
@@ -48,9 +49,6 @@ def render_benches(kit: dict, sizes: dict) -> dict[str, str]:
 
 def write_benches(kit: dict, out_root: Path, sizes_file: Path | None = None) -> list[Path]:
     """Write every bench deck of this kit under OUT/benches/KIT/; render all first, then write."""
-    from prasize.design.size import load_sizes
-    from prasize.views.render import sizes_path
-
     sizes = load_sizes(sizes_file or sizes_path(out_root, kit))
     rendered = {out_root / "benches" / kit["name"] / f"{name}.sp": text
                 for name, text in render_benches(kit, sizes).items()}

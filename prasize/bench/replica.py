@@ -8,7 +8,8 @@ import numpy as np
 
 from prasize.bench import loop
 from prasize.errors import PrasizeError
-from prasize.views.render import TEMPLATE_DIR, render
+from prasize.templates import render
+from prasize.views.render import TEMPLATE_DIR
 
 # Files the replica deck writes in its run folder
 OPERATING_POINT = "replica_op.txt"

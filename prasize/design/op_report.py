@@ -15,11 +15,11 @@ from prasize import spice
 from prasize.bench import loop
 from prasize.bench.confirm import amperes, check_log, corner_header, source, spoken
 from prasize.bench.run import compose
-from prasize.design.size import load_sizes
 from prasize.errors import PrasizeError
 from prasize.kits import load_kit
 from prasize.limits import Corner, corners, read_limits
-from prasize.views.render import render, write_whole
+from prasize.sizes import load_sizes
+from prasize.templates import render, write_whole
 
 TEMPLATE_DIR = Path(__file__).resolve().parent / "templates"
 TEMPLATE = "op_report.sp.j2"

@@ -11,12 +11,13 @@ from pathlib import Path
 
 from prasize import spice
 from prasize.design.description import kit_section, load_description
-from prasize.design.size import load_sizes, pass_device
 from prasize.errors import PrasizeError
 from prasize.kits import load_kit
 from prasize.limits import Corner, corners, dropout_row, read_limits, vin_max
-from prasize.views.render import render, sizes_path as default_sizes_path, write_whole
+from prasize.sizes import load_sizes, pass_device, sizes_path as default_sizes_path
+from prasize.templates import render, write_whole
 
+TEMPLATE_DIR = Path(__file__).resolve().parent / "templates"
 DECK = "pass_dropout.sp"
 # Step VIN by 1 mV. The interpolation error between points stays far under the 0.1 mV that the table prints.
 SWEEP_STEP_V = 0.001
@@ -370,7 +371,7 @@ def main_cli(args: argparse.Namespace) -> None:
             "gate_v": p.floor_v, "vin_target_v": vin_target_v, "step_v": SWEEP_STEP_V,
         }
         folder = out_dir / c.name
-        write_whole(folder / DECK, render(f"{DECK}.j2", context))
+        write_whole(folder / DECK, render(f"{DECK}.j2", context, TEMPLATE_DIR))
         write_whole(folder / ".spiceinit", init)
         (folder / "sweep.txt").unlink(missing_ok=True)
         runs.append(spice.Run(name=c.name, folder=folder, deck=DECK))

@@ -11,7 +11,7 @@ import jinja2
 from prasize import spice
 from prasize.errors import PrasizeError
 from prasize.limits import Corner
-from prasize.views.render import write_whole
+from prasize.templates import write_whole
 
 TEMPLATE_DIR = Path(__file__).resolve().parent / "templates"
 DECK = "passives.sp"

@@ -15,7 +15,7 @@ from prasize.errors import PrasizeError
 from prasize.gmid import sweep
 from prasize.gmid.table import DeviceTable, load_tables
 from prasize.kits import load_kit
-from prasize.views.render import render, write_whole
+from prasize.templates import render, write_whole
 
 # A device in saturation, off the VGS grid so that the check covers interpolation.
 SATURATION = {"role": "hv_nmos", "l_um": 1.0, "vgs_v": 1.105, "vds_v": 1.0, "vsb_v": 0.3}

@@ -14,7 +14,7 @@ import numpy as np
 from prasize import spice
 from prasize.errors import PrasizeError
 from prasize.limits import Corner, corners, read_limits
-from prasize.views.render import render, write_whole
+from prasize.templates import render, write_whole
 
 TEMPLATE_DIR = Path(__file__).resolve().parent / "templates"
 FORMAT = "prasize-gmid-1"

@@ -9,13 +9,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from prasize.design.size import load_sizes
 from prasize.errors import PrasizeError
 from prasize.kits import load_kit
 from prasize.layout import ldo_bias, ldo_cload, ldo_div, ldo_pass
 from prasize.layout.magic import draw_devices, kit_layout
 from prasize.layout.metal_check import derated_limits, load_current_a
 from prasize.layout.place import Drawing, layers_of, write_gds
+from prasize.sizes import load_sizes
 
 # Cells in build order, each a module with specs(sizes, kit) and draw(drawing, devices, job).
 CELLS = {

@@ -7,13 +7,13 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from prasize.design.size import pass_device
 from prasize.layout.magic import DeviceSpec, device_kind
 from prasize.layout.place import (
     NTAP_CLEAR, NWELL_ENC_NTAP, PIN_LEN, PTAP_TO_NWELL, RING_W, VIA1, VIA1_M1_ENC, VIA1_M2_ENC, VIA1_SPACE,
     VIA2, VIA2_M2_ENC, VIA2_SPACE, VIA2_M3_ENC, Drawing, Placed, around, gate_rows, marker_edge, place_device,
     tap_ring,
 )
+from prasize.sizes import pass_device
 
 TOP_CELL = "ldo_pass"
 DEVICE_CELL = "ldo_pass_pfet"

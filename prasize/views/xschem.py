@@ -12,6 +12,7 @@ from pathlib import Path
 
 from prasize.errors import PrasizeError
 from prasize.kits import expand
+from prasize.templates import write_whole
 
 FILE_VERSION = "xschem version=3.4.7 file_version=1.2"
 TIMEOUT_S = 60
@@ -396,9 +397,6 @@ def _cell_schematic(cell: Subckt, symbols: dict[str, Symbol], cells: dict[str, S
 
 def write_schematics(cells: dict[str, str], kit: dict, out_dir: Path) -> list[Path]:
     """Write CELL.sch and CELL.sym of every cell; all are built before any is written."""
-    # Import here: render.py imports this module.
-    from prasize.views.render import write_whole
-
     library, symbol_paths, symbol_attributes = _kit_symbols(kit)
 
     # Read the cells

@@ -58,7 +58,10 @@ from the project's lock with `make lock` (developers only).
 
 ## Layout of the repository
 
-- prasize/: the package (cli.py, kits/, gmid/, design/, views/, bench/, layout/).
+- prasize/: the package (cli.py, kits/, gmid/, design/, views/, bench/, layout/). templates.py renders the
+  Jinja2 templates and writes every file whole, and sizes.py reads netlist/KIT/sizes.json. In design/,
+  size.py holds the sizing steps and budgets, report.py the sizer's tables and files, and command.py
+  `prasize size`.
 - designs/ldo.toml: the design description.
 - netlist/KIT/: sizes.json, the loop predictions and the netlists (committed, marked generated).
 - xschem/KIT/: schematics and symbols with the kit's device symbols (committed, marked generated).
