@@ -11,8 +11,9 @@ KIT ?= sky130
 JOBS ?= $(shell nproc)
 KITS := sky130 sg13g2
 
-.PHONY: run test size views benches confirm compare op-report build-views layout pass-check check-guard-ring pytest signoff-run \
-	pending lock clean tables tables-all table-check table-check-all plot-tables gmid-fixture noise-fixture metal-check
+.PHONY: run test size views benches confirm compare doc-pages op-report build-views layout pass-check check-guard-ring \
+	pytest signoff-run pending lock clean tables tables-all table-check table-check-all plot-tables gmid-fixture \
+	noise-fixture metal-check
 
 $(VENV)/stamp: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -65,14 +66,21 @@ benches: $(VENV)/stamp
 	$(PY) -m prasize benches --kit $(KIT)
 
 # The loop and replica-loop decks on the committed netlists at every corner, against the sizer's predictions.
-# It writes doc/confirm_KIT.md and the Bode plots under doc/confirm/, and judges no row of the specification.
+# It writes build/KIT/confirm_KIT.md and the Bode plots under build/KIT/confirm/, and judges no row of the
+# specification.
 confirm: benches
 	$(PY) -m prasize confirm --kit $(KIT) --jobs $(JOBS)
 
 # The loop decks on ldo and on ldo_fixed_rc at every corner, VIN 2.0 and 3.6 V and five loads. It writes
-# doc/compare_KIT.md and doc/compare/pm_KIT.png and prints the tables; signoff judges the fixed_pm rows.
+# build/KIT/compare_KIT.md and build/KIT/compare/pm_KIT.png and prints the tables; signoff judges the fixed_pm rows.
 compare: benches
 	$(PY) -m prasize compare --kit $(KIT) --jobs $(JOBS)
+
+# Developers only: confirm and compare with --doc doc, which write the committed pages doc/confirm_KIT.md and
+# doc/compare_KIT.md and their plots under doc/confirm/ and doc/compare/.
+doc-pages: benches
+	$(PY) -m prasize confirm --kit $(KIT) --jobs $(JOBS) --doc doc
+	$(PY) -m prasize compare --kit $(KIT) --jobs $(JOBS) --doc doc
 
 # Developers only: every device's operating point and the ground current by branch at tt and sf_hot,
 # on the committed netlists; writes doc/operating_points_KIT.rst.

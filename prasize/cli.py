@@ -121,11 +121,12 @@ def build_parser() -> argparse.ArgumentParser:
     p.set_defaults(func=_post)
 
     p = sub.add_parser("confirm", help="loop and replica-loop decks on the schematic netlists, every corner, "
-                                       "against the sizer's predictions; writes doc/confirm_KIT.md")
+                                       "against the sizer's predictions; writes BUILD/KIT/confirm_KIT.md")
     p.add_argument("--kit", required=True)
     p.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores given)")
     p.add_argument("--build", default="build", help="build folder; runs go to BUILD/confirm/KIT/")
-    p.add_argument("--doc", default="doc", help="folder for confirm_KIT.md and confirm/*.png")
+    p.add_argument("--doc", default=None, help="folder for confirm_KIT.md and confirm/*.png (default: BUILD/KIT/; "
+                                               "`make doc-pages` gives doc)")
     p.set_defaults(func=_confirm)
 
     p = sub.add_parser("op-report", help="operating point of every device on the schematic netlists at tt and "
@@ -137,11 +138,12 @@ def build_parser() -> argparse.ArgumentParser:
     p.set_defaults(func=_op_report)
 
     p = sub.add_parser("compare", help="loop decks on ldo and ldo_fixed_rc, every corner, VIN and load; "
-                                       "writes doc/compare_KIT.md and doc/compare/pm_KIT.png")
+                                       "writes BUILD/KIT/compare_KIT.md and BUILD/KIT/compare/pm_KIT.png")
     p.add_argument("--kit", required=True)
     p.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores given)")
     p.add_argument("--build", default="build", help="build folder; runs go to BUILD/compare/KIT/")
-    p.add_argument("--doc", default="doc", help="folder for compare_KIT.md and compare/pm_KIT.png")
+    p.add_argument("--doc", default=None, help="folder for compare_KIT.md and compare/pm_KIT.png (default: "
+                                               "BUILD/KIT/; `make doc-pages` gives doc)")
     p.set_defaults(func=_compare)
 
     p = sub.add_parser("layout", help="draw the laid-out cells from sizes.json into build/gds/KIT/")

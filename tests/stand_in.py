@@ -1,6 +1,7 @@
 """Stand-in circuits for bench tests"""
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -51,3 +52,12 @@ def two_pole_crossing(gain: float, tau1: float, tau2: float) -> tuple[float, flo
     w = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
     pm = 180 - math.degrees(math.atan(w * tau1)) - math.degrees(math.atan(w * tau2))
     return w / (2 * math.pi), pm
+
+
+def failing_ngspice(tmp_path: Path, monkeypatch) -> None:
+    """An ngspice first on PATH that fails every run at once, so that a command goes straight to its page."""
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho stand-in ngspice\nexit 3\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")

@@ -6,9 +6,11 @@ import shutil
 from pathlib import Path
 
 import pytest
+import stand_in
 
 from prasize.bench import compare, loop, loop_fixed
 from prasize.bench.confirm import Point
+from prasize.cli import main
 from prasize.errors import PrasizeError
 from prasize.limits import Corner, read_limits
 from prasize.views.render import CELLS
@@ -286,6 +288,26 @@ def test_failed_runs_make_compare_exit_non_zero(tmp_path, monkeypatch):
     with pytest.raises(PrasizeError, match="--jobs is 0"):
         compare.main_cli(argparse.Namespace(kit="sky130", jobs=0, build=".", doc="."))
 
+
+
+@pytest.mark.parametrize("doc", [None, "doc"])
+def test_page_goes_under_build_unless_doc_is_given(tmp_path, monkeypatch, capsys, doc):
+    stand_in.failing_ngspice(tmp_path, monkeypatch)
+    monkeypatch.chdir(ROOT)
+    build = tmp_path / "build"
+    argv = ["compare", "--kit", "sky130", "--jobs", "3", "--build", str(build)]
+    if doc is not None:
+        argv += ["--doc", str(tmp_path / doc)]
+    assert main(argv) == 1
+    printed = capsys.readouterr()
+    folder = tmp_path / doc if doc is not None else build / "sky130"
+    other = build / "sky130" if doc is not None else tmp_path / "doc"
+    page = folder / "compare_sky130.md"
+    print(f"prasize {' '.join(argv)}: every run failed, page at {page}")
+    assert f"prasize compare: wrote {page}\n" in printed.out
+    assert f"prasize compare: wrote {folder / 'compare' / 'pm_sky130.png'}\n" in printed.out
+    assert "100 of 100 runs failed" in page.read_text() and "100 of 100 runs failed" in printed.err
+    assert not (other / "compare_sky130.md").exists() and not (other / "compare").exists()
 
 def test_missing_deck(tmp_path):
     root = stand_in_project(tmp_path)

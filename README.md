@@ -25,10 +25,11 @@ On a fresh machine, from the project's root:
   builds the sky130 gm/ID tables, sizes the LDO (netlist/sky130/sizes.json, the loop predictions
   netlist/sky130/predictions.csv, and the fault and dropout predictions under build/sky130/), writes the
   netlists and schematics, and writes the bench decks. It then runs the loop and replica-loop decks on the
-  netlists in ngspice at every corner and holds them to the predictions (doc/confirm_sky130.md). It runs the
-  loop decks on the design and on its fixed-R_C variant and prints the comparison (doc/compare_sky130.md). Last, it
-  draws the laid-out cells into build/gds/ and checks the pass device at the dropout point in ngspice at every
-  corner of the specification.
+  netlists in ngspice at every corner and holds them to the predictions (build/sky130/confirm_sky130.md). It
+  runs the loop decks on the design and on its fixed-R_C variant and prints the comparison
+  (build/sky130/compare_sky130.md). Last, it draws the laid-out cells into build/gds/ and checks the pass device
+  at the dropout point in ngspice at every corner of the specification. The committed copies of both pages
+  under doc/ come from `make doc-pages` (developers only), which runs the same two commands with `--doc doc`.
 - `make test`: the tests. Installs as above, runs pytest, builds both kits' gm/ID tables and holds them to
   direct ngspice runs, sizes the design afresh and builds every netlist, schematic and layout from source,
   runs the metal check on the pass device's load path and the pass-device check, runs
@@ -71,6 +72,7 @@ from the project's lock with `make lock` (developers only).
 - signoff/: sign-off configurations, the locked limits, pending.
 - tests/: test_*.py; cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (patches).
 - doc/: design notes (the sky130 design and its sizing, gm/ID tables, pass device, the layout and its metal check, CI budget,
-  second-review studies), the benches and how they measure (benches.md), and the loop confirmation that `make confirm` writes (confirm_sky130.md).
+  second-review studies), the benches and how they measure (benches.md), and the loop confirmation and the
+  fixed-R_C comparison that `make doc-pages` writes (confirm_sky130.md, compare_sky130.md).
 - doc/design_review.rst: the review table, with every finding of the design review, its severity, its fix
   and what covers it.

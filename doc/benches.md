@@ -5,8 +5,10 @@ them from the templates in prasize/bench/templates/ and from netlist/sky130/size
 deck by hand. signoff runs each deck at every corner of the specification. It puts the models, the
 temperature, the parameters {vdd} and {iload} and the cell netlists ahead of the deck, runs it in a folder
 of its own, and then runs the deck's post script there. `prasize confirm` runs the same decks in the same
-way on the schematic netlists and writes doc/confirm_sky130.md. `prasize compare` runs loop.sp and
-loop_fixed.sp in the same way and writes doc/compare_sky130.md.
+way on the schematic netlists and writes build/sky130/confirm_sky130.md. `prasize compare` runs loop.sp and
+loop_fixed.sp in the same way and writes build/sky130/compare_sky130.md. With `--doc doc`, which
+`make doc-pages` gives, both write the committed pages doc/confirm_sky130.md and doc/compare_sky130.md
+instead.
 
 | deck | run by | prints |
 |---|---|---|
@@ -123,9 +125,9 @@ predicts nothing for the fixed design.
 `make compare`, or `prasize compare --kit sky130 --jobs N`, runs loop.sp on ldo and loop_fixed.sp on
 ldo_fixed_rc on the schematic netlists at every corner, at VIN 2.0 and 3.6 V, and at 0, 10 uA, 100 uA,
 1 mA and 2 mA. Each run has its own folder under build/compare/sky130/ and one ngspice thread. The command
-writes doc/compare_sky130.md and doc/compare/pm_sky130.png, the phase margin against load, and prints the
-tables. A run that fails shows as failed with its message, and the command then exits with an error after
-it writes both files.
+writes build/sky130/compare_sky130.md and build/sky130/compare/pm_sky130.png, the phase margin against load,
+and prints the tables. `make doc-pages` writes the same files under doc/. A run that fails shows as failed
+with its message, and the command then exits with an error after it writes both files.
 
 | load | least PM, variable R_C | least PM, fixed R_C |
 |---|---|---|
