@@ -64,7 +64,7 @@ views: $(VENV)/stamp
 benches: $(VENV)/stamp
 	$(PY) -m prasize benches --kit $(KIT)
 
-# The loop and replica-loop decks on the committed netlists at every corner, against the sizer's predictions.
+# The loop, replica-loop and psrr decks on the committed netlists at every corner, against the sizer's predictions.
 # It writes doc/confirm_KIT.md and the Bode plots under doc/confirm/, and judges no row of the specification.
 confirm: benches
 	$(PY) -m prasize confirm --kit $(KIT) --jobs $(JOBS)

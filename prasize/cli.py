@@ -120,7 +120,7 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--predictions", default=None, help="predictions to read (default: netlist/KIT/predictions.csv)")
     p.set_defaults(func=_post)
 
-    p = sub.add_parser("confirm", help="loop and replica-loop decks on the schematic netlists, every corner, "
+    p = sub.add_parser("confirm", help="loop, replica-loop and psrr decks on the schematic netlists, every corner, "
                                        "against the sizer's predictions; writes doc/confirm_KIT.md")
     p.add_argument("--kit", required=True)
     p.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores given)")

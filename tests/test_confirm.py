@@ -1,6 +1,7 @@
 """Confirm: its inputs, its tables and its failures"""
 
 import argparse
+import math
 import shutil
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import numpy as np
 import pytest
 
 from prasize import spice
-from prasize.bench import confirm, loop
+from prasize.bench import confirm, loop, psrr
 from prasize.bench.bode import Curve, draw
 from prasize.errors import PrasizeError
 from prasize.limits import Corner, read_limits
@@ -99,6 +100,42 @@ def test_missing_predicted_margin(tmp_path):
         run_confirm(root)
 
 
+def test_missing_predicted_rejection(tmp_path):
+    root = project_copy(tmp_path)
+    path = root / "netlist" / "sky130" / "predictions.csv"
+    path.write_text(path.read_text().replace(",psrr_100k_db", ",psrr_db"))
+    with pytest.raises(PrasizeError, match=r"netlist/sky130/predictions.csv: key 'psrr_100k_db': no such column"):
+        run_confirm(root)
+    assert not (root / "doc").exists()
+
+
+@pytest.mark.parametrize("garbled", ["x", "", "nan", "inf"])
+def test_garbled_predicted_rejection(tmp_path, garbled):
+    root = project_copy(tmp_path)
+    path = root / "netlist" / "sky130" / "predictions.csv"
+    lines = path.read_text().splitlines(keepends=True)
+    at = next(k for k, line in enumerate(lines) if line.startswith("sf_hot,3.6,0.002,"))
+    lines[at] = lines[at].rstrip("\n").rsplit(",", 1)[0] + f",{garbled}\n"
+    path.write_text("".join(lines))
+    with pytest.raises(PrasizeError, match=rf"netlist/sky130/predictions.csv: key 'psrr_100k_db' at corner sf_hot, "
+                                           rf"VIN 3.6 V, load 0.002 A is '{garbled}', not a number"):
+        run_confirm(root)
+    assert not (root / "doc").exists()
+
+
+def test_predicted_rejection_in_a_short_row(tmp_path):
+    rows = [{"corner": "tt", "vin_v": "2.3", "iload_a": "0", "psrr_100k_db": None}]
+    with pytest.raises(PrasizeError, match=r"p.csv: key 'psrr_100k_db' at corner tt, VIN 2.3 V, load 0 A is None"):
+        confirm.predicted_rejection(rows, point(vin_v=2.3), Path("p.csv"))
+
+
+def test_predicted_rejection_may_be_zero_or_negative():
+    rows = [{"corner": "tt", "vin_v": "2.3", "iload_a": "0", "psrr_100k_db": "0.00"},
+            {"corner": "tt", "vin_v": "3.6", "iload_a": "0", "psrr_100k_db": "-1.25"}]
+    assert confirm.predicted_rejection(rows, point(vin_v=2.3), Path("p.csv")) == 0.0
+    assert confirm.predicted_rejection(rows, point(vin_v=3.6), Path("p.csv")) == -1.25
+
+
 def test_missing_corner_in_limits(tmp_path):
     root = project_copy(tmp_path)
     path = root / "signoff" / "ldo_sky130.limits.toml"
@@ -143,6 +180,34 @@ def test_ngspice_error_in_log(tmp_path):
     log.write_text("Circuit: * run\nop simulation(s) aborted\n")
     with pytest.raises(PrasizeError, match=r"ngspice.log: line 2: op simulation\(s\) aborted"):
         confirm.read_replica(tmp_path, log, 1.8, 0.6)
+    with pytest.raises(PrasizeError, match=r"ngspice.log: line 2: op simulation\(s\) aborted"):
+        confirm.read_supply(tmp_path, log, 1.8)
+
+
+def test_garbled_supply_folder(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("Note: Simulation executed from .control section\n")
+    (tmp_path / psrr.OPERATING_POINT).write_text("vout_v = 1.8\n")
+    (tmp_path / psrr.SWEEP).write_text(" frequency v(vout) v(vout) v(vin) v(vin)\n 1 x 0 1 0\n")
+    with pytest.raises(PrasizeError, match=r"psrr_ac.txt: line 2 is not numbers"):
+        confirm.read_supply(tmp_path, log, 1.8)
+    (tmp_path / psrr.OPERATING_POINT).write_text("vout_v = 0.4\n")
+    with pytest.raises(PrasizeError, match=r"does not regulate: VOUT = 0.4 V"):
+        confirm.read_supply(tmp_path, log, 1.8)
+
+
+def test_supply_figure_as_the_post_script_takes_it(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("Note: Simulation executed from .control section\n")
+    (tmp_path / psrr.OPERATING_POINT).write_text("vout_v = 1.8\n")
+    frequency = np.logspace(1, 7, 121)
+    # VOUT/VIN of 0.25 at every frequency is 12.04 dB of rejection
+    rows = "\n".join(f" {f:.12e} 0.25 0 1 0" for f in frequency)
+    (tmp_path / psrr.SWEEP).write_text(f" frequency v(vout) v(vout) v(vin) v(vin)\n{rows}\n")
+    (tmp_path / "sizes.json").write_text('{"vout_v": 1.8}')
+    figure_db = confirm.read_supply(tmp_path, log, 1.8)
+    assert figure_db == pytest.approx(-20 * math.log10(0.25), abs=1e-12)
+    assert psrr.post(tmp_path, tmp_path / "sizes.json") == [f"psrr_100k_db = {figure_db:.3f}"]
 
 
 def test_every_run_keeps_its_outcome(tmp_path):
@@ -178,11 +243,14 @@ def rows_with_a_failure(tmp_path: Path):
     replica_good = confirm.ReplicaRow(point(), tmp_path / "r1", crossing=loop.Crossing(ugf_hz=2.5e6, pm_deg=49.8))
     replica_failed = confirm.ReplicaRow(point(SS, 3.6, "2m", 2e-3), tmp_path / "r2",
                                         error="build/y/replica_v.txt: not written; the AC run did not finish")
-    return [good, failed], [replica_good, replica_failed]
+    supply_good = confirm.SupplyRow(point(vin_v=2.3), 9.71, tmp_path / "s1", measured_db=9.265)
+    supply_failed = confirm.SupplyRow(point(SS, 3.6, "2m", 2e-3), 7.40, tmp_path / "s2",
+                                      error="build/z/psrr_op.txt: no vout_v line")
+    return [good, failed], [replica_good, replica_failed], [supply_good, supply_failed]
 
 
 def test_table_with_a_failed_run(tmp_path):
-    loop_rows, replica_rows = rows_with_a_failure(tmp_path)
+    loop_rows, replica_rows, supply_rows = rows_with_a_failure(tmp_path)
     table = confirm.loop_table(loop_rows)
     print("\n".join(table))
     good, failed = table[2], table[3]
@@ -198,28 +266,51 @@ def test_table_with_a_failed_run(tmp_path):
     assert least[3] == "| ss_hot | failed |  |  | 1 |"
     assert confirm.replica_table(replica_rows)[3] == "| ss_hot | 3.6 V | 2 mA | failed | failed |"
 
+    supply = confirm.supply_table(supply_rows)
+    print("\n".join(supply))
+    assert supply[0] == "| corner | VIN | load | PSRR predicted | PSRR ngspice | difference |"
+    assert supply[2] == "| tt | 2.3 V | 0 A | 9.71 dB | 9.27 dB | +0.45 dB |"
+    assert supply[3] == "| ss_hot | 3.6 V | 2 mA | 7.40 dB | failed | failed |"
+
+
+def test_difference_keeps_its_sign(tmp_path):
+    above = confirm.SupplyRow(point(), 9.0, tmp_path, measured_db=8.5)
+    below = confirm.SupplyRow(point(), 8.5, tmp_path, measured_db=9.0)
+    assert confirm.supply_table([above, below])[2:] == ["| tt | 2 V | 0 A | 9.00 dB | 8.50 dB | +0.50 dB |",
+                                                       "| tt | 2 V | 0 A | 8.50 dB | 9.00 dB | -0.50 dB |"]
+
 
 def test_page_names_its_command_and_failures(tmp_path):
-    loop_rows, replica_rows = rows_with_a_failure(tmp_path)
+    loop_rows, replica_rows, supply_rows = rows_with_a_failure(tmp_path)
     text = confirm.page_text("sky130", "commit 1234567", Path("signoff/ldo_sky130.limits.toml"),
-                             Path("netlist/sky130/predictions.csv"), loop_rows, replica_rows,
+                             Path("netlist/sky130/predictions.csv"), loop_rows, replica_rows, supply_rows,
                              [("tt", "confirm/sky130_loop_tt.png")])
     lines = text.splitlines()
     assert lines[0] == "# Loop confirmation on sky130"
     assert lines[2].startswith("Generated by `prasize confirm --kit sky130` on commit 1234567; do not edit.")
-    assert "2 of 4 runs failed." in text
+    assert "3 of 6 runs failed." in text
     assert "- loop.sp, ss_hot, VIN 3.6 V, 2 mA: build/x/loop_op.txt: operating point does not regulate" in text
     assert "- replica_loop.sp, ss_hot, VIN 3.6 V, 2 mA: build/y/replica_v.txt" in text
+    assert "- psrr.sp, ss_hot, VIN 3.6 V, 2 mA: build/z/psrr_op.txt: no vout_v line" in text
+    assert "| tt | 2.3 V | 0 A | 9.71 dB | 9.27 dB | +0.45 dB |" in text
+    assert "| benches/sky130/psrr.sp | main loop, closed | VIN driven | 0 A and 2 mA | 2 |" in text
     assert "![Loop gain at tt](confirm/sky130_loop_tt.png)" in text
 
 
 def test_failed_runs_make_confirm_exit_non_zero(tmp_path, monkeypatch):
-    loop_rows, replica_rows = rows_with_a_failure(tmp_path)
-    monkeypatch.setattr(confirm, "confirm", lambda *args, **kwargs: (loop_rows, replica_rows, tmp_path / "page.md"))
+    loop_rows, replica_rows, supply_rows = rows_with_a_failure(tmp_path)
+    monkeypatch.setattr(confirm, "confirm",
+                        lambda *args, **kwargs: (loop_rows, replica_rows, supply_rows, tmp_path / "page.md"))
     args = argparse.Namespace(kit="sky130", jobs=1, build=str(tmp_path), doc=str(tmp_path))
-    with pytest.raises(PrasizeError, match=r"2 of 4 runs failed; .*page.md lists them"):
+    with pytest.raises(PrasizeError, match=r"3 of 6 runs failed; .*page.md lists them"):
         confirm.main_cli(args)
-    monkeypatch.setattr(confirm, "confirm", lambda *args, **kwargs: (loop_rows[:1], replica_rows[:1], tmp_path))
+    # A failed psrr run alone fails the command too
+    monkeypatch.setattr(confirm, "confirm",
+                        lambda *args, **kwargs: (loop_rows[:1], replica_rows[:1], supply_rows, tmp_path / "page.md"))
+    with pytest.raises(PrasizeError, match=r"1 of 4 runs failed"):
+        confirm.main_cli(args)
+    monkeypatch.setattr(confirm, "confirm",
+                        lambda *args, **kwargs: (loop_rows[:1], replica_rows[:1], supply_rows[:1], tmp_path))
     confirm.main_cli(args)
     with pytest.raises(PrasizeError, match="--jobs is 0"):
         confirm.main_cli(argparse.Namespace(kit="sky130", jobs=0, build=".", doc="."))

@@ -1,4 +1,4 @@
-"""Nodal loop gain against ngspice and by hand"""
+"""Nodal loop gain and supply rejection against ngspice and by hand"""
 
 import math
 import shutil
@@ -11,7 +11,7 @@ import pytest
 import stand_in
 from scipy.optimize import brentq
 
-from prasize.bench import loop
+from prasize.bench import loop, psrr
 from prasize.design import letter, nodal, predict
 from prasize.design.size import Sized, letter_table, prediction_table
 from prasize.errors import PrasizeError
@@ -23,6 +23,10 @@ UGF_TOLERANCE = 0.02
 PM_TOLERANCE_DEG = 1.0
 Z1_TOLERANCE = 1e-3
 FIT_BAND_HZ = (1e3, 1e9)
+SUPPLY = CASES / "supply.sp"
+# The supply rejection within this of ngspice's at 100 kHz; every term of the supply case moves it by more
+# when doubled or negated.
+SUPPLY_BOUND_DB = 0.5
 
 DECK = """* nodal network {name} by Tian's probe
 .include {case}
@@ -178,7 +182,8 @@ def two_terminal(a: int, b: int) -> list[tuple[int, int, int]]:
 
 # Each element's admittance, and the entries it enters with their signs
 TERMS = {
-    "1/r_out_ea": (lambda n, s: 1 / n.r_out_ea + 0 * s, [(GATE, GATE, 1)]),
+    "1/r_up_ea": (lambda n, s: 1 / n.r_up_ea + 0 * s, [(GATE, GATE, 1)]),
+    "1/r_down_ea": (lambda n, s: 1 / n.r_down_ea + 0 * s, [(GATE, GATE, 1)]),
     "s c_gs": (lambda n, s: s * n.c_gs, [(GATE, GATE, 1)]),
     "s c_gd": (lambda n, s: s * n.c_gd, two_terminal(GATE, VOUT)),
     "s c_c": (lambda n, s: s * n.c_c, two_terminal(GATE, NCC)),
@@ -323,7 +328,7 @@ def test_two_crossings_fail_and_are_listed(monkeypatch):
 
 def test_singular_system_stops():
     # GATE has no element to ground or to another node
-    n = network("triode", r_out_ea=math.inf, c_gs=0.0, c_gd=0.0, c_c=0.0)
+    n = network("triode", r_up_ea=math.inf, r_down_ea=math.inf, c_gs=0.0, c_gd=0.0, c_c=0.0)
     with pytest.raises(PrasizeError, match=r"^corner ss_hot, VIN 2 V, load 2 mA: the nodal system .* is singular"):
         nodal.figures(n, "corner ss_hot, VIN 2 V, load 2 mA")
 
@@ -336,8 +341,100 @@ def test_overflowing_gain_stops():
 
 
 def test_nearly_floating_gate_solves():
-    n = network("triode", r_out_ea=math.inf, c_gs=0.0, c_gd=0.0, c_c=1e-18)
+    n = network("triode", r_up_ea=math.inf, r_down_ea=math.inf, c_gs=0.0, c_gd=0.0, c_c=1e-18)
     assert np.all(np.isfinite(nodal.loop_gain(n, [1.0, 1e6, 1e12])))
+
+
+# ---- the supply rejection against ngspice ------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def supply_run(tmp_path_factory):
+    """ngspice's VOUT/VIN of the supply case and its figure at 100 kHz, run once."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice is not None, "ngspice not on PATH"
+    folder = tmp_path_factory.mktemp("supply")
+    print(f"ngspice: {SUPPLY.name} in {folder}")
+    done = subprocess.run([ngspice, "-b", str(SUPPLY)], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    frequency, v_out, v_in = loop.read_ac(folder / "supply.txt", ("v(vout)", "v(vin)"))
+    return {"frequency": frequency, "gain": v_out / v_in,
+            "figure_db": psrr.rejection_db(frequency, v_out, v_in, str(SUPPLY))}
+
+
+def supply_network(**changes) -> nodal.Network:
+    return nodal.Network(**dict(stand_in.case_values(SUPPLY), **changes))
+
+
+def test_supply_gain_against_ngspice(supply_run):
+    n = supply_network()
+    gain = nodal.supply_gain(n, 2 * math.pi * supply_run["frequency"])
+    largest = float(np.max(np.abs(gain / supply_run["gain"] - 1)))
+    figure_db = nodal.supply_rejection_db(n, psrr.FIGURE_HZ)
+    print(f"VOUT/VIN differs from ngspice's by at most {largest:.2g} from 1 Hz to 1 GHz; at 100 kHz "
+          f"{figure_db:.4f} dB, ngspice {supply_run['figure_db']:.4f} dB")
+    assert largest < GAIN_TOLERANCE
+    assert figure_db == pytest.approx(supply_run["figure_db"], abs=SUPPLY_BOUND_DB)
+
+
+# What VIN drives into each node, and the term that closes the loop, with their places
+SUPPLY_TERMS = {
+    "1/r_up_ea into GATE": (lambda n, s: 1 / n.r_up_ea + 0 * s, "supply_drive", GATE, 0),
+    "s c_gs into GATE": (lambda n, s: s * n.c_gs, "supply_drive", GATE, 0),
+    "gm_pass into VOUT": (lambda n, s: n.gm_pass + 0 * s, "supply_drive", VOUT, 0),
+    "gds_pass into VOUT": (lambda n, s: n.gds_pass + 0 * s, "supply_drive", VOUT, 0),
+    "gm_ea beta from VOUT into GATE": (lambda n, s: -n.gm_ea * n.beta + 0 * s, "supply_admittance", GATE, VOUT),
+}
+
+
+@pytest.mark.parametrize("term, factor", [(term, factor) for term in SUPPLY_TERMS for factor in (2.0, -1.0)])
+def test_changed_supply_term_is_caught(supply_run, monkeypatch, term, factor):
+    value, function, i, j = SUPPLY_TERMS[term]
+    original = getattr(nodal, function)
+
+    def changed(n, w):
+        out = original(n, w)
+        out[:, i, j] += (factor - 1) * value(n, 1j * np.atleast_1d(np.asarray(w, dtype=float)))
+        return out
+
+    monkeypatch.setattr(nodal, function, changed)
+    moved_db = nodal.supply_rejection_db(supply_network(), psrr.FIGURE_HZ) - supply_run["figure_db"]
+    print(f"{term} times {factor:g}: the figure at 100 kHz moves by {moved_db:+.2f} dB")
+    assert abs(moved_db) > SUPPLY_BOUND_DB
+
+
+def test_swapped_split_is_caught(supply_run):
+    n = supply_network()
+    swapped = replace(n, r_up_ea=n.r_down_ea, r_down_ea=n.r_up_ea)
+    moved_db = nodal.supply_rejection_db(swapped, psrr.FIGURE_HZ) - supply_run["figure_db"]
+    print(f"r_up_ea and r_down_ea swapped: the figure at 100 kHz moves by {moved_db:+.2f} dB")
+    assert abs(moved_db) > SUPPLY_BOUND_DB
+
+
+def test_split_moves_only_the_supply_gain():
+    # 20 and 20 Mohm, and 30 and 15 Mohm, are both 10 Mohm in parallel
+    even, uneven = network("saturated"), network("saturated", r_up_ea=30e6, r_down_ea=15e6)
+    assert even.r_out_ea == pytest.approx(10e6, rel=1e-15)
+    assert uneven.r_out_ea == pytest.approx(10e6, rel=1e-15)
+    w = 2 * math.pi * np.logspace(0, 9, 91)
+    assert np.max(np.abs(nodal.loop_gain(uneven, w) / nodal.loop_gain(even, w) - 1)) < 1e-12
+    assert nodal.figures(uneven) == nodal.figures(even)
+    low = np.abs(nodal.supply_gain(uneven, w[:1]) / nodal.supply_gain(even, w[:1]))[0]
+    print(f"at 1 Hz the uneven split's VOUT/VIN is {low:.4f} times the even one's")
+    assert abs(low - 1) > 0.1
+
+
+def test_open_split_stands_alone():
+    assert network("triode", r_up_ea=math.inf).r_out_ea == 20e6
+    assert network("triode", r_up_ea=math.inf, r_down_ea=math.inf).r_out_ea == math.inf
+
+
+def test_supply_gain_that_is_not_finite_stops():
+    with pytest.raises(PrasizeError, match=r"^corner tt, VIN 2 V, load 2 mA: .* supply gain that is zero or not "):
+        nodal.supply_gain(network("triode", gm_pass=1e308, gds_pass=1e308), [1.0, 1e6], "corner tt, VIN 2 V, load 2 mA")
+    # 5e-324 S into 1e10 F underflows to zero at 1e6 rad/s
+    underflow = network("triode", gm_pass=5e-324, gds_pass=0.0, r_up_ea=math.inf, c_gs=0.0, c_l=1e10)
+    with pytest.raises(PrasizeError, match=r"supply gain that is zero or not finite"):
+        nodal.supply_rejection_db(underflow, 1e6 / (2 * math.pi))
 
 
 # ---- values ------------------------------------------------------------------------------------
@@ -364,6 +461,34 @@ def test_open_resistor_is_allowed(name):
     assert getattr(network("triode", **{name: math.inf}), name) == math.inf
 
 
+@pytest.mark.parametrize("name", ["r_up_ea", "r_down_ea"])
+@pytest.mark.parametrize("value", [0.0, -5e-324, math.nan])
+def test_split_just_past_its_bounds(name, value):
+    with pytest.raises(PrasizeError, match=rf"^{name} = .*: expected a value positive or inf for an open resistor"):
+        network("triode", **{name: value})
+
+
+@pytest.mark.parametrize("name", ["r_up_ea", "r_down_ea"])
+def test_split_at_its_bounds(name):
+    assert getattr(network("triode", **{name: 5e-324}), name) == 5e-324
+    assert getattr(network("triode", **{name: math.inf}), name) == math.inf
+
+
+@pytest.mark.parametrize("name", ["r_up_ea", "r_down_ea"])
+def test_missing_split_is_named(name):
+    values = stand_in.case_values(CASES / "triode.spice")
+    del values[name]
+    with pytest.raises(TypeError, match=rf"missing 1 required .*'{name}'"):
+        nodal.Network(**values)
+
+
+def test_whole_output_resistance_is_no_field():
+    values = stand_in.case_values(CASES / "triode.spice")
+    values["r_out_ea"] = values.pop("r_up_ea")
+    with pytest.raises(TypeError, match=r"'r_out_ea'"):
+        nodal.Network(**values)
+
+
 def test_smallest_positive_value_is_allowed():
     assert network("triode", gm_pass=5e-324).gm_pass == 5e-324
 
@@ -385,12 +510,14 @@ def point(monkeypatch):
     monkeypatch.setattr(predict, "replica_gate", lambda sized, tables, corner, vin_v: 1.16)
     monkeypatch.setattr(predict, "a2_output", lambda *args: 0.0004)
     monkeypatch.setattr(predict, "r_var", lambda sized, tables, corner, vctrl_v: 1193.0)
-    monkeypatch.setattr(predict, "ea_point", lambda *args: {"gm": 57e-6, "r_out": 9.9e6})
+    # Split the EA's 10 Mohm unequally, so that a swap shows
+    monkeypatch.setattr(predict, "ea_point",
+                        lambda *args: {"gm": 57e-6, "r_out": 10e6, "r_up": 30e6, "r_down": 15e6})
     sized = Sized(kit={}, desc={}, vout_v=1.8, vref_v=0.6, cells=CELLS)
     corner = predict.Corner(name="tt", passives=PASSIVES, bn_v=0.7, bnc_v=1.0, bpc_drop_v=1.2, floor_v=0.3)
-    expected = nodal.Network(gm_ea=57e-6, r_out_ea=9.9e6, gm_pass=3.66e-3, gds_pass=7.73e-3, c_gs=0.225e-12,
-                             c_gd=0.127e-12, c_c=10e-12, r_c1=80e3, r_var=1193.0, r_c2=3.5e3, c_l=99e-12,
-                             r_1=240e3, r_2=120e3)
+    expected = nodal.Network(gm_ea=57e-6, r_up_ea=30e6, r_down_ea=15e6, gm_pass=3.66e-3, gds_pass=7.73e-3,
+                             c_gs=0.225e-12, c_gd=0.127e-12, c_c=10e-12, r_c1=80e3, r_var=1193.0, r_c2=3.5e3,
+                             c_l=99e-12, r_1=240e3, r_2=120e3)
     return sized, corner, expected, pass_values
 
 
@@ -406,6 +533,16 @@ def test_point_takes_the_nodal_figures(point):
     assert p.z1_hz == pytest.approx(solved.z1 / (2 * math.pi), rel=1e-9)
     assert p.ugf_letter_hz == pytest.approx(letter.ugf(letter_model(expected)) / (2 * math.pi), rel=1e-9)
     assert p.ugf_letter_hz > 2 * p.ugf_hz
+
+
+def test_point_takes_the_supply_rejection(point):
+    sized, corner, expected, _ = point
+    p = predict.predict_point(sized, None, corner, 2.0, 2e-3)
+    swapped = replace(expected, r_up_ea=expected.r_down_ea, r_down_ea=expected.r_up_ea)
+    print(f"supply rejection at 100 kHz {p.psrr_100k_db:.4f} dB, with the EA's split swapped "
+          f"{nodal.supply_rejection_db(swapped, psrr.FIGURE_HZ):.4f} dB")
+    assert p.psrr_100k_db == pytest.approx(nodal.supply_rejection_db(expected, psrr.FIGURE_HZ), abs=1e-9)
+    assert p.psrr_100k_db != pytest.approx(nodal.supply_rejection_db(swapped, psrr.FIGURE_HZ), abs=1e-6)
 
 
 def test_point_with_c_gs_from_cgs_alone_differs(point):
@@ -428,7 +565,8 @@ def test_point_scales_the_branch_to_a_given_r_c(point):
 
 def test_point_singular_names_the_point(point, monkeypatch):
     sized, corner, _, pass_values = point
-    monkeypatch.setattr(predict, "ea_point", lambda *args: {"gm": 57e-6, "r_out": math.inf})
+    monkeypatch.setattr(predict, "ea_point",
+                        lambda *args: {"gm": 57e-6, "r_out": math.inf, "r_up": math.inf, "r_down": math.inf})
     monkeypatch.setattr(predict, "pass_point",
                         lambda *args: dict(pass_values, cgg=0.0, cgd=0.0, cgs=0.0))
     with pytest.raises(PrasizeError, match=r"^corner tt, VIN 2 V, load 2 mA: the nodal system"):

@@ -1,8 +1,9 @@
-"""Loop figures against the sizer's predictions"""
+"""Loop and supply-rejection figures against the sizer's predictions"""
 
 from __future__ import annotations
 
 import argparse
+import math
 import shutil
 import subprocess
 import time
@@ -11,7 +12,7 @@ from pathlib import Path
 from typing import Callable
 
 from prasize import spice
-from prasize.bench import loop, replica
+from prasize.bench import loop, psrr, replica
 from prasize.bench.run import compose
 from prasize.design.size import load_sizes
 from prasize.errors import PrasizeError
@@ -23,6 +24,9 @@ from prasize.views.render import CELLS, write_whole
 LOOP_ROWS = ("pm_0ua", "pm_10ua", "pm_100ua", "pm_2ma")
 # Rows whose loads the replica deck and the Bode plots take
 END_ROWS = ("pm_0ua", "pm_2ma")
+# Row whose loads and VIN values the psrr deck runs at, and the sizer's column for it
+SUPPLY_ROWS = ("psrr",)
+SUPPLY_COLUMN = "psrr_100k_db"
 # Seed of every run, as signoff sets it
 SEED = 1
 PREDICTED = ("ugf_hz", "z1_hz", "pm_deg")
@@ -66,6 +70,16 @@ class ReplicaRow:
     error: str | None = None
 
 
+@dataclass
+class SupplyRow:
+    """A psrr run beside the sizer's prediction, in dB; figure or error."""
+    point: Point
+    predicted_db: float
+    folder: Path
+    measured_db: float | None = None
+    error: str | None = None
+
+
 # ---- inputs --------------------------------------------------------------------------------------
 
 def row_points(limits: dict, path: Path, names: tuple[str, ...]) -> list[tuple[str, float, float]]:
@@ -96,6 +110,21 @@ def points(corner_list: list[Corner], pairs: list[tuple[str, float, float]]) -> 
     """Every corner with every pair, by corner, VIN and load."""
     ordered = sorted(pairs, key=lambda pair: (pair[2], pair[1]))
     return [Point(corner, vin, load, amps) for corner in corner_list for load, amps, vin in ordered]
+
+
+def predicted_rejection(rows: list[dict[str, str]], point: Point, path: Path) -> float:
+    """The sizer's supply rejection at one point, dB; a missing column or a garbled value stops."""
+    row, key = loop.prediction_row(rows, point.corner.name, point.vin_v, point.iload_a, path)
+    if SUPPLY_COLUMN not in row:
+        raise PrasizeError(f"{path}: key '{SUPPLY_COLUMN}': no such column; run `make size`")
+    raw = row[SUPPLY_COLUMN]
+    try:
+        value = float(raw)
+    except (TypeError, ValueError):
+        value = math.nan
+    if not math.isfinite(value):
+        raise PrasizeError(f"{path}: key '{SUPPLY_COLUMN}' at {key} is {raw!r}, not a number")
+    return value
 
 
 def netlists(root: Path, kit_name: str) -> list[Path]:
@@ -147,6 +176,12 @@ def read_loop(folder: Path, log: Path, nominal_vout_v: float) -> loop.LoopFigure
 def read_replica(folder: Path, log: Path, nominal_vout_v: float, vref_v: float) -> loop.Crossing:
     check_log(log)
     return replica.measure(folder, nominal_vout_v, vref_v)
+
+
+def read_supply(folder: Path, log: Path, nominal_vout_v: float) -> float:
+    """psrr_100k_db as the psrr bench's post script takes it."""
+    check_log(log)
+    return psrr.measure(folder, nominal_vout_v)
 
 
 # ---- tables --------------------------------------------------------------------------------------
@@ -230,35 +265,53 @@ def replica_least(rows: list[ReplicaRow]) -> list[str]:
     return markdown(head, body)
 
 
-def failures(loop_rows: list[LoopRow], replica_rows: list[ReplicaRow]) -> list[str]:
+def supply_table(rows: list[SupplyRow]) -> list[str]:
+    head = ["corner", "VIN", "load", "PSRR predicted", "PSRR ngspice", "difference"]
+    body = []
+    for row in rows:
+        cells = [row.point.corner.name, f"{row.point.vin_v:g} V", amperes(row.point.iload_a),
+                 f"{row.predicted_db:.2f} dB"]
+        if row.measured_db is None:
+            cells += ["failed", "failed"]
+        else:
+            cells += [f"{row.measured_db:.2f} dB", f"{row.predicted_db - row.measured_db:+.2f} dB"]
+        body.append(cells)
+    return markdown(head, body)
+
+
+def failures(loop_rows: list[LoopRow], replica_rows: list[ReplicaRow], supply_rows: list[SupplyRow]) -> list[str]:
     """One line a failed run, naming its deck, point and message."""
     lines = [f"- loop.sp, {row.point.label}: {row.error}" for row in loop_rows if row.error is not None]
     lines += [f"- replica_loop.sp, {row.point.label}: {row.error}" for row in replica_rows if row.error is not None]
+    lines += [f"- psrr.sp, {row.point.label}: {row.error}" for row in supply_rows if row.error is not None]
     return lines
 
 
 # ---- the page ------------------------------------------------------------------------------------
 
 def page_text(kit_name: str, origin: str, limits_path: Path, predictions_path: Path, loop_rows: list[LoopRow],
-              replica_rows: list[ReplicaRow], figures: list[tuple[str, str]]) -> str:
+              replica_rows: list[ReplicaRow], supply_rows: list[SupplyRow], figures: list[tuple[str, str]]) -> str:
     """doc/confirm_KIT.md: the command and commit first, then the runs, the tables and the figures."""
     loads = spoken(amperes(row.point.iload_a) for row in loop_rows)
     replica_loads = spoken(amperes(row.point.iload_a) for row in replica_rows)
+    supply_loads = spoken(amperes(row.point.iload_a) for row in supply_rows)
     vins = spoken(f"{row.point.vin_v:g} V" for row in loop_rows + replica_rows)
-    corner_names = spoken(row.point.corner.name for row in loop_rows + replica_rows)
-    failed = failures(loop_rows, replica_rows)
-    runs = len(loop_rows) + len(replica_rows)
+    supply_vins = spoken(f"{row.point.vin_v:g} V" for row in supply_rows)
+    corner_names = spoken(row.point.corner.name for row in loop_rows + replica_rows + supply_rows)
+    failed = failures(loop_rows, replica_rows, supply_rows)
+    runs = len(loop_rows) + len(replica_rows) + len(supply_rows)
     lines = [
         f"# Loop confirmation on {kit_name}",
         "",
         f"Generated by `prasize confirm --kit {kit_name}` on {origin}; do not edit. `make confirm` writes it again.",
         "",
-        "This page holds the sizer's loop predictions against ngspice runs of the schematic netlists, and the phase",
-        "margin of the replica loop. It judges no row of the specification. signoff does that on its own runs.",
+        "This page holds the sizer's loop and supply-rejection predictions against ngspice runs of the schematic",
+        "netlists, and the phase margin of the replica loop. It judges no row of the specification. signoff does",
+        "that on its own runs.",
         "",
         "## What confirm runs",
         "",
-        f"confirm runs two bench decks on the committed netlists netlist/{kit_name}/*.spice, the way signoff runs a",
+        f"confirm runs three bench decks on the committed netlists netlist/{kit_name}/*.spice, the way signoff runs a",
         f"bench. Each run has its own folder under build/confirm/{kit_name}/. The folder holds a .spiceinit with the",
         "kit's lines and one thread, and the deck with the corner's models at its res and cap corner, its",
         f"temperature, `.param vdd` and `iload`, seed {SEED} and every cell netlist.",
@@ -268,14 +321,17 @@ def page_text(kit_name: str, origin: str, limits_path: Path, predictions_path: P
         f"| benches/{kit_name}/loop.sp | main loop | between VOUT and SENSE | {loads} | {len(loop_rows)} |",
         f"| benches/{kit_name}/replica_loop.sp | replica loop | between FBR and A1's gate FBA | {replica_loads} "
         f"| {len(replica_rows)} |",
+        f"| benches/{kit_name}/psrr.sp | main loop, closed | VIN driven | {supply_loads} | {len(supply_rows)} |",
         "",
-        f"Both decks run at every corner ({corner_names}) and at VIN {vins}. The corners, VIN values and",
-        f"loads come from {limits_path}, rows {spoken(LOOP_ROWS)}.",
+        f"Every deck runs at every corner ({corner_names}). The loop and replica decks",
+        f"run at VIN {vins}, at the loads of rows {spoken(LOOP_ROWS)} in {limits_path}.",
+        f"The psrr deck runs at VIN {supply_vins}, at the loads of row {spoken(SUPPLY_ROWS)}.",
         "",
-        "A run fails when ngspice reports an error, when its operating point does not regulate, or when its loop",
-        "gain does not cross 0 dB exactly once. An operating point regulates when VOUT lies within",
-        f"{loop.REGULATION_SHARE:.0%} of its nominal value. A failed run stays in the tables as failed, and confirm",
-        "exits with an error after it writes this page.",
+        "A run fails when ngspice reports an error, when its operating point does not regulate, when its loop",
+        "gain does not cross 0 dB exactly once, or when its sweep does not cover the figure's frequency. An",
+        f"operating point regulates when VOUT lies within {loop.REGULATION_SHARE:.0%} of its nominal value. "
+        "A failed run",
+        "stays in the tables as failed, and confirm exits with an error after it writes this page.",
         "",
         f"You run it with `make confirm`, or with `.venv/bin/python -m prasize confirm --kit {kit_name} --jobs N`.",
         "`--jobs` defaults to the cores that the process may use.",
@@ -287,6 +343,17 @@ def page_text(kit_name: str, origin: str, limits_path: Path, predictions_path: P
         "and its ratio is then negative.",
         "",
         *loop_table(loop_rows),
+        "",
+        "## Supply rejection",
+        "",
+        "The psrr deck drives VIN with 1 V of AC and holds VREF ideal and the load on a current source. The figure",
+        f"is -20 log10 |v(VOUT)/v(VIN)| at {psrr.FIGURE_HZ / 1e3:g} kHz, interpolated in log frequency "
+        "as the psrr bench's",
+        f"post script takes it. The predicted figure is the column {SUPPLY_COLUMN} of {predictions_path}, from",
+        "the sizer's nodal network with VIN as a source. The difference is the predicted figure less the simulated",
+        "one.",
+        "",
+        *supply_table(supply_rows),
         "",
         "## The replica loop",
         "",
@@ -373,8 +440,9 @@ def bode_figures(kit_name: str, origin: str, corner_list: list[Corner], loop_row
 
 
 def confirm(kit_name: str, jobs: int, build: Path, doc: Path, root: Path = Path("."),
-            progress: Callable[[str], None] = print) -> tuple[list[LoopRow], list[ReplicaRow], Path]:
-    """Run both decks at every point, then write the page and the plots; return the rows and the page."""
+            progress: Callable[[str], None] = print
+            ) -> tuple[list[LoopRow], list[ReplicaRow], list[SupplyRow], Path]:
+    """Run the three decks at every point, then write the page and the plots; return the rows and the page."""
     start = time.monotonic()
     kit = load_kit(kit_name)
     limits_path = Path(kit["limits"])
@@ -383,6 +451,7 @@ def confirm(kit_name: str, jobs: int, build: Path, doc: Path, root: Path = Path(
     loop_points = points(corner_list, row_points(limits, limits_path, LOOP_ROWS))
     end_pairs = row_points(limits, limits_path, END_ROWS)
     replica_points = points(corner_list, end_pairs)
+    supply_points = points(corner_list, row_points(limits, limits_path, SUPPLY_ROWS))
 
     # Read the sizes, the predictions, the netlists and the decks
     sizes_path = root / "netlist" / kit_name / "sizes.json"
@@ -399,8 +468,10 @@ def confirm(kit_name: str, jobs: int, build: Path, doc: Path, root: Path = Path(
                                     PREDICTED)
         loop_rows.append(LoopRow(point, predicted, out / "loop" / point.folder_name))
     replica_rows = [ReplicaRow(point, out / "replica_loop" / point.folder_name) for point in replica_points]
+    supply_rows = [SupplyRow(point, predicted_rejection(table, point, shown_predictions),
+                             out / "psrr" / point.folder_name) for point in supply_points]
     cells = netlists(root, kit_name)
-    decks = {name: bench_deck(root, kit_name, name) for name in ("loop", "replica_loop")}
+    decks = {name: bench_deck(root, kit_name, name) for name in ("loop", "replica_loop", "psrr")}
     cut = replica.cut_cells(kit, sizes, (Path("netlist") / kit_name / "sizes.json").as_posix())
     origin = source(root, [Path("netlist") / kit_name, Path("benches") / kit_name, limits_path, Path("prasize")])
     ngspice = spice.find_ngspice()
@@ -422,39 +493,48 @@ def confirm(kit_name: str, jobs: int, build: Path, doc: Path, root: Path = Path(
         write_whole(row.folder / replica.CUT_CELLS, cut)
         runs.append(run)
         readers[run.name] = lambda log, folder=row.folder: read_replica(folder, log, nominal_vout_v, vref_v)
+    for row in supply_rows:
+        run = write_run(row.folder, "psrr.sp", decks["psrr"], corner_header(kit, row.point.corner), cells, row.point,
+                        init)
+        runs.append(run)
+        readers[run.name] = lambda log, folder=row.folder: read_supply(folder, log, nominal_vout_v)
 
     # Run them and read each run
     progress(f"prasize confirm: {len(runs)} runs of {kit_name}, {jobs} at once, under {out} ({origin})")
     outcomes = spice.run_each(ngspice, runs, jobs, lambda run, log: readers[run.name](log), progress,
                               label="prasize confirm")
-    for row, outcome in zip(loop_rows + replica_rows, outcomes):
+    for row, outcome in zip(loop_rows + replica_rows + supply_rows, outcomes):
         row.error = outcome.error
         if isinstance(row, LoopRow):
             row.figures = outcome.result
-        else:
+        elif isinstance(row, ReplicaRow):
             row.crossing = outcome.result
+        else:
+            row.measured_db = outcome.result
 
     # Write the plots and the page
     ends = {(amps, vin) for _, amps, vin in end_pairs}
     figures = bode_figures(kit_name, origin, corner_list, loop_rows, ends, doc)
     page = doc / f"confirm_{kit_name}.md"
-    write_whole(page, page_text(kit_name, origin, limits_path, shown_predictions, loop_rows, replica_rows, figures))
+    write_whole(page, page_text(kit_name, origin, limits_path, shown_predictions, loop_rows, replica_rows,
+                                supply_rows, figures))
     progress("")
-    for line in [*loop_table(loop_rows), "", *replica_least(replica_rows), "", *replica_table(replica_rows), "",
-                 *failures(loop_rows, replica_rows)]:
+    for line in [*loop_table(loop_rows), "", *supply_table(supply_rows), "", *replica_least(replica_rows), "",
+                 *replica_table(replica_rows), "", *failures(loop_rows, replica_rows, supply_rows)]:
         progress(line)
     for _, relative in figures:
         progress(f"prasize confirm: wrote {doc / relative}")
     progress(f"prasize confirm: wrote {page}")
     progress(f"prasize confirm: {len(runs)} runs in {time.monotonic() - start:.1f} s")
-    return loop_rows, replica_rows, page
+    return loop_rows, replica_rows, supply_rows, page
 
 
 def main_cli(args: argparse.Namespace) -> None:
     jobs = args.jobs if args.jobs is not None else spice.default_jobs()
     if jobs < 1:
         raise PrasizeError(f"--jobs is {jobs}, expected at least 1")
-    loop_rows, replica_rows, page = confirm(args.kit, jobs, Path(args.build), Path(args.doc))
-    failed = failures(loop_rows, replica_rows)
+    loop_rows, replica_rows, supply_rows, page = confirm(args.kit, jobs, Path(args.build), Path(args.doc))
+    failed = failures(loop_rows, replica_rows, supply_rows)
     if failed:
-        raise PrasizeError(f"{len(failed)} of {len(loop_rows) + len(replica_rows)} runs failed; {page} lists them")
+        runs = len(loop_rows) + len(replica_rows) + len(supply_rows)
+        raise PrasizeError(f"{len(failed)} of {runs} runs failed; {page} lists them")

@@ -217,9 +217,9 @@ def read_predictions(path: Path) -> list[dict[str, str]]:
     return rows
 
 
-def prediction(rows: list[dict[str, str]], corner: str, vin_v: float, iload_a: float, path: Path,
-               names: tuple[str, ...] = ("ugf_hz", "z1_hz")) -> dict[str, float]:
-    """The predicted figures at one corner, VIN and load; a key that the sizer did not cover stops."""
+def prediction_row(rows: list[dict[str, str]], corner: str, vin_v: float, iload_a: float,
+                   path: Path) -> tuple[dict[str, str], str]:
+    """The sizer's row at one corner, VIN and load, and the point's name; a point that it did not cover stops."""
     found = []
     for row in rows:
         try:
@@ -235,14 +235,21 @@ def prediction(rows: list[dict[str, str]], corner: str, vin_v: float, iload_a: f
         raise PrasizeError(f"{path}: no prediction at {key}")
     if len(found) > 1:
         raise PrasizeError(f"{path}: {len(found)} predictions at {key}")
+    return found[0], key
+
+
+def prediction(rows: list[dict[str, str]], corner: str, vin_v: float, iload_a: float, path: Path,
+               names: tuple[str, ...] = ("ugf_hz", "z1_hz")) -> dict[str, float]:
+    """The predicted figures at one corner, VIN and load; a key that the sizer did not cover stops."""
+    row, key = prediction_row(rows, corner, vin_v, iload_a, path)
     figures = {}
     for name in names:
-        if found[0].get(name) is None:
+        if row.get(name) is None:
             raise PrasizeError(f"{path}: no column {name}")
         try:
-            figures[name] = float(found[0][name])
+            figures[name] = float(row[name])
         except (TypeError, ValueError):
-            raise PrasizeError(f"{path}: {name} at {key} is {found[0][name]!r}, not a number") from None
+            raise PrasizeError(f"{path}: {name} at {key} is {row[name]!r}, not a number") from None
         if not math.isfinite(figures[name]) or figures[name] == 0:
             raise PrasizeError(f"{path}: {name} at {key} is {figures[name]}")
     return figures

@@ -43,19 +43,24 @@ def rejection_db(frequency: np.ndarray, v_out: np.ndarray, v_in: np.ndarray, whe
     return float(-np.interp(math.log10(at_hz), log_f, gain_db))
 
 
-def post(folder: Path, sizes_path: Path) -> list[str]:
-    """The line that the psrr bench's post script prints."""
+def measure(folder: Path, nominal_vout_v: float) -> float:
+    """psrr_100k_db of one run folder."""
     op_path = folder / OPERATING_POINT
     values = read_operating_point(op_path)
     if "vout_v" not in values:
         raise PrasizeError(f"{op_path}: no vout_v line; the operating point did not converge")
-    check_regulation(values["vout_v"], nominal_vout(sizes_path), str(op_path))
+    check_regulation(values["vout_v"], nominal_vout_v, str(op_path))
 
     path = folder / SWEEP
     frequency, v_out, v_in = read_ac(path, ("v(vout)", "v(vin)"))
     psrr_db = rejection_db(frequency, v_out, v_in, str(path))
     check_span(frequency, START_HZ, STOP_HZ, path, "sweep")
-    return [f"psrr_100k_db = {psrr_db:.3f}"]
+    return psrr_db
+
+
+def post(folder: Path, sizes_path: Path) -> list[str]:
+    """The line that the psrr bench's post script prints."""
+    return [f"psrr_100k_db = {measure(folder, nominal_vout(sizes_path)):.3f}"]
 
 
 def main_cli(args) -> None:

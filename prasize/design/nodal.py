@@ -1,4 +1,4 @@
-"""Nodal loop gain"""
+"""Nodal loop gain and supply rejection"""
 
 from __future__ import annotations
 
@@ -24,14 +24,19 @@ NODES = ("GATE", "NCC", "NRC", "VOUT")
 
 # Values that may be zero, and values that may be infinite (an open resistor)
 MAY_BE_ZERO = ("gds_pass", "c_gs", "c_gd", "c_c", "c_l")
-MAY_BE_OPEN = ("r_out_ea", "r_var")
+MAY_BE_OPEN = ("r_up_ea", "r_down_ea", "r_var")
 
 
 @dataclass(frozen=True)
 class Network:
-    """The loop's small-signal elements: S, ohm and F."""
+    """The loop's small-signal elements: S, ohm and F.
+
+    The EA's output resistance has two parts, r_up_ea to VIN through the PMOS cascode mirror and r_down_ea to
+    VSS through the NMOS cascode. The pass device's source and body, and so C_gs, sit at VIN.
+    """
     gm_ea: float
-    r_out_ea: float
+    r_up_ea: float
+    r_down_ea: float
     gm_pass: float
     gds_pass: float
     c_gs: float
@@ -58,6 +63,12 @@ class Network:
                 raise PrasizeError(f"{item.name} = {value!r}: expected a value {low} {high}")
 
     @property
+    def r_out_ea(self) -> float:
+        """The EA's output resistance, its two parts in parallel."""
+        conductance = 1.0 / self.r_up_ea + 1.0 / self.r_down_ea
+        return math.inf if conductance == 0.0 else 1.0 / conductance
+
+    @property
     def r_c(self) -> float:
         """R_C1 in parallel with R_VAR, in series with R_C2."""
         return self.r_c2 + 1.0 / (1.0 / self.r_c1 + 1.0 / self.r_var)
@@ -76,7 +87,7 @@ class LoopFigures:
 
 
 def admittance(network: Network, w) -> np.ndarray:
-    """The nodal matrix at each w in rad/s, shape (len(w), 4, 4)."""
+    """The nodal matrix at each w in rad/s, shape (len(w), 4, 4), with VIN and the EA's input at AC ground."""
     n = network
     s = 1j * np.atleast_1d(np.asarray(w, dtype=float))
     g_c1 = 1.0 / n.r_c1 + 1.0 / n.r_var
@@ -86,7 +97,7 @@ def admittance(network: Network, w) -> np.ndarray:
     y = np.zeros((s.size, 4, 4), dtype=complex)
 
     # Stamp the EA's output and C_gs at GATE
-    y[:, gate, gate] += 1.0 / n.r_out_ea + s * n.c_gs
+    y[:, gate, gate] += 1.0 / n.r_up_ea + 1.0 / n.r_down_ea + s * n.c_gs
 
     # Stamp the two-terminal elements
     for a, b, value in ((gate, vout, s * n.c_gd), (gate, ncc, s * n.c_c), (ncc, nrc, g_c1), (nrc, vout, g_c2)):
@@ -103,23 +114,65 @@ def admittance(network: Network, w) -> np.ndarray:
     return y
 
 
+def node_voltages(network: Network, y: np.ndarray, drive: np.ndarray, where: str) -> np.ndarray:
+    """The solution of y v = drive at each w, shape (len(w), 4); a singular system stops."""
+    # Let an overflow through to the callers' checks, which name the point
+    with np.errstate(over="ignore", invalid="ignore"):
+        try:
+            return np.linalg.solve(y, drive)[:, :, 0]
+        except np.linalg.LinAlgError:
+            raise PrasizeError(f"{where or 'network'}: the nodal system of {', '.join(NODES)} is singular "
+                               f"({network})") from None
+
+
 def loop_gain(network: Network, w, where: str = "") -> np.ndarray:
     """T at each w in rad/s, broken at the EA's input; positive at DC for negative feedback."""
     y = admittance(network, w)
     drive = np.zeros((y.shape[0], 4, 1), dtype=complex)
     drive[:, 0, 0] = network.gm_ea
-    # Let an overflow through to the check below, which names the point
+    voltages = node_voltages(network, y, drive, where)
     with np.errstate(over="ignore", invalid="ignore"):
-        try:
-            voltages = np.linalg.solve(y, drive)[:, :, 0]
-        except np.linalg.LinAlgError:
-            raise PrasizeError(f"{where or 'network'}: the nodal system of {', '.join(NODES)} is singular "
-                               f"({network})") from None
         gain = -network.beta * voltages[:, 3]
     if not np.all(np.isfinite(gain)):
         raise PrasizeError(f"{where or 'network'}: the nodal system of {', '.join(NODES)} gives a loop gain that "
                            f"is not finite ({network})")
     return gain
+
+
+def supply_admittance(network: Network, w) -> np.ndarray:
+    """The nodal matrix at each w in rad/s with the loop closed and VREF ideal."""
+    y = admittance(network, w)
+
+    # Close the loop: the EA pushes gm_ea beta V(VOUT) into GATE
+    y[:, 0, 3] -= network.gm_ea * network.beta
+    return y
+
+
+def supply_drive(network: Network, w) -> np.ndarray:
+    """The currents that 1 V at VIN pushes into each node at each w in rad/s, shape (len(w), 4, 1)."""
+    n = network
+    s = 1j * np.atleast_1d(np.asarray(w, dtype=float))
+    drive = np.zeros((s.size, 4, 1), dtype=complex)
+
+    # Drive GATE through the EA's upper part and C_gs, and VOUT through the pass device
+    drive[:, 0, 0] = 1.0 / n.r_up_ea + s * n.c_gs
+    drive[:, 3, 0] = n.gm_pass + n.gds_pass
+    return drive
+
+
+def supply_gain(network: Network, w, where: str = "") -> np.ndarray:
+    """VOUT/VIN at each w in rad/s with the loop closed and VREF ideal."""
+    voltages = node_voltages(network, supply_admittance(network, w), supply_drive(network, w), where)
+    gain = voltages[:, 3]
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise PrasizeError(f"{where or 'network'}: the nodal system of {', '.join(NODES)} gives a supply gain that "
+                           f"is zero or not finite ({network})")
+    return gain
+
+
+def supply_rejection_db(network: Network, hz: float, where: str = "") -> float:
+    """-20 log10 |VOUT/VIN| at hz."""
+    return float(-20.0 * np.log10(np.abs(supply_gain(network, 2.0 * math.pi * hz, where)[0])))
 
 
 def crossing(network: Network, where: str = "") -> tuple[float, float]:

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq, fsolve
 
+from prasize.bench import psrr
 from prasize.design import letter, nodal
 from prasize.design import operating as op
 from prasize.design.size import Sized
@@ -167,7 +168,7 @@ def r_var(sized: Sized, tables: TableSet, corner: Corner, vctrl_v: float) -> flo
 
 
 def ea_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, gate_v: float) -> dict:
-    """The EA's transconductance and output resistance with its output at GATE."""
+    """The EA's transconductance and output resistance, whole and in its parts to VIN and VSS, at GATE."""
     nmos, pmos = tables.get("hv_nmos", corner.name), tables.get("hv_pmos", corner.name)
     ea = sized.cells["ldo_ea"]
     desc = sized.desc
@@ -192,8 +193,9 @@ def ea_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, gate_
     r_up = r_z + (1.0 + (up["gm"] + up["gmb"]) * r_z) / up["gds"]
     up_saturation = pmos.value("vdsat", l_um=ea["MTC2"]["l_um"], vgs_v=min(max(node_z - bpc_v, 0.0), 3.6),
                                vds_v=0.5, vsb_v=min(vin_v - node_z, 1.8))
-    return {"gm": pair["gm"], "r_out": r_up * r_down / (r_up + r_down), "tail_v": tail_v, "node_x_v": node_x,
-            "node_z_v": node_z, "pair_vsg": pair_vsg, "top_v": node_z - up_saturation}
+    return {"gm": pair["gm"], "r_out": r_up * r_down / (r_up + r_down), "r_up": r_up, "r_down": r_down,
+            "tail_v": tail_v, "node_x_v": node_x, "node_z_v": node_z, "pair_vsg": pair_vsg,
+            "top_v": node_z - up_saturation}
 
 
 @dataclass
@@ -222,11 +224,12 @@ class Prediction:
     z1_hz: float
     ugf_hz: float
     pm_deg: float
+    psrr_100k_db: float
 
 
 def predict_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, load_a: float,
                   cc_scale: float = 1.0, r_c_ohm: float | None = None) -> Prediction:
-    """UGF, PM and z1 from the nodal equations at one point, the letter's figures beside them."""
+    """UGF, PM, z1 and supply rejection from the nodal equations at one point, with the letter's figures."""
     pas = pass_point(sized, tables, corner, vin_v, load_a)
     ref = replica_gate(sized, tables, corner, vin_v)
     vctrl = a2_output(sized, tables, corner, vin_v, pas["gate_v"], ref)
@@ -247,11 +250,12 @@ def predict_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, 
 
     # Solve the nodal equations
     # The gate's capacitance to VIN is cgg - cgd, since the pass device's source and body both sit at VIN.
-    network = nodal.Network(gm_ea=ea["gm"], r_out_ea=ea["r_out"], gm_pass=pas["gm"], gds_pass=pas["gds"],
-                            c_gs=pas["cgg"] - pas["cgd"], c_gd=pas["cgd"], c_c=c_c, r_c1=rc1 * scale,
-                            r_var=var * scale, r_c2=rc2 * scale, c_l=c_l, r_1=r1, r_2=r2)
+    network = nodal.Network(gm_ea=ea["gm"], r_up_ea=ea["r_up"], r_down_ea=ea["r_down"], gm_pass=pas["gm"],
+                            gds_pass=pas["gds"], c_gs=pas["cgg"] - pas["cgd"], c_gd=pas["cgd"], c_c=c_c,
+                            r_c1=rc1 * scale, r_var=var * scale, r_c2=rc2 * scale, c_l=c_l, r_1=r1, r_2=r2)
     where = f"corner {corner.name}, VIN {vin_v:g} V, load {load_a * 1e3:g} mA"
     solved = nodal.figures(network, where)
+    psrr_db = nodal.supply_rejection_db(network, psrr.FIGURE_HZ, where)
 
     # Evaluate the letter's H(s)
     a0 = beta * ea["gm"] * ea["r_out"] * pas["gm"] * r_out
@@ -266,13 +270,13 @@ def predict_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, 
                       p1_hz=p1 / two_pi, z1_letter_hz=letter.z1_letter(r_c, c_c) / two_pi,
                       z1_first_order_hz=z1 / two_pi, a_s=a, ugf_letter_hz=letter.ugf(model) / two_pi,
                       pm_letter_deg=letter.phase_margin(model), z1_hz=solved.z1 / two_pi,
-                      ugf_hz=solved.ugf / two_pi, pm_deg=solved.pm_deg)
+                      ugf_hz=solved.ugf / two_pi, pm_deg=solved.pm_deg, psrr_100k_db=psrr_db)
 
 
 CSV_COLUMNS = ["corner", "vin_v", "iload_a", "v_gate_v", "vref_gate_v", "vctrl_v", "r_var_ohm", "r_c_ohm",
                "gm_pass_s", "r_out_ohm", "gm_ea_s", "r_out_ea_ohm", "c_gs_f", "c_gd_f", "a0", "p1_hz",
                "z1_letter_hz", "z1_first_order_hz", "a_s", "ugf_letter_hz", "pm_letter_deg", "z1_hz", "ugf_hz",
-               "pm_deg"]
+               "pm_deg", "psrr_100k_db"]
 
 
 def predictions_csv(rows: list[Prediction], command: str) -> str:
@@ -286,7 +290,8 @@ def predictions_csv(rows: list[Prediction], command: str) -> str:
                          f"{r.r_out_ohm:.4g}", f"{r.gm_ea_s:.4g}", f"{r.r_out_ea_ohm:.4g}", f"{r.c_gs_f:.4g}",
                          f"{r.c_gd_f:.4g}", f"{r.a0:.4g}", f"{r.p1_hz:.4g}", f"{r.z1_letter_hz:.4g}",
                          f"{r.z1_first_order_hz:.4g}", f"{r.a_s:.4g}", f"{r.ugf_letter_hz:.4g}",
-                         f"{r.pm_letter_deg:.2f}", f"{r.z1_hz:.4g}", f"{r.ugf_hz:.4g}", f"{r.pm_deg:.2f}"])
+                         f"{r.pm_letter_deg:.2f}", f"{r.z1_hz:.4g}", f"{r.ugf_hz:.4g}", f"{r.pm_deg:.2f}",
+                         f"{r.psrr_100k_db:.2f}"])
     return buffer.getvalue()
 
 

@@ -1,6 +1,6 @@
 * loop network with the pass device saturated, gm_pass R_OUT = 14
 * A test circuit only: the sizer's nodal network at 100 uA, made of G, R and C elements.
-.param gm_ea = 57u r_out_ea = 10meg
+.param gm_ea = 57u r_up_ea = 20meg r_down_ea = 20meg
 .param gm_pass = 1.5m gds_pass = 104.369u c_gs = 0.18p c_gd = 0.05p
 .param c_c = 10p r_c1 = 80k r_var = 3.9k r_c2 = 3.5k
 .param c_l = 100p r_1 = 240k r_2 = 120k
@@ -10,9 +10,10 @@
 R1 SENSE FB {r_1}
 R2 FB 0 {r_2}
 
-* error amplifier into GATE
+* error amplifier into GATE, both parts of its output resistance to AC ground
 GEA 0 GATE FB 0 {gm_ea}
-REA GATE 0 {r_out_ea}
+REAUP GATE 0 {r_up_ea}
+READOWN GATE 0 {r_down_ea}
 
 * pass device, its source at AC ground
 GPASS 0 VOUT 0 GATE {gm_pass}

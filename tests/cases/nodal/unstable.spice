@@ -1,6 +1,6 @@
 * loop network whose phase margin is negative
 * A test circuit only: a fast EA, a small C_C and R_C under 1/gm_pass, made of G, R and C elements.
-.param gm_ea = 20m r_out_ea = 10meg
+.param gm_ea = 20m r_up_ea = 20meg r_down_ea = 20meg
 .param gm_pass = 1.5m gds_pass = 104.369u c_gs = 0.18p c_gd = 0.05p
 .param c_c = 3p r_c1 = 100 r_var = 100 r_c2 = 1
 .param c_l = 100p r_1 = 240k r_2 = 120k
@@ -10,9 +10,10 @@
 R1 SENSE FB {r_1}
 R2 FB 0 {r_2}
 
-* error amplifier into GATE
+* error amplifier into GATE, both parts of its output resistance to AC ground
 GEA 0 GATE FB 0 {gm_ea}
-REA GATE 0 {r_out_ea}
+REAUP GATE 0 {r_up_ea}
+READOWN GATE 0 {r_down_ea}
 
 * pass device, its source at AC ground
 GPASS 0 VOUT 0 GATE {gm_pass}

@@ -1,0 +1,44 @@
+* nodal network with VIN as a source
+* A test circuit only: the sizer's nodal network with the loop closed, made of G, R and C elements. Each
+* term that VIN drives moves the figure at 100 kHz by more than 0.5 dB when doubled or negated.
+.param gm_ea = 57u r_up_ea = 200k r_down_ea = 300k
+.param gm_pass = 7.4m gds_pass = 1.5m c_gs = 4p c_gd = 0.05p
+.param c_c = 10p r_c1 = 5k r_var = 5k r_c2 = 100
+.param c_l = 100p r_1 = 240k r_2 = 120k
+
+* drive VIN
+VSUP VIN 0 dc 0 ac 1
+
+* divider
+R1 VOUT FB {r_1}
+R2 FB 0 {r_2}
+
+* error amplifier into GATE, its output resistance split between VIN and VSS
+GEA 0 GATE FB 0 {gm_ea}
+REAUP GATE VIN {r_up_ea}
+READOWN GATE 0 {r_down_ea}
+
+* pass device with its source and body at VIN
+GPASS VIN VOUT VIN GATE {gm_pass}
+RDS VOUT VIN {1/gds_pass}
+CGS GATE VIN {c_gs}
+CGD GATE VOUT {c_gd}
+
+* Miller branch
+CC GATE NCC {c_c}
+RC1 NCC NRC {r_c1}
+RVAR NCC NRC {r_var}
+RC2 NRC VOUT {r_c2}
+
+* load
+CL VOUT 0 {c_l}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* sweep VIN
+ac dec 100 1 1e9
+wrdata supply.txt v(vout) v(vin)
+.endc
+.end

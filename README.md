@@ -24,7 +24,7 @@ On a fresh machine, from the project's root:
 - `make run`: the main job on the default description. Installs prasize and its Python packages into .venv,
   builds the sky130 gm/ID tables, sizes the LDO (netlist/sky130/sizes.json, the loop predictions
   netlist/sky130/predictions.csv, and the fault and dropout predictions under build/sky130/), writes the
-  netlists and schematics, and writes the bench decks. It then runs the loop and replica-loop decks on the
+  netlists and schematics, and writes the bench decks. It then runs the loop, replica-loop and psrr decks on the
   netlists in ngspice at every corner and holds them to the predictions (doc/confirm_sky130.md). It runs the
   loop decks on the design and on its fixed-R_C variant and prints the comparison (doc/compare_sky130.md). Last, it
   draws the laid-out cells into build/gds/ and checks the pass device at the dropout point in ngspice at every
@@ -63,7 +63,7 @@ from the project's lock with `make lock` (developers only).
 - netlist/KIT/: sizes.json, the loop predictions and the netlists (committed, marked generated).
 - xschem/KIT/: schematics and symbols with the kit's device symbols (committed, marked generated).
 - benches/KIT/: bench decks (committed, marked generated). signoff runs every deck but replica_loop.sp, and
-  `prasize confirm` runs loop.sp and replica_loop.sp.
+  `prasize confirm` runs loop.sp, replica_loop.sp and psrr.sp.
 - layout/KIT/: Magic Tcl that draws every device of the laid-out cells with the kit's generators.
 - signoff/: sign-off configurations, the locked limits, pending.
 - tests/: test_*.py; cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (patches).

@@ -21,7 +21,7 @@ loop_fixed.sp in the same way and writes doc/compare_sky130.md.
 | startup.sp | signoff | t_settle_us, overshoot_mv, vout_peak_v |
 | startup_late.sp | signoff | vout_peak_v |
 | step.sp | signoff | undershoot_mv, overshoot_mv, ctrl_swing_mv |
-| psrr.sp | signoff | psrr_100k_db |
+| psrr.sp | signoff and `prasize confirm` | psrr_100k_db |
 | mc.sp | signoff, 30 mismatch samples | vout_v |
 
 Every deck writes its vectors to files in the run folder and prints nothing itself. Its post script,
