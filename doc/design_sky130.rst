@@ -440,7 +440,7 @@ The sizer writes netlist/sky130/predictions.csv beside sizes.json, committed and
 copy rebuilt from sizes.json reads the same predictions. It holds one row per corner, VIN (2.0, 2.3, 3.3 and
 3.6 V) and load (0, 10 uA, 100 uA, 1 mA and 2 mA). Each row holds V_GATE, VREF_GATE, VCTRL, R_VAR, R_C,
 gm_pass, R_OUT, gm_EA, R_OUT,EA, C_gs, C_gd, the letter's A0, p1, z1 and a, and the UGF and phase margin of
-the letter's H(s). Beside them it holds the predicted z1, UGF and phase margin.
+the letter's H(s). Beside them it holds the predicted z1, UGF, phase margin and supply rejection.
 
 The predictions come from the nodal equations of the loop's small-signal network. Its nodes are GATE, NCC,
 NRC and VOUT. GATE holds the EA's transconductance and output resistance. The pass device adds its gm, gds,
@@ -541,6 +541,48 @@ the letter puts the UGF up to 3.2 times above the nodal one. ``prasize size`` pr
      - 287.7 kHz
      - 93.7 deg
      - 93.6 deg
+
+The column psrr_100k_db holds the supply rejection at 100 kHz, -20 log10 abs(VOUT/VIN) with the loop closed,
+as the psrr bench measures it. For it the sizer drives the same network from VIN. VIN reaches VOUT through
+the pass device's gm and gds, and GATE through C_gs and through the part of the EA's output resistance that
+the PMOS cascode mirror (MT2 and MTC2) ties to VIN. The NMOS cascode (MC2 and MS2) ties the other part to
+VSS. The two parts in parallel are R_OUT,EA, so the loop figures stay as they were. At 100 kHz C_C holds GATE
+near VOUT, so VIN reaches VOUT almost whole through the pass device, and the loop divides it by about
+abs(1 + T). tests/test_nodal.py holds the figure to an ngspice run of the same network within 0.5 dB, at a
+point where doubling or negating any term that VIN drives moves it by more. ``make size JOBS=3`` on commit
+2073d3c wrote the predictions at tt below, and ``make confirm JOBS=3`` on the same commit ran the psrr bench
+on the schematic. Over every corner the prediction lies 0.40 to 0.93 dB above the bench. It lies further
+above at VIN 2.3 V than at 3.6 V, as the nodal UGF lies further above ngspice's at low VIN on the loop
+confirmation page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VIN
+     - load
+     - psrr_100k_db, predicted
+     - psrr bench
+     - difference
+   * - 2.3 V
+     - 0
+     - 10.08 dB
+     - 9.21 dB
+     - +0.87 dB
+   * - 2.3 V
+     - 2 mA
+     - 8.95 dB
+     - 8.17 dB
+     - +0.78 dB
+   * - 3.6 V
+     - 0
+     - 10.15 dB
+     - 9.66 dB
+     - +0.49 dB
+   * - 3.6 V
+     - 2 mA
+     - 9.71 dB
+     - 9.27 dB
+     - +0.44 dB
 
 What the gds lookup moved
 ~~~~~~~~~~~~~~~~~~~~~~~~~
