@@ -53,26 +53,27 @@ def test_committed_description_loads():
 
 
 def test_whole_number_where_a_float_goes_becomes_a_float(tmp_path):
-    desc = load_description(_variant(tmp_path, ("cc_pf = 10.0", "cc_pf = 10")))
-    assert desc["comp"]["cc_pf"] == 10.0 and isinstance(desc["comp"]["cc_pf"], float)
+    desc = load_description(_variant(tmp_path, ("cc_pf = 3.75", "cc_pf = 4")))
+    assert desc["comp"]["cc_pf"] == 4.0 and isinstance(desc["comp"]["cc_pf"], float)
 
 
 # ---- bad keys -------------------------------------------------------------------------------
 
 BAD_KEYS = [
-    ("missing key", ("cc_pf = 10.0\n", ""), "missing key 'comp.cc_pf'"),
-    ("misspelt key", ("cc_pf = 10.0", "cc_pff = 10.0"), "unknown key 'comp.cc_pff'"),
+    ("missing key", ("cc_pf = 3.75\n", ""), "missing key 'comp.cc_pf'"),
+    ("missing lead", ("cff_lead = 1.7\n", ""), "missing key 'divider.cff_lead'"),
+    ("misspelt key", ("cc_pf = 3.75", "cc_pff = 3.75"), "unknown key 'comp.cc_pff'"),
     ("misspelt inline key", ("mp2 = { fingers = 2,", "mp2 = { finger = 2,"), "unknown key 'comp.mp2.finger'"),
     ("misspelt table", ("[comp]", "[compp]"), "unknown table 'compp'"),
     ("missing table", ("[cload]\nc_pf = 100.0\nunit_um = 30.0\n", ""), "missing table 'cload'"),
-    ("key not a table", ("rc2 = { kohm = 3.0 }", "rc2 = 3.0"), "key 'comp.rc2' is not a table"),
-    ("string for a number", ("cc_pf = 10.0", 'cc_pf = "10.0"'), "key 'comp.cc_pf' is '10.0', expected a number"),
-    ("boolean for a number", ("cc_pf = 10.0", "cc_pf = true"), "key 'comp.cc_pf' is True, expected a number"),
+    ("key not a table", ("rc2 = { kohm = 8.0 }", "rc2 = 3.0"), "key 'comp.rc2' is not a table"),
+    ("string for a number", ("cc_pf = 3.75", 'cc_pf = "3.75"'), "key 'comp.cc_pf' is '3.75', expected a number"),
+    ("boolean for a number", ("cc_pf = 3.75", "cc_pf = true"), "key 'comp.cc_pf' is True, expected a number"),
     ("float for a whole number", ("mp2 = { fingers = 2,", "mp2 = { fingers = 2.5,"),
      "key 'comp.mp2.fingers' is 2.5, expected a whole number"),
     ("number for a name", ('role = "hv_pmos"', "role = 3"), "key 'pass.role' is 3, expected a name"),
     ("empty name", ('role = "hv_pmos"', 'role = ""'), "key 'pass.role' is '', expected a name"),
-    ("not a number", ("cc_pf = 10.0", "cc_pf = nan"), "key 'comp.cc_pf' is nan, out of range"),
+    ("not a number", ("cc_pf = 3.75", "cc_pf = nan"), "key 'comp.cc_pf' is nan, out of range"),
     ("above the range", ("floor_current_fraction = 0.9", "floor_current_fraction = 0.991"),
      "key 'ea.floor_current_fraction' is 0.991, out of range (0.5 to 0.99)"),
     ("below the range", ("floor_current_fraction = 0.9", "floor_current_fraction = 0.499"),
@@ -108,7 +109,7 @@ def test_range_ends_pass(tmp_path, value):
 
 
 def test_unreadable_toml_stops(tmp_path):
-    path = _variant(tmp_path, ("cc_pf = 10.0", "cc_pf = = 10.0"))
+    path = _variant(tmp_path, ("cc_pf = 3.75", "cc_pf = = 3.75"))
     with pytest.raises(PrasizeError, match=re.escape(f"{path}: not readable TOML")):
         load_description(path)
 
@@ -120,8 +121,8 @@ def test_missing_file_stops(tmp_path):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (("cc_pf = 10.0\n", ""), "missing key 'comp.cc_pf'"),
-    (("cc_pf = 10.0", "cc_pff = 10.0"), "unknown key 'comp.cc_pff'"),
+    (("cc_pf = 3.75\n", ""), "missing key 'comp.cc_pf'"),
+    (("cc_pf = 3.75", "cc_pff = 3.75"), "unknown key 'comp.cc_pff'"),
     (("floor_current_fraction = 0.9", "floor_current_fraction = 0.991"), "key 'ea.floor_current_fraction' is 0.991"),
     (("mp2 = { fingers = 2,", "mp2 = { fingers = 2.5,"), "key 'comp.mp2.fingers' is 2.5"),
     ((KIT_SKY130, ""), "missing table 'kit.sky130'"),
@@ -141,7 +142,7 @@ def test_sizer_stopped_by_the_description_leaves_no_old_result(tmp_path, capsys)
     old = tmp_path / "out" / "netlist" / "sky130" / "sizes.json"
     old.parent.mkdir(parents=True)
     old.write_text("{}\n")
-    design = _variant(tmp_path, ("cc_pf = 10.0\n", ""))
+    design = _variant(tmp_path, ("cc_pf = 3.75\n", ""))
     status = main(["size", "--kit", "sky130", "--design", str(design), "--out", str(tmp_path / "out"),
                    "--build", str(tmp_path / "build")])
     assert status == 1

@@ -241,6 +241,34 @@ def test_choose_pass_of_an_unknown_role_fails(kit, desc):
         size.choose_pass(sized, tables, corners, floors, divider_a, DropoutRow(200.0, 2e-3), 3.6)
 
 
+# ---- the lead capacitor ---------------------------------------------------------------------
+def _lead_sized(kit, desc, lead: float) -> Sized:
+    desc["divider"]["cff_lead"] = lead
+    return Sized(kit=kit, desc=desc, vout_v=1.8, vref_v=0.6, cells={"ldo_ea": {"MIN1": _pmos(1.0, 22)}})
+
+
+def test_lead_capacitor_puts_the_pole_lead_times_above_the_zero(kit, desc, fixture_tables):
+    sized = _lead_sized(kit, desc, 1.7)
+    c_ff = size.feedforward_f(sized, fixture_tables["hv_pmos"], 3.0)
+    c_fb = sized.notes["c_fb_f"]
+    upper, lower = 2.0, 1.0
+    zero = 1.0 / (upper * c_ff)
+    pole = 1.0 / (upper * lower / (upper + lower) * (c_ff + c_fb))
+    print(f"C_FB {c_fb * 1e15:.1f} fF, C_FF {c_ff * 1e15:.1f} fF")
+    assert 100e-15 < c_fb < 1e-12
+    assert pole / zero == pytest.approx(1.7, rel=1e-9)
+
+
+@pytest.mark.parametrize("lead, passes", [(2.999, True), (3.0, False), (3.001, False), (0.0, False)])
+def test_lead_capacitor_holds_the_lead_under_the_divider_gain(kit, desc, fixture_tables, lead, passes):
+    sized = _lead_sized(kit, desc, lead)
+    if passes:
+        assert size.feedforward_f(sized, fixture_tables["hv_pmos"], 3.0) > 0.0
+        return
+    with pytest.raises(PrasizeError, match=re.escape(f"{PATH}: key 'divider.cff_lead' is {lead!r}")):
+        size.feedforward_f(sized, fixture_tables["hv_pmos"], 3.0)
+
+
 # ---- budgets --------------------------------------------------------------------------------
 
 # Soft-start current in the budget worlds, A

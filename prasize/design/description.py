@@ -43,7 +43,7 @@ SCHEMA = {
         "metal_drop_v": (float, 0.0, 0.1),
         "max_fingers": (int, 1, 2000),
     },
-    "divider": {"current_ua": (float, 0.5, 100.0)},
+    "divider": {"current_ua": (float, 0.5, 100.0), "cff_lead": (float, 0.1, 100.0), "cff_unit_um": (float, 2.0, 30.0)},
     "comp": {
         "cc_pf": (float, 0.1, 100.0),
         "rc1": {"kohm": (float, 0.1, 1e4)},

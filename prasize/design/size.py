@@ -57,6 +57,7 @@ def unit_specs(desc: dict, kit: dict) -> dict[str, dict]:
     units = {name: resistor | {"l_um": lengths[name]} for name in RESISTOR_UNITS}
     return units | {
         "cc": capacitor | {"w_um": comp["cc_unit_um"], "l_um": comp["cc_unit_um"]},
+        "cff": capacitor | {"w_um": desc["divider"]["cff_unit_um"], "l_um": desc["divider"]["cff_unit_um"]},
         "replica_cc": capacitor | {"w_um": ctrl["replica_cc_unit_um"], "l_um": ctrl["replica_cc_unit_um"]},
         "cload": capacitor | {"w_um": desc["cload"]["unit_um"], "l_um": desc["cload"]["unit_um"]},
     }
@@ -250,6 +251,7 @@ def size_devices(desc: dict, kit: dict, tables: TableSet, passives_tt: dict[str,
     cells["ldo_div"] = {
         "R1": _unit_entry(units["divider"], round(top_units)),
         "R2": _unit_entry(units["divider"], bottom_units),
+        "CFF": _capacitor(kit, desc, "cff", feedforward_f(sized, pmos, ratio + 1), passives_tt, "divider.cff_lead"),
     }
     replica = ctrl["replica_ratio"]
     replica_bottom = unit_count(total / (ratio + 1) * replica, passives_tt["replica"], "ctrl.replica_ratio", path)
@@ -267,6 +269,27 @@ def size_devices(desc: dict, kit: dict, tables: TableSet, passives_tt: dict[str,
         "CL": _capacitor(kit, desc, "cload", desc["cload"]["c_pf"] * 1e-12, passives_tt, "cload.c_pf"),
     }
     return sized
+
+
+def feedforward_f(sized: Sized, pmos: DeviceTable, gain: float) -> float:
+    """C_FF across R1 that puts FB's pole cff_lead times above its zero.
+
+    The pair's input at FB carries half its gate-to-source and gate-to-body capacitance, because TAIL follows
+    half the input, and all of its gate-to-drain capacitance. R1 C_FF over (R1 parallel R2)(C_FF + C_FB) is
+    the lead, and gain is (R1 + R2)/R2.
+    """
+    ea, lead = sized.desc["ea"], sized.desc["divider"]["cff_lead"]
+    if not 0.0 < lead < gain:
+        raise PrasizeError(f"{sized.desc['_path']}: key 'divider.cff_lead' is {lead!r}, expected a value above 0 "
+                           f"and below the divider's gain {gain:g}")
+    device = sized.cells["ldo_ea"]["MIN1"]
+    width, l_um = device["w_um"] * device["m"], device["l_um"]
+    current = ea["tail_ua"] * 1e-6 / 2
+    vgs = op.vgs_for(pmos, width, l_um, current, SIZING_VDS_V)
+    caps = op.small_signal(pmos, width, l_um, vgs, SIZING_VDS_V)
+    c_fb = 0.5 * (caps["cgg"] + caps["cgd"])
+    sized.notes.update(c_fb_f=c_fb)
+    return c_fb * lead / (gain - lead)
 
 
 def sized_width(device: dict) -> float:
