@@ -67,9 +67,59 @@ def test_bias_rows_end_in_dummies_of_their_neighbours(tmp_path):
         assert box.height() == pytest.approx(layout.cell(f"ldo_bias_{like}").dbbox().height())
 
 
+def mim_units(path, cell):
+    """The capm rectangles under the top cell, one a MIM unit."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    index = layout.find_layer(*LAYERS["capm"])
+    return kdb.Region(layout.cell(cell).begin_shapes_rec(index)).merged().count()
+
+
 def test_divider_interleaves_with_end_dummies(tmp_path):
     out = build("sky130", sizes_copy(tmp_path), tmp_path / "build", cells=["ldo_div"])
     assert out["ldo_div"][1]["order"] == "D R1 R2 R1 R1 R2 R1 R1 R2 R1 D"
+
+
+def test_divider_draws_its_lead_capacitor(tmp_path):
+    out = build("sky130", sizes_copy(tmp_path), tmp_path / "build", cells=["ldo_div"])
+    path, figures = out["ldo_div"]
+    units = json.loads(open("netlist/sky130/sizes.json").read())["cells"]["ldo_div"]["CFF"]["units"]
+    assert figures["cff_units"] == units == mim_units(path, "ldo_div")
+    # R1's 6 units end FB on the bottom channel with SENSE, so FB's bar faces it and SENSE's comes round.
+    assert figures["cff_bars"] == {"SENSE": "top", "FB": "bottom"}
+    assert texts(path, "ldo_div") == PORTS["ldo_div"]
+
+
+@pytest.mark.parametrize("r1, cff, columns_rows, bars", [
+    (6, 2, (1, 2), {"SENSE": "top", "FB": "bottom"}),
+    (7, 2, (1, 2), {"SENSE": "bottom", "FB": "top"}),
+    (7, 3, (1, 3), {"SENSE": "bottom", "FB": "top"}),
+])
+def test_divider_draws_any_count_of_lead_units(tmp_path, r1, cff, columns_rows, bars):
+    def edit(d):
+        d["cells"]["ldo_div"]["R1"]["units"] = r1
+        d["cells"]["ldo_div"]["CFF"]["units"] = cff
+    out = build("sky130", sizes_copy(tmp_path, edit), tmp_path / "build", cells=["ldo_div"])
+    path, figures = out["ldo_div"]
+    assert figures["cff_units"] == cff == mim_units(path, "ldo_div")
+    assert (figures["cff_columns"], figures["cff_rows"]) == columns_rows
+    # With R1 odd, FB ends on the top channel and each bar faces its own net's channel.
+    assert figures["cff_bars"] == bars
+    assert texts(path, "ldo_div") == PORTS["ldo_div"]
+
+
+def test_divider_without_its_lead_capacitor_names_the_key(tmp_path):
+    sizes = sizes_copy(tmp_path, lambda d: d["cells"]["ldo_div"].pop("CFF"))
+    with pytest.raises(PrasizeError, match=rf"{sizes}: missing key 'cells\.ldo_div\.CFF'"):
+        build("sky130", sizes, tmp_path / "build")
+    assert no_gds(tmp_path)
+
+
+def test_lead_capacitor_of_zero_units_names_the_key(tmp_path):
+    sizes = sizes_copy(tmp_path, lambda d: d["cells"]["ldo_div"]["CFF"].update(units=0))
+    with pytest.raises(PrasizeError, match=rf"{sizes}: key 'cells\.ldo_div\.CFF\.units' is 0"):
+        build("sky130", sizes, tmp_path / "build")
+    assert no_gds(tmp_path)
 
 
 def no_gds(tmp_path):

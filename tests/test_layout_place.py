@@ -6,8 +6,10 @@ import pytest
 from prasize.errors import PrasizeError
 from prasize.kits import load_kit
 from prasize.layout.ldo_cload import grid
-from prasize.layout.ldo_div import order
-from prasize.layout.place import Channel, Drawing, Placed, layers_of, series_chain, stack_down, tie_to_ring
+from prasize.layout.ldo_div import cff_grid, order
+from prasize.layout.place import (
+    Channel, Drawing, Placed, join_plates, layers_of, series_chain, stack_down, tie_to_ring,
+)
 
 LAYERS = layers_of(load_kit("sky130"))
 
@@ -54,6 +56,12 @@ def test_divider_order_keeps_both_centroids_together():
 @pytest.mark.parametrize("units, expected", [(55, (11, 5)), (8, (4, 2)), (7, (7, 1)), (36, (6, 6)), (1, (1, 1))])
 def test_capacitor_grid_is_the_squarest_divisor(units, expected):
     assert grid(units) == expected
+
+
+@pytest.mark.parametrize("units, expected", [(1, (1, 1)), (2, (1, 2)), (3, (1, 3)), (4, (2, 2)), (6, (2, 3))])
+def test_lead_capacitor_grid_stands_upright(units, expected):
+    # Beside the divider's tall array the lead capacitor is never wider than tall.
+    assert cff_grid(units) == expected
 
 
 def test_chain_bridges_neighbours_and_routes_the_rest():
@@ -134,3 +142,31 @@ def test_track_that_misses_the_ring_stops():
     ring = kdb.Box(0, 0, dr.d(20), dr.d(20))
     with pytest.raises(PrasizeError, match="crosses no side of the ring"):
         tie_to_ring(dr, kdb.Box(dr.d(2), dr.d(5), dr.d(18), dr.d(5.5)), ring)
+
+
+def stand_in_capacitor(dr: Drawing) -> Placed:
+    """One MIM unit's met4 as the generator draws it: the top plate over the unit, the bottom plate's strip
+    at its right, neither reaching the unit's top or bottom edge."""
+    d = dr.d
+    placed = Placed("cap", kdb.Box(0, 0, d(13.86), d(12.4)))
+    placed.top_plate.append(kdb.Box(d(0.395), d(0.395), d(12.005), d(12.005)))
+    placed.bottom_plate.append(kdb.Box(d(13.36), d(0.06), d(13.84), d(12.34)))
+    return placed
+
+
+@pytest.mark.parametrize("top_up", [True, False])
+def test_plates_join_on_their_own_bars(top_up):
+    dr = drawing()
+    cap = stand_in_capacitor(dr)
+    upper, lower = join_plates(dr, cap, 1.0, 1.0, top_up=top_up)
+    met4 = kdb.Region(shapes(dr, "met4")) + kdb.Region(cap.top_plate) + kdb.Region(cap.bottom_plate)
+    nets = list(met4.merged().each())
+    # The two plates stay apart, each with one bar.
+    assert len(nets) == 2
+    up, down = (cap.top_plate[0], cap.bottom_plate[0]) if top_up else (cap.bottom_plate[0], cap.top_plate[0])
+    for poly in nets:
+        region = kdb.Region(poly)
+        if region.interacting(kdb.Region(upper)).count():
+            assert region.interacting(kdb.Region(up)).count() and not region.interacting(kdb.Region(lower)).count()
+        else:
+            assert region.interacting(kdb.Region(lower)).count() and region.interacting(kdb.Region(down)).count()

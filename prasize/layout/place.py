@@ -277,22 +277,24 @@ def join_gates(dr: Drawing, device: Placed) -> kdb.Box:
     return [dr.box("met1", bar) for bar in gate_rows(device)][-1]
 
 
-def join_plates(dr: Drawing, cap: Placed, gap: float, width: float) -> tuple[kdb.Box, kdb.Box]:
+def join_plates(dr: Drawing, cap: Placed, gap: float, width: float,
+                top_up: bool = True) -> tuple[kdb.Box, kdb.Box]:
     """Join a capacitor array's top plates by a met4 bar above it and its bottom plates by one below it.
 
     Each column's strips of both plates reach the array's top and bottom edges, so a bar straight across
     would short the plates. Only the top plates' strips run up to the upper bar, and only the bottom
-    plates' strips down to the lower one. Returns (upper bar, lower bar).
+    plates' strips down to the lower one. With top_up false the plates swap bars: the top plates join
+    below and the bottom plates above. Returns (upper bar, lower bar).
     """
     box = cap.bbox
-    top_bar = dr.box("met4", kdb.Box(box.left, box.top + dr.d(gap), box.right, box.top + dr.d(gap + width)))
-    bottom_bar = dr.box("met4", kdb.Box(box.left, box.bottom - dr.d(gap + width), box.right,
-                                        box.bottom - dr.d(gap)))
-    for strip in cap.top_plate:
-        dr.box("met4", kdb.Box(strip.left, strip.bottom, strip.right, top_bar.bottom))
-    for strip in cap.bottom_plate:
-        dr.box("met4", kdb.Box(strip.left, bottom_bar.top, strip.right, strip.top))
-    return top_bar, bottom_bar
+    upper = dr.box("met4", kdb.Box(box.left, box.top + dr.d(gap), box.right, box.top + dr.d(gap + width)))
+    lower = dr.box("met4", kdb.Box(box.left, box.bottom - dr.d(gap + width), box.right, box.bottom - dr.d(gap)))
+    up, down = (cap.top_plate, cap.bottom_plate) if top_up else (cap.bottom_plate, cap.top_plate)
+    for strip in up:
+        dr.box("met4", kdb.Box(strip.left, strip.bottom, strip.right, upper.bottom))
+    for strip in down:
+        dr.box("met4", kdb.Box(strip.left, lower.top, strip.right, strip.top))
+    return upper, lower
 
 
 # ---------------------------------------------------------------- rings
