@@ -8,20 +8,20 @@ pins. This note tells you what the build writes, how each cell is made and what 
 
 ## Cells
 
-The figures come from `make layout` and `signoff run signoff/ldo_sky130.toml --only drc,lvs,pex` on commit
-c9c25c0. Size is the cell's extent, thick-oxide marker included. signoff's figures are its area and the
-wiring capacitance of its extraction.
+The figures come from `prasize layout --kit sky130` (what `make layout` runs) and `signoff run
+signoff/ldo_sky130.toml --only drc,lvs,pex` on commit c6e8657. Size is the cell's extent, thick-oxide marker
+included. signoff's figures are its area and the wiring capacitance of its extraction.
 
 | cell | devices drawn | size, um | area, um2 | wiring | extraction |
 |---|---|---|---|---|---|
 | ldo_pass | 40 fingers of pfet_g5v0d10v5, 6/0.5 um, in 2 rows of 20 | 23.30 x 20.05 | 467 | 141.1 fF | rc |
-| ldo_div | 11 units of res_high_po_0p35, 0.35/42 um, 9 and 2 dummies | 12.43 x 58.72 | 730 | 23.9 fF | c |
+| ldo_div | 11 units of res_high_po_0p35, 0.35/42 um, 9 and 2 dummies; 1 unit of cap_mim_m3_1, 12/12 um | 28.29 x 58.72 | 1661 | 49.9 fF | c |
 | ldo_cload | 55 units of cap_mim_m3_1, 30/30 um, 11 columns of 5 | 365.32 x 168.86 | 61688 | 4628 fF | c |
 | ldo_bias | 10 transistors and 4 dummies, 74 resistor units in 4 chains, 8 MIM units of 25/25 um | 183.08 x 214.99 | 39359 | 887.3 fF | rc |
 
 All four pass signoff's drc (KLayout's deck and Magic's full rules), lvs and pex. LVS matches every
 device's size and every port. The dummies have every terminal on one net, and LVS drops them. So ldo_div
-matches 9 units, and ldo_bias 85 devices.
+matches 10 devices, its 9 units and C_FF, and ldo_bias 85 devices.
 
 ## Building the layout
 
@@ -52,6 +52,7 @@ The build stops with a message that names the file and the key, and writes no GD
 | input | message |
 |---|---|
 | a cell missing from sizes.json | `sizes.json: missing key 'cells.ldo_div'` |
+| a device missing from a cell | `sizes.json: missing key 'cells.ldo_div.CFF'` |
 | a device count of zero | `sizes.json: key 'cells.ldo_cload.CL.units' is 0, expected a whole number of at least 1` |
 | a size the generator refuses | `sizes.json: key 'cells.ldo_cload.CL.w_um' gives the generator w 40, which it refuses (it would draw 30.0)` |
 | a model with no generator in the kit file | `sizes.json: key 'cells.ldo_pass.M1.model': model '...' has no generator in the kit file` |
@@ -67,6 +68,7 @@ prasize/layout/place.py holds what every cell shares. A cell's own code only cho
 | part | what it does |
 |---|---|
 | place_device, place_row | place a device cell and read its terminals back: contact columns and gate pads of a transistor, both ends of each resistor unit, the met4 of each capacitor plate |
+| join_plates | join a capacitor array's top plates on a met4 bar above it and its bottom plates on one below it, or the other way round |
 | dummy_drops | tie both ends of a dummy resistor unit to one net |
 | join_gates | join a transistor's gate pads on met1 |
 | tap_ring, nwell_ring, outer_ring | a closed tap ring with licon1, li1, mcon and met1 on every side, an n-well around an n-tap ring, and the cell's p-tap ring under the thick-oxide marker |
@@ -105,6 +107,17 @@ centroids on the middle unit. Neighbouring units of one chain join by a met1 bri
 with another's unit between them join through a track above or below the array. The dummies have both ends
 on VSS. SENSE and FB leave on met3 at the left, and VSS is the p-tap ring.
 
+The lead capacitor C_FF stands right of the array, centred on it, its units from sizes.json's
+cells.ldo_div.CFF in one column when the count allows: 1 unit as 1 x 1, 2 as 1 column of 2, 4 as 2 of 2.
+Its top plate is SENSE and its bottom plate FB, as in the schematic. Each plate's strips join on a met4
+bar, one above the capacitor and one below, and each bar comes to its net's met3 track on a met4 wire with
+via3. SENSE is always on the lower channel. With an even count of R1 units FB is there too; FB's bar then
+faces it, and SENSE's bar above comes round on a met4 strap between the array and the capacitor. With an
+odd count FB is on the upper channel, and the plates swap bars so that each faces its own. A capacitor
+taller than the array moves both channels apart. The 1 unit of 12 um makes the cell 2.3 times the 730 um2
+it had without C_FF. Besides the device, the extraction finds 16.8 fF between SENSE and FB and 9.3 fF
+from FB to VSS.
+
 ### ldo_cload
 
 The generator draws the 55 units in 11 columns of 5 and joins each column's top plates and bottom plates on
@@ -135,13 +148,13 @@ table gives it beside the same deck on the schematics.
 | VOUT | 1.799979 V | 1.799976 V |
 | BP | 2.166271 V | 2.166238 V |
 | BNC | 1.104408 V | 1.104687 V |
-| BPC | 1.727080 V | 1.726819 V |
-| SS | 1.303050 V | 1.303381 V |
+| BPC | 1.727079 V | 1.726819 V |
+| SS | 1.302969 V | 1.303380 V |
 | GATE | 1.989037 V | 1.983787 V |
 | ground current | 33.973 uA | 34.024 uA |
 
 GATE moves by 5.3 mV because the pass device's wiring resistance adds to its drop. Every other node moves by
-under 0.4 mV.
+under 0.5 mV.
 
 ## Checks of the project's own
 
