@@ -22,8 +22,9 @@ CHANNEL_GAP = 1.0       # array's or capacitor's end to its nearest track, um
 CAP_GAP = 2.0           # resistor array to the capacitor, room for one plate's strap between them, um
 BAR_GAP = 1.0           # plate strips' ends to the other plate's bar, um (m4.2 asks 0.3)
 BAR_W = 1.0             # met4 bar joining one plate's strips, um
-# The capacitor's top plate is SENSE and its bottom plate FB, as in the schematic's XCFF SENSE FB.
-PLATES = {"top": "SENSE", "bottom": "FB"}
+# Put the capacitor's bottom plate on SENSE, as the schematic's XCFF FB SENSE has it. The bottom plate's
+# capacitance to the substrate then loads VOUT rather than FB, where it would add to the pair's.
+PLATES = {"top": "FB", "bottom": "SENSE"}
 
 
 def order(upper: int, lower: int) -> list[str]:
@@ -132,12 +133,13 @@ def join_cff(dr: Drawing, cap, channels: dict[str, Channel]) -> dict[str, str]:
         if not found:
             raise PrasizeError(f"ldo_div: no track of {net} for the lead capacitor's plate")
         side[net] = found[0]
-    if side["SENSE"] != side["FB"]:
-        top_up = side["SENSE"] == "top"
+    top, bottom = PLATES["top"], PLATES["bottom"]
+    if side[top] != side[bottom]:
+        top_up = side[top] == "top"
     else:
-        top_up = side["FB"] == "bottom"
+        top_up = (side["FB"] == "top") == (top == "FB")
     upper, lower = join_plates(dr, cap, BAR_GAP, BAR_W, top_up=top_up)
-    bar_of = {"SENSE": upper if top_up else lower, "FB": lower if top_up else upper}
+    bar_of = {top: upper if top_up else lower, bottom: lower if top_up else upper}
     half = dr.d(STACK_W / 2)
     out = {}
     for net, bar in bar_of.items():

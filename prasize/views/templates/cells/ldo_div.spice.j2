@@ -5,5 +5,5 @@
 {{ x.res("R1", "SENSE", "FB", "VSS", c.R1) -}}
 {{ x.res("R2", "FB", "VSS", "VSS", c.R2) -}}
 * lead across R1
-{{ x.cap("CFF", "SENSE", "FB", c.CFF) }}
+{{ x.cap("CFF", "FB", "SENSE", c.CFF) }}
 .ends ldo_div

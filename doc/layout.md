@@ -15,7 +15,7 @@ included. signoff's figures are its area and the wiring capacitance of its extra
 | cell | devices drawn | size, um | area, um2 | wiring | extraction |
 |---|---|---|---|---|---|
 | ldo_pass | 40 fingers of pfet_g5v0d10v5, 6/0.5 um, in 2 rows of 20 | 23.30 x 20.05 | 467 | 141.1 fF | rc |
-| ldo_div | 11 units of res_high_po_0p35, 0.35/42 um, 9 and 2 dummies; 1 unit of cap_mim_m3_1, 12/12 um | 28.29 x 58.72 | 1661 | 49.9 fF | c |
+| ldo_div | 11 units of res_high_po_0p35, 0.35/42 um, 9 and 2 dummies; 1 unit of cap_mim_m3_1, 12/12 um | 28.29 x 58.72 | 1661 | 50.4 fF | c |
 | ldo_cload | 55 units of cap_mim_m3_1, 30/30 um, 11 columns of 5 | 365.32 x 168.86 | 61688 | 4628 fF | c |
 | ldo_bias | 10 transistors and 4 dummies, 74 resistor units in 4 chains, 8 MIM units of 25/25 um | 183.08 x 214.99 | 39359 | 887.3 fF | rc |
 
@@ -109,14 +109,15 @@ on VSS. SENSE and FB leave on met3 at the left, and VSS is the p-tap ring.
 
 The lead capacitor C_FF stands right of the array, centred on it, its units from sizes.json's
 cells.ldo_div.CFF in one column when the count allows: 1 unit as 1 x 1, 2 as 1 column of 2, 4 as 2 of 2.
-Its top plate is SENSE and its bottom plate FB, as in the schematic. Each plate's strips join on a met4
-bar, one above the capacitor and one below, and each bar comes to its net's met3 track on a met4 wire with
-via3. SENSE is always on the lower channel. With an even count of R1 units FB is there too; FB's bar then
-faces it, and SENSE's bar above comes round on a met4 strap between the array and the capacitor. With an
-odd count FB is on the upper channel, and the plates swap bars so that each faces its own. A capacitor
-taller than the array moves both channels apart. The 1 unit of 12 um makes the cell 2.3 times the 730 um2
-it had without C_FF. Besides the device, the extraction finds 16.8 fF between SENSE and FB and 9.3 fF
-from FB to VSS.
+Its top plate is FB and its bottom plate SENSE, as in the schematic, so that the bottom plate's
+capacitance to the substrate loads VOUT rather than FB. Each plate's strips join on a met4 bar, one above
+the capacitor and one below, and each bar comes to its net's met3 track on a met4 wire with via3. SENSE is
+always on the lower channel. With an even count of R1 units FB is there too. FB's bar then faces it, and
+SENSE's bar above comes round on a met4 strap between the array and the capacitor. With an odd count FB is
+on the upper channel, and the plates take the bars that face their own channels. A capacitor taller than
+the array moves both channels apart. The 1 unit of 12 um makes the cell 2.3 times the 730 um2 it had
+without C_FF. Besides the device, the extraction finds 17.4 fF between SENSE and FB, 4.2 fF from FB to VSS
+and 10.2 fF from SENSE to VSS. With the plates the other way round FB carried 9.3 fF to VSS.
 
 ### ldo_cload
 
