@@ -9,7 +9,7 @@ pins. This note tells you what the build writes, how each cell is made and what 
 ## Cells
 
 The figures come from `prasize layout --kit sky130` (what `make layout` runs) and `signoff run
-signoff/ldo_sky130.toml --only drc,lvs,pex` on commit c6e8657. Size is the cell's extent, thick-oxide marker
+signoff/ldo_sky130.toml --only drc,lvs,pex` on commit 76ea8fc. Size is the cell's extent, thick-oxide marker
 included. signoff's figures are its area and the wiring capacitance of its extraction.
 
 | cell | devices drawn | size, um | area, um2 | wiring | extraction |
