@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 from prasize.bench import noise
+from prasize.design.passives import passive_values
+from prasize.kits import load_kit
+from prasize.limits import corners, read_limits
 
 ROOT = Path.cwd()
 OUT = ROOT / "build" / "studies" / "divider_xhigh"
@@ -22,7 +25,7 @@ TRANSIENT_OP = "optran 0 0 0 100n 300u 0"
 # Units of 41.5 kOhm at tt keep the divider's current at 5.67 uA where ngspice puts res_xhigh_po lowest,
 # 0.85 of tt, under its 5.7 uA share of the ground current.
 SHORT_UNIT_UM = 5.655
-# Units of 124.5 kOhm, three times as long, hold about 190 V before the body's term turns negative
+# Units of 124.5 kOhm, three times as long, hold 200 V before the body's term turns negative, against 83 V
 LONG_UNIT_UM = 16.91
 
 # Each attempt: the divider as (model, length, R1 units, R2 units), lines before the deck's .control,
@@ -108,6 +111,20 @@ def divider_noise(runs: Path) -> list[str]:
     return lines
 
 
+def units() -> None:
+    """One unit of each divider at each corner, as ngspice gives it, against tt."""
+    limits = ROOT / "signoff" / "ldo_sky130.limits.toml"
+    measured = {"xhigh": {"kind": "resistor", "model": XHIGH, "l_um": SHORT_UNIT_UM},
+                "high_po": {"kind": "resistor", "model": HIGH, "l_um": 42.0}}
+    values = passive_values(load_kit("sky130"), corners(read_limits(limits), limits), measured, OUT / "units",
+                            JOBS)
+    print("== units: kOhm, and against tt", flush=True)
+    for name in measured:
+        shares = [f"{corner} {value[name] / 1e3:.3f} ({value[name] / values['tt'][name]:.3f})"
+                  for corner, value in values.items()]
+        print(f"  {name:8s}  " + "  ".join(shares))
+
+
 def run(name: str) -> None:
     unit, before, after, benches = ATTEMPTS[name]
     folder = copy_project(name, unit, before, after)
@@ -119,7 +136,9 @@ def run(name: str) -> None:
         lines = done.stdout.replace(f"{folder}/", "").splitlines()
         runs = [line for line in lines if line.startswith(f"{bench} ")]
         figures = [line for line in runs if re.search(r": [a-z_0-9]+=\S", line)]
-        print(f"  {bench}: {len(figures)} of {len(runs)} runs gave figures", flush=True)
+        # The mc bench prints one line for all its samples
+        if bench != "mc":
+            print(f"  {bench}: {len(figures)} of {len(runs)} runs gave figures", flush=True)
         for line in runs:
             if line not in figures:
                 print(f"    {line[:240]}")
@@ -136,7 +155,10 @@ def run(name: str) -> None:
 if __name__ == "__main__":
     if not (ROOT / CONFIG).is_file():
         sys.exit(f"run from the project's root: no {CONFIG} here")
-    for attempt in sys.argv[1:] or ATTEMPTS:
-        if attempt not in ATTEMPTS:
-            sys.exit(f"unknown attempt {attempt!r}; attempts are {', '.join(ATTEMPTS)}")
-        run(attempt)
+    for step in sys.argv[1:] or ["units", *ATTEMPTS]:
+        if step != "units" and step not in ATTEMPTS:
+            sys.exit(f"unknown step {step!r}; steps are units, {', '.join(ATTEMPTS)}")
+        if step == "units":
+            units()
+        else:
+            run(step)
