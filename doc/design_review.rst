@@ -376,6 +376,19 @@ First landing of the loop bench
      - Built. In the CI run of commit 98c9504 all 40 loop runs regulate with ngspice's own
        operating-point search and no error. tests/test_loop_bench.py holds the regulation check with a
        case just past 5% either side.
+   * - The divider cannot go back to res_xhigh_po
+     - With the divider alone in res_xhigh_po_0p35 units, the loop bench gives figures in 28 of 40 runs
+       with units of 16.91 um and in 32 of 40 with a nodeset of VOUT and FB. A transient operating point
+       regulates all 40 but misses z1_ratio at 38, and in the mc bench it lands on VOUT at 3.106 V. ngspice
+       gives the body no thermal noise, so the noise row would read 63.98 in place of 77.39 uVrms, and no
+       temperature coefficient. VOUT's sigma/mean over mismatch grows from 0.40% to 1.55%.
+     - major
+     - None in the model. The divider stays res_high_po_0p35 and the pending row
+       ``unbuilt:device:divider-res-xhigh-po`` stays, with the three attempts in the sky130 design note
+       ("Divider attempts"). The kit file says why res_xhigh_po is kept out.
+     - Not fixed. The divider study, ``PYTHONPATH=. .venv/bin/python doc/studies/divider_xhigh.py`` on
+       commit 7dff6d1, gives every figure here. In the same study the committed divider gives figures in
+       all 40 loop runs, VOUT's sigma/mean 0.40% and the divider's 33.62 uVrms of noise at tt.
 
 First landing of the other benches
 ----------------------------------

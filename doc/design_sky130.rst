@@ -1043,6 +1043,76 @@ VIN 2.0 and 3.6 V, 0 A and 2 mA. Before them the peak was 2.194 V and the oversh
 startup_overshoot is met at every corner from attempt 6 on, and its stretch row is dropped from the pending
 list.
 
+Divider attempts
+~~~~~~~~~~~~~~~~
+
+The pending row ``unbuilt:device:divider-res-xhigh-po`` asks for the divider in res_xhigh_po_0p35, poly of
+2 kOhm/sq. Three attempts brought the divider alone back to it, with every other resistor left in
+res_high_po_0p35, and none holds. The divider study runs them. It copies the project into
+build/studies/divider_xhigh/, writes each attempt's divider and operating-point search into the copy, and
+runs the benches on the schematic with ``signoff sim``. The figures below come from
+``PYTHONPATH=. .venv/bin/python doc/studies/divider_xhigh.py`` on commit 7dff6d1, and the units' figures
+from its ``units`` step on commit 0fff7de. With the committed res_high_po divider the same study gives
+figures in all 40 loop runs.
+
+Each attempt runs the loop bench at the five corners, VIN 2.0 and 3.6 V and four loads. A run gives no
+figure when its operating point does not regulate, when ngspice prints an error, or when its loop gain
+is not negative feedback. The units of 5.655 um are 41.5 kOhm at tt. ngspice puts them at 0.850 of
+that at ff_cold and fs_cold, where the divider then draws 5.67 uA, within its 5.7 uA share of the ground
+current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - what changed, and why
+     - figures after it
+   * - 9, divider study
+     - R1 two and R2 one unit of 16.91 um, 124.5 kOhm each, and the benches as they are. The body's
+       term 1 - bp2 + bp2 sqrt(1 + (bq2 abs(V) Efac)^2) reaches zero at 200 V across such a unit,
+       against 83 V at 5.655 um, because Efac falls with the unit's length.
+     - 28 of 40 runs give figures. Five settle off regulation, three measure a loop gain that is not
+       negative feedback, and four print "out of range for ^" errors, 11 of the 12 at 2 mA or VIN 2.0 V.
+       ngspice's search passes through voltages of 1e160 V and more, where the errors arise, so no unit
+       length keeps it inside the model's range.
+   * - 10, divider study
+     - Six and three units of 5.655 um, and ``.nodeset v(vout)=1.8 v(xdut.fb)=0.6`` in the loop deck.
+     - 32 of 40 runs give figures, and all eight that miss are at VIN 2.0 V. Four settle with VOUT at
+       1.90 to 2.05 V, two measure a loop gain that is not negative feedback and two print errors.
+       ngspice's direct Newton search fails for the block at every analysis. Its dynamic gmin stepping
+       then starts every node at 0 V and holds the nodeset only in its first step, and the divider's
+       inner nodes leave it as gmin falls.
+   * - 11, divider study
+     - As 10, with ``optran 0 0 0 100n 300u 0`` in place of the nodeset. Every operating point is then the
+       end of a 300 us transient from zero, with no Newton, gmin or source stepping, as if the supplies
+       came on at once.
+     - All 40 operating points regulate, but z1_ratio misses at 38 of 40 points. The z1 run ties VOUT to
+       ground through 1 F, which a transient from zero cannot charge, so its operating point is wrong.
+       In the mc bench the transient itself lands on FB at -375 V in sample 5, with VOUT at 3.106 V.
+
+The study's source_steps run, source stepping alone (``.option gminsteps=0`` with the nodeset), gives
+figures in 39 of 40 runs. After it
+the body's small-signal conductance is lost, so at sf_hot, VIN 3.6 V, 2 mA FB carries none of the probe's
+signal and the loop gain stays under 0 dB.
+
+Even where an operating point regulates, two faults of the model in ngspice and the divider's matching
+stand against res_xhigh_po. The body is a resistor whose value is an expression of its own voltage, which
+ngspice solves as a behavioural source.
+
+- ngspice gives the body no thermal noise. In attempt 11 the divider gives 2.43 uVrms at tt, VIN 2.0 V,
+  1 mA, its heads alone, where the res_high_po divider gives 33.62 uVrms. The noise row would read
+  63.98 uVrms at worst in place of 77.39 uVrms (sf_hot, VIN 3.6 V), lower only because noise is missing.
+- ngspice applies no temperature coefficient to the body. The unit reads 1.149 of tt at ss_hot and sf_hot
+  and 0.850 at ff_cold and fs_cold, the res corners' sheet resistance alone. The model file gives the body
+  tc1 = -1.47e-3 - 5e-7 rs per K from 25 C, which puts the unit at about 0.88 of tt at ss_hot and 0.99 at
+  ff_cold.
+- VOUT's spread over mismatch grows four times. res_xhigh_po's mismatch coefficient is 4.64% um against
+  res_high_po's 2.06% um, and at 2 kOhm/sq the divider takes 18 um2 of poly against 132 um2. Over 30
+  mismatch samples VOUT's sigma/mean is 1.55% in attempt 11 against 0.40% with res_high_po, where the
+  stretch row vout_mc allows 0.5%. Three sigma, 4.6%, is past the vout row's 2%.
+
+The divider therefore stays res_high_po_0p35, and the pending row stays.
+
 Known limits
 ------------
 
@@ -1067,14 +1137,15 @@ Known limits
   capacitance at GATE that the nodal network leaves out moves the PM by 1 deg at most. A pole at FB, where
   the EA pair's gate capacitance meets R1 parallel R2 of 85 kOhm, is the likely rest, and a trial with
   200 fF there brought the PM error to 0.0 to 4.9 deg. The network does not hold it yet.
-- Before commit 2a541ed every resistor was res_xhigh_po_0p35, and ngspice's operating point of the whole
-  block could land in states that no circuit can hold. Signoff runs of the loop-gain deck at the five
-  corners, VIN 2.0 and 3.6 V and loads of 0, 10 uA, 100 uA and 2 mA landed in 6 of 40 cases on VOUT at 2.6 to
-  3.5 V, FB at 137 V, or an inner node of R_C1 at -1.2e9 V. ngspice also printed "out of range for ^" errors,
-  and an error voids a signoff run. The cause is the body term of the xhigh model,
-  rbody (1 - bp2 + bp2 sqrt(1 + (bq2 abs(V) Efac)^2)) with bp2 = -0.1228. Above some tens of volts across a unit
-  the body's resistance turns negative and its current tends to a constant, so the block's DC equations have
-  false solutions. A copy of the netlists with every unit res_high_po_0p35, whose body is a plain sheet
-  resistance, found the regulating point in all 40 runs with ngspice's default operating-point algorithm and
-  no error. This is why every resistor is res_high_po_0p35. Each bench of the block must still check that its
-  operating point regulates before it measures.
+- Every resistor, the divider's too, is made of res_high_po_0p35 units, where the pending list asks for
+  res_xhigh_po in the divider. Before commit 2a541ed every resistor was res_xhigh_po_0p35, and 6 of 40
+  runs of the loop bench settled with VOUT at 2.6 to 3.5 V, FB at 137 V or an inner node of R_C1 at
+  -1.2e9 V, some with "out of range for ^" errors that void a signoff run. The body of res_xhigh_po,
+  rbody (1 - bp2 + bp2 sqrt(1 + (bq2 abs(V) Efac)^2)) with bp2 = -0.1228, turns negative at tens of volts
+  across a unit and its current then tends to a constant, so the block's DC equations have false
+  solutions. With every unit res_high_po_0p35, whose body is a plain sheet resistance, all 40 runs
+  regulate with no error. Three attempts to bring the divider alone back, with longer units, a nodeset of
+  VOUT and FB, and a transient operating point, each left runs off regulation or without a figure
+  ("Divider attempts"). ngspice also gives that body no thermal noise and no temperature coefficient, and
+  VOUT's spread over mismatch would grow four times. Each bench of the block still checks that its operating point
+  regulates before it measures.

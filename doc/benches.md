@@ -61,6 +61,12 @@ that no circuit holds. With res_xhigh_po resistors the block's operating point l
 of 40 loop runs, for example VOUT at 2.81 V from VIN 2.0 V. The resistors are now res_high_po (the sky130
 design note, "Known limits"), and every run regulates, but the check stays.
 
+Neither a nodeset nor a transient operating point keeps a res_xhigh_po divider off such states. With a
+nodeset of VOUT and FB, 8 of 40 loop runs still gave no figure. A transient from zero regulated in all 40,
+but the z1 run's 1 F cannot charge in it, and in one mismatch sample it landed on FB at -375 V (the sky130
+design note, "Divider attempts"). The decks therefore search for the operating point as ngspice does by
+default.
+
 ### Phase margin and UGF
 
 The loop gain T comes from the two injections of Tian's probe. The voltage run gives
