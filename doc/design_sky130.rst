@@ -1155,6 +1155,336 @@ ngspice solves as a behavioural source.
 
 The divider therefore stays res_high_po_0p35, and the pending row stays.
 
+Supply rejection and load step
+------------------------------
+
+Two stretch rows of the specification, psrr and undershoot, miss by far. The regulator feeds a wake-up
+receiver, so supply ripple near 100 kHz lands in its band just as the regulator's noise does. On commit
+dc9c16f the supply rejection at 100 kHz was 5.68 dB at worst (ss_hot, VIN 2.3 V, 2 mA) against at least
+30 dB, and the undershoot after the load step from 0 to 2 mA in 1 us was 365.8 mV (ss_hot, VIN 2.3 V)
+against at most 150 mV. This section gives what sets each, holds each expression to ngspice at one point,
+and lists the attempts at both rows.
+
+The study script computes both expressions from netlist/sky130/predictions.csv and the description. Run it
+from the project's root with ``PYTHONPATH=. .venv/bin/python doc/studies/psrr_step.py``. Its figures below
+are for commit a20b8f8. The ngspice figures come from ``signoff sim signoff/ldo_sky130.toml psrr
+--schematic --corner tt --at vdd=3.3 --at iload=0,2m`` and ``signoff sim signoff/ldo_sky130.toml step
+--schematic --corner tt --at vdd=3.3`` on the netlists of the same commit.
+
+What sets the supply rejection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Ripple on VIN reaches VOUT through the pass device. Its source moves with VIN, and its gate follows VIN only
+through C_gs and the EA's upper output resistance. At VOUT the ripple meets the loop, which answers with the
+EA's current through the Miller branch Z_C = R_C + 1/(s C_C). With g_m and g_ds the pass device's, Y_L the
+divider's conductance and C_L, G the EA's transconductance and beta = VREF/VOUT, the supply rejection is
+
+.. math::
+
+   \frac{v_{in}}{v_{out}} = \frac{g_m + g_{ds} + Y_L + G \beta \, (g_m Z_C - 1)}{g_m + g_{ds}}
+   \approx 1 + G \beta \left(R_C + \frac{1}{s C_C}\right)
+
+The short form holds when g_m Z_C is much larger than 1. At 100 kHz C_C ties GATE to VOUT, so the pass
+device sees the whole ripple on its VSG, and only the loop gain through C_C takes it out. With
+G beta / (2 pi C_C) the loop's UGF, the rejection is about |1 + f_UGF / (j 100 kHz)|. At the UGF of 0.3 to
+0.8 MHz that the sizer predicts at 0 A and 2 mA, that is 10 to 18 dB, and 30 dB would need a UGF near
+3 MHz. The loop already crosses above its second pole, g_m / C_L at 95 to 143 kHz at 0 A, on the zero z1.
+Every attempt and trial below that raised the UGF lost margin at 0 or 10 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt, VIN 3.3 V
+     - expression
+     - short form
+     - nodal network
+     - ngspice
+   * - 0 A
+     - 18.65 dB
+     - 19.50 dB
+     - 18.38 dB
+     - 17.87 dB
+   * - 2 mA
+     - 17.87 dB
+     - 18.22 dB
+     - 17.63 dB
+     - 17.14 dB
+
+The expression reads 0.73 to 0.78 dB above ngspice, a factor of 1.09 in amplitude, and the nodal network
+0.49 to 0.51 dB above it.
+
+What sets the undershoot
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 0 A the pass device carries the divider's 5 uA with VSG at 0.792 V. At 2 mA it needs 1.311 V, so
+the load step asks VSG to rise by 0.519 V within 1 us. C_C holds its voltage over the step, so GATE
+falls with VOUT and VOUT's drop adds to VSG at once. The rest comes from the EA's current G beta times VOUT's
+drop, which charges C_C. That current is at most the EA's tail of 8 uA, which the step never reaches. If C_L
+is left out, VOUT's drop is the gate's lag behind the VSG it needs, a first-order lag of tau = C_C / (G beta):
+
+.. math::
+
+   \Delta V_{out} \approx \Delta V_{SG} \, \frac{\tau}{t_r} \left(1 - e^{-t_r / \tau}\right)
+
+With t_r = 1 us and tau = 0.197 us this gives 101.7 mV. The lag alone reads low, because at the start of the
+step the pass device is in weak inversion and C_L, 100 pF, supplies the load until VSG has risen. The
+study script therefore also steps the two equations C_L dV/dt = I_LOAD - I_PASS(VSG) + G beta V and
+C_C dV_C/dt = G beta V, where V is VOUT's drop and VSG is its value at 0 A plus V plus V_C. I_PASS is
+log-linear between the predicted VSG at 0, 10 uA, 100 uA, 1 mA and 2 mA. It gives 206.9 mV, against
+ngspice's 187.9 mV at tt, VIN 3.3 V, 1.10 times ngspice's figure, where the lag alone gives 0.54 times.
+
+Both rows therefore come down to the loop's speed at the EA's current. A smaller C_C with R_C raised to
+keep z1 in place raises the UGF and lowers tau together, and the margin at 0 and 10 uA bounds it.
+
+Supply-rejection and undershoot attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt changed the description or the sizer and was sized, built and run again as the design
+attempts above. Each ran every bench on the schematic at the five corners, VIN and load, with ``signoff sim
+signoff/ldo_sky130.toml BENCH --schematic``, on a copy of the project. Attempts 12, 14 and 15 went at the
+supply rejection and attempts 13, 16 and 17 at the undershoot. Attempt 15 is kept (commit a20b8f8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - what changed, and why
+     - figures after it
+   * - 12, not committed
+     - C_C from 10 to 5 pF, R_C1 from 80 to 160 kOhm and R_C2 from 3 to 6 kOhm. Half of C_C doubles the
+       UGF and halves tau, and twice R_C keeps z1 where it was.
+     - psrr 10.64 dB and undershoot 328.6 mV at worst. pm_0ua 68.6 deg and pm_10ua 60.3 deg at worst.
+       Every binding row holds, with ugf_ratio 1.039 to 1.150 and z1_ratio 0.948 to 1.110. In the step's
+       first 0.4 us VOUT now rings at 6 to 8 MHz.
+   * - 13, not committed
+     - As 12, with C_FF across R1 at a lead of 1.7 (one unit of 12 um, 0.29 pF). Early in the step
+       M_P2 is still off, since VCTRL lags by A2's 0.3 us. With M_P2 off at 1 mA the nodal network
+       crosses near 11 MHz with 35 deg at C_C 5 pF, against 64.7 deg at 10 pF. The pole at FB, where the
+       pair's 0.22 pF meets R1 parallel R2, takes phase there, and C_FF cancels it.
+     - psrr 10.75 dB and undershoot 280.9 mV at worst. pm_0ua 74.3 deg and pm_10ua 76.1 deg at worst.
+       Every binding row holds, with ugf_ratio 0.956 to 1.138 and z1_ratio 0.909 to 1.064.
+   * - 14, not committed
+     - As 13, with more EA transconductance: tail 9 uA, folding branches 4.5 uA, the pair at gm/ID 18
+       (54 fingers), and its share of the ground current raised from 16 to 18 uA. A tail of 10 uA with
+       5 uA folds at gm/ID 17 stopped in the sizer, its ground current 41.24 uA against the budget's 40.
+     - psrr 13.54 dB at worst, but pm_10ua falls to 38.5 deg at ff_cold, VIN 3.6 V, and 6 of the 10
+       points at 0 A give no figure. There the loop bench's z1 fit leaves a residue of 0.012 to 0.027.
+       The undershoot grows to 479.6 mV at sf_hot, VIN 3.6 V, and the ground current to 38.34 uA.
+       Rejected.
+   * - 15, commit a20b8f8, kept
+     - As 13, with C_C 3.75 pF, R_C1 213 kOhm and R_C2 8 kOhm, three quarters of C_C with R_C raised to
+       match.
+     - psrr 13.00 dB and undershoot 267.5 mV at worst. pm_0ua 72.7 deg and pm_10ua 62.4 deg at worst.
+       Every binding row holds (table below).
+   * - 16, not committed
+     - As 13, with the lead raised from 1.7 to 2.3 (two units, 0.58 pF), for more phase while M_P2 is
+       off.
+     - undershoot 265.8 mV and psrr 10.88 dB at worst, pm_10ua 71.9 deg. ugf_ratio falls to 0.712, since
+       the network of that commit holds no C_FF.
+   * - 17, not committed
+     - 15 and 16 together.
+     - psrr 13.11 dB and undershoot 260.4 mV at worst. pm_10ua 56.7 deg at ff_cold, VIN 3.6 V, and
+       ugf_ratio 0.695. Attempt 15 is kept over it. Its margin at 10 uA is 5.7 deg larger and its ratio
+       rows lie further inside their limits, for 0.11 dB less rejection and 7.1 mV more undershoot. With
+       C_C at a quarter, attempt 17 holds 46.9 deg at 0 A at every corner, so the lead alone carries the
+       loop past the row there, and the planted fault cc_quarter is no longer caught. With attempt 15
+       the same fault gives 38.3 to 41.2 deg.
+
+The worst figure at each corner, over VIN and load, is below. Before is commit dc9c16f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - psrr, dB
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+   * - before
+     - 8.17
+     - 5.68
+     - 10.47
+     - 5.79
+     - 10.42
+   * - 12
+     - 13.58
+     - 10.64
+     - 16.11
+     - 10.77
+     - 16.06
+   * - 13
+     - 13.65
+     - 10.75
+     - 16.15
+     - 10.89
+     - 16.09
+   * - 14
+     - 16.79
+     - 13.54
+     - 19.56
+     - 13.71
+     - 19.48
+   * - 15
+     - 15.99
+     - 13.00
+     - 18.53
+     - 13.14
+     - 18.48
+   * - 16
+     - 13.72
+     - 10.88
+     - 16.19
+     - 11.03
+     - 16.14
+   * - 17
+     - 16.05
+     - 13.11
+     - 18.57
+     - 13.26
+     - 18.51
+
+Every psrr figure lies at VIN 2.3 V and 2 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - undershoot, mV
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+   * - before
+     - 262.7
+     - 365.8
+     - 198.5
+     - 365.0
+     - 196.9
+   * - 12
+     - 235.5
+     - 319.5
+     - 178.7
+     - 328.6
+     - 174.6
+   * - 13
+     - 203.5
+     - 280.9
+     - 153.6
+     - 279.7
+     - 155.0
+   * - 14
+     - 223.4
+     - 363.0
+     - 155.3
+     - 479.6
+     - 138.5
+   * - 15
+     - 189.7
+     - 266.4
+     - 147.7
+     - 267.5
+     - 148.7
+   * - 16
+     - 193.7
+     - 265.8
+     - 143.8
+     - 264.5
+     - 143.8
+   * - 17
+     - 185.5
+     - 258.3
+     - 136.7
+     - 260.4
+     - 138.7
+
+Attempt 15 meets the undershoot row at ff_cold and fs_cold, 4 of its 10 points, and misses it at the other
+three corners. No attempt meets either row at every corner, so both stretch rows stay on the pending list
+with attempt 15's figures. The ground current is 35.57 uA at worst in every attempt but 14.
+
+Trials on the netlist
+~~~~~~~~~~~~~~~~~~~~~
+
+Before the attempts, trials changed a copy of attempt 12's netlists by hand, without the sizer, and ran the
+loop, psrr and step benches at the five corners with ``signoff sim``. None was committed. They show which
+ways stand against the margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - change
+     - least PM
+     - psrr
+     - undershoot
+   * - a
+     - 5 pF from VIN to GATE, so that GATE follows VIN at 100 kHz
+     - 21 deg, 14 of 40 loop runs without a figure
+     - 8.95 dB
+     - 1276 mV
+   * - b
+     - A2 at twice its current, with R2L and its degeneration halved, so that VCTRL follows faster
+     - 59.0 deg
+     - not run
+     - 322.4 mV
+   * - c
+     - pass device of 56 fingers in place of 40
+     - 54.9 deg
+     - 11.08 dB
+     - 361.5 mV
+   * - d, e
+     - 1 pF and 0.45 pF across R_C1
+     - 39.2 and 45.2 deg, some loop runs without a figure
+     - not run
+     - 304 and 313 mV
+   * - f, g, h
+     - C_FF of 0.3, 1 and 3 pF across R1
+     - 74.3, 58.4 and 38.0 deg
+     - 10.75, 11.09 and 12.46 dB
+     - 287, 258.6 and 255.9 mV
+   * - i
+     - C_FF 0.3 pF and the EA pair's gm raised
+     - 56.4 deg
+     - 13.0 dB
+     - 271 mV
+   * - k
+     - C_FF 0.3 pF and A2 faster, as b
+     - 73.8 deg
+     - not run
+     - 289 mV
+   * - l
+     - C_C 3.9 pF and R_C three times, without C_FF
+     - 51.2 deg
+     - 13.0 dB
+     - 273 mV
+   * - m
+     - adaptive bias on attempt 13. A sense device of 6/4 um beside the pass device feeds TAIL, and a
+       copy through an NMOS diode sinks current from both folding nodes.
+     - 72.9 deg
+     - 12.57 dB, worst now at 0 A
+     - 282.8 mV, the ground current 4.5 uA higher at 2 mA
+   * - m2
+     - as m, with a sense device of 6/1 um
+     - 73.9 deg
+     - 12.6 dB
+     - 266.4 mV, the ground current 61.4 uA at 2 mA
+
+A path from VIN to GATE (trial a) makes GATE follow VIN at 100 kHz, but it also couples the load step into
+the gate and costs the loop most of its margin. Adaptive bias (m and m2) raises the EA's current only under
+load, where the step has already begun, and so moves the undershoot little. The supply rejection rose
+only where the loop crossed faster at 100 kHz (trials i and l), and the least margin fell with it.
+
+The fixed-R_C variant
+~~~~~~~~~~~~~~~~~~~~~
+
+ldo_fixed_rc, the letter's comparison, has no M_P2 and no control loop, so R_C stays R_C1 + R_C2 at every
+load, with the design's C_C. The
+smaller C_C of attempts 12 to 17 raises the UGF at high load, where a fixed R_C no longer keeps z1 near it.
+The variant's margin at 100 uA fell from 72.0 deg before the attempts to 9.4 deg with attempt 15, and at
+2 mA from 41.3 deg to -18.5 deg (tt, VIN 3.6 V). These are stretch rows of the specification that judge
+the variant, not the design, and the design's own margins at 100 uA and 2 mA are 81.4 and 92.0 deg. The
+comparison page gives both at every corner.
+
 Known limits
 ------------
 
