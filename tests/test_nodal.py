@@ -25,8 +25,9 @@ PM_TOLERANCE_DEG = 1.0
 Z1_TOLERANCE = 1e-3
 FIT_BAND_HZ = (1e3, 1e9)
 SUPPLY = CASES / "supply.sp"
-# The supply rejection within this of ngspice's at 100 kHz; every term of the supply case moves it by more
-# when doubled or negated.
+# The supply rejection within this of ngspice's at 100 kHz; every term that VIN drives, and the one that closes
+# the loop, moves it by more when doubled or negated. C_FF and C_FB move it by under 0.2 dB there, so the supply
+# gain over the band, to GAIN_TOLERANCE, is what holds them.
 SUPPLY_BOUND_DB = 0.5
 
 DECK = """* nodal network {name} by Tian's probe
@@ -177,6 +178,16 @@ def test_z1_against_ngspice(simulated, case):
 GATE, NCC, NRC, VOUT = range(4)
 
 
+def divider_admittance_by_hand(n: nodal.Network, s):
+    """1/(Z1 + Z2) with Z1 = R1 parallel C_FF and Z2 = R2 parallel C_FB."""
+    return 1 / (1 / (1 / n.r_1 + s * n.c_ff) + 1 / (1 / n.r_2 + s * n.c_fb))
+
+
+def divider_ratio_by_hand(n: nodal.Network, s):
+    """beta(s) = (1/R1 + s C_FF)/(1/R1 + 1/R2 + s (C_FF + C_FB))."""
+    return (1 / n.r_1 + s * n.c_ff) / (1 / n.r_1 + 1 / n.r_2 + s * (n.c_ff + n.c_fb))
+
+
 def two_terminal(a: int, b: int) -> list[tuple[int, int, int]]:
     return [(a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)]
 
@@ -191,7 +202,7 @@ TERMS = {
     "1/r_c1 + 1/r_var": (lambda n, s: 1 / n.r_c1 + 1 / n.r_var + 0 * s, two_terminal(NCC, NRC)),
     "1/r_c2": (lambda n, s: 1 / n.r_c2 + 0 * s, two_terminal(NRC, VOUT)),
     "gds_pass": (lambda n, s: n.gds_pass + 0 * s, [(VOUT, VOUT, 1)]),
-    "1/(r_1 + r_2)": (lambda n, s: 1 / (n.r_1 + n.r_2) + 0 * s, [(VOUT, VOUT, 1)]),
+    "1/(Z1 + Z2)": (lambda n, s: divider_admittance_by_hand(n, s), [(VOUT, VOUT, 1)]),
     "s c_l": (lambda n, s: s * n.c_l, [(VOUT, VOUT, 1)]),
     "gm_pass": (lambda n, s: n.gm_pass + 0 * s, [(VOUT, GATE, 1)]),
 }
@@ -226,6 +237,65 @@ def test_scaled_loop_gain_is_caught(simulated, scale):
     run = simulated("triode")
     gain = scale * nodal.loop_gain(network("triode"), 2 * math.pi * run["frequency"])
     assert np.max(np.abs(gain / run["gain"] - 1)) > GAIN_TOLERANCE
+
+
+# Each element of the divider, in the branch whose admittance it enters; a change there moves both beta(s) and
+# the divider's admittance at VOUT
+DIVIDER_TERMS = {"1/r_1": (0, lambda n, s: 1 / n.r_1 + 0 * s), "s c_ff": (0, lambda n, s: s * n.c_ff),
+                 "1/r_2": (1, lambda n, s: 1 / n.r_2 + 0 * s), "s c_fb": (1, lambda n, s: s * n.c_fb)}
+
+
+def changed_divider(monkeypatch, term: str, factor: float) -> None:
+    branch, value = DIVIDER_TERMS[term]
+    original = nodal.divider_branches
+
+    def changed(n, s):
+        branches = list(original(n, s))
+        branches[branch] = branches[branch] + (factor - 1) * value(n, s)
+        return tuple(branches)
+
+    monkeypatch.setattr(nodal, "divider_branches", changed)
+
+
+@pytest.mark.parametrize("term, factor", [(term, factor) for term in DIVIDER_TERMS for factor in (2.0, -1.0)])
+def test_changed_divider_term_is_caught(simulated, monkeypatch, term, factor):
+    changed_divider(monkeypatch, term, factor)
+    largest = 0.0
+    for case in ("triode", "saturated"):
+        try:
+            largest = max(largest, deviation(network(case), simulated(case)))
+        except PrasizeError:
+            largest = math.inf
+    print(f"{term} in the divider times {factor:g}: T moves by {largest:.3g}")
+    assert largest > GAIN_TOLERANCE
+
+
+def test_divider_by_hand():
+    n = network("saturated")
+    s = 1j * 2 * math.pi * np.logspace(0, 9, 91)
+    assert np.max(np.abs(nodal.divider_ratio(n, s) / divider_ratio_by_hand(n, s) - 1)) < 1e-12
+    assert np.max(np.abs(nodal.divider_admittance(n, s) / divider_admittance_by_hand(n, s) - 1)) < 1e-12
+    assert nodal.divider_ratio(n, np.array([0j]))[0] == pytest.approx(n.beta, rel=1e-15)
+    assert nodal.divider_admittance(n, np.array([0j]))[0] == pytest.approx(1 / (n.r_1 + n.r_2), rel=1e-15)
+
+
+@pytest.mark.parametrize("part", ["divider_ratio", "divider_admittance"])
+def test_divider_at_dc_only_is_caught(simulated, monkeypatch, part):
+    # The plain ratio R2/(R1 + R2), or the load 1/(R1 + R2), in place of the divider with its capacitors
+    at_dc = {"divider_ratio": lambda n, s: n.beta + 0 * s,
+             "divider_admittance": lambda n, s: 1 / (n.r_1 + n.r_2) + 0 * s}
+    monkeypatch.setattr(nodal, part, at_dc[part])
+    largest = deviation(network("saturated"), simulated("saturated"))
+    print(f"{part} at DC only: T moves by {largest:.3g}")
+    assert largest > GAIN_TOLERANCE
+
+
+def test_divider_capacitors_move_the_figures():
+    n = network("saturated")
+    solved, without = nodal.figures(n), nodal.figures(replace(n, c_ff=0.0, c_fb=0.0))
+    print(f"saturated: UGF {solved.ugf / (2 * math.pi):.5g} Hz and PM {solved.pm_deg:.2f} deg, without C_FF and "
+          f"C_FB {without.ugf / (2 * math.pi):.5g} Hz and {without.pm_deg:.2f} deg")
+    assert solved.pm_deg - without.pm_deg > PM_TOLERANCE_DEG
 
 
 @pytest.mark.parametrize("name", ["r_c1", "r_var", "r_c2"])
@@ -323,7 +393,7 @@ def test_two_crossings_fail_and_are_listed(monkeypatch):
         return 0.5 * (1 + s) / ((1 + s / 100) * (1 + 1e-4 * s))
 
     monkeypatch.setattr(nodal, "loop_gain", gain)
-    with pytest.raises(PrasizeError, match=r"crosses 1 2 times .*at 1\.732, 4\.999e\+05 rad/s"):
+    with pytest.raises(nodal.CrossingCount, match=r"crosses 1 2 times .*at 1\.732, 4\.999e\+05 rad/s"):
         nodal.crossing(network("triode"))
 
 
@@ -383,7 +453,8 @@ SUPPLY_TERMS = {
     "s c_gs into GATE": (lambda n, s: s * n.c_gs, "supply_drive", GATE, 0),
     "gm_pass into VOUT": (lambda n, s: n.gm_pass + 0 * s, "supply_drive", VOUT, 0),
     "gds_pass into VOUT": (lambda n, s: n.gds_pass + 0 * s, "supply_drive", VOUT, 0),
-    "gm_ea beta from VOUT into GATE": (lambda n, s: -n.gm_ea * n.beta + 0 * s, "supply_admittance", GATE, VOUT),
+    "gm_ea beta(s) from VOUT into GATE": (lambda n, s: -n.gm_ea * divider_ratio_by_hand(n, s), "supply_admittance",
+                                          GATE, VOUT),
 }
 
 
@@ -401,6 +472,17 @@ def test_changed_supply_term_is_caught(supply_run, monkeypatch, term, factor):
     moved_db = nodal.supply_rejection_db(supply_network(), psrr.FIGURE_HZ) - supply_run["figure_db"]
     print(f"{term} times {factor:g}: the figure at 100 kHz moves by {moved_db:+.2f} dB")
     assert abs(moved_db) > SUPPLY_BOUND_DB
+
+
+@pytest.mark.parametrize("term, factor", [(term, factor) for term in ("s c_ff", "s c_fb") for factor in (2.0, -1.0)])
+def test_changed_divider_capacitor_moves_the_supply_gain(supply_run, monkeypatch, term, factor):
+    # Both sit far above 100 kHz in the divider, so the gain over the band holds them, not the figure
+    changed_divider(monkeypatch, term, factor)
+    gain = nodal.supply_gain(supply_network(), 2 * math.pi * supply_run["frequency"])
+    largest = float(np.max(np.abs(gain / supply_run["gain"] - 1)))
+    moved_db = nodal.supply_rejection_db(supply_network(), psrr.FIGURE_HZ) - supply_run["figure_db"]
+    print(f"{term} times {factor:g}: VOUT/VIN moves by {largest:.3g}, the figure at 100 kHz by {moved_db:+.2f} dB")
+    assert largest > GAIN_TOLERANCE
 
 
 def test_swapped_split_is_caught(supply_run):
@@ -483,6 +565,14 @@ def test_missing_split_is_named(name):
         nodal.Network(**values)
 
 
+@pytest.mark.parametrize("name", ["c_ff", "c_fb"])
+def test_missing_divider_capacitor_is_named(name):
+    values = stand_in.case_values(CASES / "saturated.spice")
+    del values[name]
+    with pytest.raises(TypeError, match=rf"missing 1 required .*'{name}'"):
+        nodal.Network(**values)
+
+
 def test_whole_output_resistance_is_no_field():
     values = stand_in.case_values(CASES / "triode.spice")
     values["r_out_ea"] = values.pop("r_up_ea")
@@ -496,8 +586,8 @@ def test_smallest_positive_value_is_allowed():
 
 # ---- the sizer's point -------------------------------------------------------------------------
 
-PASSIVES = {"divider": 40e3, "rc1": 40e3, "rc2": 3.5e3, "cc": 1.25e-12, "cload": 1.8e-12}
-CELLS = {"ldo_div": {"R1": {"units": 6}, "R2": {"units": 3}},
+PASSIVES = {"divider": 40e3, "rc1": 40e3, "rc2": 3.5e3, "cc": 1.25e-12, "cff": 0.15e-12, "cload": 1.8e-12}
+CELLS = {"ldo_div": {"R1": {"units": 6}, "R2": {"units": 3}, "CFF": {"units": 2}},
          "ldo_comp": {"RC1": {"units": 2}, "RC2": {"units": 1}, "CC": {"units": 8}},
          "ldo_cload": {"CL": {"units": 55}}}
 
@@ -514,11 +604,11 @@ def point(monkeypatch):
     # Split the EA's 10 Mohm unequally, so that a swap shows
     monkeypatch.setattr(predict, "ea_point",
                         lambda *args: {"gm": 57e-6, "r_out": 10e6, "r_up": 30e6, "r_down": 15e6})
-    sized = Sized(kit={}, desc={}, vout_v=1.8, vref_v=0.6, cells=CELLS)
+    sized = Sized(kit={}, desc={}, vout_v=1.8, vref_v=0.6, cells=CELLS, notes={"c_fb_f": 0.2e-12})
     corner = predict.Corner(name="tt", passives=PASSIVES, bn_v=0.7, bnc_v=1.0, bpc_drop_v=1.2, floor_v=0.3)
     expected = nodal.Network(gm_ea=57e-6, r_up_ea=30e6, r_down_ea=15e6, gm_pass=3.66e-3, gds_pass=7.73e-3,
                              c_gs=0.225e-12, c_gd=0.127e-12, c_c=10e-12, r_c1=80e3, r_var=1193.0, r_c2=3.5e3,
-                             c_l=99e-12, r_1=240e3, r_2=120e3)
+                             c_l=99e-12, r_1=240e3, r_2=120e3, c_ff=0.3e-12, c_fb=0.2e-12)
     return sized, corner, expected, pass_values
 
 
@@ -552,6 +642,24 @@ def test_point_with_c_gs_from_cgs_alone_differs(point):
     p = predict.predict_point(sized, None, corner, 2.0, 2e-3)
     without_body = nodal.figures(replace(expected, c_gs=0.217e-12))
     assert p.pm_deg != pytest.approx(without_body.pm_deg, abs=1e-6)
+
+
+@pytest.mark.parametrize("changes", [{"c_ff": 0.0}, {"c_fb": 0.0}, {"c_ff": 0.6e-12}])
+def test_point_with_another_divider_differs(point, changes):
+    # C_FF from two units of the corner's cff, C_FB from the sizer's note
+    sized, corner, expected, _ = point
+    p = predict.predict_point(sized, None, corner, 2.0, 2e-3)
+    other = replace(expected, **changes)
+    print(f"PM {p.pm_deg:.4f} deg, with {changes} {nodal.figures(other).pm_deg:.4f} deg")
+    assert p.pm_deg != pytest.approx(nodal.figures(other).pm_deg, abs=1e-6)
+    assert p.psrr_100k_db != pytest.approx(nodal.supply_rejection_db(other, psrr.FIGURE_HZ), abs=1e-6)
+
+
+def test_point_without_the_fb_note_stops(point):
+    sized, corner, _, _ = point
+    sized.notes.clear()
+    with pytest.raises(PrasizeError, match=r"no note 'c_fb_f'"):
+        predict.predict_point(sized, None, corner, 2.0, 2e-3)
 
 
 def test_point_scales_the_branch_to_a_given_r_c(point):

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from prasize.design import nodal
 from prasize.design import operating as op
 from prasize.design import predict
 from prasize.design import size
@@ -332,6 +333,8 @@ class World:
         self.r_c_ohm = {}
         self.gm_pass_s = {}
         self.pm_top_deg = 90.0
+        # R_C, or None for the point itself, where |T| crosses 1 other than once
+        self.no_single_crossing = lambda r_c_ohm: False
         self.soft_start_v = {"tt": 1.2, "ff_cold": 1.0}
         self.calls = []
         monkeypatch.setattr(predict, "pass_point", self.pass_point)
@@ -358,6 +361,8 @@ class World:
 
     def predict_point(self, sized, tables, corner, vin_v, load_a, cc_scale=1.0, r_c_ohm=None):
         key = (corner.name, vin_v, load_a)
+        if self.no_single_crossing(r_c_ohm):
+            raise nodal.CrossingCount(f"corner {corner.name}: |T| crosses 1 3 times")
         r_c = r_c_ohm if r_c_ohm is not None else self.r_c_ohm.get(key, 4000.0)
         return FakePrediction(r_c_ohm=r_c, c_gd_f=1e-12, gm_pass_s=self.gm_pass_s.get(key, 0.01),
                               pm_deg=self.pm_top_deg - r_c / 100.0, r_var_ohm=1e5, vctrl_v=0.5)
@@ -587,6 +592,20 @@ def test_budget_mp2_with_no_r_c_that_meets_the_target(monkeypatch, kit, desc):
     world = World(monkeypatch)
     world.pm_top_deg = 40.0
     with pytest.raises(BudgetMiss, match="budget 'mp2': .* none in the range searched"):
+        _check(world, kit, desc)
+
+
+def test_budget_mp2_skips_an_r_c_without_one_crossing(monkeypatch, kit, desc):
+    # The search's own R_C of 4 kOhm crosses more than once, so the largest step that meets 45 deg is the one below
+    world = World(monkeypatch)
+    world.no_single_crossing = lambda r_c_ohm: r_c_ohm is not None and 3900.0 < r_c_ohm < 4100.0
+    assert _check(world, kit, desc)["mp2"] == (1e5, 4000.0, pytest.approx(4000.0 / 2 ** 0.25), pytest.approx(50.0), 0.5)
+
+
+def test_budgets_stop_at_a_point_without_one_crossing(monkeypatch, kit, desc):
+    world = World(monkeypatch)
+    world.no_single_crossing = lambda r_c_ohm: r_c_ohm is None
+    with pytest.raises(nodal.CrossingCount, match="crosses 1 3 times"):
         _check(world, kit, desc)
 
 

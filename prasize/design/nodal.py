@@ -19,12 +19,17 @@ W_HIGH = 1e15
 POINTS_PER_DECADE = 50
 # Solve ln(w) to 1e-12, about 1e-12 of the UGF
 LOG_W_TOLERANCE = 1e-12
-# Nodes of the network, in the order of the matrix
+# Nodes of the network, in the order of the matrix. FB is none: the EA's input draws no current, so the divider
+# enters as its ratio beta(s) and its admittance at VOUT.
 NODES = ("GATE", "NCC", "NRC", "VOUT")
 
 # Values that may be zero, and values that may be infinite (an open resistor)
-MAY_BE_ZERO = ("gds_pass", "c_gs", "c_gd", "c_c", "c_l")
+MAY_BE_ZERO = ("gds_pass", "c_gs", "c_gd", "c_c", "c_l", "c_ff", "c_fb")
 MAY_BE_OPEN = ("r_up_ea", "r_down_ea", "r_var")
+
+
+class CrossingCount(PrasizeError):
+    """|T| crosses 1 other than exactly once, so the network has no single UGF and PM."""
 
 
 @dataclass(frozen=True)
@@ -32,7 +37,8 @@ class Network:
     """The loop's small-signal elements: S, ohm and F.
 
     The EA's output resistance has two parts, r_up_ea to VIN through the PMOS cascode mirror and r_down_ea to
-    VSS through the NMOS cascode. The pass device's source and body, and so C_gs, sit at VIN.
+    VSS through the NMOS cascode. The pass device's source and body, and so C_gs, sit at VIN. The divider has
+    C_FF across R1 from SENSE to FB, and FB carries c_fb to AC ground, the EA pair's input capacitance.
     """
     gm_ea: float
     r_up_ea: float
@@ -48,6 +54,8 @@ class Network:
     c_l: float
     r_1: float
     r_2: float
+    c_ff: float
+    c_fb: float
 
     def __post_init__(self):
         for item in fields(self):
@@ -75,6 +83,7 @@ class Network:
 
     @property
     def beta(self) -> float:
+        """The divider's ratio at DC."""
         return self.r_2 / (self.r_1 + self.r_2)
 
 
@@ -86,13 +95,31 @@ class LoopFigures:
     z1: float
 
 
+def divider_branches(network: Network, s: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """The admittances of the divider's upper branch, R1 parallel C_FF, and lower branch, R2 parallel C_FB."""
+    n = network
+    return 1.0 / n.r_1 + s * n.c_ff, 1.0 / n.r_2 + s * n.c_fb
+
+
+def divider_ratio(network: Network, s: np.ndarray) -> np.ndarray:
+    """beta(s) = V(FB)/V(VOUT) = (1/R1 + s C_FF)/(1/R1 + 1/R2 + s (C_FF + C_FB)) at each complex s."""
+    upper, lower = divider_branches(network, s)
+    return upper / (upper + lower)
+
+
+def divider_admittance(network: Network, s: np.ndarray) -> np.ndarray:
+    """The divider's admittance at VOUT, 1/(Z1 + Z2), with Z1 = R1 parallel C_FF and Z2 = R2 parallel C_FB."""
+    upper, lower = divider_branches(network, s)
+    return upper * lower / (upper + lower)
+
+
 def admittance(network: Network, w) -> np.ndarray:
     """The nodal matrix at each w in rad/s, shape (len(w), 4, 4), with VIN and the EA's input at AC ground."""
     n = network
     s = 1j * np.atleast_1d(np.asarray(w, dtype=float))
     g_c1 = 1.0 / n.r_c1 + 1.0 / n.r_var
     g_c2 = 1.0 / n.r_c2
-    g_out = n.gds_pass + 1.0 / (n.r_1 + n.r_2)
+    y_out = n.gds_pass + divider_admittance(n, s)
     gate, ncc, nrc, vout = range(4)
     y = np.zeros((s.size, 4, 4), dtype=complex)
 
@@ -107,7 +134,7 @@ def admittance(network: Network, w) -> np.ndarray:
         y[:, b, a] -= value
 
     # Stamp the load, the divider and the pass device's gds at VOUT
-    y[:, vout, vout] += g_out + s * n.c_l
+    y[:, vout, vout] += y_out + s * n.c_l
 
     # Stamp the pass device, which pushes gm_pass times the gate's fall into VOUT
     y[:, vout, gate] += n.gm_pass
@@ -131,8 +158,9 @@ def loop_gain(network: Network, w, where: str = "") -> np.ndarray:
     drive = np.zeros((y.shape[0], 4, 1), dtype=complex)
     drive[:, 0, 0] = network.gm_ea
     voltages = node_voltages(network, y, drive, where)
+    ratio = divider_ratio(network, 1j * np.atleast_1d(np.asarray(w, dtype=float)))
     with np.errstate(over="ignore", invalid="ignore"):
-        gain = -network.beta * voltages[:, 3]
+        gain = -ratio * voltages[:, 3]
     if not np.all(np.isfinite(gain)):
         raise PrasizeError(f"{where or 'network'}: the nodal system of {', '.join(NODES)} gives a loop gain that "
                            f"is not finite ({network})")
@@ -143,8 +171,8 @@ def supply_admittance(network: Network, w) -> np.ndarray:
     """The nodal matrix at each w in rad/s with the loop closed and VREF ideal."""
     y = admittance(network, w)
 
-    # Close the loop: the EA pushes gm_ea beta V(VOUT) into GATE
-    y[:, 0, 3] -= network.gm_ea * network.beta
+    # Close the loop: the EA pushes gm_ea beta(s) V(VOUT) into GATE
+    y[:, 0, 3] -= network.gm_ea * divider_ratio(network, 1j * np.atleast_1d(np.asarray(w, dtype=float)))
     return y
 
 
@@ -198,8 +226,8 @@ def crossing(network: Network, where: str = "") -> tuple[float, float]:
         roots.append((math.exp(root), int(i)))
     if len(roots) != 1:
         found = ", ".join(f"{w:.4g}" for w, _ in roots) or "none"
-        raise PrasizeError(f"{label}: |T| crosses 1 {len(roots)} times on {W_LOW:g} .. {W_HIGH:g} rad/s "
-                           f"(at {found} rad/s), expected exactly once")
+        raise CrossingCount(f"{label}: |T| crosses 1 {len(roots)} times on {W_LOW:g} .. {W_HIGH:g} rad/s "
+                            f"(at {found} rad/s), expected exactly once")
 
     # Take the angle at the root on the branch of the grid point below it
     w, i = roots[0]

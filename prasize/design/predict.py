@@ -48,6 +48,14 @@ def divider(sized: Sized, corner: Corner) -> tuple[float, float]:
             resistance(sized, corner, "ldo_div", "R2", "divider"))
 
 
+def feedback_capacitance(sized: Sized) -> float:
+    """C_FB, the EA pair's input capacitance at FB, as the sizer noted it when it sized C_FF."""
+    if "c_fb_f" not in sized.notes:
+        raise PrasizeError("cannot predict the loop: the sized design has no note 'c_fb_f', the EA pair's input "
+                           "capacitance at FB, which size_devices leaves when it sizes C_FF")
+    return sized.notes["c_fb_f"]
+
+
 def divider_current(sized: Sized, corner: Corner) -> float:
     r1, r2 = divider(sized, corner)
     return sized.vout_v / (r1 + r2)
@@ -239,6 +247,8 @@ def predict_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, 
     rc2 = resistance(sized, corner, "ldo_comp", "RC2", "rc2")
     c_c = capacitance(sized, corner, "ldo_comp", "CC", "cc", cc_scale)
     c_l = capacitance(sized, corner, "ldo_cload", "CL", "cload")
+    c_ff = capacitance(sized, corner, "ldo_div", "CFF", "cff")
+    c_fb = feedback_capacitance(sized)
     ea = ea_point(sized, tables, corner, vin_v, pas["gate_v"])
     r_out = 1.0 / (pas["gds"] + 1.0 / (r1 + r2))
     beta = r2 / (r1 + r2)
@@ -252,7 +262,8 @@ def predict_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, 
     # The gate's capacitance to VIN is cgg - cgd, since the pass device's source and body both sit at VIN.
     network = nodal.Network(gm_ea=ea["gm"], r_up_ea=ea["r_up"], r_down_ea=ea["r_down"], gm_pass=pas["gm"],
                             gds_pass=pas["gds"], c_gs=pas["cgg"] - pas["cgd"], c_gd=pas["cgd"], c_c=c_c,
-                            r_c1=rc1 * scale, r_var=var * scale, r_c2=rc2 * scale, c_l=c_l, r_1=r1, r_2=r2)
+                            r_c1=rc1 * scale, r_var=var * scale, r_c2=rc2 * scale, c_l=c_l, r_1=r1, r_2=r2,
+                            c_ff=c_ff, c_fb=c_fb)
     where = f"corner {corner.name}, VIN {vin_v:g} V, load {load_a * 1e3:g} mA"
     solved = nodal.figures(network, where)
     psrr_db = nodal.supply_rejection_db(network, psrr.FIGURE_HZ, where)

@@ -436,7 +436,7 @@ def budget_iq(sized: Sized, corner, vin_v: float, vctrl_v: float, soft_start_a: 
 
 def check_budgets(sized: Sized, tables: TableSet, corners: dict, vin_top_v: float) -> dict:
     """Every budget the sizer checks; the first missed stops it with a message naming the budget."""
-    from prasize.design import predict
+    from prasize.design import nodal, predict
 
     desc, path = sized.desc, sized.desc["_path"]
     budget = desc["budget"]
@@ -546,7 +546,12 @@ def check_budgets(sized: Sized, tables: TableSet, corners: dict, vin_top_v: floa
     p = predict.predict_point(sized, tables, corner, vin_v, load_a)
     needed = None
     for r_c in sorted({float(x) for x in [p.r_c_ohm * 2 ** (k / 4) for k in range(-40, 41)]}):
-        if predict.predict_point(sized, tables, corner, vin_v, load_a, r_c_ohm=r_c).pm_deg >= budget["pm_target_deg"]:
+        # Where C_C lets go of GATE, |T| can graze 1 more than once in the search; such an R_C has no one PM
+        try:
+            trial = predict.predict_point(sized, tables, corner, vin_v, load_a, r_c_ohm=r_c)
+        except nodal.CrossingCount:
+            continue
+        if trial.pm_deg >= budget["pm_target_deg"]:
             needed = r_c
     report["mp2"] = (p.r_var_ohm, p.r_c_ohm, needed, p.pm_deg, p.vctrl_v)
     if p.pm_deg < budget["pm_target_deg"]:

@@ -1,17 +1,20 @@
 * nodal network with VIN as a source
 * A test circuit only: the sizer's nodal network with the loop closed, made of G, R and C elements. Each
-* term that VIN drives moves the figure at 100 kHz by more than 0.5 dB when doubled or negated.
+* term that VIN drives moves the figure at 100 kHz by more than 0.5 dB when doubled or negated. C_FF and C_FB,
+* near the design's, move it by under 0.2 dB, and VOUT/VIN over the band by more than 1e-5.
 .param gm_ea = 57u r_up_ea = 200k r_down_ea = 300k
 .param gm_pass = 7.4m gds_pass = 1.5m c_gs = 4p c_gd = 0.05p
 .param c_c = 10p r_c1 = 5k r_var = 5k r_c2 = 100
-.param c_l = 100p r_1 = 240k r_2 = 120k
+.param c_l = 100p r_1 = 240k r_2 = 120k c_ff = 0.3p c_fb = 0.2p
 
 * drive VIN
 VSUP VIN 0 dc 0 ac 1
 
-* divider
+* divider, with C_FF across R1 and the EA's input capacitance at FB
 R1 VOUT FB {r_1}
 R2 FB 0 {r_2}
+CFF VOUT FB {c_ff}
+CFB FB 0 {c_fb}
 
 * error amplifier into GATE, its output resistance split between VIN and VSS
 GEA 0 GATE FB 0 {gm_ea}

@@ -1,14 +1,17 @@
 * loop network whose phase margin is negative
-* A test circuit only: a fast EA, a small C_C and R_C under 1/gm_pass, made of G, R and C elements.
+* A test circuit only: a fast EA, a small C_C and R_C under 1/gm_pass, no C_FF or C_FB, made of G, R and C
+* elements.
 .param gm_ea = 20m r_up_ea = 20meg r_down_ea = 20meg
 .param gm_pass = 1.5m gds_pass = 104.369u c_gs = 0.18p c_gd = 0.05p
 .param c_c = 3p r_c1 = 100 r_var = 100 r_c2 = 1
-.param c_l = 100p r_1 = 240k r_2 = 120k
+.param c_l = 100p r_1 = 240k r_2 = 120k c_ff = 0 c_fb = 0
 
 .subckt network VOUT SENSE GATE
-* divider
+* divider, with C_FF across R1 and the EA's input capacitance at FB
 R1 SENSE FB {r_1}
 R2 FB 0 {r_2}
+CFF SENSE FB {c_ff}
+CFB FB 0 {c_fb}
 
 * error amplifier into GATE, both parts of its output resistance to AC ground
 GEA 0 GATE FB 0 {gm_ea}
