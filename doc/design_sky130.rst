@@ -1104,11 +1104,22 @@ Known limits
   from impact ionisation, 6.7% of its current, which the tables, holding only the channel current, leave out.
 - The A2 model carries the pair's threshold up to 0.1 V above the tables' top VSB row of 1.8 V, where the
   pair's sources reach 1.82 V at sf_hot, VIN 3.6 V. The threshold there is within 0.17 mV of ngspice's.
-- The predicted UGF reads 9 to 14% above the schematic's at VIN 2.0 V and the PM 1.5 to 7.4 deg above it.
-  About 4% of the UGF comes from the EA tail, which carries 7.75 uA rather than 8 uA at a VSD of 0.29 V. The
-  capacitance at GATE that the nodal network leaves out moves the PM by 1 deg at most. A pole at FB, where
-  the EA pair's gate capacitance meets R1 parallel R2 of 85 kOhm, is the likely rest, and a trial with
-  200 fF there brought the PM error to 0.0 to 4.9 deg. The network does not hold it yet.
+- The nodal network holds the divider with C_FF across R1 and FB's capacitance C_FB to ground. The loop gain
+  and the closed-loop supply matrix take beta(s) = (1/R1 + s C_FF)/(1/R1 + 1/R2 + s (C_FF + C_FB)), and VOUT
+  carries the divider's admittance 1/(Z1 + Z2), with Z1 = R1 parallel C_FF and Z2 = R2 parallel C_FB. C_FF is
+  the sized CFF at each corner, 295 fF at tt. C_FB is the EA pair's input capacitance that the sizer notes
+  when it sizes C_FF, 218 fF. An AC run of the schematic at tt, VIN 3.6 V and 10 uA reads 232 fF at FB. On
+  commit 0e993e4, ``signoff sim signoff/ldo_sky130.toml loop --schematic`` puts the predicted UGF at 1.087 to
+  1.163 times the schematic's at VIN 2.0 V, and at 1.039 to 1.078 times at VIN 3.6 V. Without C_FF and C_FB
+  it was 1.045 to 1.138 and 0.956 to 1.042. At tt, VIN 3.6 V and 10 uA the ratio is 1.067. Without the two
+  capacitors it was 0.956, and 0.71 with C_FF doubled, where the network now reads 1.109. z1_ratio stays at
+  0.909 to 1.064, as z1 does not depend on the divider. The predicted PM now reads 1.8 to 14.4 deg above the
+  schematic's, against -3.6 to +6.0 deg without the two capacitors. The network holds the EA as a flat gm,
+  while the schematic's EA transconductance from FB lags by 7.4 deg at 1 MHz and 13 deg at 1.8 MHz (tt, VIN
+  3.6 V, 10 uA). The divider's lead, 9.7 deg at 1 MHz there, used to hide that lag. About 5% of the UGF
+  comes from the EA's gm, 57.0 uS in the tables against 54.3 uS in the schematic at that point. At VIN 2.0 V
+  the EA tail carries 7.75 uA rather than 8 uA at a VSD of 0.29 V. The network does not hold the EA's inner
+  poles yet.
 - Before commit 2a541ed every resistor was res_xhigh_po_0p35, and ngspice's operating point of the whole
   block could land in states that no circuit can hold. Signoff runs of the loop-gain deck at the five
   corners, VIN 2.0 and 3.6 V and loads of 0, 10 uA, 100 uA and 2 mA landed in 6 of 40 cases on VOUT at 2.6 to
