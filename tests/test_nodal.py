@@ -26,7 +26,7 @@ Z1_TOLERANCE = 1e-3
 FIT_BAND_HZ = (1e3, 1e9)
 SUPPLY = CASES / "supply.sp"
 # The supply rejection within this of ngspice's at 100 kHz; every term that VIN drives, and the one that closes
-# the loop, moves it by more when doubled or negated. C_FF and C_FB move it by under 0.2 dB there, so the supply
+# the loop, moves it by more when doubled or negated. C_FF and C_FB move it by under 0.5 dB there, so the supply
 # gain over the band, to GAIN_TOLERANCE, is what holds them.
 SUPPLY_BOUND_DB = 0.5
 
@@ -47,6 +47,8 @@ IG 0 GATE dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* write 15 digits: behind the EA's poles T falls under 1e-8 at 1 GHz, where 9 digits leave it 1e-3 off
+set numdgt=15
 
 * inject voltage
 ac dec 100 1 1e9
@@ -146,10 +148,11 @@ def test_ugf_and_pm_against_ngspice(simulated, case):
 
 
 def test_letter_misses_in_triode_only():
-    # The letter's p1 takes the Miller factor as gm_pass R_OUT, which holds only while it is much larger than 1
+    # The letter's p1 takes the Miller factor as gm_pass R_OUT, which holds only while it is much larger than 1.
+    # Its EA is a flat gm, so the network's EA poles are left out.
     ratios = {}
     for case in ("triode", "saturated"):
-        n = network(case)
+        n = network(case, p_fold_ea=math.inf, p_mirror_ea=math.inf)
         ratios[case] = letter.ugf(letter_model(n)) / nodal.crossing(n)[0]
         print(f"{case}: letter's UGF over the nodal one {ratios[case]:.3f}")
     assert ratios["triode"] > 1.5
@@ -186,6 +189,12 @@ def divider_admittance_by_hand(n: nodal.Network, s):
 def divider_ratio_by_hand(n: nodal.Network, s):
     """beta(s) = (1/R1 + s C_FF)/(1/R1 + 1/R2 + s (C_FF + C_FB))."""
     return (1 / n.r_1 + s * n.c_ff) / (1 / n.r_1 + 1 / n.r_2 + s * (n.c_ff + n.c_fb))
+
+
+def ea_by_hand(n: nodal.Network, s):
+    """gm_ea(s): half of gm_ea behind the folding pole, the other half behind it and the mirror's pole."""
+    fold = 1 / (1 + s / n.p_fold_ea)
+    return n.gm_ea / 2 * fold + n.gm_ea / 2 * fold / (1 + s / n.p_mirror_ea)
 
 
 def two_terminal(a: int, b: int) -> list[tuple[int, int, int]]:
@@ -298,6 +307,86 @@ def test_divider_capacitors_move_the_figures():
     assert solved.pm_deg - without.pm_deg > PM_TOLERANCE_DEG
 
 
+# ---- the EA's transconductance ----------------------------------------------------------------
+
+def test_ea_transconductance_by_hand():
+    n = network("saturated")
+    s = 1j * 2 * math.pi * np.logspace(0, 9, 91)
+    assert np.max(np.abs(nodal.ea_transconductance(n, s) / ea_by_hand(n, s) - 1)) < 1e-12
+    assert nodal.ea_transconductance(n, np.array([0j]))[0] == n.gm_ea
+    # Far above both poles the mirror's half is gone and the other half falls as p_fold_ea/s
+    w = 1e12
+    assert nodal.ea_transconductance(n, np.array([1j * w]))[0] == pytest.approx(n.gm_ea / 2 * n.p_fold_ea / (1j * w),
+                                                                                 rel=1e-5)
+
+
+@pytest.mark.parametrize("name", nodal.MAY_BE_ABSENT)
+def test_absent_pole_leaves_its_factor_at_one(name):
+    n = network("saturated", **{name: math.inf})
+    s = 1j * 2 * math.pi * np.logspace(0, 12, 121)
+    if name == "p_fold_ea":
+        expected = n.gm_ea / 2 * (1 + 1 / (1 + s / n.p_mirror_ea))
+    else:
+        expected = n.gm_ea / (1 + s / n.p_fold_ea)
+    assert np.max(np.abs(nodal.ea_transconductance(n, s) / expected - 1)) < 1e-12
+    flat = network("saturated", p_fold_ea=math.inf, p_mirror_ea=math.inf)
+    assert np.all(nodal.ea_transconductance(flat, s) == flat.gm_ea)
+
+
+# The EA's transconductance in other forms
+EA_FORMS = {
+    "flat gm_ea": lambda n, s: n.gm_ea + 0 * s,
+    "the folding pole alone": lambda n, s: n.gm_ea / (1 + s / n.p_fold_ea),
+    "the mirror's pole on the whole gm_ea": lambda n, s: n.gm_ea / ((1 + s / n.p_fold_ea) * (1 + s / n.p_mirror_ea)),
+    "the two poles swapped": lambda n, s: ea_by_hand(replace(n, p_fold_ea=n.p_mirror_ea, p_mirror_ea=n.p_fold_ea), s),
+}
+
+
+@pytest.mark.parametrize("form", EA_FORMS)
+def test_other_ea_form_is_caught(simulated, supply_run, monkeypatch, form):
+    monkeypatch.setattr(nodal, "ea_transconductance", EA_FORMS[form])
+    largest = max(deviation(network(case), simulated(case)) for case in ("triode", "saturated", "unstable"))
+    gain = nodal.supply_gain(supply_network(), 2 * math.pi * supply_run["frequency"])
+    supply_largest = float(np.max(np.abs(gain / supply_run["gain"] - 1)))
+    moved_db = nodal.supply_rejection_db(supply_network(), psrr.FIGURE_HZ) - supply_run["figure_db"]
+    print(f"{form}: T moves by {largest:.3g}, VOUT/VIN by {supply_largest:.3g}, the figure at 100 kHz by "
+          f"{moved_db:+.2f} dB")
+    assert largest > GAIN_TOLERANCE
+    assert supply_largest > GAIN_TOLERANCE
+
+
+@pytest.mark.parametrize("name", nodal.MAY_BE_ABSENT)
+@pytest.mark.parametrize("case", ["triode", "saturated", "unstable"])
+def test_doubled_ea_pole_is_caught(simulated, case, name):
+    n = network(case)
+    doubled = replace(n, **{name: 2 * getattr(n, name)})
+    run = simulated(case)
+    measured = loop.crossing(run["frequency"], run["gain"], case)
+    solved = nodal.figures(doubled, case)
+    ugf_moved = solved.ugf / (2 * math.pi) / measured.ugf_hz - 1
+    pm_moved = solved.pm_deg - measured.pm_deg
+    largest = deviation(doubled, run)
+    print(f"{case}, {name} doubled: T moves by {largest:.3g}, the UGF by {ugf_moved:+.2%}, the PM by "
+          f"{pm_moved:+.2f} deg")
+    assert largest > GAIN_TOLERANCE
+    assert abs(pm_moved) > PM_TOLERANCE_DEG
+    # The unstable case's poles sit far above its UGF, so they move its phase only
+    if case != "unstable":
+        assert abs(ugf_moved) > UGF_TOLERANCE
+
+
+@pytest.mark.parametrize("name", nodal.MAY_BE_ABSENT)
+def test_doubled_ea_pole_moves_the_supply_figure(supply_run, name):
+    n = supply_network()
+    doubled = replace(n, **{name: 2 * getattr(n, name)})
+    gain = nodal.supply_gain(doubled, 2 * math.pi * supply_run["frequency"])
+    largest = float(np.max(np.abs(gain / supply_run["gain"] - 1)))
+    moved_db = nodal.supply_rejection_db(doubled, psrr.FIGURE_HZ) - supply_run["figure_db"]
+    print(f"{name} doubled: VOUT/VIN moves by {largest:.3g}, the figure at 100 kHz by {moved_db:+.2f} dB")
+    assert largest > GAIN_TOLERANCE
+    assert abs(moved_db) > SUPPLY_BOUND_DB
+
+
 @pytest.mark.parametrize("name", ["r_c1", "r_var", "r_c2"])
 def test_changed_branch_resistor_moves_z1(simulated, name):
     n = network("saturated")
@@ -353,7 +442,8 @@ def test_no_zero_without_a_branch():
 
 @pytest.mark.parametrize("end", ["W_LOW", "W_HIGH"])
 def test_ugf_at_each_end_of_the_range(monkeypatch, end):
-    n = network("triode")
+    # The angle at the UGF must lie within +-90 deg for the range to start there, so the EA's poles are left out
+    n = network("triode", p_fold_ea=math.inf, p_mirror_ea=math.inf)
     ugf, pm_deg = nodal.crossing(n)
     inside, outside = (0.999, 1.001) if end == "W_LOW" else (1.001, 0.999)
     print(f"{end}: UGF {ugf:.6g} rad/s; range end at {inside:g} and {outside:g} times it")
@@ -453,8 +543,8 @@ SUPPLY_TERMS = {
     "s c_gs into GATE": (lambda n, s: s * n.c_gs, "supply_drive", GATE, 0),
     "gm_pass into VOUT": (lambda n, s: n.gm_pass + 0 * s, "supply_drive", VOUT, 0),
     "gds_pass into VOUT": (lambda n, s: n.gds_pass + 0 * s, "supply_drive", VOUT, 0),
-    "gm_ea beta(s) from VOUT into GATE": (lambda n, s: -n.gm_ea * divider_ratio_by_hand(n, s), "supply_admittance",
-                                          GATE, VOUT),
+    "gm_ea(s) beta(s) from VOUT into GATE": (lambda n, s: -ea_by_hand(n, s) * divider_ratio_by_hand(n, s),
+                                             "supply_admittance", GATE, VOUT),
 }
 
 
@@ -525,7 +615,7 @@ def test_supply_gain_that_is_not_finite_stops():
 BAD = [(item.name, value) for item in fields(nodal.Network)
        for value in ([-1.0, math.nan, "1e-12", True]
                      + ([] if item.name in nodal.MAY_BE_ZERO else [0.0])
-                     + ([] if item.name in nodal.MAY_BE_OPEN else [math.inf]))]
+                     + ([] if item.name in nodal.MAY_BE_OPEN + nodal.MAY_BE_ABSENT else [math.inf]))]
 
 
 @pytest.mark.parametrize("name, value", BAD)
@@ -542,6 +632,26 @@ def test_zero_is_allowed(name):
 @pytest.mark.parametrize("name", nodal.MAY_BE_OPEN)
 def test_open_resistor_is_allowed(name):
     assert getattr(network("triode", **{name: math.inf}), name) == math.inf
+
+
+@pytest.mark.parametrize("name", nodal.MAY_BE_ABSENT)
+def test_absent_pole_is_allowed(name):
+    assert getattr(network("triode", **{name: math.inf}), name) == math.inf
+
+
+@pytest.mark.parametrize("name", nodal.MAY_BE_ABSENT)
+@pytest.mark.parametrize("value", [0.0, -5e-324, math.nan, -math.inf])
+def test_pole_just_past_its_bounds(name, value):
+    with pytest.raises(PrasizeError, match=rf"^{name} = .*: expected a value positive or inf for no pole"):
+        network("triode", **{name: value})
+
+
+@pytest.mark.parametrize("name", nodal.MAY_BE_ABSENT)
+def test_missing_pole_is_named(name):
+    values = stand_in.case_values(CASES / "saturated.spice")
+    del values[name]
+    with pytest.raises(TypeError, match=rf"missing 1 required .*'{name}'"):
+        nodal.Network(**values)
 
 
 @pytest.mark.parametrize("name", ["r_up_ea", "r_down_ea"])
@@ -603,10 +713,12 @@ def point(monkeypatch):
     monkeypatch.setattr(predict, "r_var", lambda sized, tables, corner, vctrl_v: 1193.0)
     # Split the EA's 10 Mohm unequally, so that a swap shows
     monkeypatch.setattr(predict, "ea_point",
-                        lambda *args: {"gm": 57e-6, "r_out": 10e6, "r_up": 30e6, "r_down": 15e6})
+                        lambda *args: {"gm": 57e-6, "r_out": 10e6, "r_up": 30e6, "r_down": 15e6, "p_fold": 2.2e8,
+                                       "p_mirror": 3.8e7})
     sized = Sized(kit={}, desc={}, vout_v=1.8, vref_v=0.6, cells=CELLS, notes={"c_fb_f": 0.2e-12})
     corner = predict.Corner(name="tt", passives=PASSIVES, bn_v=0.7, bnc_v=1.0, bpc_drop_v=1.2, floor_v=0.3)
-    expected = nodal.Network(gm_ea=57e-6, r_up_ea=30e6, r_down_ea=15e6, gm_pass=3.66e-3, gds_pass=7.73e-3,
+    expected = nodal.Network(gm_ea=57e-6, r_up_ea=30e6, r_down_ea=15e6, p_fold_ea=2.2e8, p_mirror_ea=3.8e7,
+                             gm_pass=3.66e-3, gds_pass=7.73e-3,
                              c_gs=0.225e-12, c_gd=0.127e-12, c_c=10e-12, r_c1=80e3, r_var=1193.0, r_c2=3.5e3,
                              c_l=99e-12, r_1=240e3, r_2=120e3, c_ff=0.3e-12, c_fb=0.2e-12)
     return sized, corner, expected, pass_values
@@ -655,6 +767,19 @@ def test_point_with_another_divider_differs(point, changes):
     assert p.psrr_100k_db != pytest.approx(nodal.supply_rejection_db(other, psrr.FIGURE_HZ), abs=1e-6)
 
 
+@pytest.mark.parametrize("changes", [{"p_fold_ea": math.inf}, {"p_mirror_ea": math.inf}, {"p_fold_ea": 1.1e8},
+                                     {"p_mirror_ea": 1.9e7}])
+def test_point_takes_the_ea_poles(point, changes):
+    # Both poles from ea_point, in rad/s, and in Hz in the prediction
+    sized, corner, expected, _ = point
+    p = predict.predict_point(sized, None, corner, 2.0, 2e-3)
+    other = replace(expected, **changes)
+    print(f"PM {p.pm_deg:.4f} deg, with {changes} {nodal.figures(other).pm_deg:.4f} deg")
+    assert p.p_fold_ea_hz == pytest.approx(2.2e8 / (2 * math.pi), rel=1e-12)
+    assert p.p_mirror_ea_hz == pytest.approx(3.8e7 / (2 * math.pi), rel=1e-12)
+    assert p.pm_deg != pytest.approx(nodal.figures(other).pm_deg, abs=1e-6)
+
+
 def test_point_without_the_fb_note_stops(point):
     sized, corner, _, _ = point
     sized.notes.clear()
@@ -675,7 +800,8 @@ def test_point_scales_the_branch_to_a_given_r_c(point):
 def test_point_singular_names_the_point(point, monkeypatch):
     sized, corner, _, pass_values = point
     monkeypatch.setattr(predict, "ea_point",
-                        lambda *args: {"gm": 57e-6, "r_out": math.inf, "r_up": math.inf, "r_down": math.inf})
+                        lambda *args: {"gm": 57e-6, "r_out": math.inf, "r_up": math.inf, "r_down": math.inf,
+                                       "p_fold": 2.2e8, "p_mirror": 3.8e7})
     monkeypatch.setattr(predict, "pass_point",
                         lambda *args: dict(pass_values, cgg=0.0, cgd=0.0, cgs=0.0))
     with pytest.raises(PrasizeError, match=r"^corner tt, VIN 2 V, load 2 mA: the nodal system"):

@@ -23,9 +23,10 @@ LOG_W_TOLERANCE = 1e-12
 # enters as its ratio beta(s) and its admittance at VOUT.
 NODES = ("GATE", "NCC", "NRC", "VOUT")
 
-# Values that may be zero, and values that may be infinite (an open resistor)
+# Values that may be zero, values that may be infinite (an open resistor), and poles that may be infinite (no pole)
 MAY_BE_ZERO = ("gds_pass", "c_gs", "c_gd", "c_c", "c_l", "c_ff", "c_fb")
 MAY_BE_OPEN = ("r_up_ea", "r_down_ea", "r_var")
+MAY_BE_ABSENT = ("p_fold_ea", "p_mirror_ea")
 
 
 class CrossingCount(PrasizeError):
@@ -34,15 +35,20 @@ class CrossingCount(PrasizeError):
 
 @dataclass(frozen=True)
 class Network:
-    """The loop's small-signal elements: S, ohm and F.
+    """The loop's small-signal elements: S, ohm, F and rad/s.
 
     The EA's output resistance has two parts, r_up_ea to VIN through the PMOS cascode mirror and r_down_ea to
-    VSS through the NMOS cascode. The pass device's source and body, and so C_gs, sit at VIN. The divider has
-    C_FF across R1 from SENSE to FB, and FB carries c_fb to AC ground, the EA pair's input capacitance.
+    VSS through the NMOS cascode. Its transconductance from FB into GATE is gm_ea(s) = gm_ea F(s) (1 + M(s))/2,
+    with F(s) = 1/(1 + s/p_fold_ea) and M(s) = 1/(1 + s/p_mirror_ea): each half of the pair's current passes a
+    folding node, X1 or X2, and the half on FB's side passes on through the top mirror's gate node. A pole of inf
+    is no pole. The pass device's source and body, and so C_gs, sit at VIN. The divider has C_FF across R1 from
+    SENSE to FB, and FB carries c_fb to AC ground, the EA pair's input capacitance.
     """
     gm_ea: float
     r_up_ea: float
     r_down_ea: float
+    p_fold_ea: float
+    p_mirror_ea: float
     gm_pass: float
     gds_pass: float
     c_gs: float
@@ -63,11 +69,13 @@ class Network:
             if isinstance(value, bool) or not isinstance(value, numbers.Real):
                 raise PrasizeError(f"{item.name} = {value!r}: expected a number")
             may_be_zero, may_be_open = item.name in MAY_BE_ZERO, item.name in MAY_BE_OPEN
+            may_be_absent = item.name in MAY_BE_ABSENT
             above = value >= 0 if may_be_zero else value > 0
-            below = value <= math.inf if may_be_open else math.isfinite(value)
+            below = value <= math.inf if may_be_open or may_be_absent else math.isfinite(value)
             if not (above and below):
                 low = "zero or more" if may_be_zero else "positive"
-                high = "or inf for an open resistor" if may_be_open else "and finite"
+                high = ("or inf for an open resistor" if may_be_open else "or inf for no pole" if may_be_absent
+                        else "and finite")
                 raise PrasizeError(f"{item.name} = {value!r}: expected a value {low} {high}")
 
     @property
@@ -93,6 +101,17 @@ class LoopFigures:
     ugf: float
     pm_deg: float
     z1: float
+
+
+def ea_transconductance(network: Network, s: np.ndarray) -> np.ndarray:
+    """gm_ea(s) = gm_ea F(s) (1 + M(s))/2 at each complex s: both halves through the folding pole, one through the
+    mirror's too."""
+    n = network
+    # 1/inf is 0, so that an absent pole leaves its factor at 1. Let an overflow through to the callers' checks.
+    with np.errstate(over="ignore", invalid="ignore"):
+        fold = 1.0 / (1.0 + s * (1.0 / n.p_fold_ea))
+        mirror = 1.0 / (1.0 + s * (1.0 / n.p_mirror_ea))
+        return n.gm_ea * fold * (1.0 + mirror) / 2.0
 
 
 def divider_branches(network: Network, s: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
@@ -155,10 +174,11 @@ def node_voltages(network: Network, y: np.ndarray, drive: np.ndarray, where: str
 def loop_gain(network: Network, w, where: str = "") -> np.ndarray:
     """T at each w in rad/s, broken at the EA's input; positive at DC for negative feedback."""
     y = admittance(network, w)
+    s = 1j * np.atleast_1d(np.asarray(w, dtype=float))
     drive = np.zeros((y.shape[0], 4, 1), dtype=complex)
-    drive[:, 0, 0] = network.gm_ea
+    drive[:, 0, 0] = ea_transconductance(network, s)
     voltages = node_voltages(network, y, drive, where)
-    ratio = divider_ratio(network, 1j * np.atleast_1d(np.asarray(w, dtype=float)))
+    ratio = divider_ratio(network, s)
     with np.errstate(over="ignore", invalid="ignore"):
         gain = -ratio * voltages[:, 3]
     if not np.all(np.isfinite(gain)):
@@ -170,9 +190,10 @@ def loop_gain(network: Network, w, where: str = "") -> np.ndarray:
 def supply_admittance(network: Network, w) -> np.ndarray:
     """The nodal matrix at each w in rad/s with the loop closed and VREF ideal."""
     y = admittance(network, w)
+    s = 1j * np.atleast_1d(np.asarray(w, dtype=float))
 
-    # Close the loop: the EA pushes gm_ea beta(s) V(VOUT) into GATE
-    y[:, 0, 3] -= network.gm_ea * divider_ratio(network, 1j * np.atleast_1d(np.asarray(w, dtype=float)))
+    # Close the loop: the EA pushes gm_ea(s) beta(s) V(VOUT) into GATE
+    y[:, 0, 3] -= ea_transconductance(network, s) * divider_ratio(network, s)
     return y
 
 

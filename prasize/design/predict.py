@@ -201,9 +201,36 @@ def ea_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, gate_
     r_up = r_z + (1.0 + (up["gm"] + up["gmb"]) * r_z) / up["gds"]
     up_saturation = pmos.value("vdsat", l_um=ea["MTC2"]["l_um"], vgs_v=min(max(node_z - bpc_v, 0.0), 3.6),
                                vds_v=0.5, vsb_v=min(vin_v - node_z, 1.8))
+    poles = ea_poles(sized, tables, corner, vin_v, pair, sink, down, top, node_x, node_z, top_vsg)
     return {"gm": pair["gm"], "r_out": r_up * r_down / (r_up + r_down), "r_up": r_up, "r_down": r_down,
             "tail_v": tail_v, "node_x_v": node_x, "node_z_v": node_z, "pair_vsg": pair_vsg,
-            "top_v": node_z - up_saturation}
+            "top_v": node_z - up_saturation, **poles}
+
+
+def ea_poles(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, pair: dict, sink: dict, down: dict,
+             top: dict, node_x: float, node_z: float, top_vsg: float) -> dict[str, float]:
+    """The poles of the EA's transconductance from FB, rad/s, from the devices at the folding and mirror nodes.
+
+    p_fold: a folding node X1 or X2 sees the NMOS cascode's source, gm + gmb + gds, beside the sink's and the
+    pair's gds, and holds the sink's and the pair's cgd and the cascode's cgs. p_mirror: the mirror's gate node
+    Y1 sees MT1's gm through its cascode, and holds the cgg of MT1 and MT2 and the cgd of MTC1 and MC1, whose
+    drains sit there. The tables hold no junction capacitance, so neither node has its drains' and sources'.
+    """
+    nmos, pmos = tables.get("hv_nmos", corner.name), tables.get("hv_pmos", corner.name)
+    ea = sized.cells["ldo_ea"]
+    width = {name: d["w_um"] * d["m"] for name, d in ea.items()}
+    g_x = down["gm"] + down["gmb"] + down["gds"] + sink["gds"] + pair["gds"]
+    c_x = sink["cgd"] + pair["cgd"] + down["cgs"]
+
+    # MT1 and MT2 share their bias; MC1 and MTC1 are at Y1, MT1's gate and drain side
+    node_y = vin_v - top_vsg
+    bpc_v = vin_v - corner.bpc_drop_v
+    left_down = op.small_signal(nmos, width["MC1"], ea["MC1"]["l_um"], corner.bnc_v - node_x, node_y - node_x,
+                                node_x)
+    left_up = op.small_signal(pmos, width["MTC1"], ea["MTC1"]["l_um"], node_z - bpc_v, node_z - node_y,
+                              vin_v - node_z)
+    c_y = 2.0 * top["cgg"] + left_down["cgd"] + left_up["cgd"]
+    return {"p_fold": g_x / c_x, "p_mirror": top["gm"] / c_y, "g_x": g_x, "c_x": c_x, "g_y": top["gm"], "c_y": c_y}
 
 
 @dataclass
@@ -220,6 +247,8 @@ class Prediction:
     r_out_ohm: float
     gm_ea_s: float
     r_out_ea_ohm: float
+    p_fold_ea_hz: float
+    p_mirror_ea_hz: float
     c_gs_f: float
     c_gd_f: float
     a0: float
@@ -260,8 +289,9 @@ def predict_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, 
 
     # Solve the nodal equations
     # The gate's capacitance to VIN is cgg - cgd, since the pass device's source and body both sit at VIN.
-    network = nodal.Network(gm_ea=ea["gm"], r_up_ea=ea["r_up"], r_down_ea=ea["r_down"], gm_pass=pas["gm"],
-                            gds_pass=pas["gds"], c_gs=pas["cgg"] - pas["cgd"], c_gd=pas["cgd"], c_c=c_c,
+    network = nodal.Network(gm_ea=ea["gm"], r_up_ea=ea["r_up"], r_down_ea=ea["r_down"], p_fold_ea=ea["p_fold"],
+                            p_mirror_ea=ea["p_mirror"], gm_pass=pas["gm"], gds_pass=pas["gds"],
+                            c_gs=pas["cgg"] - pas["cgd"], c_gd=pas["cgd"], c_c=c_c,
                             r_c1=rc1 * scale, r_var=var * scale, r_c2=rc2 * scale, c_l=c_l, r_1=r1, r_2=r2,
                             c_ff=c_ff, c_fb=c_fb)
     where = f"corner {corner.name}, VIN {vin_v:g} V, load {load_a * 1e3:g} mA"
@@ -277,7 +307,8 @@ def predict_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, 
     two_pi = 2 * math.pi
     return Prediction(corner=corner.name, vin_v=vin_v, load_a=load_a, gate_v=pas["gate_v"], vref_gate_v=ref,
                       vctrl_v=vctrl, r_var_ohm=var, r_c_ohm=r_c, gm_pass_s=pas["gm"], r_out_ohm=r_out,
-                      gm_ea_s=ea["gm"], r_out_ea_ohm=ea["r_out"], c_gs_f=network.c_gs, c_gd_f=pas["cgd"], a0=a0,
+                      gm_ea_s=ea["gm"], r_out_ea_ohm=ea["r_out"], p_fold_ea_hz=ea["p_fold"] / two_pi,
+                      p_mirror_ea_hz=ea["p_mirror"] / two_pi, c_gs_f=network.c_gs, c_gd_f=pas["cgd"], a0=a0,
                       p1_hz=p1 / two_pi, z1_letter_hz=letter.z1_letter(r_c, c_c) / two_pi,
                       z1_first_order_hz=z1 / two_pi, a_s=a, ugf_letter_hz=letter.ugf(model) / two_pi,
                       pm_letter_deg=letter.phase_margin(model), z1_hz=solved.z1 / two_pi,
@@ -285,9 +316,9 @@ def predict_point(sized: Sized, tables: TableSet, corner: Corner, vin_v: float, 
 
 
 CSV_COLUMNS = ["corner", "vin_v", "iload_a", "v_gate_v", "vref_gate_v", "vctrl_v", "r_var_ohm", "r_c_ohm",
-               "gm_pass_s", "r_out_ohm", "gm_ea_s", "r_out_ea_ohm", "c_gs_f", "c_gd_f", "a0", "p1_hz",
-               "z1_letter_hz", "z1_first_order_hz", "a_s", "ugf_letter_hz", "pm_letter_deg", "z1_hz", "ugf_hz",
-               "pm_deg", "psrr_100k_db"]
+               "gm_pass_s", "r_out_ohm", "gm_ea_s", "r_out_ea_ohm", "p_fold_ea_hz", "p_mirror_ea_hz", "c_gs_f",
+               "c_gd_f", "a0", "p1_hz", "z1_letter_hz", "z1_first_order_hz", "a_s", "ugf_letter_hz", "pm_letter_deg",
+               "z1_hz", "ugf_hz", "pm_deg", "psrr_100k_db"]
 
 
 def predictions_csv(rows: list[Prediction], command: str) -> str:
@@ -298,11 +329,11 @@ def predictions_csv(rows: list[Prediction], command: str) -> str:
     for r in rows:
         writer.writerow([r.corner, f"{r.vin_v:g}", f"{r.load_a:g}", f"{r.gate_v:.4f}", f"{r.vref_gate_v:.4f}",
                          f"{r.vctrl_v:.4f}", f"{r.r_var_ohm:.4g}", f"{r.r_c_ohm:.4g}", f"{r.gm_pass_s:.4g}",
-                         f"{r.r_out_ohm:.4g}", f"{r.gm_ea_s:.4g}", f"{r.r_out_ea_ohm:.4g}", f"{r.c_gs_f:.4g}",
-                         f"{r.c_gd_f:.4g}", f"{r.a0:.4g}", f"{r.p1_hz:.4g}", f"{r.z1_letter_hz:.4g}",
-                         f"{r.z1_first_order_hz:.4g}", f"{r.a_s:.4g}", f"{r.ugf_letter_hz:.4g}",
-                         f"{r.pm_letter_deg:.2f}", f"{r.z1_hz:.4g}", f"{r.ugf_hz:.4g}", f"{r.pm_deg:.2f}",
-                         f"{r.psrr_100k_db:.2f}"])
+                         f"{r.r_out_ohm:.4g}", f"{r.gm_ea_s:.4g}", f"{r.r_out_ea_ohm:.4g}", f"{r.p_fold_ea_hz:.4g}",
+                         f"{r.p_mirror_ea_hz:.4g}", f"{r.c_gs_f:.4g}", f"{r.c_gd_f:.4g}", f"{r.a0:.4g}",
+                         f"{r.p1_hz:.4g}", f"{r.z1_letter_hz:.4g}", f"{r.z1_first_order_hz:.4g}", f"{r.a_s:.4g}",
+                         f"{r.ugf_letter_hz:.4g}", f"{r.pm_letter_deg:.2f}", f"{r.z1_hz:.4g}", f"{r.ugf_hz:.4g}",
+                         f"{r.pm_deg:.2f}", f"{r.psrr_100k_db:.2f}"])
     return buffer.getvalue()
 
 
