@@ -1104,22 +1104,34 @@ Known limits
   from impact ionisation, 6.7% of its current, which the tables, holding only the channel current, leave out.
 - The A2 model carries the pair's threshold up to 0.1 V above the tables' top VSB row of 1.8 V, where the
   pair's sources reach 1.82 V at sf_hot, VIN 3.6 V. The threshold there is within 0.17 mV of ngspice's.
-- The nodal network holds the divider with C_FF across R1 and FB's capacitance C_FB to ground. The loop gain
-  and the closed-loop supply matrix take beta(s) = (1/R1 + s C_FF)/(1/R1 + 1/R2 + s (C_FF + C_FB)), and VOUT
-  carries the divider's admittance 1/(Z1 + Z2), with Z1 = R1 parallel C_FF and Z2 = R2 parallel C_FB. C_FF is
-  the sized CFF at each corner, 295 fF at tt. C_FB is the EA pair's input capacitance that the sizer notes
-  when it sizes C_FF, 218 fF. An AC run of the schematic at tt, VIN 3.6 V and 10 uA reads 232 fF at FB. On
-  commit 0e993e4, ``signoff sim signoff/ldo_sky130.toml loop --schematic`` puts the predicted UGF at 1.087 to
-  1.163 times the schematic's at VIN 2.0 V, and at 1.039 to 1.078 times at VIN 3.6 V. Without C_FF and C_FB
-  it was 1.045 to 1.138 and 0.956 to 1.042. At tt, VIN 3.6 V and 10 uA the ratio is 1.067. Without the two
-  capacitors it was 0.956, and 0.71 with C_FF doubled, where the network now reads 1.109. z1_ratio stays at
-  0.909 to 1.064, as z1 does not depend on the divider. The predicted PM now reads 1.8 to 14.4 deg above the
-  schematic's, against -3.6 to +6.0 deg without the two capacitors. The network holds the EA as a flat gm,
-  while the schematic's EA transconductance from FB lags by 7.4 deg at 1 MHz and 13 deg at 1.8 MHz (tt, VIN
-  3.6 V, 10 uA). The divider's lead, 9.7 deg at 1 MHz there, used to hide that lag. About 5% of the UGF
-  comes from the EA's gm, 57.0 uS in the tables against 54.3 uS in the schematic at that point. At VIN 2.0 V
-  the EA tail carries 7.75 uA rather than 8 uA at a VSD of 0.29 V. The network does not hold the EA's inner
-  poles yet.
+- The nodal network holds the divider with C_FF across R1 and FB's capacitance C_FB to ground, and the EA's
+  transconductance with two inner poles. The loop gain and the closed-loop supply matrix take
+  beta(s) = (1/R1 + s C_FF)/(1/R1 + 1/R2 + s (C_FF + C_FB)), and VOUT carries the divider's admittance
+  1/(Z1 + Z2), with Z1 = R1 parallel C_FF and Z2 = R2 parallel C_FB. C_FF is the sized CFF at each corner, 295 fF
+  at tt. C_FB is the EA pair's input capacitance that the sizer notes when it sizes C_FF, 218 fF, where an AC run
+  of the schematic at tt, VIN 3.6 V and 10 uA reads 232 fF at FB. The EA's transconductance from FB is
+  gm_ea(s) = gm_ea F(s) (1 + M(s))/2, with F(s) = 1/(1 + s/p_fold) and M(s) = 1/(1 + s/p_mirror). AC runs of
+  the EA cell alone at that point, FB driven and GATE held at its operating point, find where its lag of 7.5 deg
+  at 1 MHz and 13.2 deg at 1.78 MHz comes from. The top mirror passes FB's half of the current with a lag of
+  9.9 deg at 1 MHz, a pole at about 5.7 MHz at its gate node Y1, which gives the whole transconductance 4.9 deg.
+  The folding nodes X1 and X2 each hold a pole at 36.5 MHz, 1.6 deg at 1 MHz on both halves. The pair's drain
+  currents lag by 0.8 to 1.0 deg at 1 MHz on their own, and the NMOS cascodes and Z2 by 0.1 deg or less.
+  predict.ea_point takes p_fold as the NMOS cascode's gm + gmb + gds with the sink's and the pair's gds, over the
+  sink's and the pair's cgd and the cascode's cgs: 35.8 MHz at that point, 29.8 to 39.9 MHz over the corners.
+  It takes p_mirror as MT1's gm over the cgg of MT1 and MT2 and the cgd of MC1 and MTC1: 6.0 MHz there, 5.2 to
+  6.6 MHz over the corners. The two poles lag by 6.3 deg at 1 MHz and 10.9 deg at 1.78 MHz, against the cell's
+  7.5 and 13.2 deg; the pair's own lag is the most of the rest, and no figure of the tables gives it. On commit
+  6142375, ``signoff sim signoff/ldo_sky130.toml loop --schematic`` puts the predicted PM at -0.9 to +6.1 deg of
+  the schematic's over the bench's 40 points, where the flat gm of commit e65b2e6 read +2.2 to +17.4 deg. The
+  largest misses stay at 10 uA and VIN 3.6 V, +4.3 to +6.1 deg; at tt there the poles leave out 2.0 deg of the
+  cell's 11.8 deg of lag at the UGF. ugf_ratio reads 1.0865 to 1.1445 at VIN 2.0 V and 1.0295 to 1.0594 at VIN
+  3.6 V, where it read 1.0909 to 1.1661 and 1.0404 to 1.0933. z1_ratio stays at 0.848 to 1.117, as z1 does not
+  depend on the EA. With C_C at a quarter the sizer predicts 40.9 to 44.1 deg at 0 A, where it predicted 44.1
+  to 50.1 deg, against the schematic's 38.3 to 41.2 deg. The predicted UGF still reads high. In the cell at tt,
+  VIN 3.6 V and 10 uA, the transconductance at DC is 54.3 uS against the pair's gm of 57.5 uS (57.0 uS in the
+  tables), as 5.5% of the pair's current goes into the sink's and the pair's gds at the folding node rather than
+  the cascode. The network does not take that share. At VIN 2.0 V the EA tail also carries 7.75 uA rather than
+  8 uA at a VSD of 0.29 V.
 - Before commit 2a541ed every resistor was res_xhigh_po_0p35, and ngspice's operating point of the whole
   block could land in states that no circuit can hold. Signoff runs of the loop-gain deck at the five
   corners, VIN 2.0 and 3.6 V and loads of 0, 10 uA, 100 uA and 2 mA landed in 6 of 40 cases on VOUT at 2.6 to
