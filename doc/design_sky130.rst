@@ -1504,11 +1504,19 @@ Known limits
   from impact ionisation, 6.7% of its current, which the tables, holding only the channel current, leave out.
 - The A2 model carries the pair's threshold up to 0.1 V above the tables' top VSB row of 1.8 V, where the
   pair's sources reach 1.82 V at sf_hot, VIN 3.6 V. The threshold there is within 0.17 mV of ngspice's.
-- The predicted UGF reads 9 to 14% above the schematic's at VIN 2.0 V and the PM 1.5 to 7.4 deg above it.
-  About 4% of the UGF comes from the EA tail, which carries 7.75 uA rather than 8 uA at a VSD of 0.29 V. The
-  capacitance at GATE that the nodal network leaves out moves the PM by 1 deg at most. A pole at FB, where
-  the EA pair's gate capacitance meets R1 parallel R2 of 85 kOhm, is the likely rest, and a trial with
-  200 fF there brought the PM error to 0.0 to 4.9 deg. The network does not hold it yet.
+- The nodal network holds the divider with C_FF across R1 and FB's capacitance C_FB, 218 fF from the pair's
+  gate capacitance, where an AC run of the schematic at tt, VIN 3.6 V, 10 uA reads 232 fF. It holds the EA's
+  transconductance as gm_ea F(s) (1 + M(s))/2. F is the pole of the folding nodes X1 and X2, 29.8 to
+  39.9 MHz over the corners, and M the pole of the top mirror's gate node, 5.2 to 6.6 MHz. AC runs of the
+  EA cell alone at that point find a lag of 7.5 deg at 1 MHz and 13.2 deg at 1.78 MHz, and the two poles
+  give 6.3 and 10.9 deg. The rest is mostly the pair's own lag, which no figure of the tables gives. On
+  commit 6142375, ``signoff sim signoff/ldo_sky130.toml loop --schematic`` puts the predicted PM at -0.9 to
+  +6.1 deg from the schematic's over the bench's 40 points, where the network with C_FF and C_FB and a flat
+  gm read +2.2 to +17.4 deg (commit e65b2e6). The largest misses stay at 10 uA and VIN 3.6 V, +4.3 to
+  +6.1 deg. The predicted UGF still reads 1.03 to 1.14 times the schematic's. In the cell the
+  transconductance at DC is 54.3 uS against the pair's gm of 57.5 uS, because 5.5% of the pair's current
+  goes into the output conductances at the folding node, which the network leaves out. At VIN 2.0 V the EA
+  tail also carries 7.75 uA rather than 8 uA at a VSD of 0.29 V.
 - Every resistor, the divider's too, is made of res_high_po_0p35 units, where the pending list asks for
   res_xhigh_po in the divider. Before commit 2a541ed every resistor was res_xhigh_po_0p35, and 6 of 40
   runs of the loop bench settled with VOUT at 2.6 to 3.5 V, FB at 137 V or an inner node of R_C1 at
