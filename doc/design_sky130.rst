@@ -1167,7 +1167,7 @@ and lists the attempts at both rows.
 
 The study script computes both expressions from netlist/sky130/predictions.csv and the description. Run it
 from the project's root with ``PYTHONPATH=. .venv/bin/python doc/studies/psrr_step.py``. Its figures below
-are for commit a20b8f8. The ngspice figures come from ``signoff sim signoff/ldo_sky130.toml psrr
+are for commit d6a9df5. The ngspice figures come from ``signoff sim signoff/ldo_sky130.toml psrr
 --schematic --corner tt --at vdd=3.3 --at iload=0,2m`` and ``signoff sim signoff/ldo_sky130.toml step
 --schematic --corner tt --at vdd=3.3`` on the netlists of the same commit.
 
@@ -1202,16 +1202,16 @@ Every attempt and trial below that raised the UGF lost margin at 0 or 10 uA.
    * - 0 A
      - 18.65 dB
      - 19.50 dB
-     - 18.38 dB
+     - 18.40 dB
      - 17.87 dB
    * - 2 mA
      - 17.87 dB
      - 18.22 dB
-     - 17.63 dB
+     - 17.65 dB
      - 17.14 dB
 
 The expression reads 0.73 to 0.78 dB above ngspice, a factor of 1.09 in amplitude, and the nodal network
-0.49 to 0.51 dB above it.
+0.51 to 0.53 dB above it.
 
 What sets the undershoot
 ~~~~~~~~~~~~~~~~~~~~~~~~
