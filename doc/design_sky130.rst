@@ -3,7 +3,7 @@ The sky130 LDO: design and sizing
 
 This note describes the LDO as prasize sizes it on sky130, the choices in designs/ldo.toml and the reasons
 for them, and what the sizer predicts. Every figure here comes from ``prasize size --kit sky130`` on commit
-26df664, unless a row says otherwise. The benches note gives what ngspice measures on the whole block, and
+915ba48, unless a row says otherwise. The benches note gives what ngspice measures on the whole block, and
 the loop confirmation page holds the loop predictions to it.
 
 The block
@@ -47,13 +47,13 @@ series, and every capacitor of cap_mim_m3_1 units in parallel.
      - pair 11 fingers of 6/4, sinks 16 of 6/4, tail 16 of 6/4, top 4 of 6/8, MSS 3 of 6/1
    * - ldo_comp
      - R_C2, R_C1 with M_P2 across it, C_C
-     - R_C2 3.5 kOhm, R_C1 79.2 kOhm, C_C 10.1 pF, M_P2 2 fingers of 6/0.5
+     - R_C2 6.95 kOhm, R_C1 198.1 kOhm, C_C 3.80 pF in 3 units of 25 x 25 um, M_P2 2 fingers of 6/0.5
    * - ldo_ctrl
      - A1, the replica M_P1 and its divider, A2
      - A1 at half the EA's currents, M_P1 4 fingers of 6/0.5
    * - ldo_div
-     - feedback divider
-     - 6 and 3 units of 42.8 kOhm
+     - feedback divider, C_FF across R1
+     - 6 and 3 units of 42.8 kOhm, C_FF 0.295 pF in 1 unit of 12 x 12 um
    * - ldo_bias
      - mirrors of IBIAS, cascode biases, start-up hold, soft start
      - MPSS 1 finger of 6/8, CSS 10.1 pF, RSS 5.5 MOhm
@@ -67,11 +67,13 @@ and the netlists and schematics read nothing else.
 Resistor units
 ~~~~~~~~~~~~~~
 
-A res_high_po_0p35 unit is one head of 718 Ohm in series with a body of 325 Ohm/sq over an effective width
-of 0.326 um, so each um of length adds about 1 kOhm. designs/ldo.toml gives the unit lengths under
-[kit.sky130.resistor_unit_l_um]. The divider's unit is 42.0 um long, so that the divider draws at most
-5.64 uA at fs_cold, within its 5.7 uA share of the ground current. The start-up, replica and A2 resistors, 0.37 to 6.1 MOhm, use units of
-184 kOhm, which keep each unit within the description's bound of 200 um.
+A res_high_po_0p35 unit is one head of 718 Ohm in series with a body of 325 Ohm/sq over an effective width of
+0.326 um, so each um of length adds about 1 kOhm. designs/ldo.toml gives the unit lengths under
+[kit.sky130.resistor_unit_l_um]. The divider's unit is 42.0 um long, so that the divider draws at most 5.64 uA
+at fs_cold, within its 5.7 uA share of the ground current. The start-up, replica and A2 resistors, 0.37 to 6.1
+MOhm, use units of 184 kOhm, which keep each unit within the description's bound of 200 um. The sizer takes
+the whole number of units nearest each value in the description, so R_C1's 213 kOhm becomes 5 units and R_C2's
+8 kOhm becomes 2.
 
 The sizer measures each unit in ngspice at each corner's res corner and temperature. ngspice applies the
 body's temperature coefficient. The ss and ff corners also widen and narrow the poly, so ss_hot lies below
@@ -103,7 +105,7 @@ sf_hot and ff_cold above fs_cold.
      - 33.98 kOhm
      - 47.81 kOhm
      - 32.84 kOhm
-     - R_C1 2
+     - R_C1 5
    * - rc2
      - 2.525 um
      - 3.48 kOhm
@@ -111,7 +113,7 @@ sf_hot and ff_cold above fs_cold.
      - 3.01 kOhm
      - 4.14 kOhm
      - 2.91 kOhm
-     - R_C2 1
+     - R_C2 2
    * - cascode
      - 72.95 um
      - 73.54 kOhm
@@ -152,6 +154,9 @@ The EA drives GATE. C_C and the series resistance R_C = R_C2 + (R_C1 parallel R_
 with R_C on the VOUT side. M_P2 is R_VAR. Its source and n-well sit at NRC, which rests at VOUT, so its gate
 drive is VOUT - VCTRL.
 
+C_FF across R1 cancels the pole where the EA pair's input capacitance at FB meets R1 parallel R2. That pole
+matters early in a load step, while M_P2 is still off and the loop crosses at several MHz.
+
 A1 holds the replica M_P1 at the pass device's zero-load current density. M_P1 drives a divider 9 times the
 main one, and A1 compares its tap with VREF, so VREF_GATE settles where GATE would sit at zero load. A2
 compares GATE with VREF_GATE. As the load grows, GATE falls below VREF_GATE, A2 pulls VCTRL down, M_P2 turns
@@ -179,14 +184,16 @@ adds no offset, noise or load to the loop.
 
 Without the soft start VOUT peaked at 2.19 V at ss_hot, VIN 3.6 V, 0 A. The pass device carries VOUT up with
 VIN until VOUT reaches 1.8 V, 5.28 us into the 10 us ramp, with GATE 0.80 V under VIN. From then on GATE
-must rise at VIN's 0.36 V/us, and the EA must charge C_C at that rate, which takes 11.4 pF times
-0.36 V/us, 4.1 uA. The pair gives that current only with FB well above VREF, because the EA's output
-current grows with the error at its input. So VOUT overshoots until the error is large enough, and GATE lags
-VIN by 0.84 V at 6 us and 0.55 V at 9 us while the EA pushes 1.7 and 5.0 uA into GATE. At 0 A only the
-divider pulls VOUT back after the ramp.
+must rise at VIN's 0.36 V/us, and the EA must charge C_C at that rate. C_C is 4.26 pF at ss_hot, so this
+takes 1.5 uA. The pair gives that current only with FB well above VREF, because the EA's output current
+grows with the error at its input. So VOUT overshoots until the error is large enough. In the study GATE
+lagged VIN by 0.84 V at 6 us and 0.55 V at 9 us while the EA pushed 1.7 and 5.0 uA into GATE. At 0 A only
+the divider pulls VOUT back after the ramp.
 
-The figures come from the start-up peak study, ``ngspice -b doc/studies/startup_peak_ss_hot.sp``, which
-runs two copies of the block on one ramp, one with MSS held off by its gate at VIN and one as drawn.
+The figures come from the start-up peak study, ``ngspice -b doc/studies/startup_peak_ss_hot.sp`` on commit
+c682379, which runs two copies of the block on one ramp, one with MSS held off by its gate at VIN and one as
+drawn. On that commit C_C was 11.4 pF at ss_hot and asked 4.1 uA of the EA at VIN's rate. The study has not
+run on the present C_C.
 
 .. list-table::
    :header-rows: 1
@@ -217,11 +224,11 @@ width misses by far. MSS takes the pair's W/L at
 L = 1 um, 3 fingers of 6/1 um. At the pair's own 11 fingers of 6/4 um its gate area on TAIL cut the
 fixed-R_C variant's margin at 2 mA from 42.8 to 27.5 deg ("Design attempts").
 
-A slower VIN ramp asks the EA for less current, 0.41 uA at 100 us, but it does not remove the peak. Near
+A slower VIN ramp asks the EA for less current, 0.15 uA at 100 us, but it does not remove the peak. Near
 VIN 2.0 V the EA has little headroom, and without the soft start VOUT still peaks at 2.02 V with a 100 us
 ramp. Where the ramp outlasts the soft start, VOUT rises a little over its final value near the ramp's
 end. The study's slow deck, ``ngspice -b doc/studies/startup_peak_ss_hot_slow.sp``, ramps VIN in 100 us,
-and the other ramps below ran with its ramp parameter changed.
+and the other ramps below ran with its ramp parameter changed, all on commit c682379.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +273,11 @@ it characterises in ngspice at each corner's res and cap. It then works in this 
 4. It chooses the least pass finger count whose dropout is at most 190 mV at every corner, with the gate at
    that corner's floor and 10 mV of the row given to metal.
 5. It places M_P1 at the pass count over the replica ratio, and builds the dividers from whole units.
-6. It checks the budgets, predicts the output noise at 1 mA, and predicts the loop at every corner, VIN and
+6. It sizes C_FF so that FB's pole lies 1.7 times above its zero, the lead that designs/ldo.toml gives. FB's
+   capacitance C_FB is the EA pair's input there, half its gate-to-source and gate-to-body capacitance and
+   all of its gate-to-drain capacitance, because TAIL follows half the input. At tt C_FB is 218 fF and puts
+   FB's pole at 8.5 MHz without C_FF. The lead asks for 285 fF, and one unit of 12 x 12 um comes nearest.
+7. It checks the budgets, predicts the output noise at 1 mA, and predicts the loop at every corner, VIN and
    load.
 
 .. list-table::
@@ -305,7 +316,7 @@ Budgets
 
 The sizer stops with a message naming the budget when one misses, and writes nothing. Each row below is the
 worst case over the corners and VIN values the budget covers, from ``prasize size --kit sky130`` on commit
-c682379, with the soft start and the gds lookup of "What the gds lookup moved".
+915ba48.
 
 .. list-table::
    :header-rows: 1
@@ -344,10 +355,10 @@ c682379, with the soft start and the gds lookup of "What the gds lookup moved".
      - SS ends 355 mV above VREF at fs_cold
      - at least 300 mV
    * - lhp_zero
-     - R_C 5.71 times (1 + C_gd/C_C)/gm_pass at sf_hot, VIN 2.0 V, 0 A
+     - R_C 12.54 times (1 + C_gd/C_C)/gm_pass at fs_cold, VIN 2.0 V, 100 uA
      - at least 1.2
    * - mp2, ff_cold, VIN 2.0 V, 2 mA, VCTRL at A2's floor
-     - PM 91.7 deg with R_VAR 937 Ohm
+     - PM 93.2 deg with R_VAR 937 Ohm
      - at least 45 deg
    * - noise, 1 mA, 10 Hz to 100 kHz
      - 80.1 uVrms at sf_hot, VIN 3.6 V
@@ -430,8 +441,9 @@ multiplies the EA's input-referred noise and the divider's by VOUT/VREF = 3. The
 device, R_C1, R_C2, M_P2, A1, A2, the replica and the cascode-bias branches, which the noise bench puts
 under 0.8 uVrms each.
 
-At tt the prediction is 65.6 uVrms against 64.6 uVrms from the schematic noise bench. At the hot corners it
-reads 4 to 11% high, because the loop's gain falls at the top of the band and the model assumes it does not.
+At tt the prediction is 65.6 uVrms against 64.6 uVrms from the schematic noise bench on commit 58345c4, when
+C_C was 10.1 pF ("Results on the schematic"). At the hot corners it reads 4 to 11% high, because the loop's
+gain falls at the top of the band and the model assumes it does not.
 
 Predictions
 -----------
@@ -439,27 +451,33 @@ Predictions
 The sizer writes netlist/sky130/predictions.csv beside sizes.json, committed and marked generated, so that a
 copy rebuilt from sizes.json reads the same predictions. It holds one row per corner, VIN (2.0, 2.3, 3.3 and
 3.6 V) and load (0, 10 uA, 100 uA, 1 mA and 2 mA). Each row holds V_GATE, VREF_GATE, VCTRL, R_VAR, R_C,
-gm_pass, R_OUT, gm_EA, R_OUT,EA, C_gs, C_gd, the letter's A0, p1, z1 and a, and the UGF and phase margin of
-the letter's H(s). Beside them it holds the predicted z1, UGF, phase margin and supply rejection.
+gm_pass, R_OUT, gm_EA, R_OUT,EA, the EA's folding and mirror poles, C_gs, C_gd, the letter's A0, p1, z1 and
+a, and the UGF and phase margin of the letter's H(s). Beside them it holds the predicted z1, UGF, phase
+margin and supply rejection.
 
 The predictions come from the nodal equations of the loop's small-signal network. Its nodes are GATE, NCC,
 NRC and VOUT. GATE holds the EA's transconductance and output resistance. The pass device adds its gm, gds,
 C_gs and C_gd, and C_C, R_C1 with R_VAR, R_C2, C_L and the divider make up the rest. C_gs is cgg - cgd from
-the gm/ID tables, because the pass device's source and body both sit at VIN. prasize solves the network at
-50 points a decade for the loop gain broken at the EA's input. The UGF is the single root of abs(T) = 1, and the
-phase margin is 180 deg plus the unwrapped angle of T there. z1 is the zero of least magnitude of
-y21 = -gm_pass + s C_gd + s C_C/(1 + s R_C C_C), with its sign. tests/test_nodal.py holds the solution to an
-ngspice run of the same network within 2e-8.
+the gm/ID tables, because the pass device's source and body both sit at VIN. The divider holds C_FF across R1
+and C_FB from FB to ground, so FB enters as the divider's ratio beta(s), and VOUT carries the divider's
+admittance. The EA's transconductance passes the pole of its folding nodes, and on FB's half also the pole
+of its top mirror's gate node. The columns p_fold_ea_hz and p_mirror_ea_hz hold the two poles ("Known
+limits"). prasize solves the network at 50 points a decade for the loop gain broken at the EA's input. The
+UGF is the single root of abs(T) = 1, and the phase margin is 180 deg plus the unwrapped angle of T there. z1
+is the zero of least magnitude of y21 = -gm_pass + s C_gd + s C_C/(1 + s R_C C_C), with its sign.
+tests/test_nodal.py holds T to an ngspice run of the same network within 1e-5 of its value from 1 Hz to
+1 GHz.
 
 The copy of the letter lacks its Fig. 1, so expression (2)'s R_2 cannot be read from it. prasize takes R_2
 as the lower resistor of the feedback divider, as the classic LDO figure names it. At 128 kOhm this makes the
-R_C/R_2 term of a count at zero load, where R_C is 31 to 99 kOhm.
+R_C/R_2 term of a count at zero load, where R_C is 169 to 247 kOhm.
 
-The least predicted margin is 70.0 deg, at 0 A, sf_hot and VIN 3.6 V. C_C and R_C1 were chosen by a scan of
-C_C at 5, 10 and 15 pF against R_C1 from 20 to 120 kOhm, run outside the project with the letter's H(s).
+The least predicted margin is 68.4 deg, at 10 uA, ff_cold and VIN 3.6 V. C_C and R_C now come from attempt 15
+of the supply-rejection attempts ("Supply rejection and load step"), rather than from the earlier scan of C_C
+against R_C1 with the letter's H(s).
 
 The letter's p1 takes the Miller factor as gm_pass R_OUT. At VIN 2.0 V and 2 mA that product is below 1, so
-the letter puts the UGF up to 3.2 times above the nodal one. ``prasize size`` prints both at tt.
+the letter puts the UGF up to 3.3 times above the nodal one. ``prasize size`` prints both at tt.
 
 .. list-table::
    :header-rows: 1
@@ -474,73 +492,73 @@ the letter puts the UGF up to 3.2 times above the nodal one. ``prasize size`` pr
    * - 2.0 V
      - 0
      - 13.08
-     - 171.2 kHz
-     - 222.3 kHz
-     - 64.8 deg
-     - 78.4 deg
+     - 257.8 kHz
+     - 531.8 kHz
+     - 62.0 deg
+     - 77.8 deg
    * - 2.0 V
      - 10 uA
      - 17.23
-     - 351.7 kHz
-     - 491.0 kHz
-     - 96.2 deg
-     - 107.1 deg
+     - 615.0 kHz
+     - 1484.3 kHz
+     - 85.1 deg
+     - 80.4 deg
    * - 2.0 V
      - 100 uA
      - 15.49
-     - 297.8 kHz
-     - 278.5 kHz
-     - 88.1 deg
-     - 88.8 deg
+     - 762.7 kHz
+     - 736.5 kHz
+     - 79.9 deg
+     - 84.7 deg
    * - 2.0 V
      - 1 mA
      - 1.43
-     - 299.6 kHz
-     - 173.3 kHz
-     - 92.1 deg
-     - 91.9 deg
+     - 798.8 kHz
+     - 456.3 kHz
+     - 90.9 deg
+     - 94.4 deg
    * - 2.0 V
      - 2 mA
      - 0.47
-     - 299.5 kHz
-     - 93.3 kHz
-     - 92.2 deg
-     - 91.7 deg
+     - 797.1 kHz
+     - 239.0 kHz
+     - 90.5 deg
+     - 93.3 deg
    * - 3.6 V
      - 0
      - 19.02
-     - 171.1 kHz
-     - 223.7 kHz
-     - 64.8 deg
-     - 77.8 deg
+     - 257.7 kHz
+     - 533.7 kHz
+     - 62.0 deg
+     - 77.7 deg
    * - 3.6 V
      - 10 uA
      - 30.20
-     - 359.5 kHz
-     - 527.4 kHz
-     - 96.7 deg
-     - 106.2 deg
+     - 634.0 kHz
+     - 1654.6 kHz
+     - 86.2 deg
+     - 75.4 deg
    * - 3.6 V
      - 100 uA
      - 40.83
-     - 298.2 kHz
-     - 289.9 kHz
-     - 88.9 deg
-     - 89.2 deg
+     - 767.5 kHz
+     - 769.8 kHz
+     - 81.2 deg
+     - 85.1 deg
    * - 3.6 V
      - 1 mA
      - 33.85
-     - 299.9 kHz
-     - 289.7 kHz
-     - 93.3 deg
-     - 93.2 deg
+     - 803.9 kHz
+     - 799.2 kHz
+     - 94.2 deg
+     - 97.6 deg
    * - 3.6 V
      - 2 mA
      - 27.37
-     - 300.0 kHz
-     - 287.7 kHz
-     - 93.7 deg
-     - 93.6 deg
+     - 805.1 kHz
+     - 793.9 kHz
+     - 95.3 deg
+     - 98.6 deg
 
 The column psrr_100k_db holds the supply rejection at 100 kHz, -20 log10 abs(VOUT/VIN) with the loop closed,
 as the psrr bench measures it. For it the sizer drives the same network from VIN. VIN reaches VOUT through
@@ -549,11 +567,8 @@ the PMOS cascode mirror (MT2 and MTC2) ties to VIN. The NMOS cascode (MC2 and MS
 VSS. The two parts in parallel are R_OUT,EA, so the loop figures stay as they were. At 100 kHz C_C holds GATE
 near VOUT, so VIN reaches VOUT almost whole through the pass device, and the loop divides it by about
 abs(1 + T). tests/test_nodal.py holds the figure to an ngspice run of the same network within 0.5 dB, at a
-point where doubling or negating any term that VIN drives moves it by more. ``make size JOBS=3`` on commit
-2073d3c wrote the predictions at tt below, and ``make confirm JOBS=3`` on the same commit ran the psrr bench
-on the schematic. Over every corner the prediction lies 0.40 to 0.93 dB above the bench. It lies further
-above at VIN 2.3 V than at 3.6 V, as the nodal UGF lies further above ngspice's at low VIN on the loop
-confirmation page.
+point where doubling or negating any term that VIN drives moves it by more. The table gives the prediction at
+tt at the psrr bench's points.
 
 .. list-table::
    :header-rows: 1
@@ -561,28 +576,24 @@ confirmation page.
    * - VIN
      - load
      - psrr_100k_db, predicted
-     - psrr bench
-     - difference
    * - 2.3 V
      - 0
-     - 10.08 dB
-     - 9.21 dB
-     - +0.87 dB
+     - 18.31 dB
    * - 2.3 V
      - 2 mA
-     - 8.95 dB
-     - 8.17 dB
-     - +0.78 dB
+     - 16.81 dB
    * - 3.6 V
      - 0
-     - 10.15 dB
-     - 9.66 dB
-     - +0.49 dB
+     - 18.41 dB
    * - 3.6 V
      - 2 mA
-     - 9.71 dB
-     - 9.27 dB
-     - +0.44 dB
+     - 17.70 dB
+
+At every corner the least prediction at the bench's points lies at VIN 2.3 V and 2 mA, 13.72 dB at ss_hot at
+worst. It lies 0.63 to 0.95 dB above the psrr bench's worst figure at each corner in attempt 15, which ran on
+commit a20b8f8, whose netlists differ from these only in which plate of C_FF lies on SENSE. The section "What
+sets the supply rejection" holds the prediction to the bench at tt, VIN 3.3 V. At VIN 2.0 V and 2 mA, where
+the pass device works in triode and the bench does not run, the prediction falls to 4.36 dB at ss_hot.
 
 What the gds lookup moved
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -635,6 +646,7 @@ Planted faults, predicted
 
 The sizer predicts what the two planted circuit faults do, before they are built. Halving the pass
 device's width must fail the dropout row, and cutting C_C to a quarter must fail the zero-load phase margin.
+The sizer writes its prediction to build/sky130/fault_predictions.csv.
 
 .. list-table::
    :header-rows: 1
@@ -649,49 +661,48 @@ device's width must fail the dropout row, and cutting C_C to a quarter must fail
    * - tt
      - 150.4 mV
      - 281.6 mV
-     - 78.4 deg
-     - 42.2 deg
      - 77.8 deg
-     - 41.8 deg
+     - 43.6 deg
+     - 77.7 deg
+     - 43.5 deg
    * - ss_hot
      - 185.2 mV
      - 346.7 mV
-     - 70.6 deg
-     - 37.4 deg
-     - 70.0 deg
-     - 37.1 deg
+     - 74.8 deg
+     - 40.9 deg
+     - 74.6 deg
+     - 40.9 deg
    * - ff_cold
      - 120.8 mV
      - 225.9 mV
-     - 84.2 deg
-     - 46.1 deg
-     - 83.8 deg
-     - 45.9 deg
+     - 77.5 deg
+     - 44.1 deg
+     - 77.5 deg
+     - 44.1 deg
    * - sf_hot
      - 188.5 mV
      - 351.4 mV
-     - 70.6 deg
-     - 37.2 deg
-     - 70.0 deg
-     - 36.9 deg
+     - 74.9 deg
+     - 41.0 deg
+     - 74.7 deg
+     - 41.0 deg
    * - fs_cold
      - 117.2 mV
      - 219.7 mV
-     - 84.4 deg
-     - 46.3 deg
-     - 84.0 deg
-     - 46.0 deg
+     - 77.8 deg
+     - 43.8 deg
+     - 77.7 deg
+     - 44.0 deg
 
 W/2 exceeds 200 mV at every corner, so pass_w_half is predicted to be caught everywhere. C_C/4 is predicted
-under 45 deg at tt, ss_hot and sf_hot and at 45.9 to 46.3 deg at ff_cold and fs_cold, so cc_quarter is
-predicted to fail the pm_0ua row at three corners, which catches it, and to miss at two. The two predicted
-misses are listed here, and the design is not changed to catch the fault at every corner.
+under 45 deg at every corner, so cc_quarter is predicted to fail the pm_0ua row everywhere. The closest is
+ff_cold, 0.9 deg under the row.
 
 signoff plants both faults in every run. Each patches the committed sizes.json, rebuilds the views with
-``make views`` and simulates its row on the schematic. The table below holds the prediction of commit 855fcee, made before
-the A2 model and A2's sizes changed, to what ``signoff run --only faults`` on commit a2cfc6c measured.
-On commit 26df664 signoff measures 32.0 to 38.7 deg with C_C/4 at all ten points, under 45 deg at every
-corner, so the fault is caught where the present prediction expects 46 deg. Both faults are caught at every corner.
+``make views`` and simulates its row on the schematic. pass_w_half draws the pass device with 20 fingers in
+place of 40. cc_quarter draws C_C's three units at 12.5 x 12.5 um in place of 25 x 25 um. The table below
+holds the dropout at W/2 to what ``signoff run --only faults`` on commit a2cfc6c measured. The prediction at
+W/2 has not moved since.
 
 .. list-table::
    :header-rows: 1
@@ -699,49 +710,26 @@ corner, so the fault is caught where the present prediction expects 46 deg. Both
    * - corner
      - dropout at W/2, predicted
      - measured
-     - PM with C_C/4, 0 A, VIN 2.0 V, predicted
-     - measured
-     - the same at VIN 3.6 V, predicted
-     - measured
    * - tt
      - 281.6 mV
      - 271.6 mV
-     - 41.3 deg
-     - 35.2 deg
-     - 41.4 deg
-     - 35.5 deg
    * - ss_hot
      - 346.7 mV
      - 341.5 mV
-     - 36.9 deg
-     - 32.0 deg
-     - 36.9 deg
-     - 32.1 deg
    * - ff_cold
      - 225.9 mV
      - 213.8 mV
-     - 42.7 deg
-     - 34.7 deg
-     - 44.6 deg
-     - 37.9 deg
    * - sf_hot
      - 351.4 mV
      - 346.9 mV
-     - 37.1 deg
-     - 32.4 deg
-     - 36.9 deg
-     - 32.0 deg
    * - fs_cold
      - 219.7 mV
      - 207.8 mV
-     - 33.7 deg
-     - 26.5 deg
-     - 39.8 deg
-     - 37.9 deg
 
-The measured margins lie 1.9 to 8.0 deg under the prediction. The nodal margins of the design itself read
-1.5 to 7.4 deg high (see "Known limits"), and with C_C/4 the UGF moves up towards the pole at FB that the
-nodal network leaves out.
+Every measured dropout at W/2 exceeds the row's 200 mV, so pass_w_half is caught at every corner. On a copy
+of commit a20b8f8 with the cc_quarter patch, the schematic gave 38.3 to 41.2 deg at 0 A over the corners, so
+cc_quarter is caught at every corner too. The schematic lies under the prediction, as the nodal margins of
+the design itself read high ("Known limits").
 
 Operating points
 ----------------
@@ -767,8 +755,8 @@ row needs.
      - 9.26 uA
      - 9.19 uA
    * - ldo_bias from VIN
-     - 3.60 uA
-     - 3.27 uA
+     - 3.83 uA
+     - 3.51 uA
    * - ldo_div through SENSE
      - 4.68 uA
      - 3.87 uA
@@ -776,10 +764,10 @@ row needs.
      - 1.00 uA
      - 1.00 uA
    * - ground current
-     - 33.74 uA
-     - 32.51 uA
+     - 33.98 uA
+     - 32.74 uA
 
-The figures come from ``prasize op-report --kit sky130`` on commit dd11d94.
+The figures come from ``prasize op-report --kit sky130`` on commit 915ba48.
 
 Results on the schematic
 ------------------------
