@@ -2,11 +2,11 @@ Design review table
 ===================
 
 This table lists every finding of the design review of the architecture, of the second review of the
-plan, of the review of the error-amplifier change and of the third turn on the start-up peak and the
-layout plan. For each finding you find the case that fails, its
-severity, the fix or the reason for none, and the test or run that covers it with its present result. The
-fixes themselves are written into the architecture. The figures in the failing cases are the review's own,
-unless a row names another run.
+plan, of the review of the error-amplifier change, of the third turn on the start-up peak and the layout
+plan, and of the fourth turn on the supply rejection and the load step. For each finding you find the case
+that fails, its severity, the fix or the reason for none, and the test or run that covers it with its
+present result. The fixes themselves are written into the architecture. The figures in the failing cases
+are the review's own, unless a row names another run.
 
 Severity
 --------
@@ -624,3 +624,100 @@ wait for the cells they concern.
        columns would need more than the pitch allows and finds it written. The planted fault pass_w_half
        still patches only the schematic and fails dropout there (signoff's faults check on commit
        b94d29e). Its run on the extracted block waits for the top cell.
+
+Fourth turn: supply rejection, the load step and the sizer's split
+-------------------------------------------------------------------
+
+The fourth turn studied the two stretch rows that missed by far, psrr and undershoot, and the divider's
+resistor type, and reread the sizer's code and ``make run``. The divider's finding stands above, under
+"First landing of the loop bench". The attempts and trials are in the sky130 design note, "Supply rejection
+and load step".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 29 7 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and present result
+   * - R12. The Miller capacitor carries supply ripple onto VSG
+     - psrr is 5.68 dB at 100 kHz at worst (ss_hot, VIN 2.3 V, 2 mA) against at least 30 dB, on the
+       schematic in the signoff run of commit dc9c16f, and all 20 points miss. At 100 kHz C_C ties GATE
+       to VOUT, so the pass device sees the whole ripple, and only the loop gain through C_C takes it
+       out. The rejection is about abs(1 + f_UGF / (j 100 kHz)), and 30 dB needs a UGF near 3 MHz. The
+       wake-up receiver's band holds 100 kHz.
+     - major
+     - C_C from 10 to 3.75 pF with R_C1 and R_C2 raised to keep z1 in place, which raises the UGF. More EA
+       transconductance, a path from VIN to GATE and adaptive bias each cost more margin than they
+       gained (attempt 14, trials a, m and m2).
+     - Not fixed. psrr is 13.00 dB at worst (ss_hot, VIN 2.3 V, 2 mA, in the ``.ci/run`` of a fresh clone of
+       commit 915ba48), and the stretch row ``stretch:ldo_sky130:psrr`` stays with that figure. The psrr bench
+       runs in every signoff run. The sizer predicts the figure (R18).
+   * - R13. The load step rings while M_P2 is still off
+     - With C_C halved (attempt 12), VOUT rings at 6 to 8 MHz in the first 0.4 us of the step from 0 to
+       2 mA, and the undershoot is 328.6 mV at sf_hot, VIN 3.6 V. VCTRL lags the load by A2's 0.3 us, so
+       R_C is still R_C1 + R_C2 at high current, and the nodal network then crosses near 11 MHz with
+       35 deg of margin. The pole at FB, the pair's 0.22 pF against R1 parallel R2, takes phase there.
+     - major
+     - C_FF across R1, sized by the sizer to put FB's pole 1.7 times above its zero from the pair's input
+       capacitance (one unit of 12 um, 0.29 pF), drawn in ldo_div.
+     - Partly fixed. C_FF took 48.9 mV off the undershoot at sf_hot (attempt 13 against 12). The undershoot is
+       267.5 mV at worst (sf_hot, VIN 2.3 V, in the same run), against 365.8 mV before the attempts and 150 mV
+       allowed, and ``stretch:ldo_sky130:undershoot`` stays with that figure. tests/test_size.py holds C_FF to
+       the pole-zero ratio by hand and the lead just past each bound. ldo_div passes DRC, LVS and extraction
+       with C_FF (the same run).
+   * - R14. The nodal network left out FB's pole and C_FF
+     - The predicted UGF read 0.71 of the loop bench's at tt, VIN 3.6 V, 10 uA with C_FF doubled
+       (attempt 16), since the network took the divider as its DC ratio.
+     - minor
+     - The network holds C_FF and FB's capacitance in the divider's ratio and in its load at VOUT. With
+       them alone the predicted PM read up to 17.4 deg high, because the divider's lead had hidden the
+       EA's own lag. The network therefore also holds the EA's transconductance with the poles of its
+       folding nodes and of its top mirror, from the tables' figures.
+     - Fixed. The loop bench on commit 6142375 gives ugf_ratio 1.03 to 1.14 and the predicted PM -0.9 to
+       +6.1 deg from the schematic's (the sky130 design note, "Known limits"). tests/test_nodal.py holds
+       the network with both capacitors and both poles to ngspice AC runs of G, R and C networks, and
+       tests/test_ea_poles.py holds the poles to a hand calculation from the tables and their lag to the
+       EA cell in ngspice within 2.5 deg.
+   * - R15. A lead capacitor can carry the loop past pm_0ua with C_C at a quarter
+     - With C_FF at a lead of 2.3 and C_C 3.75 pF (attempt 17), C_C at a quarter gives 46.9 deg at 0 A at
+       every corner, so the planted fault cc_quarter would pass the row it must fail.
+     - minor
+     - None in the design for the fault's sake. Attempt 15, with a lead of 1.7, is kept for its margin
+       at 10 uA and its ratio rows. The cc_quarter patch draws C_C's 3 units at 12.5 um, a quarter of the
+       area, since 3 units cannot be cut to a quarter by count.
+     - signoff's faults check plants cc_quarter in every run. In the ``.ci/run`` of a fresh clone of
+       commit 915ba48 it is caught by pm_0ua/schematic at 38.3 to 41.2 deg, all 10 points at 0 A outside
+       the row. The sizer predicts 40.9 to 44.1 deg.
+   * - R16. The sizer, the reports and the command in one file, and packages that import each other
+     - prasize/design/size.py held the sizing, the budgets, the report tables and the command in 776
+       lines. views/render.py held the template helpers and read design/size.py, so design/, gmid/ and
+       views/ imported each other in a circle.
+     - minor
+     - size.py holds the sizing and the budgets, design/report.py the tables and files, and
+       design/command.py the command. prasize/templates.py holds render and write_whole, and
+       prasize/sizes.py reads sizes.json, for all three packages.
+     - Fixed. tests/test_imports.py reads every module of the subpackages and finds no circle, and finds
+       a planted one.
+   * - R17. ``make run`` changed committed files
+     - From a fresh clone ``make run`` left eight committed files under doc/ changed, the commit line of
+       the confirm and compare pages and their plots.
+     - minor
+     - confirm and compare write their pages under build/KIT/ and print where. ``make doc-pages`` writes
+       the committed pages under doc/ on purpose.
+     - Fixed. tests/test_confirm.py and tests/test_compare.py hold each page to its folder with and
+       without ``--doc``.
+   * - R18. The sizer did not predict the supply rejection
+     - predictions.csv held the loop's UGF, PM and z1 but nothing of the psrr row, so a change to C_C
+       or R_C met that row only in the bench.
+     - minor
+     - The nodal network takes VIN as a source, with the EA's output resistance split between VIN and
+       VSS. predictions.csv gains psrr_100k_db, and ``prasize confirm`` prints it beside the psrr bench
+       at every corner, VIN 2.3 and 3.6 V, 0 A and 2 mA.
+     - Fixed. tests/test_nodal.py holds the nodal figure to an ngspice AC run of a G, R and C network
+       within 0.5 dB. A predictions.csv without the column, or with a garbled value, fails the confirm
+       run naming the file and key (tests/test_confirm.py). ``make doc-pages`` on commit 915ba48 puts
+       the prediction 0.37 to 0.95 dB above ngspice at all 20 points (the loop confirmation page,
+       "Supply rejection").

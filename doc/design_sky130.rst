@@ -773,9 +773,8 @@ Results on the schematic
 ------------------------
 
 signoff runs every bench on the schematic at the five corners until the block has a layout. The table gives
-each binding row's worst figure and its margin to the limit, from ``signoff run signoff/ldo_sky130.toml`` on
-commit dc9c16f, the soft start's. ugf_ratio and z1_ratio come from ``signoff sim signoff/ldo_sky130.toml loop
---schematic`` on commit c682379, whose predictions carry the gds lookup.
+each binding row's worst figure and its margin to the limit, from ``signoff run signoff/ldo_sky130.toml`` in
+the ``.ci/run`` of a fresh clone of commit 915ba48.
 
 .. list-table::
    :header-rows: 1
@@ -787,24 +786,24 @@ commit dc9c16f, the soft start's. ugf_ratio and z1_ratio come from ``signoff sim
      - margin
    * - pm_0ua
      - at least 45 deg
-     - 67.4 deg
-     - sf_hot, VIN 3.6 V
-     - 22.4 deg
+     - 72.7 deg
+     - ss_hot, VIN 2.0 V
+     - 27.7 deg
    * - pm_10ua
      - at least 45 deg
-     - 88.6 deg
-     - fs_cold, VIN 2.0 V
-     - 43.6 deg
+     - 62.4 deg
+     - ff_cold, VIN 3.6 V
+     - 17.4 deg
    * - pm_100ua
      - at least 45 deg
-     - 84.1 deg
+     - 81.4 deg
      - fs_cold, VIN 2.0 V
-     - 39.1 deg
+     - 36.4 deg
    * - pm_2ma
      - at least 45 deg
-     - 88.6 deg
-     - fs_cold, VIN 3.6 V
-     - 43.6 deg
+     - 92.0 deg
+     - fs_cold, VIN 2.0 V
+     - 47.0 deg
    * - iq
      - at most 50 uA
      - 35.57 uA
@@ -827,9 +826,9 @@ commit dc9c16f, the soft start's. ugf_ratio and z1_ratio come from ``signoff sim
      - 4.82 mV/V
    * - noise
      - at most 100 uVrms
-     - 77.39 uVrms
-     - sf_hot, VIN 3.6 V
-     - 22.61 uVrms
+     - 79.52 uVrms
+     - sf_hot, VIN 2.0 V
+     - 20.48 uVrms
    * - vout
      - 1.764 to 1.836 V
      - 1.7969 V
@@ -837,9 +836,9 @@ commit dc9c16f, the soft start's. ugf_ratio and z1_ratio come from ``signoff sim
      - 32.9 mV
    * - startup
      - at most 100 us
-     - 59.28 us
-     - ss_hot, VIN 2.0 V, 2 mA
-     - 40.7 us
+     - 58.13 us
+     - fs_cold, VIN 2.0 V, 2 mA
+     - 41.9 us
    * - startup_peak
      - at most 1.98 V
      - 1.8010 V
@@ -852,27 +851,32 @@ commit dc9c16f, the soft start's. ugf_ratio and z1_ratio come from ``signoff sim
      - 179 mV
    * - replica_settle
      - at most 5 mV
-     - 0.0044 mV
+     - 0.0043 mV
      - ss_hot, VIN 2.0 V
      - 5.0 mV
    * - ugf_ratio
      - 0.6667 to 1.5
-     - 1.033 and 1.212
-     - sf_hot, VIN 3.6 V, 0 A, and ff_cold, VIN 2.0 V, 10 uA
-     - 0.366 and 0.288
+     - 1.030 and 1.145
+     - ss_hot, VIN 3.6 V and VIN 2.0 V, 10 uA
+     - 0.363 and 0.356
    * - z1_ratio
      - 0.6667 to 1.5
-     - 0.972 and 1.111
-     - sf_hot, VIN 3.6 V, 0 A, and ss_hot, VIN 3.6 V, 100 uA
-     - 0.305 and 0.389
+     - 0.848 and 1.117
+     - fs_cold, VIN 2.0 V, 2 mA, and VIN 3.6 V, 100 uA
+     - 0.181 and 0.383
+
+psrr, a stretch row, is 13.00 dB at worst (ss_hot, VIN 2.3 V, 2 mA) and undershoot 267.5 mV (sf_hot,
+VIN 2.3 V), both missed ("Supply rejection and load step"). vout_mc, a stretch row, is 0.474% against its
+0.5%, where it was 0.404% before the attempts.
 
 startup_overshoot, a stretch row, is 0 mV at all 20 points, where it was 393.8 mV before the soft start.
-The soft start costs settle time. VOUT now enters its 2% band 46.7 to 59.3 us after the ramp starts, where
-it settled in 26.3 us at worst before. replica_pm has no bench under signoff yet. ``prasize confirm`` on
-commit 933f169 gives its least margin as 46.0 deg at ff_cold, VIN 3.6 V, 0 A, unchanged by the soft start.
+The soft start costs settle time. VOUT now enters its 2% band 46.4 to 58.1 us after the ramp starts, where
+it settled in 26.3 us at worst before. replica_pm has no bench under signoff yet. ``make doc-pages`` on
+commit 915ba48 gives its least margin as 46.0 deg at ff_cold, VIN 3.6 V, 0 A (the loop confirmation page).
 
 The noise bench gives the breakdown below by device of the block, the units of each resistor summed, from
-the run of commit 58345c4 at 1 mA, which A2's later change moves by under 0.01 uVrms. The share is of the
+the run of commit 58345c4 at 1 mA, before the supply-rejection attempts moved C_C and R_C. The worst noise
+has since risen from 77.39 to 79.52 uVrms, and the breakdown has not been run again. The share is of the
 noise power.
 
 .. list-table::
@@ -1172,12 +1176,12 @@ divider's conductance and C_L, G the EA's transconductance and beta = VREF/VOUT,
    \frac{v_{in}}{v_{out}} = \frac{g_m + g_{ds} + Y_L + G \beta \, (g_m Z_C - 1)}{g_m + g_{ds}}
    \approx 1 + G \beta \left(R_C + \frac{1}{s C_C}\right)
 
-The short form holds when g_m Z_C is much larger than 1. At 100 kHz C_C ties GATE to VOUT, so the pass
-device sees the whole ripple on its VSG, and only the loop gain through C_C takes it out. With
-G beta / (2 pi C_C) the loop's UGF, the rejection is about |1 + f_UGF / (j 100 kHz)|. At the UGF of 0.3 to
-0.8 MHz that the sizer predicts at 0 A and 2 mA, that is 10 to 18 dB, and 30 dB would need a UGF near
-3 MHz. The loop already crosses above its second pole, g_m / C_L at 95 to 143 kHz at 0 A, on the zero z1.
-Every attempt and trial below that raised the UGF lost margin at 0 or 10 uA.
+The short form holds when g_m Z_C is much larger than 1. At 100 kHz C_C ties GATE to VOUT, so the pass device
+sees the whole ripple on its VSG, and only the loop gain through C_C takes it out. With G beta / (2 pi C_C)
+the loop's UGF, the rejection is about abs(1 + f_UGF / (j 100 kHz)). The sizer predicts a UGF of 0.3 to 1.0
+MHz at the psrr row's points, VIN 2.3 and 3.6 V, 0 A and 2 mA. That gives 10 to 20 dB, and 30 dB would need a
+UGF near 3 MHz. The loop already crosses above its second pole, g_m / C_L at 95 to 143 kHz at 0 A, on the zero
+z1. Every attempt and trial below that raised the UGF lost margin at 0 or 10 uA.
 
 .. list-table::
    :header-rows: 1
@@ -1470,7 +1474,8 @@ load, with the design's C_C. The
 smaller C_C of attempts 12 to 17 raises the UGF at high load, where a fixed R_C no longer keeps z1 near it.
 The variant's margin at 100 uA fell from 72.0 deg before the attempts to 9.4 deg with attempt 15, and at
 2 mA from 41.3 deg to -18.5 deg (tt, VIN 3.6 V). These are stretch rows of the specification that judge
-the variant, not the design, and the design's own margins at 100 uA and 2 mA are 81.4 and 92.0 deg. The
+the variant, not the design. The design's own least margins at 100 uA and 2 mA are 81.4 and 92.0 deg
+("Results on the schematic"). The
 comparison page gives both at every corner.
 
 Known limits

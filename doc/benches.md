@@ -296,55 +296,57 @@ by hand.
 ## Results on the schematic
 
 signoff runs every bench on the schematic until the block has a layout. The figures come from `signoff run
-signoff/ldo_sky130.toml` on commit dc9c16f, and ugf_ratio and z1_ratio from `signoff sim
-signoff/ldo_sky130.toml loop --schematic` on commit c682379.
+signoff/ldo_sky130.toml` in the `.ci/run` of a fresh clone of commit 915ba48.
 
 | row | limit | schematic, worst | where |
 |---|---|---|---|
-| pm_0ua | at least 45 deg | 67.4 deg | sf_hot, VIN 3.6 V |
-| pm_10ua | at least 45 deg | 88.6 deg | fs_cold, VIN 2.0 V |
-| pm_100ua | at least 45 deg | 84.1 deg | fs_cold, VIN 2.0 V |
-| pm_2ma | at least 45 deg | 88.6 deg | fs_cold, VIN 3.6 V |
+| pm_0ua | at least 45 deg | 72.7 deg | ss_hot, VIN 2.0 V |
+| pm_10ua | at least 45 deg | 62.4 deg | ff_cold, VIN 3.6 V |
+| pm_100ua | at least 45 deg | 81.4 deg | fs_cold, VIN 2.0 V |
+| pm_2ma | at least 45 deg | 92.0 deg | fs_cold, VIN 2.0 V |
 | iq | at most 50 uA | 35.57 uA | fs_cold, VIN 3.6 V |
 | dropout | at most 200 mV | 182.3 mV | sf_hot |
 | load_reg | at most 10 mV | 0.95 mV | ss_hot, VIN 2.3 V |
 | line_reg | at most 5 mV/V | 0.18 mV/V | ss_hot, 0 A |
-| noise | at most 100 uVrms | 77.39 uVrms | sf_hot, VIN 3.6 V |
+| noise | at most 100 uVrms | 79.52 uVrms | sf_hot, VIN 2.0 V |
 | vout | 1.764 to 1.836 V | 1.7969 V, highest 1.8010 V | sf_hot, VIN 2.0 V, 2 mA |
-| startup | at most 100 us | 59.28 us | ss_hot, VIN 2.0 V, 2 mA |
+| startup | at most 100 us | 58.13 us | fs_cold, VIN 2.0 V, 2 mA |
 | startup_peak | at most 1.98 V | 1.8010 V | ss_hot, VIN 2.0 V, 0 A |
 | startup_late_bias | at most 1.98 V | 1.8010 V | ss_hot, VIN 2.0 V, 0 A |
-| replica_settle | at most 5 mV | 0.0044 mV | ss_hot, VIN 2.0 V |
-| ugf_ratio | 0.6667 to 1.5 | 1.212, lowest 1.033 | ff_cold, VIN 2.0 V, 10 uA |
-| z1_ratio | 0.6667 to 1.5 | 1.111, lowest 0.972 | ss_hot, VIN 3.6 V, 100 uA |
+| replica_settle | at most 5 mV | 0.0043 mV | ss_hot, VIN 2.0 V |
+| ugf_ratio | 0.6667 to 1.5 | 1.145, lowest 1.030 | ss_hot, VIN 2.0 V, 10 uA |
+| z1_ratio | 0.6667 to 1.5 | 1.117, lowest 0.848 | fs_cold, VIN 3.6 V, 100 uA |
 | load_reg_vin_min (stretch) | at most 10 mV | 3.98 mV | sf_hot, VIN 2.0 V |
-| undershoot (stretch) | at most 150 mV | 365.8 mV, 10 of 10 outside | ss_hot, VIN 2.3 V |
+| undershoot (stretch) | at most 150 mV | 267.5 mV, 6 of 10 outside | sf_hot, VIN 2.3 V |
 | startup_overshoot (stretch) | at most 100 mV | 0 mV at every point | |
-| psrr (stretch) | at least 30 dB | 5.68 dB, 20 of 20 outside | ss_hot, VIN 2.3 V, 2 mA |
-| vout_mc (stretch) | sigma/mean at most 0.5% | 0.404% | tt, 30 samples |
-| fixed_pm_2ma (stretch) | at least 45 deg | 41.3 deg, 2 of 10 outside | sf_hot, VIN 3.6 V |
+| psrr (stretch) | at least 30 dB | 13.00 dB, 20 of 20 outside | ss_hot, VIN 2.3 V, 2 mA |
+| vout_mc (stretch) | sigma/mean at most 0.5% | 0.474% | tt, 30 samples |
+| fixed_pm_100ua (stretch) | at least 45 deg | 9.4 deg, 10 of 10 outside | ff_cold, VIN 3.6 V |
+| fixed_pm_2ma (stretch) | at least 45 deg | -18.5 deg, 5 of 10 outside | tt, VIN 3.6 V |
 
 Every binding row holds on the schematic at every corner, VIN and load. Before the A2 model change of
 commit edcf5be, ugf_ratio missed at ff_cold, VIN 3.6 V, 10 uA with 0.585, and z1_ratio at VIN 3.6 V, 10 uA
 at tt, ff_cold and fs_cold with 1.66 to 4.56, where the sizer's VCTRL was 0.12 to 0.14 V low (the sky130
 design note, "Design attempts").
 
-The supply rejection is 68.5 dB at
-10 Hz at tt and falls 20 dB a decade from a few hundred Hz, as the loop gain falls towards its UGF of 220 to
-300 kHz, so at 100 kHz it is only 5.7 to 11.9 dB. Ten windows of 30 runs from the 300 above give
-sigma/mean from 0.340% to 0.493% on commit a994b13, where signoff's 30 samples gave 0.473%, so another
-seed set could miss 0.5%.
+On commit dc9c16f the supply rejection was 68.5 dB at 10 Hz at tt and fell 20 dB a decade from a few
+hundred Hz, as the loop gain fell towards its UGF. At 100 kHz it is now 13.0 to 20.2 dB.
+
+Ten windows of 30 runs from the 300 mismatch runs above give sigma/mean from 0.340% to 0.493% on commit
+a994b13, where signoff's 30 samples gave 0.473%, so another seed set could miss 0.5%. On commit 915ba48
+signoff's 30 samples give 0.474%.
 
 The noise comes about 70% from the error amplifier and the rest from the divider. The error amplifier's
 folding sinks XMS1 and XMS2 alone carry 53 to 62% of the noise power. At tt and VIN 2.0 V the output
 density is 3.0 uV/rtHz at 10 Hz, 0.43 uV/rtHz at 1 kHz and 0.15 uV/rtHz at 100 kHz (the run of commit
 c410c80, before the divider's unit grew by 8%).
 
-Two stretch rows miss by far, psrr above and undershoot. In the step bench GATE slews at about 0.8 V/us,
-and VOUT bottoms out 0.3 to 0.7 us into the 1 us edge. The design review table lists both as a finding.
+Two stretch rows miss by far, psrr and undershoot. The sky130 design note, "Supply rejection and load step",
+gives what sets each and the attempts at both. The smaller C_C of those attempts also costs the fixed-R_C
+variant its margin at 100 uA and 2 mA, which the comparison page gives at every corner.
 
 Before the soft start, VOUT followed VIN through the pass device in the start-up bench while GATE trailed
 VIN by 0.5 to 1.4 V, and peaked at 1.98 to 2.19 V near the end of the ramp (commit 26df664). With it VOUT
-rises with SS and never passes its final value, and the settle time grows from 26.3 to 59.3 us at worst
+rises with SS and never passes its final value, and the settle time grows from 26.3 to 58.1 us at worst
 (the sky130 design note, "Start-up"). The EA's soft-start input adds gate area on its TAIL node, which
 moves the fixed-R_C variant at 2 mA, crossing at 5 to 8 MHz, from 42.8 to 41.3 deg.
