@@ -1,4 +1,4 @@
-"""The EA's poles: by hand from the tables' figures, and its transconductance against the EA cell in ngspice"""
+"""EA inner poles"""
 
 import math
 from pathlib import Path
