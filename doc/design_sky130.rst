@@ -990,6 +990,15 @@ dc9c16f, in the same way. Before it startup_overshoot reached 445.1 mV there (fs
 is 0 mV at all of them. The loop, step, dropout, noise, load and line benches did not run again, because the
 soft-start input is off once SS has risen and the loop bench at the five corners moved by under 0.1 deg.
 
+After the supply-rejection attempts (attempt 15, with C_C 3.75 pF and C_FF) the loop, dc, startup,
+startup_late and step benches ran again at all twelve crossings on commit 5b49319, in the same way. Every
+binding row holds there. The least margin is 49.8 deg, pm_10ua at fs_hot_low, VIN 2.0 V, where it was
+65.7 deg before, and pm_0ua is 60.8 deg at the same corner. pm_100ua is 78.8 deg and pm_2ma 90.9 deg at
+worst. The ground current is 35.72 uA at worst (ss_cold_low, VIN 3.6 V), the start-up settles in
+59.84 us at worst (fs_cold_high, VIN 2.0 V, 2 mA), and VOUT peaks at 1.8025 V at start-up (ss_hot_low,
+VIN 2.0 V, 0 A). The undershoot stays at 267.5 mV at worst, at sf_hot, so no crossing is worse than the
+five corners. The dropout, noise, load and line benches did not run again there.
+
 Design attempts
 ---------------
 
