@@ -61,3 +61,17 @@ def failing_ngspice(tmp_path: Path, monkeypatch) -> None:
     fake.write_text("#!/bin/sh\necho stand-in ngspice\nexit 3\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+
+
+def page_run(tmp_path: Path, capsys, command: str, doc: str | None, run) -> tuple[str, Path, Path]:
+    """Run a page command whose every run fails; return what it printed, the page's folder and the other one."""
+    build = tmp_path / "build"
+    argv = [command, "--kit", "sky130", "--jobs", "3", "--build", str(build)]
+    if doc is not None:
+        argv += ["--doc", str(tmp_path / doc)]
+    assert run(argv) == 1
+    printed = capsys.readouterr()
+    folder = tmp_path / doc if doc is not None else build / "sky130"
+    other = build / "sky130" if doc is not None else tmp_path / "doc"
+    print(f"prasize {' '.join(argv)}: every run failed, page under {folder}")
+    return printed, folder, other

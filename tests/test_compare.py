@@ -294,20 +294,13 @@ def test_failed_runs_make_compare_exit_non_zero(tmp_path, monkeypatch):
 def test_page_goes_under_build_unless_doc_is_given(tmp_path, monkeypatch, capsys, doc):
     stand_in.failing_ngspice(tmp_path, monkeypatch)
     monkeypatch.chdir(ROOT)
-    build = tmp_path / "build"
-    argv = ["compare", "--kit", "sky130", "--jobs", "3", "--build", str(build)]
-    if doc is not None:
-        argv += ["--doc", str(tmp_path / doc)]
-    assert main(argv) == 1
-    printed = capsys.readouterr()
-    folder = tmp_path / doc if doc is not None else build / "sky130"
-    other = build / "sky130" if doc is not None else tmp_path / "doc"
+    printed, folder, other = stand_in.page_run(tmp_path, capsys, "compare", doc, main)
     page = folder / "compare_sky130.md"
-    print(f"prasize {' '.join(argv)}: every run failed, page at {page}")
     assert f"prasize compare: wrote {page}\n" in printed.out
     assert f"prasize compare: wrote {folder / 'compare' / 'pm_sky130.png'}\n" in printed.out
     assert "100 of 100 runs failed" in page.read_text() and "100 of 100 runs failed" in printed.err
     assert not (other / "compare_sky130.md").exists() and not (other / "compare").exists()
+
 
 def test_missing_deck(tmp_path):
     root = stand_in_project(tmp_path)

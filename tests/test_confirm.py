@@ -342,16 +342,8 @@ def test_bode_names_a_failed_run(tmp_path):
 def test_page_goes_under_build_unless_doc_is_given(tmp_path, monkeypatch, capsys, doc):
     stand_in.failing_ngspice(tmp_path, monkeypatch)
     monkeypatch.chdir(ROOT)
-    build = tmp_path / "build"
-    argv = ["confirm", "--kit", "sky130", "--jobs", "3", "--build", str(build)]
-    if doc is not None:
-        argv += ["--doc", str(tmp_path / doc)]
-    assert main(argv) == 1
-    printed = capsys.readouterr()
-    folder = tmp_path / doc if doc is not None else build / "sky130"
-    other = build / "sky130" if doc is not None else tmp_path / "doc"
+    printed, folder, other = stand_in.page_run(tmp_path, capsys, "confirm", doc, main)
     page = folder / "confirm_sky130.md"
-    print(f"prasize {' '.join(argv)}: every run failed, page at {page}")
     assert f"prasize confirm: wrote {page}\n" in printed.out
     assert f"prasize confirm: wrote {folder / 'confirm' / 'sky130_loop_tt.png'}\n" in printed.out
     assert "80 of 80 runs failed" in page.read_text() and "80 of 80 runs failed" in printed.err

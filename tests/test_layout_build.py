@@ -108,34 +108,23 @@ def test_divider_draws_any_count_of_lead_units(tmp_path, r1, cff, columns_rows, 
     assert texts(path, "ldo_div") == PORTS["ldo_div"]
 
 
-def test_divider_without_its_lead_capacitor_names_the_key(tmp_path):
-    sizes = sizes_copy(tmp_path, lambda d: d["cells"]["ldo_div"].pop("CFF"))
-    with pytest.raises(PrasizeError, match=rf"{sizes}: missing key 'cells\.ldo_div\.CFF'"):
-        build("sky130", sizes, tmp_path / "build")
-    assert no_gds(tmp_path)
-
-
-def test_lead_capacitor_of_zero_units_names_the_key(tmp_path):
-    sizes = sizes_copy(tmp_path, lambda d: d["cells"]["ldo_div"]["CFF"].update(units=0))
-    with pytest.raises(PrasizeError, match=rf"{sizes}: key 'cells\.ldo_div\.CFF\.units' is 0"):
-        build("sky130", sizes, tmp_path / "build")
-    assert no_gds(tmp_path)
-
-
 def no_gds(tmp_path):
     return not (tmp_path / "build" / "gds").exists() or not list((tmp_path / "build" / "gds").rglob("*.gds"))
 
 
-def test_missing_cell_stops_before_drawing(tmp_path):
-    sizes = sizes_copy(tmp_path, lambda d: d["cells"].pop("ldo_div"))
-    with pytest.raises(PrasizeError, match=rf"{sizes}: missing key 'cells\.ldo_div'"):
-        build("sky130", sizes, tmp_path / "build")
-    assert no_gds(tmp_path)
+BAD_SIZES = [
+    (lambda d: d["cells"]["ldo_div"].pop("CFF"), r"missing key 'cells\.ldo_div\.CFF'"),
+    (lambda d: d["cells"]["ldo_div"]["CFF"].update(units=0), r"key 'cells\.ldo_div\.CFF\.units' is 0"),
+    (lambda d: d["cells"].pop("ldo_div"), r"missing key 'cells\.ldo_div'"),
+    (lambda d: d["cells"]["ldo_cload"]["CL"].update(units=0), r"key 'cells\.ldo_cload\.CL\.units' is 0"),
+]
 
 
-def test_device_count_of_zero_names_the_key(tmp_path):
-    sizes = sizes_copy(tmp_path, lambda d: d["cells"]["ldo_cload"]["CL"].update(units=0))
-    with pytest.raises(PrasizeError, match=rf"{sizes}: key 'cells\.ldo_cload\.CL\.units' is 0"):
+@pytest.mark.parametrize("edit, message", BAD_SIZES,
+                         ids=["no lead capacitor", "lead capacitor of 0 units", "no divider", "C_L of 0 units"])
+def test_bad_sizes_stop_before_drawing_naming_the_key(tmp_path, edit, message):
+    sizes = sizes_copy(tmp_path, edit)
+    with pytest.raises(PrasizeError, match=rf"{sizes}: {message}"):
         build("sky130", sizes, tmp_path / "build")
     assert no_gds(tmp_path)
 

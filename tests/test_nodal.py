@@ -219,6 +219,17 @@ MUTATIONS = [(term, i, j, sign, factor) for term, (_, entries) in TERMS.items() 
              for factor in (2.0, -1.0)]
 
 
+def largest_deviation(simulated) -> float:
+    """The loop gain's largest move from ngspice over the triode and saturated cases; inf where one fails."""
+    largest = 0.0
+    for case in ("triode", "saturated"):
+        try:
+            largest = max(largest, deviation(network(case), simulated(case)))
+        except PrasizeError:
+            largest = math.inf
+    return largest
+
+
 @pytest.mark.parametrize("term, i, j, sign, factor", MUTATIONS)
 def test_changed_term_is_caught(simulated, monkeypatch, term, i, j, sign, factor):
     value, _ = TERMS[term]
@@ -230,12 +241,7 @@ def test_changed_term_is_caught(simulated, monkeypatch, term, i, j, sign, factor
         return y
 
     monkeypatch.setattr(nodal, "admittance", changed)
-    largest = 0.0
-    for case in ("triode", "saturated"):
-        try:
-            largest = max(largest, deviation(network(case), simulated(case)))
-        except PrasizeError:
-            largest = math.inf
+    largest = largest_deviation(simulated)
     print(f"{term} at ({nodal.NODES[i]}, {nodal.NODES[j]}) times {factor:g}: T moves by {largest:.3g}")
     assert largest > GAIN_TOLERANCE
 
@@ -269,12 +275,7 @@ def changed_divider(monkeypatch, term: str, factor: float) -> None:
 @pytest.mark.parametrize("term, factor", [(term, factor) for term in DIVIDER_TERMS for factor in (2.0, -1.0)])
 def test_changed_divider_term_is_caught(simulated, monkeypatch, term, factor):
     changed_divider(monkeypatch, term, factor)
-    largest = 0.0
-    for case in ("triode", "saturated"):
-        try:
-            largest = max(largest, deviation(network(case), simulated(case)))
-        except PrasizeError:
-            largest = math.inf
+    largest = largest_deviation(simulated)
     print(f"{term} in the divider times {factor:g}: T moves by {largest:.3g}")
     assert largest > GAIN_TOLERANCE
 

@@ -1,4 +1,5 @@
 * loop network with the pass device saturated, gm_pass R_OUT = 14
+
 * A test circuit only: the sizer's nodal network at 100 uA, made of G, R and C elements. The EA's poles, in
 * rad/s, sit near the UGF, so that either doubled moves T, the UGF and the PM past their tolerances.
 .param gm_ea = 57u r_up_ea = 20meg r_down_ea = 20meg

@@ -1,4 +1,5 @@
 * nodal network with VIN as a source
+
 * A test circuit only: the sizer's nodal network with the loop closed, made of G, R and C elements. Each
 * term that VIN drives moves the figure at 100 kHz by more than 0.5 dB when doubled or negated. C_FF and C_FB,
 * near the design's, move it by under 0.5 dB, and VOUT/VIN over the band by more than 1e-5. The EA's poles, in

@@ -1,4 +1,5 @@
 * loop network with the pass device in triode, gm_pass R_OUT = 0.3
+
 * A test circuit only: the sizer's nodal network at VIN 2.0 V and 2 mA, made of G, R and C elements. The EA's
 * poles, in rad/s, sit near the UGF, so that either doubled moves T, the UGF and the PM past their tolerances.
 .param gm_ea = 57u r_up_ea = 20meg r_down_ea = 20meg

@@ -1,4 +1,5 @@
 * loop network whose phase margin is negative
+
 * A test circuit only: a fast EA, a small C_C and R_C under 1/gm_pass, no C_FF or C_FB, made of G, R and C
 * elements. The EA's poles, in rad/s, sit far above the UGF; either doubled moves T and the PM past their
 * tolerances, the UGF by under 1%.
