@@ -19,7 +19,7 @@ from prasize.kits import load_kit
 from prasize.limits import Corner, corners, parse_si, read_limits
 from prasize.sizes import load_sizes
 from prasize.templates import write_whole
-from prasize.views.render import CELLS
+from prasize.views.render import CELLS, CUT_CELLS, CUT_FOLDER
 
 # Rows of the limits file whose loads and VIN values the loop deck runs at
 LOOP_ROWS = ("pm_0ua", "pm_10ua", "pm_100ua", "pm_2ma")
@@ -31,7 +31,7 @@ SUPPLY_COLUMN = "psrr_100k_db"
 # Seed of every run, as signoff sets it
 SEED = 1
 PREDICTED = ("ugf_hz", "z1_hz", "pm_deg")
-# The replica loop's aim; no row of the specification holds it
+# The least replica margin that the specification's row replica_pm allows
 REPLICA_AIM_DEG = 45
 
 
@@ -128,9 +128,11 @@ def predicted_rejection(rows: list[dict[str, str]], point: Point, path: Path) ->
     return value
 
 
-def netlists(root: Path, kit_name: str) -> list[Path]:
-    """Every cell's committed netlist; a missing one stops."""
-    paths = [root / "netlist" / kit_name / f"{cell}.spice" for cell in CELLS]
+def netlists(root: Path, kit_name: str, cut: bool = False) -> list[Path]:
+    """Every cell's committed netlist, or with cut the replica-loop bench's variants; a missing one stops."""
+    folder = root / "netlist" / kit_name
+    paths = [folder / CUT_FOLDER / f"{cell}.spice" for cell in CUT_CELLS] if cut else [folder / f"{cell}.spice"
+                                                                                      for cell in CELLS]
     for path in paths:
         if not path.is_file():
             raise PrasizeError(f"{path}: netlist not found; run `make views`")
@@ -361,14 +363,14 @@ def page_text(kit_name: str, origin: str, limits_path: Path, predictions_path: P
         "## The replica loop",
         "",
         "The replica loop is A1 (inputs FBR and VREF, output VREF_GATE), the replica device XMP1 and the replica",
-        "divider, whose tap FBR drives the gate of A1's input device XAMIN1. A2 and M_P2 stay attached. The loop",
-        "cannot be cut in an extracted netlist, so its margin is a schematic figure only, and no row of the",
-        f"specification holds it. Its aim is {REPLICA_AIM_DEG} deg or more.",
+        "divider, whose tap FBR drives the gate of A1's input device XAMIN1. A2 and M_P2 stay attached. The",
+        f"specification's row replica_pm asks {REPLICA_AIM_DEG} deg or more. The loop cannot be cut in an extracted",
+        "netlist, so its margin is a schematic figure only.",
         "",
-        "To cut the loop, confirm renders ldo_ctrl and ldo again from their own templates, with A1's input gate on",
-        "a port of its own, FBA. The two variants, ldo_ctrl_cut and ldo_cut, go into each replica run folder as",
-        f"{replica.CUT_CELLS}. The committed netlists stay as they are. A replica run regulates when VOUT does and",
-        "FBR lies within the same share of VREF.",
+        "To cut the loop, the deck uses two variants that `prasize views` writes from the cells' own templates,",
+        f"with A1's input gate on a port of its own, FBA: {', '.join(CUT_CELLS)}, under",
+        f"netlist/{kit_name}/{CUT_FOLDER}/. A replica run regulates when VOUT does and FBR lies within the same",
+        "share of VREF.",
         "",
         *replica_least(replica_rows),
         "",
@@ -475,7 +477,7 @@ def confirm(kit_name: str, jobs: int, build: Path, doc: Path, root: Path = Path(
                              out / "psrr" / point.folder_name) for point in supply_points]
     cells = netlists(root, kit_name)
     decks = {name: bench_deck(root, kit_name, name) for name in ("loop", "replica_loop", "psrr")}
-    cut = replica.cut_cells(kit, sizes, (Path("netlist") / kit_name / "sizes.json").as_posix())
+    cut = netlists(root, kit_name, cut=True)
     origin = source(root, [Path("netlist") / kit_name, Path("benches") / kit_name, limits_path, Path("prasize")])
     ngspice = spice.find_ngspice()
     init = spice.spiceinit_text(kit) + "set num_threads=1\n"
@@ -492,8 +494,7 @@ def confirm(kit_name: str, jobs: int, build: Path, doc: Path, root: Path = Path(
         readers[run.name] = lambda log, folder=row.folder: read_loop(folder, log, nominal_vout_v)
     for row in replica_rows:
         run = write_run(row.folder, "replica_loop.sp", decks["replica_loop"], corner_header(kit, row.point.corner),
-                        cells + [row.folder / replica.CUT_CELLS], row.point, init)
-        write_whole(row.folder / replica.CUT_CELLS, cut)
+                        cells + cut, row.point, init)
         runs.append(run)
         readers[run.name] = lambda log, folder=row.folder: read_replica(folder, log, nominal_vout_v, vref_v)
     for row in supply_rows:

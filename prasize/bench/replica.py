@@ -7,30 +7,15 @@ from pathlib import Path
 import numpy as np
 
 from prasize.bench import loop
+from prasize.bench.data import nominal_vout, print_post
 from prasize.errors import PrasizeError
-from prasize.templates import render
-from prasize.views.render import TEMPLATE_DIR
+from prasize.sizes import load_sizes
 
 # Files the replica deck writes in its run folder
 OPERATING_POINT = "replica_op.txt"
 VOLTAGE_RUN = "replica_v.txt"
 CURRENT_RUN = "replica_i.txt"
 FILES = {"operating_point": OPERATING_POINT, "voltage_run": VOLTAGE_RUN, "current_run": CURRENT_RUN}
-# The cut variant of the block, which confirm writes beside the deck
-CUT_CELLS = "ldo_cut.spice"
-
-
-def cut_cells(kit: dict, sizes: dict, shown_path: str) -> str:
-    """ldo_ctrl_cut and ldo_cut, rendered from the cells' own templates with A1's input gate on port FBA."""
-    if sizes["kit"] != kit["name"]:
-        raise PrasizeError(f"{sizes['_path']}: sizes are for kit '{sizes['kit']}', not '{kit['name']}'")
-    cells = sizes["cells"]
-    texts = []
-    for cell in ("ldo_ctrl", "ldo"):
-        context = {"kit": kit["name"], "sizes_path": shown_path, "c": cells.get(cell, {}),
-                   "comp": cells.get("ldo_comp", {}), "cut": True}
-        texts.append(render(f"cells/{cell}.spice.j2", context, TEMPLATE_DIR))
-    return "\n".join(texts)
 
 
 def replica_gain(folder: Path) -> tuple[np.ndarray, np.ndarray]:
@@ -50,3 +35,16 @@ def measure(folder: Path, nominal_vout_v: float, vref_v: float) -> loop.Crossing
 
     frequency, gain = replica_gain(folder)
     return loop.crossing(frequency, gain, str(folder / VOLTAGE_RUN))
+
+
+def post(folder: Path, sizes_path: Path) -> list[str]:
+    """The lines that the replica_loop bench's post script prints."""
+    vref_v = load_sizes(sizes_path)["vref_v"]
+    if isinstance(vref_v, bool) or not isinstance(vref_v, (int, float)) or not vref_v > 0:
+        raise PrasizeError(f"{sizes_path}: vref_v is {vref_v!r}, expected a positive number")
+    figures = measure(folder, nominal_vout(sizes_path), float(vref_v))
+    return [f"pm_deg = {figures.pm_deg:.4f}", f"ugf_hz = {figures.ugf_hz:.6g}"]
+
+
+def main_cli(args) -> None:
+    print_post(post, args)

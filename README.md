@@ -64,7 +64,7 @@ from the project's lock with `make lock` (developers only).
   size.py holds the sizing steps and budgets, report.py the sizer's tables and files, and command.py
   `prasize size`.
 - designs/ldo.toml: the design description.
-- netlist/KIT/: sizes.json, the loop predictions and the netlists (committed, marked generated).
+- netlist/KIT/: sizes.json, the loop predictions and the netlists, and under cut/ the two variants of the replica-loop bench (committed, marked generated).
 - xschem/KIT/: schematics and symbols with the kit's device symbols (committed, marked generated).
 - benches/KIT/: bench decks (committed, marked generated). signoff runs every deck but replica_loop.sp, and
   `prasize confirm` runs loop.sp, replica_loop.sp and psrr.sp.

@@ -111,11 +111,13 @@ right half-plane, z1_ratio is made negative, so the row fails whatever the predi
 ## The replica-loop bench
 
 The replica loop is A1, the replica device M_P1 and the replica divider, with A2 and M_P2 attached. It
-cannot be cut in an extracted netlist, so its phase margin is a schematic-level figure that only
-`prasize confirm` measures, aimed at 45 degrees or more. The deck uses ldo_cut, a variant of ldo rendered
-from the same cell templates, in which A1's input gate is a port of its own, FBA. Tian's probe sits
-between the replica tap FBR and FBA. The committed netlists never hold the variant. After extraction the
-row replica_settle, from the step bench, holds the replica loop.
+cannot be cut in an extracted netlist, so its phase margin is a schematic-level figure. The row
+replica_pm asks for 45 degrees or more. `prasize confirm` and the crossings study measure it, and signoff's
+own configuration does not run the bench yet. The deck uses ldo_cut, a variant of ldo in which A1's input
+gate is a port of its own, FBA. `prasize views` writes it and ldo_ctrl_cut from the same cell templates
+into netlist/sky130/cut/. Tian's probe sits between the replica tap FBR and FBA. The post script checks
+that VOUT and FBR regulate, then prints pm_deg and ugf_hz. After extraction the row replica_settle, from
+the step bench, holds the replica loop.
 
 ## The fixed-R_C loop bench
 
