@@ -3,7 +3,7 @@ Design review table
 
 This table lists every finding of the design review of the architecture, of the second review of the
 plan, of the review of the error-amplifier change, of the third turn on the start-up peak and the layout
-plan, and of the fourth turn on the supply rejection and the load step. For each finding you find the case
+plan, of the fourth turn on the supply rejection and the load step, and of the crossings study. For each finding you find the case
 that fails, its severity, the fix or the reason for none, and the test or run that covers it with its
 present result. The fixes themselves are written into the architecture. The figures in the failing cases
 are the review's own, unless a row names another run.
@@ -587,8 +587,8 @@ wait for the cells they concern.
      - M_P1 stays in ldo_ctrl beside A1, matched by finger, orientation and end dummies. ldo_ctrl brings
        FBR and FBA out on two pins that the top cell joins, and the binding row replica_pm holds the
        margin at 45 degrees after extraction, with 55 aimed at on the schematic.
-     - Not built yet. The replica-loop bench runs only under ``prasize confirm`` (pending
-       ``ldo_sky130:spec:replica_pm*``).
+     - Not built yet. The replica-loop bench runs under ``prasize confirm`` and in the crossings study, not
+       under signoff (pending ``ldo_sky130:spec:replica_pm*``).
    * - L2. The common-centroid rule cannot hold for the committed counts
      - sizes.json gives the EA pair 11 fingers a side and the cascodes 1. ABBA needs an even count a
        side, and one unit a side cannot form ABBA at all.
@@ -721,3 +721,21 @@ and load step".
        run naming the file and key (tests/test_confirm.py). ``make doc-pages`` on commit 915ba48 puts
        the prediction 0.37 to 0.95 dB above ngspice at all 20 points (the loop confirmation page,
        "Supply rejection").
+
+Crossings study
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 29 7 25 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and present result
+   * - R19. The replica loop misses replica_pm in the cold with high passives
+     - 29.6 deg at ff_cold_high, VIN 3.6 V, 0 A.
+     - minor
+     - RREPC from two units to one, CREP from one to two.
+     - Fixed. Crossings runs on adb90c2: 68.5 deg at least.

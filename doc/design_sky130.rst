@@ -50,7 +50,8 @@ series, and every capacitor of cap_mim_m3_1 units in parallel.
      - R_C2 6.95 kOhm, R_C1 198.1 kOhm, C_C 3.80 pF in 3 units of 25 x 25 um, M_P2 2 fingers of 6/0.5
    * - ldo_ctrl
      - A1, the replica M_P1 and its divider, A2
-     - A1 at half the EA's currents, M_P1 4 fingers of 6/0.5
+     - A1 at half the EA's currents, M_P1 4 fingers of 6/0.5, CREP 1.62 pF in 2 units of 20 x 20 um,
+       RREPC 184 kOhm
    * - ldo_div
      - feedback divider, C_FF across R1
      - 6 and 3 units of 42.8 kOhm, C_FF 0.295 pF in 1 unit of 12 x 12 um
@@ -137,7 +138,7 @@ sf_hot and ff_cold above fs_cold.
      - 157.94 kOhm
      - 222.63 kOhm
      - 152.62 kOhm
-     - ldo_ctrl RREPT 12, RREPB 6, RREPC 2
+     - ldo_ctrl RREPT 12, RREPB 6, RREPC 1
    * - a2
      - 184.25 um
      - 184.28 kOhm
@@ -161,6 +162,13 @@ A1 holds the replica M_P1 at the pass device's zero-load current density. M_P1 d
 main one, and A1 compares its tap with VREF, so VREF_GATE settles where GATE would sit at zero load. A2
 compares GATE with VREF_GATE. As the load grows, GATE falls below VREF_GATE, A2 pulls VCTRL down, M_P2 turns
 on and R_C falls, which moves z1 up with the load.
+
+A1 and M_P1 form a two-stage loop of their own. CREP runs from VREF_GATE to REP in series with RREPC, one
+unit of 184 kOhm, which is two to three times 1/gm of M_P1 at its 0.5 uA. CREP sets the loop's crossing
+near 1 MHz. A larger RREPC would put the branch's zero at a few hundred kHz. A1's gain into VREF_GATE then
+levels off at gm times about RREPC, and the loop crosses near 3 MHz, where the replica divider lags by
+about 55 deg. A1's input capacitance at FBR and the units' own capacitance set that lag. Cold transistors
+and high resistors make this worst, because A1's gm and RREPC are both at their largest there.
 
 A2 is an NMOS pair with separate 0.5 uA tails and one 184 kOhm unit between the sources. Its GATE side feeds
 a PMOS mirror, which drives a load resistor of 16 units to VSS. The load holds VCTRL near 1.35 V at zero load
@@ -773,8 +781,8 @@ Results on the schematic
 ------------------------
 
 signoff runs every bench on the schematic at the five corners until the block has a layout. The table gives
-each binding row's worst figure and its margin to the limit, from ``signoff run signoff/ldo_sky130.toml`` in
-the ``.ci/run`` of a fresh clone of commit 915ba48.
+each binding row's worst figure and its margin to the limit, from ``signoff run signoff/ldo_sky130.toml --only
+spec`` on commit 00e115b.
 
 .. list-table::
    :header-rows: 1
@@ -786,9 +794,9 @@ the ``.ci/run`` of a fresh clone of commit 915ba48.
      - margin
    * - pm_0ua
      - at least 45 deg
-     - 72.7 deg
+     - 72.8 deg
      - ss_hot, VIN 2.0 V
-     - 27.7 deg
+     - 27.8 deg
    * - pm_10ua
      - at least 45 deg
      - 62.4 deg
@@ -856,23 +864,24 @@ the ``.ci/run`` of a fresh clone of commit 915ba48.
      - 5.0 mV
    * - ugf_ratio
      - 0.6667 to 1.5
-     - 1.030 and 1.145
+     - 1.029 and 1.144
      - ss_hot, VIN 3.6 V and VIN 2.0 V, 10 uA
      - 0.363 and 0.356
    * - z1_ratio
      - 0.6667 to 1.5
-     - 0.848 and 1.117
+     - 0.845 and 1.180
      - fs_cold, VIN 2.0 V, 2 mA, and VIN 3.6 V, 100 uA
-     - 0.181 and 0.383
+     - 0.178 and 0.320
 
 psrr, a stretch row, is 13.00 dB at worst (ss_hot, VIN 2.3 V, 2 mA) and undershoot 267.5 mV (sf_hot,
-VIN 2.3 V), both missed ("Supply rejection and load step"). vout_mc, a stretch row, is 0.474% against its
-0.5%, where it was 0.404% before the attempts.
+VIN 2.3 V), both missed ("Supply rejection and load step"). vout_mc, a stretch row, is 0.499% against its
+0.5% with its 30 samples, which can miss the row by chance (the benches note, "Results on the
+schematic").
 
 startup_overshoot, a stretch row, is 0 mV at all 20 points, where it was 393.8 mV before the soft start.
 The soft start costs settle time. VOUT now enters its 2% band 46.4 to 58.1 us after the ramp starts, where
 it settled in 26.3 us at worst before. replica_pm has no bench under signoff yet. ``make doc-pages`` on
-commit 915ba48 gives its least margin as 46.0 deg at ff_cold, VIN 3.6 V, 0 A (the loop confirmation page).
+commit 20f25d1 gives its least margin as 69.4 deg at ss_hot, VIN 3.6 V, 0 A (the loop confirmation page).
 
 The noise bench gives the breakdown below by device of the block, the units of each resistor summed, from
 the run of commit 58345c4 at 1 mA, before the supply-rejection attempts moved C_C and R_C. The worst noise
@@ -931,73 +940,11 @@ with cold and low passives. The crossings study, a configuration under doc/studi
 the twelve other combinations of process, -40 or 125 C and res and cap low or high, and runs the benches
 on the schematic there. Its page, "Crossing corners of the sky130 LDO", gives every figure.
 
-On commit da4b6e5 every row held at the crossings but pm_0ua at fs_hot_low (fs, 125 C, res and cap low),
-VIN 2.0 V, 0 A. There the loop crossed 0 dB at 140.7 kHz with 44.2 deg, and the loop bench's z1 fit found
-a complex pair of zeros, so signoff would have reported the row as not measured. With res low, R2L left
-VCTRL at 1.04 V at zero load, and at 125 C M_P2's threshold is 0.65 V, so M_P2 conducted and R_C fell to
-1.03 times 1/gm_pass. pm_100ua also fell to 49.6 deg at sf_cold_high, VIN 3.6 V, where M_P2 stayed off in
-the cold. Attempt 5 below mended both.
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - worst at the crossings, commit 26df664
-     - where
-   * - pm, every load
-     - 65.7 deg
-     - fs_hot_low, VIN 2.0 V, 0 A
-   * - iq, on commit dc9c16f
-     - 35.72 uA
-     - ss_cold_low, VIN 3.6 V
-   * - vout, on commit dc9c16f
-     - 1.7948 V, highest 1.8025 V
-     - sf_hot_low, VIN 2.0 V, 2 mA
-   * - startup, on commit dc9c16f
-     - 60.43 us
-     - fs_cold_high, VIN 2.0 V, 2 mA
-   * - startup_peak, on commit dc9c16f
-     - 1.8025 V
-     - ss_hot_low, VIN 2.0 V, 0 A
-   * - startup_late_bias, on commit dc9c16f
-     - 1.8024 V
-     - ss_hot_low, VIN 2.0 V, 0 A
-   * - replica_settle
-     - 0.0044 mV
-     - ff_hot_high, VIN 2.0 V
-   * - dropout, on commit da4b6e5
-     - 183.2 mV
-     - sf_hot_low
-   * - noise, on commit da4b6e5
-     - 79.78 uVrms
-     - ss_hot_low, VIN 2.0 V
-   * - load_reg, on commit da4b6e5
-     - 2.81 mV
-     - ss_hot_low, VIN 2.3 V
-   * - line_reg, on commit da4b6e5
-     - 0.47 mV/V
-     - sf_hot_low, 0 A
-
-The loop, dc, startup, startup_late and step benches ran again at all twelve crossings after attempt 5,
-with ``signoff sim doc/studies/crossings_sky130.toml BENCH --schematic`` and the twelve corners. The
-dropout, noise, load and line figures come from the run on commit da4b6e5. A2 sets only VCTRL, which
-carries no DC current, so they do not depend on it. ugf_ratio and z1_ratio are not measured there,
-because the sizer predicts only at the specification's corners, and the sizer's budgets cannot check the
-crossings for the same reason.
-
-After the soft start the startup, startup_late and dc benches ran again at all twelve crossings on commit
-dc9c16f, in the same way. Before it startup_overshoot reached 445.1 mV there (fs_hot_high, VIN 3.6 V, 0 A). Now VOUT never overshoots at any of the 48 start-up points, and startup_overshoot
-is 0 mV at all of them. The loop, step, dropout, noise, load and line benches did not run again, because the
-soft-start input is off once SS has risen and the loop bench at the five corners moved by under 0.1 deg.
-
-After the supply-rejection attempts (attempt 15, with C_C 3.75 pF and C_FF) the loop, dc, startup,
-startup_late and step benches ran again at all twelve crossings on commit 5b49319, in the same way. Every
-binding row holds there. The least margin is 49.8 deg, pm_10ua at fs_hot_low, VIN 2.0 V, where it was
-65.7 deg before, and pm_0ua is 60.8 deg at the same corner. pm_100ua is 78.8 deg and pm_2ma 90.9 deg at
-worst. The ground current is 35.72 uA at worst (ss_cold_low, VIN 3.6 V), the start-up settles in
-59.84 us at worst (fs_cold_high, VIN 2.0 V, 2 mA), and VOUT peaks at 1.8025 V at start-up (ss_hot_low,
-VIN 2.0 V, 0 A). The undershoot stays at 267.5 mV at worst, at sf_hot, so no crossing is worse than the
-five corners. The dropout, noise, load and line benches did not run again there.
+On the netlists of commit adb90c2 every binding row holds at every crossing, replica_pm among them. The
+stretch rows psrr and undershoot miss there, as they do at the five corners, while load_reg_vin_min and
+startup_overshoot hold. ugf_ratio and z1_ratio are not measured there, because the sizer predicts only at
+the specification's corners. The study runs neither the mismatch bench nor the fixed-R_C variant's loop
+bench.
 
 Design attempts
 ---------------

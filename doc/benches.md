@@ -298,11 +298,11 @@ by hand.
 ## Results on the schematic
 
 signoff runs every bench on the schematic until the block has a layout. The figures come from `signoff run
-signoff/ldo_sky130.toml` in the `.ci/run` of a fresh clone of commit 915ba48.
+signoff/ldo_sky130.toml --only spec` on commit 00e115b.
 
 | row | limit | schematic, worst | where |
 |---|---|---|---|
-| pm_0ua | at least 45 deg | 72.7 deg | ss_hot, VIN 2.0 V |
+| pm_0ua | at least 45 deg | 72.8 deg | ss_hot, VIN 2.0 V |
 | pm_10ua | at least 45 deg | 62.4 deg | ff_cold, VIN 3.6 V |
 | pm_100ua | at least 45 deg | 81.4 deg | fs_cold, VIN 2.0 V |
 | pm_2ma | at least 45 deg | 92.0 deg | fs_cold, VIN 2.0 V |
@@ -316,13 +316,13 @@ signoff/ldo_sky130.toml` in the `.ci/run` of a fresh clone of commit 915ba48.
 | startup_peak | at most 1.98 V | 1.8010 V | ss_hot, VIN 2.0 V, 0 A |
 | startup_late_bias | at most 1.98 V | 1.8010 V | ss_hot, VIN 2.0 V, 0 A |
 | replica_settle | at most 5 mV | 0.0043 mV | ss_hot, VIN 2.0 V |
-| ugf_ratio | 0.6667 to 1.5 | 1.145, lowest 1.030 | ss_hot, VIN 2.0 V, 10 uA |
-| z1_ratio | 0.6667 to 1.5 | 1.117, lowest 0.848 | fs_cold, VIN 3.6 V, 100 uA |
+| ugf_ratio | 0.6667 to 1.5 | 1.144, lowest 1.029 | ss_hot, VIN 2.0 V, 10 uA |
+| z1_ratio | 0.6667 to 1.5 | 1.180, lowest 0.845 | fs_cold, VIN 3.6 V, 100 uA |
 | load_reg_vin_min (stretch) | at most 10 mV | 3.98 mV | sf_hot, VIN 2.0 V |
 | undershoot (stretch) | at most 150 mV | 267.5 mV, 6 of 10 outside | sf_hot, VIN 2.3 V |
 | startup_overshoot (stretch) | at most 100 mV | 0 mV at every point | |
 | psrr (stretch) | at least 30 dB | 13.00 dB, 20 of 20 outside | ss_hot, VIN 2.3 V, 2 mA |
-| vout_mc (stretch) | sigma/mean at most 0.5% | 0.474% | tt, 30 samples |
+| vout_mc (stretch) | sigma/mean at most 0.5% | 0.499% | tt, 30 samples |
 | fixed_pm_100ua (stretch) | at least 45 deg | 9.4 deg, 10 of 10 outside | ff_cold, VIN 3.6 V |
 | fixed_pm_2ma (stretch) | at least 45 deg | -18.5 deg, 5 of 10 outside | tt, VIN 3.6 V |
 
@@ -335,8 +335,11 @@ On commit dc9c16f the supply rejection was 68.5 dB at 10 Hz at tt and fell 20 dB
 hundred Hz, as the loop gain fell towards its UGF. At 100 kHz it is now 13.0 to 20.2 dB.
 
 Ten windows of 30 runs from the 300 mismatch runs above give sigma/mean from 0.340% to 0.493% on commit
-a994b13, where signoff's 30 samples gave 0.473%, so another seed set could miss 0.5%. On commit 915ba48
-signoff's 30 samples give 0.474%.
+a994b13, where signoff's 30 samples gave 0.473%, so another seed set could miss 0.5%. On commit adb90c2
+signoff's 30 samples give 0.499%, and 300 samples give 0.407% (`signoff sim signoff/ldo_sky130.toml mc
+--schematic --samples 300`). Commit adb90c2 changed only CREP and RREPC, which carry no DC current, and 300
+samples of the commit before it give 0.407% too. The 30 draws moved with the netlist, and the spread did
+not.
 
 The noise comes about 70% from the error amplifier and the rest from the divider. The error amplifier's
 folding sinks XMS1 and XMS2 alone carry 53 to 62% of the noise power. At tt and VIN 2.0 V the output
