@@ -739,3 +739,8 @@ Crossings study
      - minor
      - RREPC from two units to one, CREP from one to two.
      - Fixed. Crossings runs on adb90c2: 68.5 deg at least.
+   * - R20. The documents were silent on three cases inside the ranges
+     - The margin between 10 and 100 uA in the cold with res high, a 1 us VIN return, a 2 mA release.
+     - note
+     - Stated in the design note's "Known limits".
+     - No row covers them.

@@ -873,6 +873,9 @@ spec`` on commit 00e115b.
      - fs_cold, VIN 2.0 V, 2 mA, and VIN 3.6 V, 100 uA
      - 0.178 and 0.320
 
+The phase margins hold at the four loads that the rows name, 0, 10 uA, 100 uA and 2 mA. Between 10 uA and
+100 uA the margin falls far below 45 deg in the cold with high resistors ("Known limits").
+
 psrr, a stretch row, is 13.00 dB at worst (ss_hot, VIN 2.3 V, 2 mA) and undershoot 267.5 mV (sf_hot,
 VIN 2.3 V), both missed ("Supply rejection and load step"). vout_mc, a stretch row, is 0.499% against its
 0.5% with its 30 samples, which can miss the row by chance (the benches note, "Results on the
@@ -1184,6 +1187,9 @@ ngspice's 187.9 mV at tt, VIN 3.3 V, 1.10 times ngspice's figure, where the lag 
 Both rows therefore come down to the loop's speed at the EA's current. A smaller C_C with R_C raised to
 keep z1 in place raises the UGF and lowers tau together, and the margin at 0 and 10 uA bounds it.
 
+The step bench takes the step up only. Releasing the load lifts VOUT above 1.98 V at ss_hot, because the
+EA lifts GATE with its folding current alone ("Known limits").
+
 Supply-rejection and undershoot attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1437,11 +1443,21 @@ comparison page gives both at every corner.
 Known limits
 ------------
 
+- The rows hold the main loop's margin at 0, 10 uA, 100 uA and 2 mA only, and no row holds a load between
+  them. Between 10 uA and 100 uA, while M_P2 is only turning on, the margin falls far below 45 deg at
+  -40 C with res and cap high and VIN 3.6 V, on the schematic and further with the laid-out cells
+  extracted. A small load step there rings before it settles. The loop stays stable and keeps regulating.
 - The soft start sets the settle time, 59.3 us at worst against 100 us. A larger CSS would hold VOUT lower
   during a fast ramp but would spend that margin. No budget of the sizer predicts the settle time, so only
   the start-up bench watches it.
 - With a VIN ramp longer than the soft start, VOUT rises up to 27 mV over its final value near the ramp's
-  end (1.827 V with a 100 us ramp, "Start-up"). The benches ramp in 10 us only.
+  end (1.827 V with a 100 us ramp, "Start-up"). The benches ramp VIN in 10 us only.
+- VOUT passes 1.98 V, VOUT plus 10%, after a fast VIN rise or a load release, for tens of microseconds.
+  When VIN falls, GATE follows it down. When VIN returns, the EA pulls GATE up with its folding current
+  alone, and at 0 A only the divider discharges the load capacitor. A return of VIN from 2.0 V to 3.6 V
+  within 1 us therefore lifts VOUT above 1.98 V. Releasing a 2 mA load with the 1 us edge of the
+  specification's step does the same at ss_hot, at VIN 2.3 and 3.6 V. No row holds a line transient, and
+  the step bench takes the step up only.
 - The gm/ID tables read gds along VSB on a straight line. At the EA's NMOS cascode MC2, between the VSB rows
   0 and 0.3 V, the table reads 1.10 to 1.43 times the model's gds, so the EA's output resistance, A0 and
   a1_gain still read low. Between the first two VDS rows above saturation gds can still read up to 5% high

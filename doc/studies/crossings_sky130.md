@@ -95,7 +95,8 @@ ugf_ratio and z1_ratio are not measured, because predictions.csv holds only the 
 ### Phase margin
 
 The margin of the regulation loop, in degrees. pm_0ua, pm_10ua, pm_100ua and pm_2ma each ask for at least
-45 deg.
+45 deg. The margins hold at those four loads. Between 10 uA and 100 uA the margin falls
+far below 45 deg in the cold with high resistors (the sky130 design note, "Known limits").
 
 | corner | 0 A, VIN 2.0 V | 0 A, VIN 3.6 V | 10 uA, VIN 2.0 V | 10 uA, VIN 3.6 V | 100 uA, VIN 2.0 V | 100 uA, VIN 3.6 V | 2 mA, VIN 2.0 V | 2 mA, VIN 3.6 V |
 |---|---|---|---|---|---|---|---|---|
