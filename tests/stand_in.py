@@ -75,3 +75,14 @@ def page_run(tmp_path: Path, capsys, command: str, doc: str | None, run) -> tupl
     other = build / "sky130" if doc is not None else tmp_path / "doc"
     print(f"prasize {' '.join(argv)}: every run failed, page under {folder}")
     return printed, folder, other
+
+
+def post_script_names(capsys, bench: str, folder: Path, sizes: Path) -> list[str]:
+    """Run `prasize post BENCH` on a run folder; return the names of the figures it printed."""
+    from prasize.cli import main
+
+    capsys.readouterr()
+    assert main(["post", bench, "--kit", "sky130", "--dir", str(folder), "--sizes", str(sizes)]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    return [line.split(" = ")[0] for line in out.splitlines()]

@@ -82,6 +82,9 @@ def test_environment(monkeypatch):
     ("{", "no readable"),
     ('{"vout": 1.8}', "no readable"),
     ('{"vout_v": -1.8}', "vout_v is"),
+    ('{"vout_v": "1.8"}', "vout_v is '1.8', not a number"),
+    ('{"vout_v": true}', "vout_v is True, not a number"),
+    ('{"vout_v": null}', "vout_v is None, not a number"),
 ])
 def test_nominal_vout_bad_input(tmp_path, content, message):
     print(f"sizes file: {message}")
@@ -130,3 +133,13 @@ def test_table_keeps_nan_for_the_caller(tmp_path):
         data.read_table(write(tmp_path, " frequency onoise_spectrum\n 10 1e-16\n 20\n", "short.txt"))
     with pytest.raises(PrasizeError, match="the noise run did not finish"):
         data.read_table(tmp_path / "none.txt", "frequencies", "noise run")
+
+
+def test_sizes_voltage_reads_its_own_key(tmp_path):
+    print("sizes file with vout_v and vref_v")
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps({"vout_v": 1.8, "vref_v": 0.6}))
+    assert data.sizes_voltage(path, "vref_v") == 0.6
+    path.write_text(json.dumps({"vout_v": 1.8}))
+    with pytest.raises(PrasizeError, match="no readable vref_v"):
+        data.sizes_voltage(path, "vref_v")

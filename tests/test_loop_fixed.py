@@ -7,7 +7,6 @@ import stand_in
 
 from prasize.bench import loop_fixed
 from prasize.bench.render import render_benches
-from prasize.cli import main
 from prasize.errors import PrasizeError
 
 CASES = Path(__file__).resolve().parent / "cases" / "loop_fixed"
@@ -67,12 +66,7 @@ def test_post_on_two_pole_stand_in(tmp_path):
 
 def test_post_script_prints_the_figures(tmp_path, capsys):
     folder = run_bench(tmp_path)
-    sizes = write_sizes(tmp_path)
-    capsys.readouterr()
-    assert main(["post", "loop_fixed", "--kit", "sky130", "--dir", str(folder), "--sizes", str(sizes)]) == 0
-    out = capsys.readouterr().out
-    print(out)
-    assert [line.split(" = ")[0] for line in out.splitlines()] == ["pm_deg", "ugf_hz"]
+    assert stand_in.post_script_names(capsys, "loop_fixed", folder, write_sizes(tmp_path)) == ["pm_deg", "ugf_hz"]
 
 
 def test_post_refuses_a_point_that_does_not_regulate(tmp_path):

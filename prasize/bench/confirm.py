@@ -130,9 +130,8 @@ def predicted_rejection(rows: list[dict[str, str]], point: Point, path: Path) ->
 
 def netlists(root: Path, kit_name: str, cut: bool = False) -> list[Path]:
     """Every cell's committed netlist, or with cut the replica-loop bench's variants; a missing one stops."""
-    folder = root / "netlist" / kit_name
-    paths = [folder / CUT_FOLDER / f"{cell}.spice" for cell in CUT_CELLS] if cut else [folder / f"{cell}.spice"
-                                                                                      for cell in CELLS]
+    names = [f"{CUT_FOLDER}/{cell}" for cell in CUT_CELLS] if cut else list(CELLS)
+    paths = [root / "netlist" / kit_name / f"{name}.spice" for name in names]
     for path in paths:
         if not path.is_file():
             raise PrasizeError(f"{path}: netlist not found; run `make views`")

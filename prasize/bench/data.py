@@ -73,19 +73,26 @@ def environment(name: str) -> str:
     return value
 
 
-def nominal_vout(sizes_path: Path) -> float:
-    """The block's nominal VOUT from sizes.json."""
+def sizes_voltage(sizes_path: Path, key: str) -> float:
+    """A positive voltage from sizes.json, such as vout_v or vref_v."""
     import json
 
     if not sizes_path.is_file():
         raise PrasizeError(f"{sizes_path}: sizes not found")
     try:
-        value = float(json.loads(sizes_path.read_text())["vout_v"])
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError):
-        raise PrasizeError(f"{sizes_path}: no readable vout_v") from None
+        value = json.loads(sizes_path.read_text())[key]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise PrasizeError(f"{sizes_path}: no readable {key}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise PrasizeError(f"{sizes_path}: {key} is {value!r}, not a number")
     if not math.isfinite(value) or value <= 0:
-        raise PrasizeError(f"{sizes_path}: vout_v is {value}")
-    return value
+        raise PrasizeError(f"{sizes_path}: {key} is {value}")
+    return float(value)
+
+
+def nominal_vout(sizes_path: Path) -> float:
+    """The block's nominal VOUT from sizes.json."""
+    return sizes_voltage(sizes_path, "vout_v")
 
 
 def print_post(post, args) -> None:

@@ -7,9 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from prasize.bench import loop
-from prasize.bench.data import nominal_vout, print_post
+from prasize.bench.data import nominal_vout, print_post, sizes_voltage
 from prasize.errors import PrasizeError
-from prasize.sizes import load_sizes
 
 # Files the replica deck writes in its run folder
 OPERATING_POINT = "replica_op.txt"
@@ -39,10 +38,7 @@ def measure(folder: Path, nominal_vout_v: float, vref_v: float) -> loop.Crossing
 
 def post(folder: Path, sizes_path: Path) -> list[str]:
     """The lines that the replica_loop bench's post script prints."""
-    vref_v = load_sizes(sizes_path)["vref_v"]
-    if isinstance(vref_v, bool) or not isinstance(vref_v, (int, float)) or not vref_v > 0:
-        raise PrasizeError(f"{sizes_path}: vref_v is {vref_v!r}, expected a positive number")
-    figures = measure(folder, nominal_vout(sizes_path), float(vref_v))
+    figures = measure(folder, nominal_vout(sizes_path), sizes_voltage(sizes_path, "vref_v"))
     return [f"pm_deg = {figures.pm_deg:.4f}", f"ugf_hz = {figures.ugf_hz:.6g}"]
 
 
